@@ -1,0 +1,297 @@
+#!/usr/bin/env python3
+"""PRBS7 through the driver, the channel and the transistor receiver slice in ngspice."""
+
+import argparse
+import json
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lane_measure as measure  # noqa: E402
+
+LEAVES = ["rx_term", "ctle", "vga", "vga_dac", "dfe_summer", "tap_dac", "slicer",
+          "ref_dac", "clock_buffer", "deserializer", "bias"]
+LEVELS = ["rx_frontend", "dfe_half", "rx_lane"]
+
+CORNERS = {
+    "tt": {"model": "7nm_TT.pm", "vdd": 0.70, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0},
+    "ss": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 100, "res_scale": 1.2, "cap_scale": 1.2},
+    "ff": {"model": "7nm_FF.pm", "vdd": 0.735, "temp": 0, "res_scale": 0.8, "cap_scale": 0.8},
+}
+
+BIT_RATE = 14e9
+UI = 1.0 / BIT_RATE
+RUN_UI = 450
+T_START = 0.1e-9
+DRIVER_SWING = 0.4
+DRIVER_EDGE = 20e-12
+CLOCK_SWING = 0.1
+CLOCK_COMMON = 0.35
+CLOCK_EDGE = 20e-12
+FLIGHT_UI = 33
+CHANNEL_DELAY = 2.33e-9
+REFERENCE_CURRENT = 50e-6
+RIPPLE_AMPLITUDE = 0.015
+RIPPLE_FREQUENCY = 100e6
+OUTPUT_LOAD = 1e-15
+
+
+def fail(message):
+    print(f"lane: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def own_header(run_dir, corner, wire_scale):
+    c = CORNERS[corner]
+    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / c["model"]
+    lines = [f"* {corner}", f".include {models}", ".option seed=1", f".temp {c['temp']}",
+             f".param vdd={c['vdd']}", f".param res_scale={c['res_scale']}",
+             f".param cap_scale={c['cap_scale']}", ".param wire_ff=0.15",
+             f".param wire_scale={wire_scale}"]
+    header = run_dir / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = run_dir / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in LEAVES))
+    return header, netlist, c["vdd"]
+
+
+def bits_to_rails(value, width, name):
+    return {f"{name}{i}": "vdd" if (value >> i) & 1 else "0" for i in range(width)}
+
+
+def signed(value, width, name):
+    if not -(1 << (width - 1)) <= value < (1 << (width - 1)):
+        fail(f"{name} code {value} is out of range")
+    return value & ((1 << width) - 1)
+
+
+def sign_magnitude(value, name):
+    if not -31 <= value <= 31:
+        fail(f"{name} code {value} is out of range")
+    return abs(value) | (32 if value < 0 else 0)
+
+
+def code_pins(codes):
+    pins = {}
+    pins.update(bits_to_rails(codes["boost"], 3, "boost"))
+    pins.update(bits_to_rails(codes["gain"], 6, "gain"))
+    pins.update(bits_to_rails(sign_magnitude(codes["h1"], "h1"), 6, "h1_"))
+    pins.update(bits_to_rails(sign_magnitude(codes["h2"], "h2"), 6, "h2_"))
+    for key, name in [("ref_data_even", "refde"), ("ref_error_even", "refee"),
+                      ("ref_data_odd", "refdo"), ("ref_error_odd", "refeo")]:
+        pins.update(bits_to_rails(signed(codes[key], 8, key), 8, name))
+    return pins
+
+
+def clock_pwl(t_stop, delay, level_high, level_low, start):
+    """7 GHz square wave from mid swing; the first edge rises at start + delay."""
+    period = 2 * UI
+    mid = 0.5 * (level_high + level_low)
+    points = [(0.0, mid), (start + delay - CLOCK_EDGE / 2, mid),
+              (start + delay + CLOCK_EDGE / 2, level_high)]
+    edge_time = start + delay + UI
+    level = level_high
+    while edge_time < t_stop + period:
+        points.append((edge_time - CLOCK_EDGE / 2, level))
+        level = level_low if level == level_high else level_high
+        points.append((edge_time + CLOCK_EDGE / 2, level))
+        edge_time += UI
+    return points
+
+
+def pwl_text(points):
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+
+
+def settled_levels(run_dir, header, netlist, vdd):
+    """Operating point of the blocks whose capacitors settle slowly, solved on their own.
+
+    The whole lane has no operating point that ngspice can find: the AC-coupled clock buffer holds every
+    slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from
+    initial conditions, and the nodes behind large capacitors take the levels solved here.
+    """
+    deck = f"""hesvar lane settling levels
+.include {header}
+.include {netlist}
+Vsup vdd 0 dc {vdd}
+Vrsup vrs 0 dc {vdd}
+Iref vrs iref {REFERENCE_CURRENT:g}
+Xbias iref ib_term ib_ctle ib_vga ib_vgadac ib_sume ib_sumo ib_tap1 ib_tap2 ib_refde ib_refee ib_refdo ib_refeo vdd 0 bias
+Xterm padp padn tp tn ib_term vdd 0 rx_term
+Xctle tp tn cp cn 0 0 0 ib_ctle vdd 0 ctle
+Vcks cks 0 dc {CLOCK_COMMON}
+Rckp cks ckp 50
+Rckn cks ckn 50
+Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer
+.control
+op
+print v(padp) v(xclk.ap) v(xclk.an) v(xclk.bp) v(xclk.bn) v(xclk.mid)
+.endc
+.end
+"""
+    (run_dir / "levels.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "levels.log").write_text(result.stdout + result.stderr)
+    levels = {}
+    for line in result.stdout.splitlines():
+        parts = line.split("=")
+        if len(parts) == 2 and parts[0].strip().startswith("v("):
+            levels[parts[0].strip()[2:-1]] = float(parts[1])
+    wanted = ["padp", "xclk.ap", "xclk.an", "xclk.bp", "xclk.bn", "xclk.mid"]
+    missing = [name for name in wanted if name not in levels]
+    if result.returncode != 0 or missing:
+        fail(f"settling levels not solved ({', '.join(missing) or 'ngspice exit'}), see {run_dir / 'levels.log'}")
+    return levels
+
+
+def initial_conditions(levels):
+    common = levels["padp"]
+    values = {"chp": 0.0, "chn": 0.0, "padp": common, "padn": common, "xlane.ib_term": common,
+              "xlane.xfe.tp": common, "xlane.xfe.tn": common,
+              "ckp": CLOCK_COMMON, "ckn": CLOCK_COMMON, "xlane.xclk.mid": levels["xclk.mid"]}
+    for node in ["ap", "an", "bp", "bn"]:
+        values[f"xlane.xclk.{node}"] = levels[f"xclk.{node}"]
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+
+
+def write_deck(run_dir, header, netlist, vdd, codes, sent, levels):
+    t_stop = T_START + RUN_UI * UI
+    t_reset = T_START + FLIGHT_UI * UI
+    pins = code_pins(codes)
+    drive_p = measure.pwl_points(sent, UI, T_START, DRIVER_EDGE, DRIVER_SWING, -DRIVER_SWING, 0.0)
+    drive_n = [(t, -v) for t, v in drive_p]
+    delay = codes["clock_delay_ps"] * 1e-12
+    clock_p = clock_pwl(t_stop, delay, CLOCK_COMMON + CLOCK_SWING, CLOCK_COMMON - CLOCK_SWING, T_START)
+    clock_n = [(t, 2 * CLOCK_COMMON - v) for t, v in clock_p]
+
+    lane_ports = (["padp", "padn", "ckp", "ckn", "iref", "rstn"]
+                  + [pins[f"boost{i}"] for i in range(3)]
+                  + [pins[f"gain{i}"] for i in range(6)]
+                  + [pins[f"h1_{i}"] for i in range(6)]
+                  + [pins[f"h2_{i}"] for i in range(6)]
+                  + [pins[f"{n}{i}"] for n in ["refde", "refee", "refdo", "refeo"] for i in range(8)]
+                  + [f"data{i}" for i in range(32)] + ["wclk", "vdd", "0"])
+    loads = "\n".join(f"Cload_{n} {n} 0 {OUTPUT_LOAD:g}"
+                      for n in [f"data{i}" for i in range(32)] + ["wclk"])
+    probes = (["v(padp)", "v(padn)", "v(xlane.sumep)", "v(xlane.sumen)", "v(xlane.sumop)",
+               "v(xlane.sumon)", "v(xlane.ck0)", "v(xlane.ck180)", "v(xlane.qe)", "v(xlane.qo)",
+               "v(wclk)"] + [f"v(data{i})" for i in range(32)] + ["i_vdd", "i_ref"])
+    deck = f"""hesvar lane
+.include {header}
+.include {netlist}
+{''.join(f'.include {ROOT / "circuits" / level}.sp{chr(10)}' for level in LEVELS)}.include {ROOT / "channel/channel.sp"}
+* supply with ripple; the reference has its own source so that its current is counted
+Vsup vdd 0 dc {vdd} sin({vdd} {RIPPLE_AMPLITUDE} {RIPPLE_FREQUENCY:g} 0 0 0)
+Vrsup vrs 0 dc {vdd}
+Iref vrs iref {REFERENCE_CURRENT:g}
+
+* driver, 50 ohm per side with its pad, 0 V differential until the prbs starts
+Vdrvp drvp 0 pwl({pwl_text(drive_p)})
+Vdrvn drvn 0 pwl({pwl_text(drive_n)})
+Rdrvp drvp txp 50
+Rdrvn drvn txn 50
+Ctxp txp 0 200f
+Ctxn txn 0 200f
+Xchannel txp txn chp chn channel
+Ccouplep chp padp 100n
+Ccouplen chn padn 100n
+
+* clocks from 50 ohm, starting at mid swing
+Vckp cksp 0 pwl({pwl_text(clock_p)})
+Vckn cksn 0 pwl({pwl_text(clock_n)})
+Rckp cksp ckp 50
+Rckn cksn ckn 50
+
+Vrstn rstn 0 pwl(0 0 {t_reset:.6e} 0 {t_reset + 20e-12:.6e} {vdd})
+
+Xlane {' '.join(lane_ports)} rx_lane
+{loads}
+
+* start from initial conditions; the coupling capacitors and the clock buffer's inputs start settled
+{initial_conditions(levels)}
+
+* keep only the probed nets: the channel ladder alone would fill gigabytes
+.save {' '.join(p for p in probes if p.startswith("v("))} i(vsup) i(vrsup)
+.tran 1p {t_stop:.6e} 0 1p uic
+.control
+run
+let i_vdd = -i(vsup)
+let i_ref = -i(vrsup)
+set wr_singlescale
+set wr_vecnames
+wrdata lane.dat {' '.join(probes)}
+.endc
+.end
+"""
+    (run_dir / "lane.sp").write_text(deck)
+    return t_reset, t_stop
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
+    parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/lane")))
+    parser.add_argument("--codes", default=str(ROOT / "benches/codes.json"))
+    parser.add_argument("--eye-png", default=None)
+    args = parser.parse_args()
+
+    run_dir = pathlib.Path(args.run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    else:
+        header, netlist, vdd = own_header(run_dir, args.corner, float(os.environ.get("WIRE_SCALE", "1")))
+
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
+    codes = json.loads(pathlib.Path(args.codes).read_text())
+    sent = measure.prbs7(RUN_UI + 8)
+    levels = settled_levels(run_dir, header, netlist, vdd)
+    t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels)
+
+    started = time.time()
+    with open(run_dir / "ngspice.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
+    cpu = time.time() - started
+    data = run_dir / "lane.dat"
+    if result.returncode != 0 or not data.exists() or data.stat().st_size == 0:
+        fail(f"ngspice failed (exit {result.returncode}), see {run_dir / 'ngspice.log'}")
+
+    facts = {
+        "ui": UI, "vdd": vdd, "bit_rate": BIT_RATE, "t_prbs_start": T_START,
+        "sent": "".join(str(b) for b in sent),
+        "t_words_valid": t_reset + 2 * 32 * UI,
+        "min_delay_bits": 20, "max_delay_bits": 60,
+        "min_word_delay_bits": 30, "max_word_delay_bits": 150,
+        "channel_delay": CHANNEL_DELAY,
+        "columns": {
+            "padp": "v(padp)", "padn": "v(padn)",
+            "sum_even_p": "v(xlane.sumep)", "sum_even_n": "v(xlane.sumen)",
+            "sum_odd_p": "v(xlane.sumop)", "sum_odd_n": "v(xlane.sumon)",
+            "ck_even": "v(xlane.ck0)", "ck_odd": "v(xlane.ck180)",
+            "q_even": "v(xlane.qe)", "q_odd": "v(xlane.qo)",
+            "wclk": "v(wclk)", "data_prefix": "v(data", "i_vdd": "i_vdd", "i_ref": "i_ref",
+        },
+    }
+    (run_dir / "facts.json").write_text(json.dumps(facts, indent=1))
+    command = [sys.executable, str(ROOT / "benches/lane_measure.py"), str(data), str(run_dir / "facts.json")]
+    if args.eye_png:
+        command += ["--eye-png", args.eye_png]
+    measured = subprocess.run(command, capture_output=True, text=True)
+    sys.stdout.write(measured.stdout)
+    sys.stderr.write(measured.stderr)
+    if measured.returncode != 0:
+        fail("measurement failed")
+    print(f"simulated_ui = {RUN_UI}")
+    print(f"ngspice_seconds = {cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()

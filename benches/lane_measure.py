@@ -1,0 +1,583 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+PRBS7_PERIOD = 127
+WORD_BITS = 32
+
+
+class MeasureError(Exception):
+    pass
+
+
+class AlignmentError(MeasureError):
+    pass
+
+
+# pattern and driver
+
+def prbs7(count, seed=0x7F):
+    state = seed & 0x7F
+    if state == 0:
+        raise MeasureError("prbs7 seed must be non-zero")
+    # x^7 + x^6 + 1, the output is the feedback bit
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def pwl_points(bits, ui, t_start, edge, v_one, v_zero, v_idle):
+    """Each edge starts at its bit boundary and takes `edge` seconds from 0 to 100 %."""
+    if not 0 < edge < ui:
+        raise MeasureError(f"edge {edge:g} s must lie between 0 and one UI ({ui:g} s)")
+    if t_start < 0:
+        raise MeasureError("t_start must not be negative")
+
+    points = [(0.0, v_idle)]
+    level = v_idle
+    for index, bit in enumerate(bits):
+        target = v_one if bit else v_zero
+        if target == level:
+            continue
+        boundary = t_start + index * ui
+        if boundary > points[-1][0]:
+            points.append((boundary, level))
+        points.append((boundary + edge, target))
+        level = target
+    return points
+
+
+def pwl_source(name, positive, negative, points, pairs_per_line=4):
+    lines = [f"{name} {positive} {negative} PWL("]
+    for first in range(0, len(points), pairs_per_line):
+        chunk = points[first:first + pairs_per_line]
+        lines.append("+ " + " ".join(f"{t:.12g} {v:.9g}" for t, v in chunk))
+    lines.append("+ )")
+    return "\n".join(lines) + "\n"
+
+
+# wrdata reader
+
+def _find_column(header, name):
+    if name in header:
+        return header.index(name)
+    lowered = [entry.lower() for entry in header]
+    for candidate in (name.lower(), f"v({name.lower()})"):
+        if candidate in lowered:
+            return lowered.index(candidate)
+    return None
+
+
+def read_wrdata(path, names=None):
+    """Return a dict with 'time' and one array per requested column."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read wrdata file {path}: {error.strerror}") from None
+
+    lines = text.splitlines()
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+    header = lines[0].split()
+    if not header or _is_number(header[0]):
+        raise MeasureError(f"{path}: first line is not a header of vector names (set wr_vecnames)")
+    if not text.endswith("\n"):
+        raise MeasureError(f"{path}: last line {len(lines)} is truncated (no line end)")
+
+    if names is None:
+        names = header[1:]
+    indices = {}
+    missing = []
+    for name in names:
+        index = _find_column(header, name)
+        if index is None or index == 0:
+            missing.append(name)
+        else:
+            indices[name] = index
+    if missing:
+        raise MeasureError(f"{path}: missing column(s) {', '.join(missing)}; "
+                           f"the file holds {' '.join(header)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}: line {number} has {len(fields)} values, "
+                               f"the header names {len(header)} (truncated or garbled line)")
+        try:
+            row = np.array(fields, dtype=float)
+        except ValueError:
+            bad = next(field for field in fields if not _is_number(field))
+            raise MeasureError(f"{path}: line {number} holds non-numeric value '{bad}'") from None
+        if not np.all(np.isfinite(row)):
+            raise MeasureError(f"{path}: line {number} holds a non-finite value")
+        rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two data lines")
+
+    table = np.vstack(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        step = int(np.argmax(np.diff(time) < 0))
+        raise MeasureError(f"{path}: time decreases after data line {step + 1}")
+    waves = {"time": time}
+    for name, index in indices.items():
+        waves[name] = table[:, index]
+    return waves
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True
+
+
+# waveform primitives
+
+def crossings(time, values, threshold, edge="rising"):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    above = values >= threshold
+    if edge == "rising":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "falling":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rising' or 'falling', not {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = values[index], values[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, values, instants):
+    time = np.asarray(time, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if instants.size and (instants.min() < time[0] or instants.max() > time[-1]):
+        raise MeasureError(f"sampling instant outside the simulated time "
+                           f"{time[0]:.6g} s to {time[-1]:.6g} s")
+    return np.interp(instants, time, values)
+
+
+def window_mean(time, values, t_start, t_stop):
+    """Trapezoid mean over [t_start, t_stop] on a non-uniform grid."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if not t_stop > t_start:
+        raise MeasureError(f"empty averaging window {t_start:.6g} s to {t_stop:.6g} s")
+    ends = sample(time, values, [t_start, t_stop])
+    inside = (time > t_start) & (time < t_stop)
+    t = np.concatenate(([t_start], time[inside], [t_stop]))
+    v = np.concatenate(([ends[0]], values[inside], [ends[1]]))
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t_stop - t_start))
+
+
+# deserializer words
+
+def decode_words(waves, wclk, data, vdd, t_valid, width=WORD_BITS):
+    """Bits of every word captured on a wclk rising edge after t_valid, data0 first.
+
+    data is a column prefix ('data' for data0..data31) or the list of names.
+    """
+    names = [f"{data}{position}" for position in range(width)] if isinstance(data, str) else data
+    time = waves["time"]
+    edges = crossings(time, waves[wclk], vdd / 2, "rising")
+    edges = edges[edges > t_valid]
+    bits = np.zeros((len(edges), len(names)), dtype=np.int8)
+    for position, name in enumerate(names):
+        bits[:, position] = sample(time, waves[name], edges) > vdd / 2
+    return edges, bits
+
+
+def word_values(bits):
+    weights = [1 << position for position in range(bits.shape[1])]
+    return [sum(int(bit) * weight for bit, weight in zip(row, weights)) for row in bits]
+
+
+# alignment
+
+def offset_window(t_first, t_prbs_start, ui, min_delay, max_delay):
+    """Offsets for delays from min_delay to max_delay bits.
+
+    The delay of a decision is counted in UI from the start of its bit at the
+    driver to the instant the decision is available, and t_first is that
+    instant for received bit 0 (its slicer clock edge, or for a word stream
+    the capturing wclk edge less 31 UI).
+    """
+    if max_delay < min_delay:
+        raise MeasureError(f"delay window {min_delay} to {max_delay} bits is empty")
+    reference = (t_first - t_prbs_start) / ui
+    low = math.ceil(reference - max_delay - 1e-6)
+    high = math.floor(reference - min_delay + 1e-6)
+    if high < low:
+        raise MeasureError(f"delay window {min_delay} to {max_delay} bits holds no whole offset")
+    return range(low, high + 1)
+
+
+@dataclass
+class Alignment:
+    offset: int
+    bit_errors: int
+    bits_compared: int
+    words_compared: int
+    sent_index: np.ndarray
+    received_index: np.ndarray
+    error_index: np.ndarray
+
+
+def align(received, sent, offsets, word=WORD_BITS):
+    """Received bit j is sent bit offset + j.
+
+    The offset is chosen on the words that are complete under every offset of
+    the window, so that each candidate is judged on the same bits. The result
+    then counts every word complete under the chosen offset.
+    """
+    received = np.asarray(received, dtype=np.int8)
+    sent = np.asarray(sent, dtype=np.int8)
+    offsets = list(offsets)
+    if not offsets:
+        raise MeasureError("no alignment offset to try")
+    if len(received) % word:
+        raise MeasureError(f"received stream of {len(received)} bits is not whole words of {word}")
+
+    starts = np.arange(len(received) // word) * word
+
+    def complete(offset):
+        return (offset + starts >= 0) & (offset + starts + word <= len(sent))
+
+    common = np.logical_and.reduce([complete(offset) for offset in offsets])
+    if not common.any():
+        raise MeasureError(f"no received word lies inside the sent bits for every offset "
+                           f"from {offsets[0]} to {offsets[-1]}")
+    common_bits = (starts[common][:, None] + np.arange(word)).ravel()
+
+    scores = [int(np.count_nonzero(received[common_bits] != sent[common_bits + offset]))
+              for offset in offsets]
+    best = min(scores)
+    tied = [offset for offset, score in zip(offsets, scores) if score == best]
+    if len(tied) > 1:
+        raise AlignmentError(f"ambiguous alignment: offsets {', '.join(map(str, tied))} each give "
+                             f"{best} errors on {len(common_bits)} bits")
+    offset = tied[0]
+
+    words = complete(offset)
+    received_index = (starts[words][:, None] + np.arange(word)).ravel()
+    sent_index = received_index + offset
+    wrong = received[received_index] != sent[sent_index]
+    return Alignment(offset=offset,
+                     bit_errors=int(np.count_nonzero(wrong)),
+                     bits_compared=len(received_index),
+                     words_compared=int(np.count_nonzero(words)),
+                     sent_index=sent_index,
+                     received_index=received_index,
+                     error_index=sent_index[wrong])
+
+
+# slicer samples and eye
+
+@dataclass
+class SlicerSamples:
+    instants: np.ndarray
+    inputs: np.ndarray
+    decisions: np.ndarray
+    half: np.ndarray
+
+
+def slicer_samples(time, clock, input_p, input_n, q, vdd, half=0, hold=10e-12):
+    """One sample per rising clock edge.
+
+    q is read just before the following rising edge, where it still holds the
+    decision of this edge, so the last edge of the record gives no sample.
+    """
+    edges = crossings(time, clock, vdd / 2, "rising")
+    if len(edges) < 2:
+        raise MeasureError(f"slicer clock of half {half} has fewer than two rising edges")
+    instants = edges[:-1]
+    inputs = sample(time, np.asarray(input_p) - np.asarray(input_n), instants)
+    decisions = (sample(time, q, edges[1:] - hold) > vdd / 2).astype(np.int8)
+    return SlicerSamples(instants, inputs, decisions, np.full(len(instants), half, dtype=np.int8))
+
+
+def merge_halves(*halves):
+    instants = np.concatenate([half.instants for half in halves])
+    order = np.argsort(instants, kind="stable")
+    return SlicerSamples(instants[order],
+                         np.concatenate([half.inputs for half in halves])[order],
+                         np.concatenate([half.decisions for half in halves])[order],
+                         np.concatenate([half.half for half in halves])[order])
+
+
+def check_spacing(instants, ui):
+    steps = np.diff(instants)
+    if steps.size and (steps.min() < 0.5 * ui or steps.max() > 1.5 * ui):
+        raise MeasureError(f"merged slicer instants are {steps.min() * 1e12:.1f} to "
+                           f"{steps.max() * 1e12:.1f} ps apart, not one UI; "
+                           f"a clock edge is missing or doubled")
+
+
+def eye_height(inputs, sent_bits):
+    inputs = np.asarray(inputs, dtype=float)
+    sent_bits = np.asarray(sent_bits)
+    ones = inputs[sent_bits == 1]
+    zeros = inputs[sent_bits == 0]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError(f"eye has {ones.size} ones and {zeros.size} zeros; it needs both")
+    return float(ones.min() - zeros.max())
+
+
+def worse_half(even, odd):
+    return min(even, odd)
+
+
+def eye_centre(time, difference, instants, sent_bits, ui, step=1e-12):
+    """Centre of the widest open range of sampling offsets within half a UI.
+
+    Returns (centre, is_open, deltas, heights). A positive centre means the
+    eye centre lies later than the sampling instants. When the eye is closed
+    at every offset the offset of the largest eye is returned instead.
+    """
+    count = int(math.floor(ui / 2 / step + 1e-9))
+    deltas = np.arange(-count, count + 1) * step
+    heights = np.array([eye_height(sample(time, difference, instants + delta), sent_bits)
+                        for delta in deltas])
+    opened = heights > 0
+    if not opened.any():
+        return float(deltas[int(np.argmax(heights))]), False, deltas, heights
+
+    edges = np.diff(np.concatenate(([0], opened.astype(np.int8), [0])))
+    starts = np.nonzero(edges == 1)[0]
+    stops = np.nonzero(edges == -1)[0] - 1
+    centres = (deltas[starts] + deltas[stops]) / 2
+    lengths = stops - starts
+    best = max(range(len(starts)), key=lambda run: (lengths[run], -abs(centres[run])))
+    return float(centres[best]), True, deltas, heights
+
+
+# power and pad
+
+def energy_per_bit(time, current, vdd, bit_rate, t_start, t_stop):
+    return window_mean(time, current, t_start, t_stop) * vdd / bit_rate
+
+
+def pad_mean(time, padp, padn, ui, t_end, periods=1):
+    difference = np.asarray(padp) - np.asarray(padn)
+    return window_mean(time, difference, t_end - periods * PRBS7_PERIOD * ui, t_end)
+
+
+# lane
+
+COLUMN_KEYS = ("padp", "padn", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n",
+               "ck_even", "ck_odd", "q_even", "q_odd", "wclk", "i_vdd", "i_ref")
+
+
+def _fact(facts, key):
+    if key not in facts:
+        raise MeasureError(f"facts file has no '{key}'")
+    return facts[key]
+
+
+def delay_window(facts, stream):
+    """Window of the word or slicer stream, falling back to the common one.
+
+    A window of one PRBS7 period or more always ties, because the offsets a
+    period apart compare the same bits.
+    """
+    low = float(facts.get(f"min_{stream}_delay_bits", _fact(facts, "min_delay_bits")))
+    high = float(facts.get(f"max_{stream}_delay_bits", _fact(facts, "max_delay_bits")))
+    if high - low >= PRBS7_PERIOD:
+        raise MeasureError(f"{stream} delay window {low:g} to {high:g} bits spans a PRBS7 period "
+                           f"or more, so its alignment cannot be unique")
+    return low, high
+
+
+def data_columns(columns):
+    """Names of data0..data31; a prefix such as 'v(data' is closed after the index."""
+    prefix = _fact(columns, "data_prefix")
+    close = ")" if prefix.count("(") > prefix.count(")") else ""
+    return [f"{prefix}{position}{close}" for position in range(WORD_BITS)]
+
+
+def measure_lane(waves, facts):
+    ui = float(_fact(facts, "ui"))
+    vdd = float(_fact(facts, "vdd"))
+    bit_rate = float(_fact(facts, "bit_rate"))
+    t_prbs = float(_fact(facts, "t_prbs_start"))
+    t_valid = float(_fact(facts, "t_words_valid"))
+    sent_text = str(facts["sent"] if "sent" in facts else _fact(facts, "sent_bits")).strip()
+    if not sent_text or set(sent_text) - {"0", "1"}:
+        raise MeasureError("sent bits must be a string of 0 and 1")
+    sent = np.array([int(char) for char in sent_text], dtype=np.int8)
+    word_window = delay_window(facts, "word")
+    slicer_window = delay_window(facts, "slicer")
+    columns = _fact(facts, "columns")
+    name = {key: _fact(columns, key) for key in COLUMN_KEYS}
+    time = waves["time"]
+
+    # words against sent bits
+    word_edges, word_bits = decode_words(waves, name["wclk"], data_columns(columns), vdd, t_valid)
+    if len(word_edges) == 0:
+        raise MeasureError(f"no wclk rising edge after t_words_valid = {t_valid:.6g} s")
+    word_offsets = offset_window(word_edges[0] - (WORD_BITS - 1) * ui, t_prbs, ui, *word_window)
+    words = align(word_bits.ravel(), sent, word_offsets)
+    if words.bits_compared == 0:
+        raise MeasureError("no whole word could be compared with the sent bits")
+    compared = words.sent_index
+
+    # slicer decisions against sent bits
+    even = slicer_samples(time, waves[name["ck_even"]], waves[name["sum_even_p"]],
+                          waves[name["sum_even_n"]], waves[name["q_even"]], vdd, half=0)
+    odd = slicer_samples(time, waves[name["ck_odd"]], waves[name["sum_odd_p"]],
+                         waves[name["sum_odd_n"]], waves[name["q_odd"]], vdd, half=1)
+    merged = merge_halves(even, odd)
+    slicer_offsets = offset_window(merged.instants[0], t_prbs, ui, *slicer_window)
+    slicers = align(merged.decisions, sent, slicer_offsets, word=1)
+    sample_sent_index = np.arange(len(merged.instants)) + slicers.offset
+    chosen = np.isin(sample_sent_index, compared)
+    if np.count_nonzero(chosen) != len(compared):
+        raise MeasureError(f"slicer samples cover {np.count_nonzero(chosen)} of "
+                           f"{len(compared)} compared bits")
+    check_spacing(merged.instants[chosen], ui)
+    chosen_sent = sent[sample_sent_index[chosen]]
+    slicer_errors = int(np.count_nonzero(merged.decisions[chosen] != chosen_sent))
+
+    # eye per half
+    heights, centres, opened, sweeps = {}, {}, {}, {}
+    for half, label, positive, negative in ((0, "even", "sum_even_p", "sum_even_n"),
+                                            (1, "odd", "sum_odd_p", "sum_odd_n")):
+        mine = chosen & (merged.half == half)
+        bits = sent[sample_sent_index[mine]]
+        heights[label] = eye_height(merged.inputs[mine], bits)
+        difference = waves[name[positive]] - waves[name[negative]]
+        centre, is_open, _, _ = eye_centre(time, difference, merged.instants[mine], bits, ui)
+        centres[label], opened[label] = centre, is_open
+        sweeps[label] = (difference, merged.instants[mine], bits, centre)
+
+    # energy and pad
+    window = merged.instants[chosen]
+    current = float(facts.get("current_sign", 1)) * (waves[name["i_vdd"]] + waves[name["i_ref"]])
+    energy = energy_per_bit(time, current, vdd, bit_rate, window[0], window[-1])
+    if energy <= 0:
+        raise MeasureError(f"supply current averages {energy * bit_rate / vdd:.4g} A, not positive; "
+                           f"check the sign of {name['i_vdd']} and {name['i_ref']} (current_sign)")
+    if "t_pad_end" in facts:
+        t_pad_end = float(facts["t_pad_end"])
+    elif "channel_delay" in facts:
+        t_pad_end = t_prbs + (compared[-1] + 1) * ui + float(facts["channel_delay"])
+    else:
+        raise MeasureError("facts file needs t_pad_end or channel_delay for the pad mean")
+    pad = pad_mean(time, waves[name["padp"]], waves[name["padn"]], ui, t_pad_end)
+
+    figures = {
+        "bit_errors": words.bit_errors,
+        "bits_compared": words.bits_compared,
+        "words_compared": words.words_compared,
+        "eye_height_mv": worse_half(heights["even"], heights["odd"]) * 1e3,
+        "eye_height_even_mv": heights["even"] * 1e3,
+        "eye_height_odd_mv": heights["odd"] * 1e3,
+        "eye_centre_even_ps": centres["even"] * 1e12,
+        "eye_centre_odd_ps": centres["odd"] * 1e12,
+        "energy_pj_per_bit": energy * 1e12,
+        "pad_mean_mv": pad * 1e3,
+        "slicer_bit_errors": slicer_errors,
+        "alignment_offset_bits": words.offset,
+        "slicer_alignment_offset_bits": slicers.offset,
+        "eye_centre_even_open": int(opened["even"]),
+        "eye_centre_odd_open": int(opened["odd"]),
+    }
+    return figures, {"time": time, "ui": ui, "sweeps": sweeps}
+
+
+def format_figure(value):
+    if isinstance(value, (int, np.integer)):
+        return str(int(value))
+    return f"{value:.4f}"
+
+
+def write_eye_png(path, details):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time, ui = details["time"], details["ui"]
+    phases = np.linspace(-ui / 2, ui / 2, 73)
+    figure, axes = plt.subplots(1, 2, figsize=(6, 4), dpi=100, sharey=True)
+    for axis, label in zip(axes, ("even", "odd")):
+        difference, instants, bits, centre = details["sweeps"][label]
+        for instant, bit in zip(instants, bits):
+            trace = sample(time, difference, instant + phases) * 1e3
+            axis.plot(phases * 1e12, trace, color="tab:red" if bit else "tab:blue",
+                      linewidth=0.4, alpha=0.5)
+        axis.axvline(0, color="black", linewidth=0.6)
+        axis.axvline(centre * 1e12, color="black", linewidth=0.6, linestyle="--")
+        axis.set_title(f"{label} half")
+        axis.set_xlabel("offset from sampling instant (ps)")
+    axes[0].set_ylabel("slicer input (mV)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+FACTS_HELP = """facts file keys:
+  ui, vdd, bit_rate, t_prbs_start, t_words_valid   numbers (s, V, bit/s)
+  sent (or sent_bits)        bits from the driver's start, as a string of 0 and 1
+  min_delay_bits, max_delay_bits
+                             delay window in UI from a bit's start at the driver
+                             to its decision (slicer clock edge, or the wclk edge
+                             that captures the word's last bit), narrower than
+                             one PRBS7 period
+  min_word_delay_bits, max_word_delay_bits, min_slicer_delay_bits,
+  max_slicer_delay_bits      optional windows of one stream
+  t_pad_end or channel_delay end of the pad window, or the flight time to the pad
+  current_sign               optional, -1 for source branch currents
+  columns                    padp padn sum_even_p sum_even_n sum_odd_p sum_odd_n
+                             ck_even ck_odd q_even q_odd wclk data_prefix i_vdd i_ref
+"""
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lane figures from an ngspice wrdata file.",
+                                     epilog=FACTS_HELP,
+                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("wrdata")
+    parser.add_argument("facts")
+    parser.add_argument("--eye-png", metavar="PATH")
+    arguments = parser.parse_args(argv)
+
+    try:
+        try:
+            with open(arguments.facts) as handle:
+                facts = json.load(handle)
+        except OSError as error:
+            raise MeasureError(f"cannot read facts file {arguments.facts}: {error.strerror}") from None
+        except json.JSONDecodeError as error:
+            raise MeasureError(f"facts file {arguments.facts} is not valid JSON: {error}") from None
+        columns = _fact(facts, "columns")
+        names = [_fact(columns, key) for key in COLUMN_KEYS]
+        names += data_columns(columns)
+        waves = read_wrdata(arguments.wrdata, names)
+        figures, details = measure_lane(waves, facts)
+        if arguments.eye_png:
+            write_eye_png(arguments.eye_png, details)
+    except MeasureError as error:
+        print(f"lane_measure: error: {error}", file=sys.stderr)
+        return 2
+
+    for key, value in figures.items():
+        print(f"{key} = {format_figure(value)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+* bias: the bench's 50 uA reference mirrored into 20 uA for every block
+.subckt bias iref ibias_term ibias_ctle ibias_vga ibias_vgadac ibias_sume ibias_sumo ibias_tap1 ibias_tap2 ibias_refde ibias_refee ibias_refdo ibias_refeo vdd vss
+
+* reference diode, 5 uA per fin
+Nref iref iref vss vss nmos_lvt l=20n nfin=10
+* 50 uA into the pmos diode
+Nmir pg iref vss vss nmos_lvt l=20n nfin=10
+* pmos diode, 5 uA per fin
+Npd pg pg vdd vdd pmos_lvt l=20n nfin=10
+
+* 20 uA to term
+No_term ibias_term pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to ctle
+No_ctle ibias_ctle pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to vga
+No_vga ibias_vga pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to vgadac
+No_vgadac ibias_vgadac pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to sume
+No_sume ibias_sume pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to sumo
+No_sumo ibias_sumo pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to tap1
+No_tap1 ibias_tap1 pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to tap2
+No_tap2 ibias_tap2 pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to refde
+No_refde ibias_refde pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to refee
+No_refee ibias_refee pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to refdo
+No_refdo ibias_refdo pg vdd vdd pmos_lvt l=20n nfin=4
+* 20 uA to refeo
+No_refeo ibias_refeo pg vdd vdd pmos_lvt l=20n nfin=4
+
+Cw_iref iref vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_pg pg vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_term ibias_term vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_ctle ibias_ctle vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_vga ibias_vga vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_vgadac ibias_vgadac vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_sume ibias_sume vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_sumo ibias_sumo vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_tap1 ibias_tap1 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_tap2 ibias_tap2 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_refde ibias_refde vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_refee ibias_refee vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_refdo ibias_refdo vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias_refeo ibias_refeo vss {wire_ff*1f*wire_scale*cap_scale}
+.ends bias

@@ -1,0 +1,8 @@
+* dfe_half: summer, data and error slicers with their thresholds
+.subckt dfe_half inp inn d1p d1n ih1p ih1n ih2p ih2n clk refd0 refd1 refd2 refd3 refd4 refd5 refd6 refd7 refe0 refe1 refe2 refe3 refe4 refe5 refe6 refe7 ib_sum ib_refd ib_refe q qb e eb sump sumn vdd vss
+Xsum inp inn d1p d1n q qb ih1p ih1n ih2p ih2n sump sumn ib_sum vdd vss dfe_summer
+Xrefd refd0 refd1 refd2 refd3 refd4 refd5 refd6 refd7 rdp rdn ib_refd vdd vss ref_dac
+Xrefe refe0 refe1 refe2 refe3 refe4 refe5 refe6 refe7 rep ren ib_refe vdd vss ref_dac
+Xdata sump sumn rdp rdn clk q qb vdd vss slicer
+Xerr sump sumn rep ren clk e eb vdd vss slicer
+.ends dfe_half

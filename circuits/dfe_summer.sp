@@ -1,0 +1,34 @@
+* dfe_summer: current-mode summer, main pair and two signed taps on shared loads
+.subckt dfe_summer inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss
+
+* bias diode, 5 uA per fin as in the ctle
+Nbias ibias ibias vss vss nmos_lvt l=20n nfin=4
+* 1.0 mA main tail
+Ntail src ibias vss vss nmos_lvt l=20n nfin=200
+
+* main pair, 5 uA per fin for gm near 1/rl
+Nmp outn inp src vss nmos_lvt l=20n nfin=100
+Nmn outp inn src vss nmos_lvt l=20n nfin=100
+
+* h1: the ip tail subtracts the last decision, the in tail adds it
+* 24 fins leave the tap tail 0.25 V at 0.3 mA with the gate at the rail
+Nh1pa outp d1p ih1p vss nmos_lvt l=20n nfin=24
+Nh1pb outn d1n ih1p vss nmos_lvt l=20n nfin=24
+Nh1na outn d1p ih1n vss nmos_lvt l=20n nfin=24
+Nh1nb outp d1n ih1n vss nmos_lvt l=20n nfin=24
+
+* h2, the same range as h1
+Nh2pa outp d2p ih2p vss nmos_lvt l=20n nfin=24
+Nh2pb outn d2n ih2p vss nmos_lvt l=20n nfin=24
+Nh2na outn d2p ih2n vss nmos_lvt l=20n nfin=24
+Nh2nb outp d2n ih2n vss nmos_lvt l=20n nfin=24
+
+* loads: 200 ohm for unity main gain and 0.55 V common mode at mid tap codes
+Rlp vdd outp {200*res_scale}
+Rln vdd outn {200*res_scale}
+
+Cw_outp outp vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_outn outn vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_src src vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_ibias ibias vss {wire_ff*1f*wire_scale*cap_scale}
+.ends dfe_summer

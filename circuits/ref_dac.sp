@@ -1,0 +1,126 @@
+.subckt ref_dac code0 code1 code2 code3 code4 code5 code6 code7 refp refn ibias vdd vss
+
+* bias
+* 200 fins, two high: 0.1 uA a fin, so a one-fin cell is one lsb
+Nbiasup ibias ibias bstack vss nmos_lvt l=20n nfin=200
+Nbias bstack ibias vss vss nmos_lvt l=20n nfin=200
+
+* code inverters
+* 1 fin: static levels only
+Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1
+Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1
+Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1
+Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1
+Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1
+Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn5 codeb5 code5 vss vss nmos_lvt l=20n nfin=1
+Ninvp5 codeb5 code5 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn6 codeb6 code6 vss vss nmos_lvt l=20n nfin=1
+Ninvp6 codeb6 code6 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn7 codeb7 code7 vss vss nmos_lvt l=20n nfin=1
+Ninvp7 codeb7 code7 vdd vdd pmos_lvt l=20n nfin=1
+
+* current cells
+* every cell is two devices high, as the bias is, to keep its current flat against its drain voltage
+* 1 fin: weight of bit 0
+Ncellup0 s0 ibias c0 vss nmos_lvt l=20n nfin=1
+Ncell0 c0 ibias vss vss nmos_lvt l=20n nfin=1
+* 2 fins: weight of bit 1
+Ncellup1 s1 ibias c1 vss nmos_lvt l=20n nfin=2
+Ncell1 c1 ibias vss vss nmos_lvt l=20n nfin=2
+* 4 fins: weight of bit 2
+Ncellup2 s2 ibias c2 vss nmos_lvt l=20n nfin=4
+Ncell2 c2 ibias vss vss nmos_lvt l=20n nfin=4
+* 8 fins: weight of bit 3
+Ncellup3 s3 ibias c3 vss nmos_lvt l=20n nfin=8
+Ncell3 c3 ibias vss vss nmos_lvt l=20n nfin=8
+* 16 fins: weight of bit 4
+Ncellup4 s4 ibias c4 vss nmos_lvt l=20n nfin=16
+Ncell4 c4 ibias vss vss nmos_lvt l=20n nfin=16
+* 32 fins: weight of bit 5
+Ncellup5 s5 ibias c5 vss nmos_lvt l=20n nfin=32
+Ncell5 c5 ibias vss vss nmos_lvt l=20n nfin=32
+* 64 fins: weight of bit 6
+Ncellup6 s6 ibias c6 vss nmos_lvt l=20n nfin=64
+Ncell6 c6 ibias vss vss nmos_lvt l=20n nfin=64
+* 128 fins: weight of bit 7
+Ncellup7 s7 ibias c7 vss nmos_lvt l=20n nfin=128
+Ncell7 c7 ibias vss vss nmos_lvt l=20n nfin=128
+* 1 fin: one unit always on refp cancels the half-lsb offset of offset binary
+Ncellupfixed refp ibias cfixed vss nmos_lvt l=20n nfin=1
+Ncellfixed cfixed ibias vss vss nmos_lvt l=20n nfin=1
+
+* steering
+* both gates of a pair swing rail to rail
+* a hold gate at a fixed mid level leaked into the low output at ss and bent the ends by 3.5 lsb
+* bit 7 steers the other way, which turns the two's complement code into offset binary
+* 1 fin: switch for bit 0, size not critical in weak inversion
+Nsteer0 refn code0 s0 vss nmos_lvt l=20n nfin=1
+Nhold0 refp codeb0 s0 vss nmos_lvt l=20n nfin=1
+* 1 fin: switch for bit 1, size not critical in weak inversion
+Nsteer1 refn code1 s1 vss nmos_lvt l=20n nfin=1
+Nhold1 refp codeb1 s1 vss nmos_lvt l=20n nfin=1
+* 1 fin: switch for bit 2, size not critical in weak inversion
+Nsteer2 refn code2 s2 vss nmos_lvt l=20n nfin=1
+Nhold2 refp codeb2 s2 vss nmos_lvt l=20n nfin=1
+* 2 fins: switch for bit 3, size not critical in weak inversion
+Nsteer3 refn code3 s3 vss nmos_lvt l=20n nfin=2
+Nhold3 refp codeb3 s3 vss nmos_lvt l=20n nfin=2
+* 4 fins: switch for bit 4, size not critical in weak inversion
+Nsteer4 refn code4 s4 vss nmos_lvt l=20n nfin=4
+Nhold4 refp codeb4 s4 vss nmos_lvt l=20n nfin=4
+* 8 fins: switch for bit 5, size not critical in weak inversion
+Nsteer5 refn code5 s5 vss nmos_lvt l=20n nfin=8
+Nhold5 refp codeb5 s5 vss nmos_lvt l=20n nfin=8
+* 16 fins: switch for bit 6, size not critical in weak inversion
+Nsteer6 refn code6 s6 vss nmos_lvt l=20n nfin=16
+Nhold6 refp codeb6 s6 vss nmos_lvt l=20n nfin=16
+* 32 fins: switch for bit 7, size not critical in weak inversion
+Nsteer7 refp code7 s7 vss nmos_lvt l=20n nfin=32
+Nhold7 refn codeb7 s7 vss nmos_lvt l=20n nfin=32
+
+* loads
+Rcommon vdd top {1k*res_scale}
+Rrefp top refp {9.35k*res_scale}
+Rrefn top refn {9.35k*res_scale}
+* 20 fF: holds refp and refn against kickback from the ref pair
+Crefp refp vss {20f*cap_scale}
+Crefn refn vss {20f*cap_scale}
+
+* wire loads
+Cw_ibias ibias vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_bstack bstack vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_top top vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_refp refp vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_refn refn vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb0 codeb0 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb1 codeb1 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb2 codeb2 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb3 codeb3 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb4 codeb4 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb5 codeb5 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb6 codeb6 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_codeb7 codeb7 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s0 s0 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s1 s1 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s2 s2 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s3 s3 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s4 s4 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s5 s5 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s6 s6 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_s7 s7 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c0 c0 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c1 c1 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c2 c2 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c3 c3 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c4 c4 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c5 c5 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c6 c6 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c7 c7 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_cfixed cfixed vss {wire_ff*1f*wire_scale*cap_scale}
+
+.ends ref_dac

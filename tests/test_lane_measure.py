@@ -1,0 +1,480 @@
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import lane_measure as lm  # noqa: E402
+
+UI = 1 / 14e9
+VDD = 0.7
+
+
+def jittered_grid(t_stop, step, seed=1):
+    generator = np.random.default_rng(seed)
+    count = int(t_stop / step)
+    grid = np.arange(count + 1) * step
+    grid[1:-1] += generator.uniform(-0.3, 0.3, count - 1) * step
+    return grid
+
+
+def write_wrdata(path, time, columns, newline_at_end=True):
+    names = ["time"] + list(columns)
+    table = np.column_stack([time] + [columns[name] for name in columns])
+    lines = [" ".join(f"{name:<16}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in table]
+    path.write_text("\n".join(lines) + ("\n" if newline_at_end else ""))
+
+
+# prbs7
+
+def test_prbs7_period_and_balance():
+    bits = lm.prbs7(3 * 127)
+    assert bits[:127] == bits[127:254] == bits[254:]
+    assert sum(bits[:127]) == 64
+    assert "1111111" in "".join(map(str, bits[:134]))
+    assert "11111111" not in "".join(map(str, bits))
+
+
+def test_prbs7_known_start_and_recurrence():
+    bits = lm.prbs7(200)
+    assert "".join(map(str, bits[:21])) == "000000100000110000101"
+    assert all(bits[n] == bits[n - 6] ^ bits[n - 7] for n in range(7, 200))
+
+
+def test_prbs7_zero_seed_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.prbs7(10, seed=0)
+
+
+# driver waveform
+
+def test_pwl_levels_and_edges():
+    bits = [1, 0, 0, 1, 1, 0]
+    ui, start, edge = 100e-12, 1e-9, 20e-12
+    points = lm.pwl_points(bits, ui, start, edge, 0.4, -0.4, 0.0)
+    times, values = np.array(points).T
+    assert np.all(np.diff(times) > 0)
+
+    middles = start + (np.arange(len(bits)) + 0.5) * ui
+    assert np.allclose(np.interp(middles, times, values), [0.4, -0.4, -0.4, 0.4, 0.4, -0.4])
+    assert np.interp(start - 1e-12, times, values) == 0.0
+
+    # 1 -> 0 edge of the second bit, from 100 % to 0 % in exactly `edge`
+    boundary = start + ui
+    assert np.interp(boundary, times, values) == pytest.approx(0.4)
+    assert np.interp(boundary + edge, times, values) == pytest.approx(-0.4)
+    assert np.interp(boundary + edge / 2, times, values) == pytest.approx(0.0, abs=1e-12)
+    assert lm.crossings(times, values, 0.0, "falling")[0] == pytest.approx(boundary + edge / 2, abs=1e-18)
+
+
+def test_pwl_source_round_trip():
+    points = lm.pwl_points([0, 1, 1, 0], UI, 2e-10, 2e-11, 0.35, -0.35, 0.0)
+    text = lm.pwl_source("Vdrvp", "inp", "0", points)
+    assert text.startswith("Vdrvp inp 0 PWL(\n")
+    numbers = " ".join(line[1:] for line in text.splitlines()[1:-1]).split()
+    assert np.allclose(np.array(numbers, dtype=float).reshape(-1, 2), points, rtol=1e-9)
+
+
+def test_pwl_edge_longer_than_ui_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.pwl_points([1, 0], 50e-12, 0.0, 60e-12, 1.0, 0.0, 0.5)
+
+
+# wrdata reader
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "run.txt"
+    time = np.array([0.0, 1e-12, 3e-12, 7e-12])
+    write_wrdata(path, time, {"v(padp)": time * 2, "i(vvdd)": -time})
+    waves = lm.read_wrdata(path, ["padp", "i(vvdd)"])
+    assert np.allclose(waves["time"], time)
+    assert np.allclose(waves["padp"], time * 2)
+    assert np.allclose(waves["i(vvdd)"], -time)
+
+
+def test_read_wrdata_missing_file(tmp_path):
+    with pytest.raises(lm.MeasureError, match="cannot read"):
+        lm.read_wrdata(tmp_path / "absent.txt")
+
+
+def test_read_wrdata_missing_column(tmp_path):
+    path = tmp_path / "run.txt"
+    write_wrdata(path, np.array([0.0, 1e-12]), {"v(a)": np.zeros(2)})
+    with pytest.raises(lm.MeasureError, match="missing column.*wclk"):
+        lm.read_wrdata(path, ["a", "wclk"])
+
+
+def test_read_wrdata_non_numeric_line(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 0\n1e-12 oops\n2e-12 0.1\n")
+    with pytest.raises(lm.MeasureError, match="line 3.*oops"):
+        lm.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_truncated_last_line(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a) v(b)\n0 0 0\n1e-12 0.1 0.2\n2e-12 0.1")
+    with pytest.raises(lm.MeasureError, match="truncated"):
+        lm.read_wrdata(path, ["a"])
+    path.write_text("time v(a) v(b)\n0 0 0\n1e-12 0.1 0.2\n2e-12 0.1 0.2")
+    with pytest.raises(lm.MeasureError, match="truncated"):
+        lm.read_wrdata(path, ["a"])
+    path.write_text("time v(a) v(b)\n0 0 0\n1e-12 0.1 0.2\n2e-12 0.1\n")
+    with pytest.raises(lm.MeasureError, match="line 4.*truncated"):
+        lm.read_wrdata(path, ["a"])
+
+
+def test_read_wrdata_without_header(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 0\n1e-12 0.1\n")
+    with pytest.raises(lm.MeasureError, match="header"):
+        lm.read_wrdata(path)
+
+
+# crossings and sampling
+
+def test_crossings_distinguish_edges_on_uneven_grid():
+    # period 100 ps, rising edge 10 to 30 ps, falling edge 60 to 100 ps
+    corners = []
+    for period in range(5):
+        base = period * 100e-12
+        corners += [(base, 0.0), (base + 10e-12, 0.0), (base + 30e-12, VDD), (base + 60e-12, VDD)]
+    corner_time, corner_value = np.array(corners).T
+    time = np.union1d(jittered_grid(500e-12, 3e-12), corner_time)
+    values = np.interp(time, corner_time, corner_value)
+
+    rising = lm.crossings(time, values, VDD / 2, "rising")
+    falling = lm.crossings(time, values, VDD / 2, "falling")
+    assert np.allclose(rising, np.arange(5) * 100e-12 + 20e-12, rtol=0, atol=1e-18)
+    assert np.allclose(falling, np.arange(4) * 100e-12 + 80e-12, rtol=0, atol=1e-18)
+
+
+def test_sample_interpolates_and_rejects_outside():
+    time = jittered_grid(100e-12, 7e-12)
+    values = 3.0 * time / 1e-12 - 5.0
+    assert np.allclose(lm.sample(time, values, [12.5e-12, 50e-12]), [32.5, 145.0])
+    with pytest.raises(lm.MeasureError):
+        lm.sample(time, values, [120e-12])
+
+
+# word decode
+
+def test_decode_words_reads_rising_edges_after_valid_time():
+    period = 32 * UI
+    words = [0x00000001, 0x80000000, 0x12345678, 0xFFFF0000]
+    time = jittered_grid(5 * period, 2e-12)
+    phase = np.mod(time, period)
+    wclk = np.where(phase < period / 2, 0.0, VDD)
+    waves = {"time": time, "wclk": wclk}
+
+    # word k is on the bus from the falling edge at k*period to the next one
+    index = np.clip(np.floor(time / period).astype(int), 0, len(words) - 1)
+    for position in range(32):
+        waves[f"data{position}"] = np.array([(words[k] >> position) & 1 for k in index]) * VDD
+
+    edges, bits = lm.decode_words(waves, "wclk", "data", VDD, t_valid=0.0)
+    assert np.allclose(edges[:4], (np.arange(4) + 0.5) * period, atol=2e-12)
+    assert lm.word_values(bits[:4]) == words
+    assert bits[1, 31] == 1 and bits[1, 0] == 0
+
+    edges, bits = lm.decode_words(waves, "wclk", "data", VDD, t_valid=period)
+    assert lm.word_values(bits[:3]) == words[1:]
+
+
+# alignment
+
+def test_align_finds_delay_and_counts_one_error():
+    sent = np.array(lm.prbs7(450))
+    received = sent[40:40 + 12 * 32].copy()
+    received[77] ^= 1
+    result = lm.align(received, sent, range(20, 60))
+    assert result.offset == 40
+    assert result.bit_errors == 1
+    assert result.error_index.tolist() == [117]
+    assert result.bits_compared == 12 * 32
+    assert result.sent_index[0] == 40
+
+
+def test_align_compares_whole_words_only():
+    sent = np.array(lm.prbs7(300))
+    received = np.concatenate([sent[50:300], np.zeros(6, dtype=int)])
+    result = lm.align(received[:256], sent, range(45, 56))
+    assert result.words_compared == 7
+    assert result.bits_compared == 224
+    assert result.bit_errors == 0
+    assert result.sent_index[-1] == 50 + 223
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_align_constant_stream_never_passes(level):
+    sent = np.array(lm.prbs7(450))
+    received = np.full(10 * 32, level)
+    result = lm.align(received, sent, range(30, 31))
+    assert result.bit_errors > 0.4 * result.bits_compared
+    try:
+        result = lm.align(received, sent, range(10, 60))
+    except lm.AlignmentError:
+        return
+    assert result.bit_errors > 0.4 * result.bits_compared
+
+
+def test_align_tie_is_an_error():
+    sent = np.array(lm.prbs7(800))
+    received = sent[140:140 + 8 * 32]
+    with pytest.raises(lm.AlignmentError, match="ambiguous"):
+        lm.align(received, sent, range(0, 150))
+
+
+def test_offset_window_from_delay():
+    # first word captured 100 UI after the start, its last bit 31 UI into the word
+    window = lm.offset_window(1e-9 + 100 * UI - 31 * UI, 1e-9, UI, 40, 50)
+    assert (window.start, window.stop) == (19, 30)
+
+
+# eye
+
+def test_eye_height_known_and_swapped():
+    inputs = [0.050, -0.040, 0.060, -0.045, 0.055]
+    bits = [1, 0, 1, 0, 1]
+    assert lm.eye_height(inputs, bits) == pytest.approx(0.090)
+    assert lm.eye_height(inputs, [1 - bit for bit in bits]) == pytest.approx(-0.105)
+
+
+def test_missing_slicer_edge_fails():
+    instants = np.array([0, 1, 2, 4, 5]) * UI
+    with pytest.raises(lm.MeasureError, match="missing or doubled"):
+        lm.check_spacing(instants, UI)
+    lm.check_spacing(instants[:3], UI)
+
+
+def test_eye_height_needs_ones_and_zeros():
+    with pytest.raises(lm.MeasureError):
+        lm.eye_height([0.05, 0.06], [1, 1])
+
+
+def test_worse_half_in_both_orders():
+    assert lm.worse_half(0.030, 0.050) == 0.030
+    assert lm.worse_half(0.050, 0.030) == 0.030
+
+
+def trapezoid_eye(time, bits, first_centre, amplitude, offset=0.0, flat=10e-12):
+    """Per bit +-amplitude within `flat` of its centre, zero at 20 ps, wrong sign beyond."""
+    position = (time - first_centre) / UI
+    index = np.clip(np.round(position).astype(int), 0, len(bits) - 1)
+    distance = np.abs(time - (first_centre + index * UI))
+    shape = np.clip((20e-12 - distance) / (20e-12 - flat), -1.0, 1.0)
+    return (2 * np.asarray(bits)[index] - 1) * (amplitude * shape - offset)
+
+
+@pytest.mark.parametrize("shift", [5.5e-12, -7.5e-12])
+def test_eye_centre_sign_and_value(shift):
+    bits = lm.prbs7(60)
+    first_centre = 200e-12
+    time = jittered_grid(first_centre + 62 * UI, 1e-12)
+    difference = trapezoid_eye(time, bits, first_centre, 0.05)
+    instants = first_centre + np.arange(2, 58) * UI - shift
+    centre, is_open, deltas, heights = lm.eye_centre(time, difference, instants, bits[2:58], UI)
+    assert is_open
+    assert centre == pytest.approx(shift, abs=1e-15)
+    assert heights[np.argmin(np.abs(deltas))] == pytest.approx(0.10)
+
+
+def test_eye_centre_closed_reports_largest():
+    bits = lm.prbs7(60)
+    first_centre = 200e-12
+    centres = first_centre + np.arange(60) * UI
+    time = np.union1d(jittered_grid(first_centre + 62 * UI, 1e-12), centres)
+    difference = trapezoid_eye(time, bits, first_centre, 0.05, offset=0.075, flat=0.0)
+    instants = first_centre + np.arange(2, 58) * UI - 6e-12
+    centre, is_open, deltas, heights = lm.eye_centre(time, difference, instants, bits[2:58], UI)
+    assert not is_open
+    assert centre == pytest.approx(6e-12, abs=1e-15)
+    assert heights.max() == pytest.approx(-0.05)
+
+
+# energy and pad
+
+def test_energy_of_constant_current():
+    time = jittered_grid(2e-9, 5e-12)
+    current = np.full_like(time, 2e-3)
+    energy = lm.energy_per_bit(time, current, VDD, 14e9, 0.3e-9, 1.7e-9)
+    assert energy * 1e12 == pytest.approx(0.1, rel=1e-9)
+
+
+def test_energy_ignores_current_outside_window():
+    time = jittered_grid(2e-9, 5e-12)
+    current = np.full_like(time, 2e-3)
+    current[time < 0.45e-9] = 50e-3
+    current[time > 1.55e-9] = 50e-3
+    energy = lm.energy_per_bit(time, current, VDD, 14e9, 0.5e-9, 1.5e-9)
+    assert energy * 1e12 == pytest.approx(0.1, rel=1e-9)
+    assert lm.energy_per_bit(time, current, VDD, 14e9, 0.1e-9, 1.5e-9) > 3 * energy
+
+
+def test_pad_mean_window_and_sign():
+    t_end = 200 * UI
+    time = np.union1d(jittered_grid(250 * UI, 3e-12), [t_end - 127 * UI, t_end])
+    padp = np.where((time >= t_end - 127 * UI) & (time <= t_end), 0.302, 0.330)
+    padn = np.full_like(time, 0.300)
+    assert lm.pad_mean(time, padp, padn, UI, t_end) == pytest.approx(0.002, rel=1e-9)
+    assert lm.pad_mean(time, padn, padp, UI, t_end) == pytest.approx(-0.002, rel=1e-9)
+
+
+# command line
+
+def build_lane_file(path, sent, word_offset, flipped_bit):
+    """Synthetic lane record with known slicer and word delays."""
+    t_prbs = 200e-12
+    slicer_delay = 35
+    word_delay = 70
+    amplitude = {"even": 0.060, "odd": 0.040}
+    centre_shift = 5.5e-12
+
+    first_edge = t_prbs + (word_offset + 31 + word_delay) * UI
+    t_stop = first_edge + 9 * 32 * UI
+    time = jittered_grid(t_stop, 2.5e-12, seed=7)
+    columns = {}
+
+    # slicer clocks: bit n is decided at t_prbs + (n + slicer_delay) UI
+    def clock(first):
+        corners = []
+        edge = first
+        while edge - 2 * UI > 0:
+            edge -= 2 * UI
+        while edge < t_stop + 2 * UI:
+            corners += [(edge - 5e-12, 0.0), (edge + 5e-12, VDD),
+                        (edge + UI - 5e-12, VDD), (edge + UI + 5e-12, 0.0)]
+            edge += 2 * UI
+        corner_time, corner_value = np.array(corners).T
+        return np.interp(time, corner_time, corner_value), np.array(corners[::4])[:, 0] + 5e-12
+
+    decision_instant = t_prbs + slicer_delay * UI
+    columns["v(ck0)"], even_edges = clock(decision_instant)
+    columns["v(ck180)"], odd_edges = clock(decision_instant + UI)
+
+    # summer outputs, eye centred a little after each sampling instant
+    full = np.concatenate([np.zeros(slicer_delay + 5, dtype=int), sent, np.zeros(40, dtype=int)])
+    first_centre = decision_instant + centre_shift - (slicer_delay + 5) * UI
+    for label, node in (("even", "sume"), ("odd", "sumo")):
+        difference = trapezoid_eye(time, full, first_centre, amplitude[label])
+        columns[f"v({node}p)"] = 0.55 + difference / 2
+        columns[f"v({node}n)"] = 0.55 - difference / 2
+
+    # slicer outputs settle 35 ps after their own edge
+    for label, edges in (("ck0", even_edges), ("ck180", odd_edges)):
+        index = np.round((edges - t_prbs) / UI).astype(int) - slicer_delay
+        levels = np.where((index >= 0) & (index < len(sent)), sent[np.clip(index, 0, len(sent) - 1)], 0)
+        corner_time = np.concatenate([[0.0], np.repeat(edges + 35e-12, 2) + np.tile([0, 3e-12], len(edges))])
+        corner_value = np.concatenate([[0.0], np.column_stack([np.r_[0, levels[:-1]], levels]).ravel()])
+        order = np.argsort(corner_time, kind="stable")
+        columns[f"v(q_{label})"] = np.interp(time, corner_time[order], corner_value[order] * VDD)
+
+    # deserializer words, one garbage word before t_words_valid
+    period = 32 * UI
+    word_edges = first_edge + np.arange(-1, 9) * period
+    wclk = np.where(np.mod(time - first_edge, period) < period / 2, VDD, 0.0)
+    columns["v(wclk)"] = wclk
+    stream = np.concatenate([np.ones(32, dtype=int), sent[word_offset:], np.zeros(400, dtype=int)])
+    stream[32 + flipped_bit] ^= 1
+    word_of_time = np.floor((time - first_edge + period / 2) / period).astype(int) + 1
+    word_of_time = np.clip(word_of_time, 0, len(word_edges) - 1)
+    for position in range(32):
+        columns[f"v(data{position})"] = stream[word_of_time * 32 + position] * VDD
+
+    # supply, reference and pads
+    columns["i(vmeas)"] = np.full_like(time, 10e-3)
+    columns["i(vref)"] = np.full_like(time, 20e-6)
+    columns["v(padp)"] = np.full_like(time, 0.552)
+    columns["v(padn)"] = np.full_like(time, 0.550)
+    write_wrdata(path, time, columns)
+    return t_prbs, first_edge - 0.5 * period
+
+
+def lane_facts(sent, t_prbs, t_valid):
+    return {
+        "ui": UI, "vdd": VDD, "bit_rate": 14e9, "t_prbs_start": t_prbs,
+        "sent": "".join(map(str, sent)), "t_words_valid": t_valid,
+        "min_delay_bits": 25, "max_delay_bits": 50,
+        "min_word_delay_bits": 40, "max_word_delay_bits": 120,
+        "t_pad_end": t_prbs + 300 * UI,
+        "columns": {
+            "padp": "padp", "padn": "padn",
+            "sum_even_p": "sumep", "sum_even_n": "sumen",
+            "sum_odd_p": "v(sumop)", "sum_odd_n": "v(sumon)",
+            "ck_even": "ck0", "ck_odd": "ck180", "q_even": "q_ck0", "q_odd": "q_ck180",
+            "wclk": "wclk", "data_prefix": "v(data", "i_vdd": "i(vmeas)", "i_ref": "i(vref)",
+        },
+    }
+
+
+def run_cli(arguments, capsys):
+    code = lm.main([str(argument) for argument in arguments])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        key, value = line.split(" = ")
+        figures[key] = float(value)
+    return code, figures, captured.err
+
+
+def test_cli_end_to_end(tmp_path, capsys):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    png = tmp_path / "eye.png"
+
+    code, figures, error = run_cli([wrdata, facts, "--eye-png", png], capsys)
+    assert code == 0, error
+    assert figures["bit_errors"] == 1
+    assert figures["bits_compared"] == 256
+    assert figures["words_compared"] == 8
+    assert figures["alignment_offset_bits"] == 13
+    assert figures["slicer_bit_errors"] == 0
+    assert figures["eye_height_even_mv"] == pytest.approx(120.0, abs=1e-3)
+    assert figures["eye_height_odd_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["eye_height_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["eye_centre_even_ps"] == pytest.approx(5.5, abs=0.01)
+    assert figures["eye_centre_odd_ps"] == pytest.approx(5.5, abs=0.01)
+    assert figures["energy_pj_per_bit"] == pytest.approx(10.02e-3 * VDD / 14e9 * 1e12, rel=1e-6)
+    assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=1e-6)
+    assert png.stat().st_size > 0
+
+
+def test_cli_window_of_a_prbs_period_fails(tmp_path, capsys):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = lane_facts(sent, t_prbs, t_valid)
+    facts["max_word_delay_bits"] = 200
+    path = tmp_path / "facts.json"
+    path.write_text(json.dumps(facts))
+    code, figures, error = run_cli([wrdata, path], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "cannot be unique" in error
+
+
+def test_cli_missing_column_fails(tmp_path, capsys):
+    wrdata = tmp_path / "lane.txt"
+    write_wrdata(wrdata, np.array([0.0, 1e-12]), {"v(padp)": np.zeros(2)})
+    facts = tmp_path / "facts.json"
+    sent = lm.prbs7(100)
+    facts.write_text(json.dumps(lane_facts(sent, 0.0, 0.0)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "missing column" in error
+
+
+def test_cli_unreadable_file_fails(tmp_path, capsys):
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(lm.prbs7(100), 0.0, 0.0)))
+    code, figures, error = run_cli([tmp_path / "absent.txt", facts], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "cannot read" in error

@@ -14,7 +14,34 @@ Hesvar is a 14 Gb/s NRZ receiver slice for the SerDes ports of a network-switch 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the transistor schematics (no layout is drawn yet), run by `benches/lane.py` (the `lane` bench) at each corner with the codes of `benches/codes.json`, 450 UI of PRBS7 simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly.
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 |
+| bits compared | 352 | 352 | 352 | at least 254 |
+| eye height at the slicer input, worse half (mV) | 177.2 | 178.4 | 86.5 | at least 40 at ss |
+| eye height, even and odd halves (mV) | 177.2, 178.4 | 179.2, 178.4 | 86.5, 86.8 | |
+| eye centre against the sampling instant, even and odd (ps) | 0, 0 | +1, +1 | -2, -2 | |
+| energy (pJ/bit) | 0.314 | 0.267 | 0.364 | at most 0.9 at tt |
+| mean pad voltage over a PRBS7 period (mV) | 2.9 | 3.2 | 2.6 | within 5 |
+| ngspice time of the lane (CPU s) | 1415 | 1430 | 1525 | |
+
+The lane costs about 3.2 CPU seconds a bit. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
+
+| block figure | value | run |
+|---|---|---|
+| VGA least -3 dB bandwidth over a 12.1 dB gain span | 48.1 GHz at tt, 45.2 GHz at ss | `vga_ac`, schematic, loaded by both summers |
+| return loss, 10 MHz to 7 GHz | 13.3 dB at tt, 10.7 dB at ss, 14.4 dB at ff | `return_loss`, schematic |
+| least CTLE tail voltage on a long run at the ripple trough | 160 mV at tt, 192 mV at ss, 131 mV at ff | `ctle_headroom`, schematic |
+| slicer clock to output at 20 mV | 22.9 ps at tt, 31.7 ps at ss | `benches/slicer_tb.sp`, schematic |
+| clock buffer delay, pins to ck0 | 28.2 ps at tt, 34.8 ps at ss | `benches/clock_buffer_tb.sp`, schematic |
+
+The eye at the slicer input at tt, sampled around each slicer's clock edge (from `make lane`):
+
+![tt eye](doc/eye_tt.png)
+
+The IBIS-AMI model, the logic and its flow are not built yet, so no figure here comes from a model. Every row that is still open is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -84,4 +111,4 @@ The blocks' own design benches stay in `benches/` as plain decks (`slicer_tb.sp`
 
 `doc/design_review.rst` keeps the findings of the plan's review with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI_TIME
+CI runs `.ci/run`, which installs the packages it uses, calls `make check` and prints `signoff/pending` whole. A whole CI run on 8 cores took CI_MINUTES minutes, most of it the six lane runs (three corners, with and without doubled wire loads) side by side.

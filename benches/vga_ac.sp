@@ -4,6 +4,7 @@ vga_ac: gain and bandwidth of the vga at every gain code
 .include ../circuits/vga.sp
 .include ../circuits/vga_dac.sp
 .include ../circuits/dfe_summer.sp
+.include ../circuits/ctle.sp
 
 vsup vdd 0 {vdd}
 ivga vdd ibv 20u
@@ -17,9 +18,11 @@ vg4 gain4 0 0
 vg5 gain5 0 0
 xdac gain0 gain1 gain2 gain3 gain4 gain5 vcp vcn ibd vdd 0 vga_dac
 
-* input from the ctle common mode
-vinp inp 0 dc 0.48 ac 0.5
-vinn inn 0 dc 0.48 ac -0.5
+* driven by the ctle at its lowest boost; gain is taken from the vga's own inputs
+ictle vdd ibc 20u
+vtp tp 0 dc 0.55 ac 0.5
+vtn tn 0 dc 0.55 ac -0.5
+xctle tp tn inp inn 0 0 0 ibc vdd 0 ctle
 xvga inp inn outp outn vcp vcn ibv vdd 0 vga
 
 * both summers load the vga, their taps idle
@@ -47,7 +50,7 @@ while code < 64
   op
   set control = "vcp $&v(vcp) vcn $&v(vcn)"
   ac dec 40 1e8 1e11
-  let g = vdb(outp, outn)
+  let g = vdb(outp, outn) - vdb(inp, inn)
   meas ac g_lf find g at=1e8
   let bw_level = g_lf - 3
   let f_3db = 0

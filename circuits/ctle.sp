@@ -12,7 +12,7 @@ Ntailn srcn ibias vss vss nmos_lvt l=20n nfin=160
 Ninp outn inp srcp vss nmos_lvt l=20n nfin=160
 Ninn outp inn srcn vss nmos_lvt l=20n nfin=160
 
-* degeneration: 700 ohm sets the dc gain about 10 dB under the peak
+* degeneration: 700 ohm sets the dc gain about 8 dB under the peak at the top code
 Rdeg srcp srcn {700*res_scale}
 
 * boost bank, binary; switch width follows the capacitor so each branch keeps one time constant
@@ -33,7 +33,7 @@ Rb1n b1n vss {200k*res_scale}
 Rb2p b2p vss {200k*res_scale}
 Rb2n b2n vss {200k*res_scale}
 
-* loads: 275 ohm puts the output common mode at 0.48 V
+* loads: 275 ohm puts the output common mode near 0.49 V
 Rlp vdd outp {275*res_scale}
 Rln vdd outn {275*res_scale}
 

@@ -23,7 +23,7 @@ Nh2pb outn d2n ih2p vss nmos_lvt l=20n nfin=24
 Nh2na outn d2p ih2n vss nmos_lvt l=20n nfin=24
 Nh2nb outp d2n ih2n vss nmos_lvt l=20n nfin=24
 
-* loads: 200 ohm for unity main gain and 0.55 V common mode at mid tap codes
+* loads: 200 ohm, main gain about 1.3, common mode 0.55 to 0.6 V
 Rlp vdd outp {200*res_scale}
 Rln vdd outn {200*res_scale}
 

@@ -12,7 +12,7 @@ Rtn1 padn outn {30*res_scale}
 Rtn2 outn ibias {20*res_scale}
 
 * the bias current runs the common-mode replica: one ctle input device over its tail headroom
-* 2 fins at 20 uA: the ctle pair's 10 uA per fin
+* 2 fins at 20 uA, twice the ctle pair's 5 uA per fin, so the common mode sits a little high
 Nrep ibias ibias rsrc vss nmos_lvt l=20n nfin=2
 * 7.5 kohm: 0.15 V, the ctle tail's drain voltage
 Rrep rsrc vss {7.5k*res_scale}

@@ -20,7 +20,7 @@ Ns1e mage code1 m1e vss nmos_lvt l=20n nfin=4
 Ns2e mage code2 m2e vss nmos_lvt l=20n nfin=8
 Ns3e mage code3 m3e vss nmos_lvt l=20n nfin=16
 Ns4e mage code4 m4e vss nmos_lvt l=20n nfin=32
-* sign steering, 32 fins keep 0.31 mA within 30 mV
+* sign steering, sized with the largest cell
 Nspe ip_even sgnb mage vss nmos_lvt l=20n nfin=32
 Nsne in_even code5 mage vss nmos_lvt l=20n nfin=32
 
@@ -36,7 +36,7 @@ Ns1o mago code1 m1o vss nmos_lvt l=20n nfin=4
 Ns2o mago code2 m2o vss nmos_lvt l=20n nfin=8
 Ns3o mago code3 m3o vss nmos_lvt l=20n nfin=16
 Ns4o mago code4 m4o vss nmos_lvt l=20n nfin=32
-* sign steering, 32 fins keep 0.31 mA within 30 mV
+* sign steering, sized with the largest cell
 Nspo ip_odd sgnb mago vss nmos_lvt l=20n nfin=32
 Nsno in_odd code5 mago vss nmos_lvt l=20n nfin=32
 

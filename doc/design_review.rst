@@ -51,7 +51,7 @@ fix taken, and the test or run that covers it. Where nothing has run yet, the en
      - serious
      - 450 UI, whole words of ``data[31:0]`` compared, and the deserialiser's reset released at the channel's
        flight time.
-     - ``lane`` bench: ``bits_compared`` at tt.
+     - ``lane`` bench: 352 bits compared in 11 whole words at tt, ss and ff (schematic).
    * - R7
      - Muting the path by VGA code 0 hides the CTLE's and VGA's offsets from offset calibration.
      - serious
@@ -76,14 +76,18 @@ fix taken, and the test or run that covers it. Where nothing has run yet, the en
      - serious
      - The driver and the clock source start at mid swing after the operating point, and the lane checks the
        mean pad voltage over a PRBS7 period.
-     - ``lane`` bench: ``pad_mean_mv`` at tt.
+     - ``lane`` bench: the mean pad voltage over a PRBS7 period is 2.9 mV at tt, 3.2 mV at ss and 2.6 mV
+       at ff (schematic). The lane now starts from initial conditions, since ngspice finds no operating point
+       for it, and the coupling capacitors start with no differential charge.
    * - R11
      - The clock phase left out the clock buffer's delay, so the lane would sample 0.3 to 0.4 UI late.
      - serious
      - The sampling instant runs from the clock pins through the clock buffer to each slicer, and the lane
        reports the eye centre against each sampling instant.
-     - ``lane`` bench: ``eye_centre_even_ps`` and ``eye_centre_odd_ps`` at tt. The characterisation file of
-       the model is not built.
+     - ``lane`` bench: the eye centre lies 0 ps from the sampling instant at tt, +1 ps at ss and -2 ps at ff
+       in both halves (schematic, with the clock phase chosen at tt). The eye stays open across the whole
+       +-0.5 UI sweep, so the figure is the middle of the sweep. The model's characterisation file is not
+       built.
    * - R12
      - The word table and the convergence rule did not fit: the slow gain loop no longer fits each code's
        window.
@@ -107,8 +111,8 @@ fix taken, and the test or run that covers it. Where nothing has run yet, the en
      - FinFETs at 0.665 V can be slower cold, which no locked corner covers.
      - minor
      - The VGA and DFE benches also run at ss and 0 C as the project's own rows.
-     - The VGA was run once at ss and 0 C by hand (top-code gain +4.6 dB, least bandwidth 30.5 GHz). The
-       project rows are not written yet.
+     - ``vga_bandwidth_cold`` and ``vga_gain_span_cold``, project rows on the ``vga_ac`` bench at ss and 0 C:
+       41.4 GHz over a 12.5 dB span (schematic). The DFE's cold rows wait for the ``dfe_loop`` bench.
    * - R16
      - CI time left out characterisation and mismatch runs.
      - minor
@@ -128,5 +132,6 @@ fix taken, and the test or run that covers it. Where nothing has run yet, the en
      - serious
      - ``data`` and ``err`` change on the falling edge of ``wclk``. The flow's input delays are to be taken
        from the minimum and maximum delays measured on the transistor deserialiser.
-     - The deserialiser's own bench checks the falling-edge timing. The flow is not built, so its
-       constraint is on the pending list.
+     - ``benches/deserializer_tb.sp``: data and err change 171 to 249 ps after wclk falls at tt (183 to
+       263 ps at ss, 164 to 241 ps at ff), with no word error. The flow is not built, so its input delays are
+       on the pending list.

@@ -27,11 +27,11 @@ Every figure below comes from the transistor schematics (no layout is drawn yet)
 | mean pad voltage over a PRBS7 period (mV) | 2.9 | 3.2 | 2.6 | within 5 |
 | ngspice time of the lane (CPU s) | 1415 | 1430 | 1525 | |
 
-The lane costs about 3.2 CPU seconds a bit. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
+The lane costs about 3.2 CPU seconds a bit. The eye stays open across the whole +-0.5 UI sweep around each sampling instant, so the reported eye centre is the middle of that sweep, and the plot below shows the sampling instant within a few ps of the pulse peak. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
 | block figure | value | run |
 |---|---|---|
-| VGA least -3 dB bandwidth over a 12.1 dB gain span | 48.1 GHz at tt, 45.2 GHz at ss | `vga_ac`, schematic, loaded by both summers |
+| VGA least -3 dB bandwidth over a gain span of at least 12 dB | 48.5 GHz at tt, 42.8 GHz at ss, 41.4 GHz at ss and 0 C | `vga_ac`, schematic, driven by the CTLE and loaded by both summers |
 | return loss, 10 MHz to 7 GHz | 13.3 dB at tt, 10.7 dB at ss, 14.4 dB at ff | `return_loss`, schematic |
 | least CTLE tail voltage on a long run at the ripple trough | 160 mV at tt, 192 mV at ss, 131 mV at ff | `ctle_headroom`, schematic |
 | slicer clock to output at 20 mV | 22.9 ps at tt, 31.7 ps at ss | `benches/slicer_tb.sp`, schematic |
@@ -97,7 +97,7 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Python 3 with
 | bench | kind | prints |
 |---|---|---|
 | lane | command (`benches/lane.py`), every block | `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `energy_pj_per_bit`, `pad_mean_mv` |
-| vga_ac | deck, VGA loaded by both summers | `bw_min_ghz`, `gain_span_db` |
+| vga_ac | deck, VGA driven by the CTLE and loaded by both summers, every gain code | `bw_min_ghz`, `gain_span_db` |
 | return_loss | deck, front end at the pads | `rl_min_db` |
 | ctle_headroom | deck, long run of ones at the ripple trough | `tail_vds_min_mv` |
 

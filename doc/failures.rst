@@ -73,6 +73,13 @@ No operating point for the lane
    The lane now starts from initial conditions, with the slow nodes set from a separate operating point of
    the termination and the clock buffer at the same corner.
 
+Deserialiser words with doubled wire loads (open)
+   In the sign-off run with every wire load doubled, the word latency moved by 2 UI at every corner, and
+   at ss 89 of the 352 compared bits were wrong although the slicers decided every bit correctly. The
+   shift registers and the word registers of the deserialiser load too close together for the slower
+   edges. No fix is in yet; the stretch row ``prbs_wires2`` stays missed and the item is on the pending
+   list.
+
 Reset against the clock edge
    Releasing rstn 20 ps before a ck0 edge let the counter's start slip by one clock between corners in the
    deserialiser's bench. The bench releases it between ck0 edges.

@@ -25,7 +25,17 @@ Every figure below comes from the transistor schematics (no layout is drawn yet)
 | eye centre against the sampling instant, even and odd (ps) | 0, 0 | +1, +1 | -2, -2 | |
 | energy (pJ/bit) | 0.314 | 0.267 | 0.364 | at most 0.9 at tt |
 | mean pad voltage over a PRBS7 period (mV) | 2.9 | 3.2 | 2.6 | within 5 |
-| ngspice time of the lane (CPU s) | 1415 | 1430 | 1525 | |
+| ngspice time of the lane alone on the machine (CPU s) | 1415 | 1430 | 1525 | |
+
+The same figures came out of the sign-off run in CI. With every wire load doubled (the stretch rows, same run):
+
+| figure | tt | ss | ff | limit |
+|---|---|---|---|---|
+| bit errors | 0 | 89 | 0 | 0 (stretch) |
+| eye height, worse half (mV) | 176.0 | 175.9 | 87.8 | at least 30 (stretch) |
+| energy (pJ/bit) | 0.320 | 0.273 | 0.368 | at most 0.9 at tt (stretch) |
+
+At ss with doubled wire loads the slicers decide every bit correctly, but the deserialiser's words carry errors: its shift and word registers load too close together for the slower edges. This is open and listed in `signoff/pending`.
 
 The lane costs about 3.2 CPU seconds a bit. The eye stays open across the whole +-0.5 UI sweep around each sampling instant, so the reported eye centre is the middle of that sweep, and the plot below shows the sampling instant within a few ps of the pulse peak. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
@@ -111,4 +121,4 @@ The blocks' own design benches stay in `benches/` as plain decks (`slicer_tb.sp`
 
 `doc/design_review.rst` keeps the findings of the plan's review with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs the packages it uses, calls `make check` and prints `signoff/pending` whole. A whole CI run on 8 cores took CI_MINUTES minutes, most of it the six lane runs (three corners, with and without doubled wire loads) side by side.
+CI runs `.ci/run`, which installs the packages it uses, calls `make check` and prints `signoff/pending` whole. A whole CI run on 8 cores took 37 minutes (2,230 s), against an aim of 30. Most of it is the six lane runs (three corners, with and without doubled wire loads), which run side by side at about 2,100 CPU seconds each.

@@ -69,8 +69,9 @@ fix taken, and the test or run that covers it. Where nothing has run yet, the en
      - serious
      - A 0.13 V load drop with a wide signal pair, replica-set common modes, and a stack worked at 0.650 V.
      - Worked on the schematic at ss, 0.650 V and 100 C with the full split: the signal pair is the short
-       element, at the edge of triode. The gain at the top code falls to about +1 dB there
-       (``vga_ac`` at ss). Still open for the gain, not for the bandwidth row.
+       element, at the edge of triode, and from an ideal 0.48 V source the top-code gain was -0.6 dB there.
+       Driven by the CTLE, ``vga_ac`` gives +4.1 dB at ss and 0.665 V. The ripple-trough case has not been
+       rerun with the CTLE and stays on the pending list.
    * - R10
      - The operating point at the driver's first bit leaves 400 mV on the coupling capacitors for 10 us.
      - serious

@@ -25,8 +25,10 @@ CTLE tail collapse on long runs
 
 VGA replica tracking the wrong way hot
    The vga_dac's replica of the quad's common-source node follows the threshold voltage, so at ss and 100 C
-   it lowered vcp while the signal pair needed more drain voltage. The gain at the top code fell to +0.4 dB.
-   Halving the replica's diode raised vcp by about 10 mV and the gain to +1.0 dB, which is only a partial fix.
+   it lowered vcp while the signal pair needed more drain voltage. From an ideal 0.48 V source the gain at
+   the top code fell to +0.4 dB. Halving the replica's diode raised vcp by about 10 mV and the gain to
+   +1.0 dB, which is only a partial fix. Driven by the CTLE, whose output common mode sits higher at ss,
+   the same code gives +4.1 dB.
 
 OSDI instance names
    Devices named with a ``P`` prefix were not found, because every BSIM-CMG instance loaded through OSDI

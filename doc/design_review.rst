@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification by reading and arithmetic before the blocks were designed,
 and a second reading added two cases. Each finding is kept here with its failing case, its severity, the
-fix taken, and the test or run that covers it. Where nothing has run yet, the entry says so.
+fix taken, and the test or run that covers it. Where nothing has run yet, the entry says so. Every figure
+in the table comes from a simulation of the transistor schematics, by the bench that the entry names; none
+comes from the model or from a layout.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,5 @@
 clock buffer testbench: 7 GHz differential clock into clock_buffer, slicer and deserializer loads
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15 wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/clock_buffer.sp
 
 .param period=142.857p edge=20p tstart=100p
@@ -24,11 +22,16 @@ Rsn srcn ckn 50
 
 Xdut ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer
 
-* loads
-Cl0 ck0 0 8f
-Cl180 ck180 0 8f
+* loads: two slicers' clock pins (5.5 fF each at tt) on each slicer clock, the deserializer's on the others, then
+* the lane's long nets
+Cl0 ck0 0 11f
+Cl180 ck180 0 11f
 Cld0 dck0 0 10f
 Cld180 dck180 0 10f
+Cwire0 ck0 0 {3.2*1f*wire_scale*cap_scale}
+Cwire180 ck180 0 {3.2*1f*wire_scale*cap_scale}
+Cwired0 dck0 0 {4*1f*wire_scale*cap_scale}
+Cwired180 dck180 0 {4*1f*wire_scale*cap_scale}
 
 .control
 set noaskquit

@@ -2,11 +2,12 @@ hesvar ctle tail headroom on a long run at the ripple trough
 Vsup vdd 0 {vdd-0.015}
 Iterm vdd ibt 20u
 Ictle vdd ibc 20u
-* a long run of ones: 0.36 V differential at the pads
-Vsp sp 0 pwl(0 0 100p 0 120p 0.36 1.2n 0.36)
-Vsn sn 0 pwl(0 0 100p 0 120p -0.36 1.2n -0.36)
-Rsp sp sp2 50
-Rsn sn sn2 50
+* a long run of ones at the lane's level: its driver's 0.4 V a side from 50 ohm, through the channel's 2.75 ohm a
+* side at dc (0.24 dB), into the termination, 0.39 V differential at the pads at tt
+Vsp sp 0 pwl(0 0 100p 0 120p 0.4 1.2n 0.4)
+Vsn sn 0 pwl(0 0 100p 0 120p -0.4 1.2n -0.4)
+Rsp sp sp2 52.75
+Rsn sn sn2 52.75
 Csp sp2 padp 100n
 Csn sn2 padn 100n
 Cwp padp 0 {wire_ff*1f*wire_scale*cap_scale}
@@ -18,10 +19,9 @@ Cvp op 0 {5f*cap_scale}
 Cvn on 0 {5f*cap_scale}
 .tran 1p 1.2n
 .control
+set wr_singlescale
+set wr_vecnames
 run
-meas tran srcn_min min v(xctle.srcn) from=0.2n to=1.2n
-meas tran srcp_min min v(xctle.srcp) from=0.2n to=1.2n
-let tail_vds_min_mv = 1000*min(srcn_min, srcp_min)
-print tail_vds_min_mv
+wrdata ctle_headroom.txt v(xctle.srcn) v(xctle.srcp)
 .endc
 .end

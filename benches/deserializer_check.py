@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
+import re
 import sys
 
 import numpy as np
 
 WORD_BITS = 32
-SKIPPED_WORDS = 2
+SKIPPED_WORDS = 1
+LATENCY_TOLERANCE_UI = 0.5
 
 
 def load(path):
@@ -23,11 +25,29 @@ def column(waves, name):
     raise KeyError(f'missing column {name}')
 
 
+def supply_current(waves, source):
+    for key in (f'i({source})', f'{source}#branch'):
+        if key in waves:
+            return waves[key]
+    raise KeyError(f'missing column i({source})')
+
+
+def instances(waves):
+    found = sorted({match[1] for name in waves if (match := re.fullmatch(r'(?:v\()?wclk_(\w+?)\)?', name))})
+    if not found:
+        raise KeyError('missing column wclk_<instance>')
+    return found
+
+
 def rising_edges(time, signal, threshold):
     above = signal >= threshold
     index = np.nonzero(~above[:-1] & above[1:])[0]
     fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edges(time, signal, threshold):
+    return rising_edges(time, -signal, -threshold)
 
 
 def crossings(time, signal, threshold):
@@ -41,8 +61,15 @@ def sample(time, signal, instants, threshold):
     return (np.interp(instants, time, signal) > threshold).astype(int)
 
 
+def release(time, rstn, threshold):
+    edges = rising_edges(time, rstn, threshold)
+    if len(edges) == 0:
+        raise ValueError('reset is never released')
+    return edges[-1]
+
+
 def sent_bits(time, even_clock, odd_clock, even, odd, threshold):
-    # each bit is read three quarters of a clock period after its own slicer edge
+    # each bit is read three quarters of a clock period after its own clock edge
     even_edges = rising_edges(time, even_clock, threshold)
     odd_edges = rising_edges(time, odd_clock, threshold)
     period = np.median(np.diff(even_edges))
@@ -80,55 +107,51 @@ def align(words, streams, launches, reads):
     return best
 
 
-def check(waves):
+def check_instance(waves, name):
     time = column(waves, 'time')
-    supply = column(waves, 'vdd')
-    vdd = float(np.median(supply))
-    threshold = vdd / 2
+    supply = column(waves, f'vdd_{name}')
+    threshold = float(np.median(supply)) / 2
 
-    reads = rising_edges(time, column(waves, 'wclk'), threshold)[SKIPPED_WORDS:]
-    if len(reads) == 0:
-        raise ValueError('no word clock edge after the skipped words')
-    data = np.array([sample(time, column(waves, f'data{i}'), reads, threshold) for i in range(WORD_BITS)]).T
-    err = np.array([sample(time, column(waves, f'err{i}'), reads, threshold) for i in range(WORD_BITS)]).T
+    start = release(time, column(waves, f'rstn_{name}'), threshold)
+    reads = rising_edges(time, column(waves, f'wclk_{name}'), threshold)
+    reads = reads[reads > start][SKIPPED_WORDS:]
+    if len(reads) < 2:
+        raise ValueError(f'{name}: fewer than two words after the reset and the skipped words')
+    data = np.array([sample(time, column(waves, f'data{i}_{name}'), reads, threshold) for i in range(WORD_BITS)]).T
+    err = np.array([sample(time, column(waves, f'err{i}_{name}'), reads, threshold) for i in range(WORD_BITS)]).T
 
-    ck0, ck180 = column(waves, 'ck0'), column(waves, 'ck180')
-    launches, data_stream, ui = sent_bits(time, ck0, ck180, column(waves, 'de'), column(waves, 'do'), threshold)
-    _, err_stream, _ = sent_bits(time, ck0, ck180, column(waves, 'ee'), column(waves, 'eo'), threshold)
+    pins = {pin: column(waves, f'x{name}.{pin}') for pin in ('ck0', 'ck180', 'de', 'do', 'ee', 'eo')}
+    launches, data_stream, ui = sent_bits(time, pins['ck0'], pins['ck180'], pins['de'], pins['do'], threshold)
+    _, err_stream, _ = sent_bits(time, pins['ck0'], pins['ck180'], pins['ee'], pins['eo'], threshold)
 
     words = np.concatenate([data, err], axis=1)
     offset, errors = align(words, (data_stream, err_stream), launches, reads)
 
-    results = {
+    window = (time >= reads[0]) & (time <= reads[-1])
+    current = supply_current(waves, f'vdd_{name}')[window]
+    energy = -np.trapezoid(supply[window] * current, time[window])
+    return {
         'words_checked': len(reads),
         'word_errors': errors,
         'latency_ui': (reads[0] - launches[offset]) / ui,
+        'power_uw': energy / (reads[-1] - reads[0]) * 1e6,
     }
 
-    if len(reads) < 2:
-        raise ValueError('power needs two word clock edges after the skipped words')
-    window = (time >= reads[0]) & (time <= reads[-1])
-    current = column(waves, 'i(vvdd)')[window]
-    energy = -np.trapezoid(supply[window] * current, time[window])
-    results['power_uw'] = energy / (reads[-1] - reads[0]) * 1e6
 
-    # first stage margins, from each input crossing to the sampling clock edge of its half
-    margins = []
-    for inputs, clock in ((('de', 'ee'), 'x1.clock180'), (('do', 'eo'), 'x1.clock0')):
-        if f'v({clock})' not in waves:
-            break
-        edges = rising_edges(time, waves[f'v({clock})'], threshold)
-        edges = edges[edges > reads[0] - 2 * WORD_BITS * ui]
-        for name in inputs:
-            changes = crossings(time, column(waves, name), threshold)
-            for edge in edges:
-                before, after = changes[changes < edge], changes[changes > edge]
-                if len(before) and len(after):
-                    margins.append((edge - before[-1], after[0] - edge))
-    if margins:
-        results['setup_margin_ps'] = min(m[0] for m in margins) * 1e12
-        results['hold_margin_ps'] = min(m[1] for m in margins) * 1e12
+def check(waves):
+    results = {}
+    each = {name: check_instance(waves, name) for name in instances(waves)}
+    for name, figures in each.items():
+        results.update({f'{key}_{name}': value for key, value in figures.items()})
+    latencies = [figures['latency_ui'] for figures in each.values()]
+    results['word_errors'] = sum(figures['word_errors'] for figures in each.values())
+    results['latency_spread_ui'] = max(latencies) - min(latencies)
+    results['power_uw'] = max(figures['power_uw'] for figures in each.values())
     return results
+
+
+def passed(results):
+    return results['word_errors'] == 0 and results['latency_spread_ui'] <= LATENCY_TOLERANCE_UI
 
 
 def main():
@@ -142,7 +165,7 @@ def main():
         return 1
     for name, value in results.items():
         print(f'{name} = {value:.6g}' if isinstance(value, float) else f'{name} = {value}')
-    return 0 if results['word_errors'] == 0 else 1
+    return 0 if passed(results) else 1
 
 
 if __name__ == '__main__':

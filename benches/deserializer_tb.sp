@@ -1,164 +1,278 @@
-deserializer testbench, 7 GHz clocks and PRBS7 streams
+deserializer testbench: prbs7 and word-toggle streams, reset released at three phases against ck0
 
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
-.include circuits/deserializer.sp
+.include ../circuits/deserializer.sp
 
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15 wire_scale=1
-.temp 25
+.param ui=71.428571p period={2*ui}
 
-* supply and reset
-Vvdd vdd 0 {vdd}
-Vrstn rstn 0 PWL(0 0 0.43n 0 0.445n {vdd})
+* slicer-like stream driver, the sizes of the slicer's set and clear drivers
+.subckt bench_stream in out vdd vss
+Nap mid in vdd vdd pmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea} psej={2*jper} pdej={2*jper}
+Nan mid in vss vss nmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea} psej={2*jper} pdej={2*jper}
+Nbp out mid vdd vdd pmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
+Nbn out mid vss vss nmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+Cw_mid mid vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_out out vss {wire_ff*1f*wire_scale*cap_scale}
+.ends bench_stream
 
-* clocks, 7 GHz with 15 ps edges
-Vck0 ck0 0 PULSE(0 {vdd} 100p 15p 15p 56.43p 142.857p)
-Vck180 ck180 0 PULSE({vdd} 0 100p 15p 15p 56.43p 142.857p)
+* clock driver, the size of the clock buffer's deserializer driver
+.subckt bench_clock in out vdd vss
+Nap mid in vdd vdd pmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
+Nan mid in vss vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
+Nbp out mid vdd vdd pmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Nbn out mid vss vss nmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Cw_mid mid vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_out out vss {wire_ff*1f*wire_scale*cap_scale}
+.ends bench_clock
 
-* slicer outputs, 40 ps after their own clock edge
-Vde de 0 PWL(
-+ 0.00p 0 576.07p 0 591.07p {vdd} 718.93p {vdd} 733.93p 0 1004.64p 0
-+ 1019.64p {vdd} 1147.50p {vdd} 1162.50p 0 1433.21p 0 1448.21p {vdd} 1718.93p {vdd}
-+ 1733.93p 0 1861.79p 0 1876.79p {vdd} 2147.50p {vdd} 2162.50p 0 2290.36p 0
-+ 2305.36p {vdd} 2433.21p {vdd} 2448.21p 0 2576.07p 0 2591.07p {vdd} 2861.79p {vdd}
-+ 2876.79p 0 3004.64p 0 3019.64p {vdd} 3576.07p {vdd} 3591.07p 0 3718.93p 0
-+ 3733.93p {vdd} 4004.64p {vdd} 4019.64p 0 4433.21p 0 4448.21p {vdd} 4718.93p {vdd}
-+ 4733.93p 0 4861.79p 0 4876.79p {vdd} 5004.64p {vdd} 5019.64p 0 5290.36p 0
-+ 5305.36p {vdd} 5433.21p {vdd} 5448.21p 0 5576.07p 0 5591.07p {vdd} 6004.64p {vdd}
-+ 6019.64p 0 6147.50p 0 6162.50p {vdd} 6576.07p {vdd} 6591.07p 0 6861.79p 0
-+ 6876.79p {vdd} 7147.50p {vdd} 7162.50p 0 7433.21p 0 7448.21p {vdd} 7576.07p {vdd}
-+ 7591.07p 0 7718.93p 0 7733.93p {vdd} 7861.79p {vdd} 7876.79p 0 8004.64p 0
-+ 8019.64p {vdd} 8147.50p {vdd} 8162.50p 0 8290.36p 0 8305.36p {vdd} 9290.36p {vdd}
-+ 9305.36p 0 10147.50p 0 10162.50p {vdd} 10290.36p {vdd} 10305.36p 0 11004.64p 0
-+ 11019.64p {vdd} 11290.36p {vdd} 11305.36p 0 11861.79p 0 11876.79p {vdd} 12004.64p {vdd}
-+ 12019.64p 0 12147.50p 0 12162.50p {vdd} 12290.36p {vdd} 12305.36p 0 )
+* deserializer with its own drivers and the logic's 1 fF on every output
+.subckt bench_dut de_in do_in ee_in eo_in ck0_in ck180_in rstn data0 data1 data2 data3 data4 data5
++ data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 data16 data17 data18 data19
++ data20 data21 data22 data23 data24 data25 data26 data27 data28 data29 data30 data31 err0 err1 err2
++ err3 err4 err5 err6 err7 err8 err9 err10 err11 err12 err13 err14 err15 err16 err17 err18 err19
++ err20 err21 err22 err23 err24 err25 err26 err27 err28 err29 err30 err31 wclk vdd vdrive vss
+Xde de_in de vdrive vss bench_stream
+Xdo do_in do vdrive vss bench_stream
+Xee ee_in ee vdrive vss bench_stream
+Xeo eo_in eo vdrive vss bench_stream
+Xck0 ck0_in ck0 vdrive vss bench_clock
+Xck180 ck180_in ck180 vdrive vss bench_clock
+Xd de do ee eo ck0 ck180 rstn data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10
++ data11 data12 data13 data14 data15 data16 data17 data18 data19 data20 data21 data22 data23 data24
++ data25 data26 data27 data28 data29 data30 data31 err0 err1 err2 err3 err4 err5 err6 err7 err8 err9
++ err10 err11 err12 err13 err14 err15 err16 err17 err18 err19 err20 err21 err22 err23 err24 err25
++ err26 err27 err28 err29 err30 err31 wclk vdd vss deserializer
+Cl_data0 data0 vss 1f
+Cl_data1 data1 vss 1f
+Cl_data2 data2 vss 1f
+Cl_data3 data3 vss 1f
+Cl_data4 data4 vss 1f
+Cl_data5 data5 vss 1f
+Cl_data6 data6 vss 1f
+Cl_data7 data7 vss 1f
+Cl_data8 data8 vss 1f
+Cl_data9 data9 vss 1f
+Cl_data10 data10 vss 1f
+Cl_data11 data11 vss 1f
+Cl_data12 data12 vss 1f
+Cl_data13 data13 vss 1f
+Cl_data14 data14 vss 1f
+Cl_data15 data15 vss 1f
+Cl_data16 data16 vss 1f
+Cl_data17 data17 vss 1f
+Cl_data18 data18 vss 1f
+Cl_data19 data19 vss 1f
+Cl_data20 data20 vss 1f
+Cl_data21 data21 vss 1f
+Cl_data22 data22 vss 1f
+Cl_data23 data23 vss 1f
+Cl_data24 data24 vss 1f
+Cl_data25 data25 vss 1f
+Cl_data26 data26 vss 1f
+Cl_data27 data27 vss 1f
+Cl_data28 data28 vss 1f
+Cl_data29 data29 vss 1f
+Cl_data30 data30 vss 1f
+Cl_data31 data31 vss 1f
+Cl_err0 err0 vss 1f
+Cl_err1 err1 vss 1f
+Cl_err2 err2 vss 1f
+Cl_err3 err3 vss 1f
+Cl_err4 err4 vss 1f
+Cl_err5 err5 vss 1f
+Cl_err6 err6 vss 1f
+Cl_err7 err7 vss 1f
+Cl_err8 err8 vss 1f
+Cl_err9 err9 vss 1f
+Cl_err10 err10 vss 1f
+Cl_err11 err11 vss 1f
+Cl_err12 err12 vss 1f
+Cl_err13 err13 vss 1f
+Cl_err14 err14 vss 1f
+Cl_err15 err15 vss 1f
+Cl_err16 err16 vss 1f
+Cl_err17 err17 vss 1f
+Cl_err18 err18 vss 1f
+Cl_err19 err19 vss 1f
+Cl_err20 err20 vss 1f
+Cl_err21 err21 vss 1f
+Cl_err22 err22 vss 1f
+Cl_err23 err23 vss 1f
+Cl_err24 err24 vss 1f
+Cl_err25 err25 vss 1f
+Cl_err26 err26 vss 1f
+Cl_err27 err27 vss 1f
+Cl_err28 err28 vss 1f
+Cl_err29 err29 vss 1f
+Cl_err30 err30 vss 1f
+Cl_err31 err31 vss 1f
+Cl_wclk wclk vss 1f
+.ends bench_dut
 
-Vdo do 0 PWL(
-+ 0.00p 0 1076.07p 0 1091.07p {vdd} 1218.93p {vdd} 1233.93p 0 1933.21p 0
-+ 1948.21p {vdd} 2218.93p {vdd} 2233.93p 0 2790.36p 0 2805.36p {vdd} 2933.21p {vdd}
-+ 2948.21p 0 3076.07p 0 3091.07p {vdd} 3218.93p {vdd} 3233.93p 0 3647.50p 0
-+ 3662.50p {vdd} 4218.93p {vdd} 4233.93p 0 4504.64p 0 4519.64p {vdd} 4647.50p {vdd}
-+ 4662.50p 0 5076.07p 0 5091.07p {vdd} 5218.93p {vdd} 5233.93p 0 5361.79p 0
-+ 5376.79p {vdd} 5647.50p {vdd} 5662.50p 0 5933.21p 0 5948.21p {vdd} 6361.79p {vdd}
-+ 6376.79p 0 6504.64p 0 6519.64p {vdd} 6647.50p {vdd} 6662.50p 0 6790.36p 0
-+ 6805.36p {vdd} 6933.21p {vdd} 6948.21p 0 7218.93p 0 7233.93p {vdd} 7933.21p {vdd}
-+ 7948.21p 0 8076.07p 0 8091.07p {vdd} 8218.93p {vdd} 8233.93p 0 8790.36p 0
-+ 8805.36p {vdd} 9218.93p {vdd} 9233.93p 0 9647.50p 0 9662.50p {vdd} 9790.36p {vdd}
-+ 9805.36p 0 10076.07p 0 10091.07p {vdd} 10218.93p {vdd} 10233.93p 0 10504.64p 0
-+ 10519.64p {vdd} 10790.36p {vdd} 10805.36p 0 10933.21p 0 10948.21p {vdd} 11218.93p {vdd}
-+ 11233.93p 0 11361.79p 0 11376.79p {vdd} 11504.64p {vdd} 11519.64p 0 11647.50p 0
-+ 11662.50p {vdd} 11933.21p {vdd} 11948.21p 0 12076.07p 0 12091.07p {vdd} )
+* supplies, one for each deserializer
+Vdrive vdrive 0 {vdd}
+Vdd_a vdd_a 0 {vdd}
+Vdd_b vdd_b 0 {vdd}
+Vdd_c vdd_c 0 {vdd}
 
-Vee ee 0 PWL(
-+ 0.00p {vdd} 290.36p {vdd} 305.36p 0 576.07p 0 591.07p {vdd} 1147.50p {vdd}
-+ 1162.50p 0 1290.36p 0 1305.36p {vdd} 1433.21p {vdd} 1448.21p 0 1576.07p 0
-+ 1591.07p {vdd} 2004.64p {vdd} 2019.64p 0 2576.07p 0 2591.07p {vdd} 2861.79p {vdd}
-+ 2876.79p 0 3004.64p 0 3019.64p {vdd} 3433.21p {vdd} 3448.21p 0 3576.07p 0
-+ 3591.07p {vdd} 3718.93p {vdd} 3733.93p 0 4004.64p 0 4019.64p {vdd} 4290.36p {vdd}
-+ 4305.36p 0 4718.93p 0 4733.93p {vdd} 4861.79p {vdd} 4876.79p 0 5004.64p 0
-+ 5019.64p {vdd} 5147.50p {vdd} 5162.50p 0 5290.36p 0 5305.36p {vdd} 5576.07p {vdd}
-+ 5591.07p 0 6290.36p 0 6305.36p {vdd} 6433.21p {vdd} 6448.21p 0 6576.07p 0
-+ 6591.07p {vdd} 7147.50p {vdd} 7162.50p 0 7576.07p 0 7591.07p {vdd} 8004.64p {vdd}
-+ 8019.64p 0 8147.50p 0 8162.50p {vdd} 8433.21p {vdd} 8448.21p 0 8576.07p 0
-+ 8591.07p {vdd} 8861.79p {vdd} 8876.79p 0 9147.50p 0 9162.50p {vdd} 9290.36p {vdd}
-+ 9305.36p 0 9576.07p 0 9591.07p {vdd} 9718.93p {vdd} 9733.93p 0 9861.79p 0
-+ 9876.79p {vdd} 10004.64p {vdd} 10019.64p 0 10290.36p 0 10305.36p {vdd} 10433.21p {vdd}
-+ 10448.21p 0 11004.64p 0 11019.64p {vdd} 11147.50p {vdd} 11162.50p 0 11433.21p 0
-+ 11448.21p {vdd} 11861.79p {vdd} 11876.79p 0 12147.50p 0 12162.50p {vdd} 12290.36p {vdd}
-+ 12305.36p 0 )
+* clocks, 7 GHz with 15 ps edges, ck0 rising at 7.5 ps
+Vck0 ck0_ideal 0 PULSE(0 {vdd} 0 15p 15p {period/2-15p} {period})
+Vck180 ck180_ideal 0 PULSE({vdd} 0 0 15p 15p {period/2-15p} {period})
 
-Veo eo 0 PWL(
-+ 0.00p 0 504.64p 0 519.64p {vdd} 647.50p {vdd} 662.50p 0 790.36p 0
-+ 805.36p {vdd} 933.21p {vdd} 948.21p 0 1218.93p 0 1233.93p {vdd} 1361.79p {vdd}
-+ 1376.79p 0 1933.21p 0 1948.21p {vdd} 2076.07p {vdd} 2091.07p 0 2361.79p 0
-+ 2376.79p {vdd} 2790.36p {vdd} 2805.36p 0 3076.07p 0 3091.07p {vdd} 3218.93p {vdd}
-+ 3233.93p 0 3361.79p 0 3376.79p {vdd} 3647.50p {vdd} 3662.50p 0 3790.36p 0
-+ 3805.36p {vdd} 3933.21p {vdd} 3948.21p 0 4361.79p 0 4376.79p {vdd} 4504.64p {vdd}
-+ 4519.64p 0 4933.21p 0 4948.21p {vdd} 5218.93p {vdd} 5233.93p 0 5504.64p 0
-+ 5519.64p {vdd} 5790.36p {vdd} 5805.36p 0 5933.21p 0 5948.21p {vdd} 6076.07p {vdd}
-+ 6091.07p 0 6218.93p 0 6233.93p {vdd} 6361.79p {vdd} 6376.79p 0 6504.64p 0
-+ 6519.64p {vdd} 6647.50p {vdd} 6662.50p 0 7647.50p 0 7662.50p {vdd} 8504.64p {vdd}
-+ 8519.64p 0 8647.50p 0 8662.50p {vdd} 9361.79p {vdd} 9376.79p 0 9647.50p 0
-+ 9662.50p {vdd} 10218.93p {vdd} 10233.93p 0 10361.79p 0 10376.79p {vdd} 10504.64p {vdd}
-+ 10519.64p 0 10647.50p 0 10662.50p {vdd} 11076.07p {vdd} 11091.07p 0 11647.50p 0
-+ 11662.50p {vdd} 11933.21p {vdd} 11948.21p 0 12076.07p 0 12091.07p {vdd} )
+* reset released 15, 35 and 105 ps after a ck0 source edge, 20 ps ramps
+* the deserializer's own clock0 rises about 30 ps after the source edge
+Vrstn_a rstn_a 0 PWL(0 0 726.79p 0 746.79p {vdd})
+Vrstn_b rstn_b 0 PWL(0 0 746.79p 0 766.79p {vdd})
+Vrstn_c rstn_c 0 PWL(0 0 816.79p 0 836.79p {vdd})
 
-X1 de do ee eo ck0 ck180 rstn data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 data16 data17 data18 data19 data20 data21 data22 data23 data24 data25 data26 data27 data28 data29 data30 data31 err0 err1 err2 err3 err4 err5 err6 err7 err8 err9 err10 err11 err12 err13 err14 err15 err16 err17 err18 err19 err20 err21 err22 err23 err24 err25 err26 err27 err28 err29 err30 err31 wclk vdd 0 deserializer
+* streams, each edge 30 ps after its clock source edge
+* prbs: prbs7 (x^7 + x^6 + 1) from all ones, bit n on the even stream when n is even
+* toggle: a 32-bit block and its complement in turn, so every word output toggles on every word
+Vprbs_even prbs_even_ideal 0 PWL(
++ 0.00p 0 458.57p 0 473.57p {vdd} 601.43p {vdd} 616.43p 0 887.14p 0
++ 902.14p {vdd} 1030.00p {vdd} 1045.00p 0 1315.71p 0 1330.71p {vdd} 1601.43p {vdd}
++ 1616.43p 0 1744.29p 0 1759.29p {vdd} 2030.00p {vdd} 2045.00p 0 2172.86p 0
++ 2187.86p {vdd} 2315.71p {vdd} 2330.71p 0 2458.57p 0 2473.57p {vdd} 2744.29p {vdd}
++ 2759.29p 0 2887.14p 0 2902.14p {vdd} 3458.57p {vdd} 3473.57p 0 3601.43p 0
++ 3616.43p {vdd} 3887.14p {vdd} 3902.14p 0 4315.71p 0 4330.71p {vdd} 4601.43p {vdd}
++ 4616.43p 0 4744.29p 0 4759.29p {vdd} 4887.14p {vdd} 4902.14p 0 5172.86p 0
++ 5187.86p {vdd} 5315.71p {vdd} 5330.71p 0 5458.57p 0 5473.57p {vdd} 5887.14p {vdd}
++ 5902.14p 0 6030.00p 0 6045.00p {vdd} 6458.57p {vdd} 6473.57p 0 6744.29p 0
++ 6759.29p {vdd} 7030.00p {vdd} 7045.00p 0 7315.71p 0 7330.71p {vdd} 7458.57p {vdd}
++ 7473.57p 0 7601.43p 0 7616.43p {vdd} 7744.29p {vdd} 7759.29p 0 7887.14p 0
++ 7902.14p {vdd} 8030.00p {vdd} 8045.00p 0 8172.86p 0 8187.86p {vdd} 9172.86p {vdd}
++ 9187.86p 0 10030.00p 0 10045.00p {vdd} 10172.86p {vdd} 10187.86p 0 10887.14p 0
++ 10902.14p {vdd} 11172.86p {vdd} 11187.86p 0 11744.29p 0 11759.29p {vdd} 11887.14p {vdd}
++ 11902.14p 0 12030.00p 0 12045.00p {vdd} 12172.86p {vdd} 12187.86p 0 12601.43p 0
++ 12616.43p {vdd})
 
-* output loads
-Cl_data0 data0 0 1f
-Cl_data1 data1 0 1f
-Cl_data2 data2 0 1f
-Cl_data3 data3 0 1f
-Cl_data4 data4 0 1f
-Cl_data5 data5 0 1f
-Cl_data6 data6 0 1f
-Cl_data7 data7 0 1f
-Cl_data8 data8 0 1f
-Cl_data9 data9 0 1f
-Cl_data10 data10 0 1f
-Cl_data11 data11 0 1f
-Cl_data12 data12 0 1f
-Cl_data13 data13 0 1f
-Cl_data14 data14 0 1f
-Cl_data15 data15 0 1f
-Cl_data16 data16 0 1f
-Cl_data17 data17 0 1f
-Cl_data18 data18 0 1f
-Cl_data19 data19 0 1f
-Cl_data20 data20 0 1f
-Cl_data21 data21 0 1f
-Cl_data22 data22 0 1f
-Cl_data23 data23 0 1f
-Cl_data24 data24 0 1f
-Cl_data25 data25 0 1f
-Cl_data26 data26 0 1f
-Cl_data27 data27 0 1f
-Cl_data28 data28 0 1f
-Cl_data29 data29 0 1f
-Cl_data30 data30 0 1f
-Cl_data31 data31 0 1f
-Cl_err0 err0 0 1f
-Cl_err1 err1 0 1f
-Cl_err2 err2 0 1f
-Cl_err3 err3 0 1f
-Cl_err4 err4 0 1f
-Cl_err5 err5 0 1f
-Cl_err6 err6 0 1f
-Cl_err7 err7 0 1f
-Cl_err8 err8 0 1f
-Cl_err9 err9 0 1f
-Cl_err10 err10 0 1f
-Cl_err11 err11 0 1f
-Cl_err12 err12 0 1f
-Cl_err13 err13 0 1f
-Cl_err14 err14 0 1f
-Cl_err15 err15 0 1f
-Cl_err16 err16 0 1f
-Cl_err17 err17 0 1f
-Cl_err18 err18 0 1f
-Cl_err19 err19 0 1f
-Cl_err20 err20 0 1f
-Cl_err21 err21 0 1f
-Cl_err22 err22 0 1f
-Cl_err23 err23 0 1f
-Cl_err24 err24 0 1f
-Cl_err25 err25 0 1f
-Cl_err26 err26 0 1f
-Cl_err27 err27 0 1f
-Cl_err28 err28 0 1f
-Cl_err29 err29 0 1f
-Cl_err30 err30 0 1f
-Cl_err31 err31 0 1f
-Cl_wclk wclk 0 1f
+Vprbs_odd prbs_odd_ideal 0 PWL(
++ 0.00p 0 958.57p 0 973.57p {vdd} 1101.43p {vdd} 1116.43p 0 1815.71p 0
++ 1830.71p {vdd} 2101.43p {vdd} 2116.43p 0 2672.86p 0 2687.86p {vdd} 2815.71p {vdd}
++ 2830.71p 0 2958.57p 0 2973.57p {vdd} 3101.43p {vdd} 3116.43p 0 3530.00p 0
++ 3545.00p {vdd} 4101.43p {vdd} 4116.43p 0 4387.14p 0 4402.14p {vdd} 4530.00p {vdd}
++ 4545.00p 0 4958.57p 0 4973.57p {vdd} 5101.43p {vdd} 5116.43p 0 5244.29p 0
++ 5259.29p {vdd} 5530.00p {vdd} 5545.00p 0 5815.71p 0 5830.71p {vdd} 6244.29p {vdd}
++ 6259.29p 0 6387.14p 0 6402.14p {vdd} 6530.00p {vdd} 6545.00p 0 6672.86p 0
++ 6687.86p {vdd} 6815.71p {vdd} 6830.71p 0 7101.43p 0 7116.43p {vdd} 7815.71p {vdd}
++ 7830.71p 0 7958.57p 0 7973.57p {vdd} 8101.43p {vdd} 8116.43p 0 8672.86p 0
++ 8687.86p {vdd} 9101.43p {vdd} 9116.43p 0 9530.00p 0 9545.00p {vdd} 9672.86p {vdd}
++ 9687.86p 0 9958.57p 0 9973.57p {vdd} 10101.43p {vdd} 10116.43p 0 10387.14p 0
++ 10402.14p {vdd} 10672.86p {vdd} 10687.86p 0 10815.71p 0 10830.71p {vdd} 11101.43p {vdd}
++ 11116.43p 0 11244.29p 0 11259.29p {vdd} 11387.14p {vdd} 11402.14p 0 11530.00p 0
++ 11545.00p {vdd} 11815.71p {vdd} 11830.71p 0 11958.57p 0 11973.57p {vdd} 12530.00p {vdd}
++ 12545.00p 0 12672.86p 0 12687.86p {vdd} 12958.57p {vdd} 12973.57p 0)
+
+Vtoggle_even toggle_even_ideal 0 PWL(
++ 0.00p {vdd} 458.57p {vdd} 473.57p 0 601.43p 0 616.43p {vdd} 744.29p {vdd}
++ 759.29p 0 887.14p 0 902.14p {vdd} 1030.00p {vdd} 1045.00p 0 1315.71p 0
++ 1330.71p {vdd} 2030.00p {vdd} 2045.00p 0 2172.86p 0 2187.86p {vdd} 2315.71p {vdd}
++ 2330.71p 0 2744.29p 0 2759.29p {vdd} 2887.14p {vdd} 2902.14p 0 3030.00p 0
++ 3045.00p {vdd} 3172.86p {vdd} 3187.86p 0 3315.71p 0 3330.71p {vdd} 3601.43p {vdd}
++ 3616.43p 0 4315.71p 0 4330.71p {vdd} 4458.57p {vdd} 4473.57p 0 4601.43p 0
++ 4616.43p {vdd} 5030.00p {vdd} 5045.00p 0 5172.86p 0 5187.86p {vdd} 5315.71p {vdd}
++ 5330.71p 0 5458.57p 0 5473.57p {vdd} 5601.43p {vdd} 5616.43p 0 5887.14p 0
++ 5902.14p {vdd} 6601.43p {vdd} 6616.43p 0 6744.29p 0 6759.29p {vdd} 6887.14p {vdd}
++ 6902.14p 0 7315.71p 0 7330.71p {vdd} 7458.57p {vdd} 7473.57p 0 7601.43p 0
++ 7616.43p {vdd} 7744.29p {vdd} 7759.29p 0 7887.14p 0 7902.14p {vdd} 8172.86p {vdd}
++ 8187.86p 0 8887.14p 0 8902.14p {vdd} 9030.00p {vdd} 9045.00p 0 9172.86p 0
++ 9187.86p {vdd} 9601.43p {vdd} 9616.43p 0 9744.29p 0 9759.29p {vdd} 9887.14p {vdd}
++ 9902.14p 0 10030.00p 0 10045.00p {vdd} 10172.86p {vdd} 10187.86p 0 10458.57p 0
++ 10473.57p {vdd} 11172.86p {vdd} 11187.86p 0 11315.71p 0 11330.71p {vdd} 11458.57p {vdd}
++ 11473.57p 0 11887.14p 0 11902.14p {vdd} 12030.00p {vdd} 12045.00p 0 12172.86p 0
++ 12187.86p {vdd} 12315.71p {vdd} 12330.71p 0 12458.57p 0 12473.57p {vdd} 12744.29p {vdd}
++ 12759.29p 0)
+
+Vtoggle_odd toggle_odd_ideal 0 PWL(
++ 0.00p 0 244.29p 0 259.29p {vdd} 672.86p {vdd} 687.86p 0 958.57p 0
++ 973.57p {vdd} 1244.29p {vdd} 1259.29p 0 1530.00p 0 1545.00p {vdd} 1672.86p {vdd}
++ 1687.86p 0 1815.71p 0 1830.71p {vdd} 1958.57p {vdd} 1973.57p 0 2101.43p 0
++ 2116.43p {vdd} 2244.29p {vdd} 2259.29p 0 2387.14p 0 2402.14p {vdd} 2530.00p {vdd}
++ 2545.00p 0 2958.57p 0 2973.57p {vdd} 3244.29p {vdd} 3259.29p 0 3530.00p 0
++ 3545.00p {vdd} 3815.71p {vdd} 3830.71p 0 3958.57p 0 3973.57p {vdd} 4101.43p {vdd}
++ 4116.43p 0 4244.29p 0 4259.29p {vdd} 4387.14p {vdd} 4402.14p 0 4530.00p 0
++ 4545.00p {vdd} 4672.86p {vdd} 4687.86p 0 4815.71p 0 4830.71p {vdd} 5244.29p {vdd}
++ 5259.29p 0 5530.00p 0 5545.00p {vdd} 5815.71p {vdd} 5830.71p 0 6101.43p 0
++ 6116.43p {vdd} 6244.29p {vdd} 6259.29p 0 6387.14p 0 6402.14p {vdd} 6530.00p {vdd}
++ 6545.00p 0 6672.86p 0 6687.86p {vdd} 6815.71p {vdd} 6830.71p 0 6958.57p 0
++ 6973.57p {vdd} 7101.43p {vdd} 7116.43p 0 7530.00p 0 7545.00p {vdd} 7815.71p {vdd}
++ 7830.71p 0 8101.43p 0 8116.43p {vdd} 8387.14p {vdd} 8402.14p 0 8530.00p 0
++ 8545.00p {vdd} 8672.86p {vdd} 8687.86p 0 8815.71p 0 8830.71p {vdd} 8958.57p {vdd}
++ 8973.57p 0 9101.43p 0 9116.43p {vdd} 9244.29p {vdd} 9259.29p 0 9387.14p 0
++ 9402.14p {vdd} 9815.71p {vdd} 9830.71p 0 10101.43p 0 10116.43p {vdd} 10387.14p {vdd}
++ 10402.14p 0 10672.86p 0 10687.86p {vdd} 10815.71p {vdd} 10830.71p 0 10958.57p 0
++ 10973.57p {vdd} 11101.43p {vdd} 11116.43p 0 11244.29p 0 11259.29p {vdd} 11387.14p {vdd}
++ 11402.14p 0 11530.00p 0 11545.00p {vdd} 11672.86p {vdd} 11687.86p 0 12101.43p 0
++ 12116.43p {vdd} 12387.14p {vdd} 12402.14p 0 12672.86p 0 12687.86p {vdd} 12958.57p {vdd}
++ 12973.57p 0)
+
+* a and c get the prbs as data and b gets it as errors
+Xa prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal ck180_ideal rstn_a
++ data0_a data1_a data2_a data3_a data4_a data5_a data6_a data7_a data8_a data9_a data10_a data11_a
++ data12_a data13_a data14_a data15_a data16_a data17_a data18_a data19_a data20_a data21_a data22_a
++ data23_a data24_a data25_a data26_a data27_a data28_a data29_a data30_a data31_a err0_a err1_a
++ err2_a err3_a err4_a err5_a err6_a err7_a err8_a err9_a err10_a err11_a err12_a err13_a err14_a
++ err15_a err16_a err17_a err18_a err19_a err20_a err21_a err22_a err23_a err24_a err25_a err26_a
++ err27_a err28_a err29_a err30_a err31_a wclk_a vdd_a vdrive 0 bench_dut
+Xb toggle_even_ideal toggle_odd_ideal prbs_even_ideal prbs_odd_ideal ck0_ideal ck180_ideal rstn_b
++ data0_b data1_b data2_b data3_b data4_b data5_b data6_b data7_b data8_b data9_b data10_b data11_b
++ data12_b data13_b data14_b data15_b data16_b data17_b data18_b data19_b data20_b data21_b data22_b
++ data23_b data24_b data25_b data26_b data27_b data28_b data29_b data30_b data31_b err0_b err1_b
++ err2_b err3_b err4_b err5_b err6_b err7_b err8_b err9_b err10_b err11_b err12_b err13_b err14_b
++ err15_b err16_b err17_b err18_b err19_b err20_b err21_b err22_b err23_b err24_b err25_b err26_b
++ err27_b err28_b err29_b err30_b err31_b wclk_b vdd_b vdrive 0 bench_dut
+Xc prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal ck180_ideal rstn_c
++ data0_c data1_c data2_c data3_c data4_c data5_c data6_c data7_c data8_c data9_c data10_c data11_c
++ data12_c data13_c data14_c data15_c data16_c data17_c data18_c data19_c data20_c data21_c data22_c
++ data23_c data24_c data25_c data26_c data27_c data28_c data29_c data30_c data31_c err0_c err1_c
++ err2_c err3_c err4_c err5_c err6_c err7_c err8_c err9_c err10_c err11_c err12_c err13_c err14_c
++ err15_c err16_c err17_c err18_c err19_c err20_c err21_c err22_c err23_c err24_c err25_c err26_c
++ err27_c err28_c err29_c err30_c err31_c wclk_c vdd_c vdrive 0 bench_dut
+
+.save v(xa.de) v(xa.do) v(xa.ee) v(xa.eo) v(xa.ck0) v(xa.ck180) v(rstn_a) v(vdd_a) i(vdd_a)
++ v(data0_a) v(data1_a) v(data2_a) v(data3_a) v(data4_a) v(data5_a) v(data6_a) v(data7_a) v(data8_a)
++ v(data9_a) v(data10_a) v(data11_a) v(data12_a) v(data13_a) v(data14_a) v(data15_a) v(data16_a)
++ v(data17_a) v(data18_a) v(data19_a) v(data20_a) v(data21_a) v(data22_a) v(data23_a) v(data24_a)
++ v(data25_a) v(data26_a) v(data27_a) v(data28_a) v(data29_a) v(data30_a) v(data31_a) v(err0_a)
++ v(err1_a) v(err2_a) v(err3_a) v(err4_a) v(err5_a) v(err6_a) v(err7_a) v(err8_a) v(err9_a)
++ v(err10_a) v(err11_a) v(err12_a) v(err13_a) v(err14_a) v(err15_a) v(err16_a) v(err17_a) v(err18_a)
++ v(err19_a) v(err20_a) v(err21_a) v(err22_a) v(err23_a) v(err24_a) v(err25_a) v(err26_a) v(err27_a)
++ v(err28_a) v(err29_a) v(err30_a) v(err31_a) v(wclk_a) v(xb.de) v(xb.do) v(xb.ee) v(xb.eo)
++ v(xb.ck0) v(xb.ck180) v(rstn_b) v(vdd_b) i(vdd_b) v(data0_b) v(data1_b) v(data2_b) v(data3_b)
++ v(data4_b) v(data5_b) v(data6_b) v(data7_b) v(data8_b) v(data9_b) v(data10_b) v(data11_b)
++ v(data12_b) v(data13_b) v(data14_b) v(data15_b) v(data16_b) v(data17_b) v(data18_b) v(data19_b)
++ v(data20_b) v(data21_b) v(data22_b) v(data23_b) v(data24_b) v(data25_b) v(data26_b) v(data27_b)
++ v(data28_b) v(data29_b) v(data30_b) v(data31_b) v(err0_b) v(err1_b) v(err2_b) v(err3_b) v(err4_b)
++ v(err5_b) v(err6_b) v(err7_b) v(err8_b) v(err9_b) v(err10_b) v(err11_b) v(err12_b) v(err13_b)
++ v(err14_b) v(err15_b) v(err16_b) v(err17_b) v(err18_b) v(err19_b) v(err20_b) v(err21_b) v(err22_b)
++ v(err23_b) v(err24_b) v(err25_b) v(err26_b) v(err27_b) v(err28_b) v(err29_b) v(err30_b) v(err31_b)
++ v(wclk_b) v(xc.de) v(xc.do) v(xc.ee) v(xc.eo) v(xc.ck0) v(xc.ck180) v(rstn_c) v(vdd_c) i(vdd_c)
++ v(data0_c) v(data1_c) v(data2_c) v(data3_c) v(data4_c) v(data5_c) v(data6_c) v(data7_c) v(data8_c)
++ v(data9_c) v(data10_c) v(data11_c) v(data12_c) v(data13_c) v(data14_c) v(data15_c) v(data16_c)
++ v(data17_c) v(data18_c) v(data19_c) v(data20_c) v(data21_c) v(data22_c) v(data23_c) v(data24_c)
++ v(data25_c) v(data26_c) v(data27_c) v(data28_c) v(data29_c) v(data30_c) v(data31_c) v(err0_c)
++ v(err1_c) v(err2_c) v(err3_c) v(err4_c) v(err5_c) v(err6_c) v(err7_c) v(err8_c) v(err9_c)
++ v(err10_c) v(err11_c) v(err12_c) v(err13_c) v(err14_c) v(err15_c) v(err16_c) v(err17_c) v(err18_c)
++ v(err19_c) v(err20_c) v(err21_c) v(err22_c) v(err23_c) v(err24_c) v(err25_c) v(err26_c) v(err27_c)
++ v(err28_c) v(err29_c) v(err30_c) v(err31_c) v(wclk_c)
 
 .control
+* no operating point: the dynamic nodes start at zero and the reset and shifting flush them
+tran 1p 8.3n 0 1p uic
 set wr_singlescale
 set wr_vecnames
-save v(wclk) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) v(err9) v(err10) v(err11) v(err12) v(err13) v(err14) v(err15) v(err16) v(err17) v(err18) v(err19) v(err20) v(err21) v(err22) v(err23) v(err24) v(err25) v(err26) v(err27) v(err28) v(err29) v(err30) v(err31) v(ck0) v(ck180) v(de) v(do) v(ee) v(eo) v(vdd) i(vvdd) v(x1.clock0) v(x1.clock180)
-* the operating point of this netlist diverges to NaN in every stepping mode,
-* so the run starts from zero node voltages and the reset flushes that state
-tran 1p 12n 0 1p uic
-wrdata deserializer_tb.txt v(wclk) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(data16) v(data17) v(data18) v(data19) v(data20) v(data21) v(data22) v(data23) v(data24) v(data25) v(data26) v(data27) v(data28) v(data29) v(data30) v(data31) v(err0) v(err1) v(err2) v(err3) v(err4) v(err5) v(err6) v(err7) v(err8) v(err9) v(err10) v(err11) v(err12) v(err13) v(err14) v(err15) v(err16) v(err17) v(err18) v(err19) v(err20) v(err21) v(err22) v(err23) v(err24) v(err25) v(err26) v(err27) v(err28) v(err29) v(err30) v(err31) v(ck0) v(ck180) v(de) v(do) v(ee) v(eo) v(vdd) i(vvdd) v(x1.clock0) v(x1.clock180)
+wrdata deserializer_tb.txt all
+let supply_a = -v(vdd_a)*i(vdd_a)
+meas tran power_a avg supply_a from=3n to=8.3n
+let power_a_uw = power_a*1e6
+print power_a_uw
+let supply_b = -v(vdd_b)*i(vdd_b)
+meas tran power_b avg supply_b from=3n to=8.3n
+let power_b_uw = power_b*1e6
+print power_b_uw
+let supply_c = -v(vdd_c)*i(vdd_c)
+meas tran power_c avg supply_c from=3n to=8.3n
+let power_c_uw = power_c*1e6
+print power_c_uw
 quit
 .endc
 

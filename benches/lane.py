@@ -5,9 +5,9 @@ import argparse
 import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -46,9 +46,15 @@ def fail(message):
     sys.exit(1)
 
 
+def pdk_root():
+    if not os.environ.get("PDK_ROOT"):
+        fail("PDK_ROOT is not set; the ASAP7 models are found under $PDK_ROOT/asap7")
+    return pathlib.Path(os.environ["PDK_ROOT"])
+
+
 def own_header(run_dir, corner, wire_scale):
     c = CORNERS[corner]
-    models = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/ngspice" / c["model"]
+    models = pdk_root() / "asap7/models/ngspice" / c["model"]
     lines = [f"* {corner}", f".include {models}", ".option seed=1", f".temp {c['temp']}",
              f".param vdd={c['vdd']}", f".param res_scale={c['res_scale']}",
              f".param cap_scale={c['cap_scale']}", ".param wire_ff=0.15",
@@ -215,9 +221,12 @@ Xlane {' '.join(lane_ports)} rx_lane
 * start from initial conditions; the coupling capacitors and the clock buffer's inputs start settled
 {initial_conditions(levels)}
 
-* keep only the probed nets: the channel ladder alone would fill gigabytes
+* keep only the probed nets: every node of the lane would take close to a gigabyte
 .save {' '.join(p for p in probes if p.startswith("v("))} i(vsup) i(vrsup)
-.tran 1p {t_stop:.6e} 0 1p uic
+
+* a 2 ps maximum step, where ASAP7 decks usually take 1 ps: the README compares the lane's figures at both
+.option klu
+.tran 1p {t_stop:.6e} 0 2p uic
 .control
 run
 let i_vdd = -i(vsup)
@@ -236,7 +245,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/lane")))
-    parser.add_argument("--codes", default=str(ROOT / "benches/codes.json"))
+    parser.add_argument("--codes", required=True, help="codes and clock phase, as the model writes them")
     parser.add_argument("--eye-png", default=None)
     args = parser.parse_args()
 
@@ -249,17 +258,18 @@ def main():
     else:
         header, netlist, vdd = own_header(run_dir, args.corner, float(os.environ.get("WIRE_SCALE", "1")))
 
-    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
     (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     codes = json.loads(pathlib.Path(args.codes).read_text())
     sent = measure.prbs7(RUN_UI + 8)
     levels = settled_levels(run_dir, header, netlist, vdd)
     t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels)
 
-    started = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
-    cpu = time.time() - started
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     data = run_dir / "lane.dat"
     if result.returncode != 0 or not data.exists() or data.stat().st_size == 0:
         fail(f"ngspice failed (exit {result.returncode}), see {run_dir / 'ngspice.log'}")
@@ -290,7 +300,8 @@ def main():
     if measured.returncode != 0:
         fail("measurement failed")
     print(f"simulated_ui = {RUN_UI}")
-    print(f"ngspice_seconds = {cpu:.0f}")
+    print(f"ngspice_cpu_seconds = {cpu:.0f}")
+    print(f"cpu_seconds_per_bit = {cpu / RUN_UI:.3f}")
 
 
 if __name__ == "__main__":

@@ -341,28 +341,42 @@ def worse_half(even, odd):
     return min(even, odd)
 
 
-def eye_centre(time, difference, instants, sent_bits, ui, step=1e-12):
-    """Centre of the widest open range of sampling offsets within half a UI.
+def half_height_offset(deltas, heights, best, direction):
+    """Offset where the eye height first falls to half its best, going out from the best one way."""
+    half = heights[best] / 2
+    index = best
+    while 0 <= index + direction < len(heights):
+        following = index + direction
+        if heights[following] <= half:
+            fraction = (heights[index] - half) / (heights[index] - heights[following])
+            return float(deltas[index] + fraction * (deltas[following] - deltas[index]))
+        index = following
+    return None
 
-    Returns (centre, is_open, deltas, heights). A positive centre means the
-    eye centre lies later than the sampling instants. When the eye is closed
-    at every offset the offset of the largest eye is returned instead.
+
+def eye_centre(time, difference, instants, sent_bits, ui, step=1e-12):
+    """Middle of the offsets, one each side of the best eye, where the eye height falls to half its best.
+
+    Returns (centre, is_open, deltas, heights). The sweep runs one UI each
+    side of the sampling instants, and a positive centre means the eye
+    centre lies later than them. A closed eye gives the offset of its
+    largest height instead.
     """
-    count = int(math.floor(ui / 2 / step + 1e-9))
+    count = int(math.floor(ui / step + 1e-9))
     deltas = np.arange(-count, count + 1) * step
     heights = np.array([eye_height(sample(time, difference, instants + delta), sent_bits)
                         for delta in deltas])
-    opened = heights > 0
-    if not opened.any():
-        return float(deltas[int(np.argmax(heights))]), False, deltas, heights
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        return float(deltas[best]), False, deltas, heights
 
-    edges = np.diff(np.concatenate(([0], opened.astype(np.int8), [0])))
-    starts = np.nonzero(edges == 1)[0]
-    stops = np.nonzero(edges == -1)[0] - 1
-    centres = (deltas[starts] + deltas[stops]) / 2
-    lengths = stops - starts
-    best = max(range(len(starts)), key=lambda run: (lengths[run], -abs(centres[run])))
-    return float(centres[best]), True, deltas, heights
+    early = half_height_offset(deltas, heights, best, -1)
+    late = half_height_offset(deltas, heights, best, 1)
+    if early is None or late is None:
+        side = "before" if early is None else "after"
+        raise MeasureError(f"eye height stays above half its best ({heights[best] * 1e3:.1f} mV) "
+                           f"up to one UI {side} the sampling instants, so its centre cannot be found")
+    return (early + late) / 2, True, deltas, heights
 
 
 # power and pad

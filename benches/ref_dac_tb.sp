@@ -1,6 +1,4 @@
 ref_dac testbench: slicer threshold against code
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15 wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/slicer.sp
 .include ../circuits/ref_dac.sp
 

@@ -18,10 +18,9 @@ Cwn padn 0 {wire_ff*1f*wire_scale*cap_scale}
 Cvp cp 0 {5f*cap_scale}
 Cvn cn 0 {5f*cap_scale}
 .control
+set wr_singlescale
+set wr_vecnames
 ac dec 50 10meg 7g
-let gamma = 2*(v(padp)-v(padn)) - 1
-let rl = -db(gamma)
-meas ac rl_min_db min rl
-meas ac rl_7g_db find rl at=7g
+wrdata return_loss.txt v(padp) v(padn) v(sp) v(sn)
 .endc
 .end

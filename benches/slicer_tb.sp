@@ -1,7 +1,7 @@
 slicer testbench: clock to q, offset, threshold against ref, kickback, clock load, power
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15 wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/slicer.sp
+.include ../circuits/dfe_summer.sp
+.include ../circuits/tap_dac.sp
 
 .param cm=0.55 vd=20m vpre=-20m vref=0 rsrc=500
 .param per=142.857p
@@ -23,8 +23,33 @@ Vrp refp 0 {cm+vref/2}
 Vrn refn 0 {cm-vref/2}
 
 X1 inp inn refp refn clk q qb vdd vss slicer
-Cq q 0 4f
-Cqb qb 0 4f
+
+* decision loads as in the lane, on their own supply so that power stays the slicer's
+* full-scale tap currents, the heaviest gate load, since training can set either tap anywhere
+.param tapcode=31
+Vload vload 0 {vdd}
+Isum_other vload ibso 20u
+Isum_own vload ibse 20u
+Itap1 vload ibt1 20u
+Itap2 vload ibt2 20u
+Bcode0 c0 0 V={vdd*(floor(tapcode/1)-2*floor(tapcode/2))}
+Bcode1 c1 0 V={vdd*(floor(tapcode/2)-2*floor(tapcode/4))}
+Bcode2 c2 0 V={vdd*(floor(tapcode/4)-2*floor(tapcode/8))}
+Bcode3 c3 0 V={vdd*(floor(tapcode/8)-2*floor(tapcode/16))}
+Bcode4 c4 0 V={vdd*(floor(tapcode/16)-2*floor(tapcode/32))}
+Vcm vcm 0 {cm}
+Xtap1 c0 c1 c2 c3 c4 0 ih1pe ih1ne ih1po ih1no ibt1 vload 0 tap_dac
+Xtap2 c0 c1 c2 c3 c4 0 ih2pe ih2ne ih2po ih2no ibt2 vload 0 tap_dac
+* the other half's summer: q on its h1 pair, its own decision held
+Xother vcm vcm q qb vload 0 ih1po ih1no ih2po ih2no sop son ibso vload 0 dfe_summer
+* this half's summer: q on its h2 pair, the other decision held
+Xown vcm vcm vload 0 q qb ih1pe ih1ne ih2pe ih2ne sep sen ibse vload 0 dfe_summer
+* deserializer input inverter
+Ndesp qd q vload vload pmos_lvt l=20n nfin=1
+Ndesn qd q 0 0 nmos_lvt l=20n nfin=1
+* the lane's long-net estimates for a data decision
+Cl_q q 0 {8.6*1f*wire_scale*cap_scale}
+Cl_qb qb 0 {3.6*1f*wire_scale*cap_scale}
 
 * summer output node beside the slicer gates
 Cinp inp 0 5f

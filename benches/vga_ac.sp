@@ -1,6 +1,4 @@
 vga_ac: gain and bandwidth of the vga at every gain code
-.param vdd=0.7 res_scale=1 cap_scale=1 wire_ff=0.15 wire_scale=1
-.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include ../circuits/vga.sp
 .include ../circuits/vga_dac.sp
 .include ../circuits/dfe_summer.sp
@@ -30,13 +28,15 @@ isume vdd ibse 20u
 isumo vdd ibso 20u
 xsume outp outn 0 vdd 0 vdd tap0 tap0 tap0 tap0 sep sen ibse vdd 0 dfe_summer
 xsumo outp outn 0 vdd 0 vdd tap0 tap0 tap0 tap0 sop son ibso vdd 0 dfe_summer
-cwp outp 0 {wire_ff*1f*wire_scale*cap_scale}
-cwn outn 0 {wire_ff*1f*wire_scale*cap_scale}
+* vga outputs to both summers, the lane's long-net estimate of 17 um at 0.2 fF/um
+clp outp 0 {3.4*1f*wire_scale*cap_scale}
+cln outn 0 {3.4*1f*wire_scale*cap_scale}
 
 .control
+* a node named code, bit, k, level or vs would shadow these vectors after op and ac
+set wr_singlescale
+set wr_vecnames
 let vs = @vsup[dc]
-let gain_db = vector(64)
-let bw_ghz = vector(64)
 let code = 1
 while code < 64
   let bit = code
@@ -48,44 +48,12 @@ while code < 64
     let k = k + 1
   end
   op
-  set control = "vcp $&v(vcp) vcn $&v(vcn)"
+  echo code $&code vcp $&v(vcp) vcn $&v(vcn)
   ac dec 40 1e8 1e11
-  let g = vdb(outp, outn) - vdb(inp, inn)
-  meas ac g_lf find g at=1e8
-  let bw_level = g_lf - 3
-  let f_3db = 0
-  meas ac f_3db when g=bw_level fall=1
-  set gain_val = "$&g_lf"
-  set bw_val = "$&f_3db"
+  set number = "$&code"
+  wrdata vga_ac_{$number}.txt v(outp) v(outn) v(inp) v(inn)
   setplot const
-  let gain_db[code] = $gain_val
-  let bw_ghz[code] = $bw_val / 1e9
-  echo code $&code gain_db $gain_val f3db_hz $bw_val $control
   let code = code + 1
 end
-
-* lowest code whose gain is within 12 dB of the top code
-let top = gain_db[63]
-let low = 63
-while low > 1
-  if gain_db[low] > top - 12
-    let low = low - 1
-  else
-    break
-  end
-end
-let span = top - gain_db[low]
-let bw_min = bw_ghz[low]
-let code = low
-while code < 64
-  if bw_ghz[code] < bw_min
-    let bw_min = bw_ghz[code]
-  end
-  let code = code + 1
-end
-echo span_codes $&low to 63
-echo gain_top_db = $&top
-echo gain_span_db = $&span
-echo bw_min_ghz = $&bw_min
 .endc
 .end

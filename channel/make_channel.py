@@ -10,11 +10,13 @@ import numpy as np
 import skrf
 from scipy.optimize import brentq, lsq_linear
 from skrf.media import DefinedGammaZ0
+from skrf.vectorFitting import VectorFitting
 
 CHANNEL_DIR = Path(__file__).resolve().parent
 ROOT = CHANNEL_DIR.parent
 TOUCHSTONE = CHANNEL_DIR / "hesvar_channel.s4p"
 NETLIST = CHANNEL_DIR / "channel.sp"
+LADDER_NETLIST = CHANNEL_DIR / "channel_ladder.sp"
 PLOT = ROOT / "doc" / "channel_loss.png"
 
 # stripline
@@ -49,6 +51,11 @@ DIELECTRIC_CORNERS = np.logspace(5, 12, 11)
 # Debye branch adds capacitance at all frequencies and cannot bring the excess to zero at 40 GHz.
 TLINE_PERMITTIVITY_AT = 300e9
 
+# vector fit
+VF_POLES_REAL = 3
+VF_POLES_COMPLEX = 5
+VF_HIGH = 50e9
+
 
 def ds_shape(f):
     w = 2 * np.pi * np.asarray(f, dtype=float)
@@ -61,6 +68,11 @@ def permittivity(f, loss_tangent):
     spread = -DK * loss_tangent / k_ref.imag
     high = DK - spread * k_ref.real
     return high + spread * ds_shape(f)
+
+
+def high_frequency_permittivity(loss_tangent):
+    k_ref = ds_shape(F_NYQUIST)
+    return DK + DK * loss_tangent / k_ref.imag * k_ref.real
 
 
 def series_impedance(f, skin):
@@ -212,6 +224,101 @@ def netlist(design, skin, loss_tangent):
     return "\n".join(lines) + "\n"
 
 
+def bulk_delay(loss_tangent):
+    """Flight time at the dielectric's high-frequency limit, which no part of the response can beat."""
+    return LENGTH * np.sqrt(INDUCTANCE * CAPACITANCE * high_frequency_permittivity(loss_tangent) / DK)
+
+
+def fit_design(skin, loss_tangent):
+    """Vector fit of one line's S21 with the bulk delay taken out.
+
+    The line's own reflection (below -23 dB) stays out of the fit, so the fitted block is matched and an
+    ideal 50 ohm line behind it carries the delay.
+    """
+    f = np.unique(np.concatenate([[0.0], np.logspace(6, 9, 61), np.linspace(1e9, VF_HIGH, 491)]))
+    band = skrf.Frequency.from_f(f, unit="Hz")
+    delay = bulk_delay(loss_tangent)
+    advanced = line_network(skin, loss_tangent, band).s[:, 1, 0] * np.exp(2j * np.pi * f * delay)
+    fit = VectorFitting(skrf.Network(frequency=band, s=advanced[:, None, None], z0=Z_LINE))
+    fit.vector_fit(n_poles_real=VF_POLES_REAL, n_poles_cmplx=VF_POLES_COMPLEX, init_pole_spacing="log",
+                   fit_constant=True, fit_proportional=False)
+    if np.any(fit.poles.real >= 0):
+        raise RuntimeError("vector fit gave an unstable pole")
+    return {"delay": delay, "poles": fit.poles, "residues": fit.residues[0], "constant": float(fit.constant_coeff[0])}
+
+
+def fit_response(fit, f):
+    """S21 of the fitted block and its delay line."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    response = np.full(s.shape, fit["constant"], dtype=complex)
+    for pole, residue in zip(fit["poles"], fit["residues"]):
+        response += residue / (s - pole)
+        if pole.imag != 0:
+            response += np.conj(residue) / (s - np.conj(pole))
+    return response * np.exp(-s * fit["delay"])
+
+
+def fit_block(side, start, fit):
+    """Matched two-port with S21 = S12 = the fit, from linear controlled sources only.
+
+    Each port is 50 ohm to ground fed by a current of 2 b / 50, so its incident wave is v(port) - v(b).
+    The states are scaled to the size of the wave, since ngspice judges a node's error in volts.
+    """
+    ports = (start, f"{side}mid")
+    waves = (f"{side}b1", f"{side}b2")
+    lines = []
+    for index, (port, wave) in enumerate(zip(ports, waves)):
+        lines.append(f"R{side}port{index + 1} {port} 0 {Z_LINE:g}")
+        lines.append(f"G{side}port{index + 1} 0 {port} {wave} 0 {2 / Z_LINE:.6g}")
+        lines.append(f"R{side}wave{index + 1} {wave} 0 1")
+    for index, wave in enumerate(waves):
+        source = 1 - index
+        drive = f"{ports[source]} {waves[source]}"
+        prefix = f"{side}{source + 1}{index + 1}"
+        if fit["constant"] != 0:
+            lines.append(f"G{prefix}d 0 {wave} {drive} {fit['constant']:.9g}")
+        for k, (pole, residue) in enumerate(zip(fit["poles"], fit["residues"])):
+            size = abs(pole)
+            state = f"{prefix}x{k}"
+            if pole.imag == 0:
+                lines.append(f"C{state} {state} 0 {1 / size:.9g}")
+                lines.append(f"R{state} {state} 0 1")
+                lines.append(f"G{state} 0 {state} {drive} 1")
+                lines.append(f"G{state}out 0 {wave} {state} 0 {residue.real / size:.9g}")
+                continue
+            real, imag = f"{state}r", f"{state}i"
+            lines.append(f"C{real} {real} 0 {1 / size:.9g}")
+            lines.append(f"R{real} {real} 0 {-size / pole.real:.9g}")
+            lines.append(f"G{real} 0 {real} {drive} 1")
+            lines.append(f"G{real}x 0 {real} {imag} 0 {-pole.imag / size:.9g}")
+            lines.append(f"C{imag} {imag} 0 {1 / size:.9g}")
+            lines.append(f"R{imag} {imag} 0 {-size / pole.real:.9g}")
+            lines.append(f"G{imag}x 0 {imag} {real} 0 {pole.imag / size:.9g}")
+            lines.append(f"G{real}out 0 {wave} {real} 0 {2 * residue.real / size:.9g}")
+            lines.append(f"G{imag}out 0 {wave} {imag} 0 {-2 * residue.imag / size:.9g}")
+    return lines
+
+
+def fit_netlist(fit, skin, loss_tangent):
+    lines = [
+        "* generated by channel/make_channel.py, do not edit",
+        f"* {LENGTH * 100:g} cm stripline pair as two uncoupled 50 ohm lines, each a vector fit of S21 with the bulk",
+        f"* delay taken out ({len(fit['poles'])} poles, {VF_POLES_REAL} real and {VF_POLES_COMPLEX} complex to start)"
+        f" and an ideal line of {fit['delay'] * 1e9:.4f} ns behind it",
+        f"* skin {skin * 1e3:.4g} mohm/m/sqrt(Hz), dc {R_DC:.4g} ohm/m, loss tangent {loss_tangent:.4g} at 7 GHz",
+        "* the channel belongs to the testbench, so it is not scaled with res_scale or cap_scale",
+        ".subckt channel inp inn outp outn",
+    ]
+    for side, (start, end) in (("p", ("inp", "outp")), ("n", ("inn", "outn"))):
+        lines.append("")
+        lines.append(f"* {side} line")
+        lines += fit_block(side, start, fit)
+        lines.append(f"T{side} {side}mid 0 {end} 0 Z0={Z_LINE:g} TD={fit['delay']:.9g} rel=10")
+    lines.append("")
+    lines.append(".ends channel")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     pair, skin, loss_tangent = build_network()
     sdd21 = differential_s21(pair)
@@ -230,13 +337,17 @@ def main():
         TOUCHSTONE, skrf_comment=False, form="ri", format_spec_A="{:.6g}", format_spec_B="{:.6g}",
         format_spec_freq="{:.6g}",
     )
-    NETLIST.write_text(netlist(design, skin, loss_tangent))
+    LADDER_NETLIST.write_text(netlist(design, skin, loss_tangent))
+    fit = fit_design(skin, loss_tangent)
+    NETLIST.write_text(fit_netlist(fit, skin, loss_tangent))
 
     loss = -20 * np.log10(np.abs(sdd21))
     ladder = -20 * np.log10(np.abs(ladder_network(design).s[:, 1, 0]))
     fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
     ax.plot(pair.f / 1e9, loss, color="tab:blue", label="RLGC model (s4p)")
     ax.plot(pair.f / 1e9, ladder, color="tab:orange", ls="--", label="spice ladder")
+    ax.plot(pair.f / 1e9, -20 * np.log10(np.abs(fit_response(fit, pair.f))), color="tab:green", ls=":",
+            label="vector fit")
     ax.legend(loc="lower left", fontsize=8)
     ax.axvline(F_NYQUIST / 1e9, color="grey", lw=0.8, ls="--")
     ax.plot([F_NYQUIST / 1e9], [loss_db(skin, loss_tangent)], "o", color="tab:red")
@@ -267,6 +378,10 @@ def main():
     print(f"sections = {SECTIONS}")
     print(f"skin_branches = {len(design['skin'])}")
     print(f"dielectric_branches = {len(design['dielectric'])}")
+    line = line_network(skin, loss_tangent).s[:, 1, 0]
+    print(f"fit_poles = {len(fit['poles'])}")
+    print(f"fit_delay_ns = {fit['delay'] * 1e9:.4f}")
+    print(f"fit_error_max = {np.abs(fit_response(fit, pair.f) - line).max():.2e}")
     return 0
 
 

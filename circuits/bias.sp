@@ -1,37 +1,41 @@
 * bias: the bench's 50 uA reference mirrored into 20 uA for every block
 .subckt bias iref ibias_term ibias_ctle ibias_vga ibias_vgadac ibias_sume ibias_sumo ibias_tap1 ibias_tap2 ibias_refde ibias_refee ibias_refdo ibias_refeo vdd vss
+* junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
+* diffusion shared in a stack (ASAP7: A 7-nm FinFET Predictive Process Design Kit, Section 2)
+* the kit's cards set no junction capacitance, so BSIM-CMG's defaults apply, about 0.05 fF a fin
+.param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 
 * reference diode, 5 uA per fin
-Nref iref iref vss vss nmos_lvt l=20n nfin=10
+Nref iref iref vss vss nmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
 * 50 uA into the pmos diode
-Nmir pg iref vss vss nmos_lvt l=20n nfin=10
+Nmir pg iref vss vss nmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
 * pmos diode, 5 uA per fin
-Npd pg pg vdd vdd pmos_lvt l=20n nfin=10
+Npd pg pg vdd vdd pmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
 
 * 20 uA to term
-No_term ibias_term pg vdd vdd pmos_lvt l=20n nfin=4
+No_term ibias_term pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to ctle
-No_ctle ibias_ctle pg vdd vdd pmos_lvt l=20n nfin=4
+No_ctle ibias_ctle pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to vga
-No_vga ibias_vga pg vdd vdd pmos_lvt l=20n nfin=4
+No_vga ibias_vga pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to vgadac
-No_vgadac ibias_vgadac pg vdd vdd pmos_lvt l=20n nfin=4
+No_vgadac ibias_vgadac pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to sume
-No_sume ibias_sume pg vdd vdd pmos_lvt l=20n nfin=4
+No_sume ibias_sume pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to sumo
-No_sumo ibias_sumo pg vdd vdd pmos_lvt l=20n nfin=4
+No_sumo ibias_sumo pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to tap1
-No_tap1 ibias_tap1 pg vdd vdd pmos_lvt l=20n nfin=4
+No_tap1 ibias_tap1 pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to tap2
-No_tap2 ibias_tap2 pg vdd vdd pmos_lvt l=20n nfin=4
+No_tap2 ibias_tap2 pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to refde
-No_refde ibias_refde pg vdd vdd pmos_lvt l=20n nfin=4
+No_refde ibias_refde pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to refee
-No_refee ibias_refee pg vdd vdd pmos_lvt l=20n nfin=4
+No_refee ibias_refee pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to refdo
-No_refdo ibias_refdo pg vdd vdd pmos_lvt l=20n nfin=4
+No_refdo ibias_refdo pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 20 uA to refeo
-No_refeo ibias_refeo pg vdd vdd pmos_lvt l=20n nfin=4
+No_refeo ibias_refeo pg vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 
 Cw_iref iref vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_pg pg vss {wire_ff*1f*wire_scale*cap_scale}

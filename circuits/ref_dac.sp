@@ -1,87 +1,91 @@
 .subckt ref_dac code0 code1 code2 code3 code4 code5 code6 code7 refp refn ibias vdd vss
+* junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
+* diffusion shared in a stack (ASAP7: A 7-nm FinFET Predictive Process Design Kit, Section 2)
+* the kit's cards set no junction capacitance, so BSIM-CMG's defaults apply, about 0.05 fF a fin
+.param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 
 * bias
 * 200 fins, two high: 0.1 uA a fin, so a one-fin cell is one lsb
-Nbiasup ibias ibias bstack vss nmos_lvt l=20n nfin=200
-Nbias bstack ibias vss vss nmos_lvt l=20n nfin=200
+Nbiasup ibias ibias bstack vss nmos_lvt l=20n nfin=200 asej={200*jarea_shared} adej={200*jarea} psej={200*jper_shared} pdej={200*jper}
+Nbias bstack ibias vss vss nmos_lvt l=20n nfin=200 asej={200*jarea} adej={200*jarea_shared} psej={200*jper} pdej={200*jper_shared}
 
 * code inverters
 * 1 fin: static levels only
-Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1
-Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1
-Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1
-Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1
-Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1
-Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn5 codeb5 code5 vss vss nmos_lvt l=20n nfin=1
-Ninvp5 codeb5 code5 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn6 codeb6 code6 vss vss nmos_lvt l=20n nfin=1
-Ninvp6 codeb6 code6 vdd vdd pmos_lvt l=20n nfin=1
-Ninvn7 codeb7 code7 vss vss nmos_lvt l=20n nfin=1
-Ninvp7 codeb7 code7 vdd vdd pmos_lvt l=20n nfin=1
+Ninvn0 codeb0 code0 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp0 codeb0 code0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn1 codeb1 code1 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp1 codeb1 code1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn2 codeb2 code2 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp2 codeb2 code2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn3 codeb3 code3 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp3 codeb3 code3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn4 codeb4 code4 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp4 codeb4 code4 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn5 codeb5 code5 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp5 codeb5 code5 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn6 codeb6 code6 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp6 codeb6 code6 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvn7 codeb7 code7 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Ninvp7 codeb7 code7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 
 * current cells
 * every cell is two devices high, as the bias is, to keep its current flat against its drain voltage
 * 1 fin: weight of bit 0
-Ncellup0 s0 ibias c0 vss nmos_lvt l=20n nfin=1
-Ncell0 c0 ibias vss vss nmos_lvt l=20n nfin=1
+Ncellup0 s0 ibias c0 vss nmos_lvt l=20n nfin=1 asej={1*jarea_shared} adej={1*jarea} psej={1*jper_shared} pdej={1*jper}
+Ncell0 c0 ibias vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea_shared} psej={1*jper} pdej={1*jper_shared}
 * 2 fins: weight of bit 1
-Ncellup1 s1 ibias c1 vss nmos_lvt l=20n nfin=2
-Ncell1 c1 ibias vss vss nmos_lvt l=20n nfin=2
+Ncellup1 s1 ibias c1 vss nmos_lvt l=20n nfin=2 asej={2*jarea_shared} adej={2*jarea} psej={2*jper_shared} pdej={2*jper}
+Ncell1 c1 ibias vss vss nmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea_shared} psej={2*jper} pdej={2*jper_shared}
 * 4 fins: weight of bit 2
-Ncellup2 s2 ibias c2 vss nmos_lvt l=20n nfin=4
-Ncell2 c2 ibias vss vss nmos_lvt l=20n nfin=4
+Ncellup2 s2 ibias c2 vss nmos_lvt l=20n nfin=4 asej={4*jarea_shared} adej={4*jarea} psej={4*jper_shared} pdej={4*jper}
+Ncell2 c2 ibias vss vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea_shared} psej={4*jper} pdej={4*jper_shared}
 * 8 fins: weight of bit 3
-Ncellup3 s3 ibias c3 vss nmos_lvt l=20n nfin=8
-Ncell3 c3 ibias vss vss nmos_lvt l=20n nfin=8
+Ncellup3 s3 ibias c3 vss nmos_lvt l=20n nfin=8 asej={8*jarea_shared} adej={8*jarea} psej={8*jper_shared} pdej={8*jper}
+Ncell3 c3 ibias vss vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea_shared} psej={8*jper} pdej={8*jper_shared}
 * 16 fins: weight of bit 4
-Ncellup4 s4 ibias c4 vss nmos_lvt l=20n nfin=16
-Ncell4 c4 ibias vss vss nmos_lvt l=20n nfin=16
+Ncellup4 s4 ibias c4 vss nmos_lvt l=20n nfin=16 asej={16*jarea_shared} adej={16*jarea} psej={16*jper_shared} pdej={16*jper}
+Ncell4 c4 ibias vss vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea_shared} psej={16*jper} pdej={16*jper_shared}
 * 32 fins: weight of bit 5
-Ncellup5 s5 ibias c5 vss nmos_lvt l=20n nfin=32
-Ncell5 c5 ibias vss vss nmos_lvt l=20n nfin=32
+Ncellup5 s5 ibias c5 vss nmos_lvt l=20n nfin=32 asej={32*jarea_shared} adej={32*jarea} psej={32*jper_shared} pdej={32*jper}
+Ncell5 c5 ibias vss vss nmos_lvt l=20n nfin=32 asej={32*jarea} adej={32*jarea_shared} psej={32*jper} pdej={32*jper_shared}
 * 64 fins: weight of bit 6
-Ncellup6 s6 ibias c6 vss nmos_lvt l=20n nfin=64
-Ncell6 c6 ibias vss vss nmos_lvt l=20n nfin=64
+Ncellup6 s6 ibias c6 vss nmos_lvt l=20n nfin=64 asej={64*jarea_shared} adej={64*jarea} psej={64*jper_shared} pdej={64*jper}
+Ncell6 c6 ibias vss vss nmos_lvt l=20n nfin=64 asej={64*jarea} adej={64*jarea_shared} psej={64*jper} pdej={64*jper_shared}
 * 128 fins: weight of bit 7
-Ncellup7 s7 ibias c7 vss nmos_lvt l=20n nfin=128
-Ncell7 c7 ibias vss vss nmos_lvt l=20n nfin=128
+Ncellup7 s7 ibias c7 vss nmos_lvt l=20n nfin=128 asej={128*jarea_shared} adej={128*jarea} psej={128*jper_shared} pdej={128*jper}
+Ncell7 c7 ibias vss vss nmos_lvt l=20n nfin=128 asej={128*jarea} adej={128*jarea_shared} psej={128*jper} pdej={128*jper_shared}
 * 1 fin: one unit always on refp cancels the half-lsb offset of offset binary
-Ncellupfixed refp ibias cfixed vss nmos_lvt l=20n nfin=1
-Ncellfixed cfixed ibias vss vss nmos_lvt l=20n nfin=1
+Ncellupfixed refp ibias cfixed vss nmos_lvt l=20n nfin=1 asej={1*jarea_shared} adej={1*jarea} psej={1*jper_shared} pdej={1*jper}
+Ncellfixed cfixed ibias vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea_shared} psej={1*jper} pdej={1*jper_shared}
 
 * steering
 * both gates of a pair swing rail to rail
 * a hold gate at a fixed mid level leaked into the low output at ss and bent the ends by 3.5 lsb
 * bit 7 steers the other way, which turns the two's complement code into offset binary
 * 1 fin: switch for bit 0, size not critical in weak inversion
-Nsteer0 refn code0 s0 vss nmos_lvt l=20n nfin=1
-Nhold0 refp codeb0 s0 vss nmos_lvt l=20n nfin=1
+Nsteer0 refn code0 s0 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nhold0 refp codeb0 s0 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 * 1 fin: switch for bit 1, size not critical in weak inversion
-Nsteer1 refn code1 s1 vss nmos_lvt l=20n nfin=1
-Nhold1 refp codeb1 s1 vss nmos_lvt l=20n nfin=1
+Nsteer1 refn code1 s1 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nhold1 refp codeb1 s1 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 * 1 fin: switch for bit 2, size not critical in weak inversion
-Nsteer2 refn code2 s2 vss nmos_lvt l=20n nfin=1
-Nhold2 refp codeb2 s2 vss nmos_lvt l=20n nfin=1
+Nsteer2 refn code2 s2 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nhold2 refp codeb2 s2 vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 * 2 fins: switch for bit 3, size not critical in weak inversion
-Nsteer3 refn code3 s3 vss nmos_lvt l=20n nfin=2
-Nhold3 refp codeb3 s3 vss nmos_lvt l=20n nfin=2
+Nsteer3 refn code3 s3 vss nmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea} psej={2*jper} pdej={2*jper}
+Nhold3 refp codeb3 s3 vss nmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea} psej={2*jper} pdej={2*jper}
 * 4 fins: switch for bit 4, size not critical in weak inversion
-Nsteer4 refn code4 s4 vss nmos_lvt l=20n nfin=4
-Nhold4 refp codeb4 s4 vss nmos_lvt l=20n nfin=4
+Nsteer4 refn code4 s4 vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
+Nhold4 refp codeb4 s4 vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 * 8 fins: switch for bit 5, size not critical in weak inversion
-Nsteer5 refn code5 s5 vss nmos_lvt l=20n nfin=8
-Nhold5 refp codeb5 s5 vss nmos_lvt l=20n nfin=8
+Nsteer5 refn code5 s5 vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
+Nhold5 refp codeb5 s5 vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
 * 16 fins: switch for bit 6, size not critical in weak inversion
-Nsteer6 refn code6 s6 vss nmos_lvt l=20n nfin=16
-Nhold6 refp codeb6 s6 vss nmos_lvt l=20n nfin=16
+Nsteer6 refn code6 s6 vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea} psej={16*jper} pdej={16*jper}
+Nhold6 refp codeb6 s6 vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea} psej={16*jper} pdej={16*jper}
 * 32 fins: switch for bit 7, size not critical in weak inversion
-Nsteer7 refp code7 s7 vss nmos_lvt l=20n nfin=32
-Nhold7 refn codeb7 s7 vss nmos_lvt l=20n nfin=32
+Nsteer7 refp code7 s7 vss nmos_lvt l=20n nfin=32 asej={32*jarea} adej={32*jarea} psej={32*jper} pdej={32*jper}
+Nhold7 refn codeb7 s7 vss nmos_lvt l=20n nfin=32 asej={32*jarea} adej={32*jarea} psej={32*jper} pdej={32*jper}
 
 * loads
 Rcommon vdd top {1k*res_scale}

@@ -1,67 +1,72 @@
 .subckt slicer inp inn refp refn clk q qb vdd vss
+* junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
+* diffusion shared in a stack (ASAP7: A 7-nm FinFET Predictive Process Design Kit, Section 2)
+* the kit's cards set no junction capacitance, so BSIM-CMG's defaults apply, about 0.05 fF a fin
+.param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 
 * strongarm
-* 24 fins: evaluation current for both pairs
-Ntail tail clk vss vss nmos_lvt l=20n nfin=24
-* 8 fins: input pair, regeneration speed against clock load
-Ninp xp inp tail vss nmos_lvt l=20n nfin=8
-* 8 fins: matches ninp
-Ninn xn inn tail vss nmos_lvt l=20n nfin=8
-* 8 fins: same as the input pair, so the threshold follows ref 1:1
-Nrefn xp refn tail vss nmos_lvt l=20n nfin=8
-* 8 fins: matches nrefn
-Nrefp xn refp tail vss nmos_lvt l=20n nfin=8
-* 8 fins: cross-coupled nmos, regeneration speed
-Nlatn on op xp vss nmos_lvt l=20n nfin=8
-* 8 fins: matches nlatn
-Nlatp op on xn vss nmos_lvt l=20n nfin=8
-* 6 fins: cross-coupled pmos, restores the high side to the rail
-Nplatn on op vdd vdd pmos_lvt l=20n nfin=6
-* 6 fins: matches nplatn
-Nplatp op on vdd vdd pmos_lvt l=20n nfin=6
+* 80 fins: the junctions of the pairs and the tail slow the common-mode discharge, so the tail carries more current
+Ntail tail clk vss vss nmos_lvt l=20n nfin=80 asej={80*jarea} adej={80*jarea} psej={80*jper} pdej={80*jper}
+* 12 fins: input pair, regeneration speed against clock load
+Ninp xp inp tail vss nmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 12 fins: matches ninp
+Ninn xn inn tail vss nmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 12 fins: same as the input pair, so the threshold follows ref 1:1
+Nrefn xp refn tail vss nmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 12 fins: matches nrefn
+Nrefp xn refp tail vss nmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 16 fins: cross-coupled nmos, regeneration speed against the first inverters on on and op
+Nlatn on op xp vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea} psej={16*jper} pdej={16*jper}
+* 16 fins: matches nlatn
+Nlatp op on xn vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea} psej={16*jper} pdej={16*jper}
+* 4 fins: cross-coupled pmos, restores the high side to the rail with little load on on and op
+Nplatn on op vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
+* 4 fins: matches nplatn
+Nplatp op on vdd vdd pmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} psej={4*jper} pdej={4*jper}
 
 * precharge
-* 4 fins: outputs back to vdd well inside the low phase
-Npreon on clk vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: matches npreon
-Npreop op clk vdd vdd pmos_lvt l=20n nfin=4
-* 2 fins: clears the internal nodes, small clock load
-Nprexp xp clk vdd vdd pmos_lvt l=20n nfin=2
-* 2 fins: matches nprexp
-Nprexn xn clk vdd vdd pmos_lvt l=20n nfin=2
+* 6 fins: outputs back to vdd inside the low phase at ss, since a partial precharge left 4 mV of hysteresis
+Npreon on clk vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 6 fins: matches npreon
+Npreop op clk vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 6 fins: clears the internal nodes and their junctions inside the low phase at ss
+Nprexp xp clk vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 6 fins: matches nprexp
+Nprexn xn clk vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
 
 * output latch
 * gate the set drivers through a second inverter, never from on/op directly
 * a pmos gate on on/op loads it differently for each held state, which gave 3.6 mV of hysteresis
-* 2 fins: first inverter, small load on the strongarm
-Ninvon_n onb on vss vss nmos_lvt l=20n nfin=2
-* 4 fins: fast rise of onb
-Ninvon_p onb on vdd vdd pmos_lvt l=20n nfin=4
-* 2 fins: matches ninvon_n
-Ninvop_n opb op vss vss nmos_lvt l=20n nfin=2
-* 4 fins: matches ninvon_p
-Ninvop_p opb op vdd vdd pmos_lvt l=20n nfin=4
-* 4 fins: fast fall of ond, which turns the set driver on
-Nbufon_n ond onb vss vss nmos_lvt l=20n nfin=4
-* 2 fins: restores ond during precharge
-Nbufon_p ond onb vdd vdd pmos_lvt l=20n nfin=2
-* 4 fins: matches nbufon_n
-Nbufop_n opd opb vss vss nmos_lvt l=20n nfin=4
-* 2 fins: matches nbufon_p
-Nbufop_p opd opb vdd vdd pmos_lvt l=20n nfin=2
-* 8 fins: pulls q up into 4 fF within 10 ps at ss
-Nsetq q ond vdd vdd pmos_lvt l=20n nfin=8
-* 6 fins: pulls q down into 4 fF
-Nclrq q opb vss vss nmos_lvt l=20n nfin=6
-* 8 fins: matches nsetq
-Nsetqb qb opd vdd vdd pmos_lvt l=20n nfin=8
-* 6 fins: matches nclrq
-Nclrqb qb onb vss vss nmos_lvt l=20n nfin=6
+* 6 fins: first inverter, small load on the strongarm
+Ninvon_n onb on vss vss nmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 12 fins: fast rise of onb into the clear driver and the buffer
+Ninvon_p onb on vdd vdd pmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 6 fins: matches ninvon_n
+Ninvop_n opb op vss vss nmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 12 fins: matches ninvon_p
+Ninvop_p opb op vdd vdd pmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} psej={12*jper} pdej={12*jper}
+* 20 fins: fast fall of ond, which turns the set driver on
+Nbufon_n ond onb vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea} psej={20*jper} pdej={20*jper}
+* 6 fins: restores ond during precharge
+Nbufon_p ond onb vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 20 fins: matches nbufon_n
+Nbufop_n opd opb vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea} psej={20*jper} pdej={20*jper}
+* 6 fins: matches nbufon_p
+Nbufop_p opd opb vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 48 fins: pulls q up into a data decision's lane load, the long net, both tap pairs and the deserializer
+* larger drivers load onb and opb differently for each held state of q, which gave about 4 mV of hysteresis at 72 fins
+Nsetq q ond vdd vdd pmos_lvt l=20n nfin=48 asej={48*jarea} adej={48*jarea} psej={48*jper} pdej={48*jper}
+* 24 fins: pulls q down into the same load
+Nclrq q opb vss vss nmos_lvt l=20n nfin=24 asej={24*jarea} adej={24*jarea} psej={24*jper} pdej={24*jper}
+* 48 fins: matches nsetq
+Nsetqb qb opd vdd vdd pmos_lvt l=20n nfin=48 asej={48*jarea} adej={48*jarea} psej={48*jper} pdej={48*jper}
+* 24 fins: matches nclrq
+Nclrqb qb onb vss vss nmos_lvt l=20n nfin=24 asej={24*jarea} adej={24*jarea} psej={24*jper} pdej={24*jper}
 * 1 fin keepers: hold q and qb through precharge, weak against the drivers
-Nkeepq_n q qb vss vss nmos_lvt l=20n nfin=1
-Nkeepq_p q qb vdd vdd pmos_lvt l=20n nfin=1
-Nkeepqb_n qb q vss vss nmos_lvt l=20n nfin=1
-Nkeepqb_p qb q vdd vdd pmos_lvt l=20n nfin=1
+Nkeepq_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nkeepq_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nkeepqb_n qb q vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
+Nkeepqb_p qb q vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 
 * wire loads
 Cw_tail tail vss {wire_ff*1f*wire_scale*cap_scale}

@@ -2,10 +2,11 @@ Design review
 =============
 
 The plan was reviewed against the specification by reading and arithmetic before the blocks were designed,
-and a second reading added two cases. Each finding is kept here with its failing case, its severity, the
-fix taken, and the test or run that covers it. Where nothing has run yet, the entry says so. Every figure
-in the table comes from a simulation of the transistor schematics, by the bench that the entry names; none
-comes from the model or from a layout.
+and a second reading added two cases. The first lane on transistors was then reviewed by reading its
+netlists, benches, measurements and documents, which added R19 to R27. Each finding is kept here with its
+failing case, its severity, the fix taken, and the test or run that covers it. Where nothing has run yet,
+the entry says so. Each figure names the bench that made it and says whether it comes from the transistor
+schematics or from the model. None comes from a layout.
 
 .. list-table::
    :header-rows: 1
@@ -22,32 +23,40 @@ comes from the model or from a layout.
      - serious
      - Each code is scored by its inner eye edge, found by a downward search of the error threshold with
        the loops frozen.
-     - None yet. The logic is not built.
+     - ``logic`` bench, cases ``sweep_choice_code_2`` and ``sweep_choice_code_6``: every CTLE code but one
+       carries an extra pole at 3 GHz, and the sweep chooses that code in both cases (model core).
    * - R2
      - A fixed-length offset search always ends, so an offset beyond the trim range passes with 46 mV left.
      - serious
      - A 256-word check after the search fails calibration and names the slicer when the code sits at an
        end with a split outside 40 to 60 %.
-     - None yet. The logic bench with its failing-calibration case is not built.
+     - ``logic`` bench, cases ``calibration_data_odd_high`` and ``calibration_error_even_low``: an offset 50 mV
+       beyond the trim range on one slicer, of either sign, ends in the failed state with the calibration
+       cause and names that slicer only (model core).
    * - R3
      - A self-seeding PRBS7 checker locks on an all-zero stream from a dead path.
      - serious
      - The checker rejects an all-zero seed, locks after 16 good words of 8 to 24 ones, runs free after lock
        and reseeds after a word with more than 8 errors.
-     - None yet. The logic is not built. The lane's own comparison counts an all-zero stream as errors
-       (``tests/test_lane_measure.py``).
+     - ``logic`` bench, cases ``dead_path`` and ``all_zero_stream``: no lock, and the sequencer fails on its
+       lock time-out; ``error_count_once``: 40 planted bit errors count as 40 (model core). The lane's own
+       comparison counts an all-zero stream as errors (``tests/test_lane_measure.py``).
    * - R4
      - Sign-sign loops never rest, so an instantaneous 2 LSB test reports no convergence on a converged lane.
      - serious
      - LMS runs on in mission mode, and convergence is the first word after which every code's 2,048-word
        moving average stays within 2 LSB of its final one.
-     - None yet. The model and logic are not built.
+     - ``model`` bench: ``lms_words`` by this rule on a 250,000-word run, with LMS running on in mission mode,
+       and a run that ends outside mission mode counts as never converged (``tests/test_model_core.py``).
+       Figures in the README's results (model).
    * - R5
      - The statistical eye carries noise and jitter while the transient is silent, which alone exceeds 20 %
        of a 40 to 60 mV eye.
      - serious
      - The model is compared on its noise-free eye for the lane's own bits and sampling phase.
-     - None yet. The model is not built.
+     - ``lane`` bench: ``model_error_pct`` compares the model's noise-free eye, sampled at the lane's own
+       slicer clock crossings on the lane's own bits and codes, with the lane's eye. The statistical eye is
+       printed apart as an estimate (``stat_eye_estimate_mv``, 0.3 ps rms jitter assumed).
    * - R6
      - 350 UI left as few as 224 compared bits for half of the word phases.
      - serious
@@ -59,7 +68,9 @@ comes from the model or from a layout.
      - serious
      - The error slicer tracks both data levels and the data threshold moves by half their difference. The
        mismatch bench draws every device from the CTLE input to one half's slicers.
-     - None yet. The mismatch bench and the logic are not built.
+     - ``logic`` bench, case ``calibration_in_range``: every trim lands within 1 LSB of the value that cancels
+       its slicer's offset (model core). The data levels carry the remaining offset in ``lms``. The mismatch
+       bench is not built, so the front end's offsets are not yet drawn.
    * - R8
      - Offset calibration as written costs about an hour of transistor time a seed.
      - serious
@@ -70,10 +81,10 @@ comes from the model or from a layout.
        input peak.
      - serious
      - A 0.13 V load drop with a wide signal pair, replica-set common modes, and a stack worked at 0.650 V.
-     - Worked on the schematic at ss, 0.650 V and 100 C with the full split: the signal pair is the short
-       element, at the edge of triode, and from an ideal 0.48 V source the top-code gain was -0.6 dB there.
-       Driven by the CTLE, ``vga_ac`` gives +4.1 dB at ss and 0.665 V. The ripple-trough case has not been
-       rerun with the CTLE and stays on the pending list.
+     - ``vga_ac`` driven by the CTLE at ss and 0.650 V: top-code gain +5.0 dB (+6.6 dB at 0 C), 15.3 GHz over a
+       12.4 dB span. At the top code the stack is tail 95 mV, signal pair 206 mV, quad 217 mV and load 132 mV;
+       the signal pair has least room near balance, 127 mV (``vga_split``, schematic). The quad carries no RE
+       (R23).
    * - R10
      - The operating point at the driver's first bit leaves 400 mV on the coupling capacitors for 10 us.
      - serious
@@ -87,17 +98,20 @@ comes from the model or from a layout.
      - serious
      - The sampling instant runs from the clock pins through the clock buffer to each slicer, and the lane
        reports the eye centre against each sampling instant.
-     - ``lane`` bench: the eye centre lies 0 ps from the sampling instant at tt, +1 ps at ss and -2 ps at ff
-       in both halves (schematic, with the clock phase chosen at tt). The eye stays open across the whole
-       +-0.5 UI sweep, so the figure is the middle of the sweep. The model's characterisation file is not
-       built.
+     - ``model`` and ``lane`` benches: the characterisation measures the sampling instant from the clock pins
+       through the clock buffer to each slicer's decision, and the model trains at that instant. The lane
+       reports the eye centre, where the eye height falls to half its best on either side, against each
+       slicer's clock edge (figures in the README's results, schematic).
    * - R12
      - The word table and the convergence rule did not fit: the slow gain loop no longer fits each code's
        window.
      - serious
      - Gear-shifted steps, a dead band on the gain loop, stored codes per CTLE setting, and a word table sized
        on the model.
-     - None yet. The model and logic are not built.
+     - ``logic`` bench and ``model`` bench: gear-shifted steps (register ``STEPS``), a 2 LSB dead band, and the
+       gain and taps stored at each CTLE code. A loop simulation on the model sized the steps: with fine steps
+       of 1/32 LSB the moving averages swung by 3.8 LSB and ``lms_words`` read about 247,000, with 1/256 LSB
+       it reads about 114,900, at the start of the final phase (model).
    * - R13
      - The return loss margin at ss is thin once the CTLE input is counted.
      - minor
@@ -138,3 +152,71 @@ comes from the model or from a layout.
      - ``benches/deserializer_tb.sp``: data and err change 171 to 249 ps after wclk falls at tt (183 to
        263 ps at ss, 164 to 241 ps at ff), with no word error. The flow is not built, so its input delays are
        on the pending list.
+   * - R19
+     - No device carries junction geometry and the long nets carry only a local wire load, so every drain has
+       only its overlap capacitance and every bandwidth and timing figure is optimistic.
+     - serious
+     - Every device carries ``asej``, ``adej``, ``psej`` and ``pdej`` from a per-fin geometry (27 nm fin pitch
+       by a 54 nm contacted gate pitch, half on a diffusion shared in a stack). The clocks, the VGA outputs,
+       the summer outputs, the decisions and the termination tap carry estimates from a floorplan sketch.
+     - ``benches/junction_tb.sp``: 0.0495 fF of junction a fin at tt beside 0.011 fF of overlap (schematic).
+       Every block figure and the lane were rerun: the VGA's least bandwidth fell from 42.8 to 15.4 GHz at ss
+       (``vga_ac``), and the slicer, the clock buffer and the deserialiser were resized (``doc/failures.rst``).
+   * - R20
+     - The deserialiser's word registers race its shift registers, and its words sit on one-fin dynamic nodes,
+       so with doubled wire loads 89 of 352 bits were wrong at ss.
+     - serious
+     - A hand-written hierarchy with the load enable decoded a cycle early and static word latches.
+     - ``benches/deserializer_tb.sp`` at every corner and with doubled wire loads, and the ``lane`` bench with
+       doubled wire loads at tt and ss (schematic, figures in the README).
+   * - R21
+     - Reset is released near a clock edge, which moves the word latency.
+     - serious
+     - A two-flop reset synchroniser on the deserialiser's own clock.
+     - ``benches/deserializer_tb.sp``: reset released at several phases against the clock, near an edge among
+       them, with the same word latency (schematic).
+   * - R22
+     - The CTLE's bank plates settle in 48 ns (69 ns at ss), longer than the lane.
+     - serious
+     - Each bank bit has clamp devices that tie its plates to ground when the bit is on, and none when it is
+       off.
+     - Plates started from initial conditions settle within 1 mV in 1.0 ns at tt, 1.8 ns at ss and 0.55 ns at
+       ff, inside the lane's 2.4 ns lead-in; the top code's boost at 7 GHz rose by 0.1 to 0.2 dB (schematic).
+   * - R23
+     - The quad's gates are AC grounds and the cards model no gate resistance, so RE only costs bandwidth.
+     - serious
+     - The quad's finger plan (16 fingers of 12 fins, one gate contact) gives an estimated 11 ohm at each
+       gate. ``vga_split`` sweeps the split at that rg and at rg·gm of 0.25, 1 and 4, with and without RE.
+       RE flattens the bandwidth only at rg·gm = 4, and costs bandwidth at every split at the plan's rg, so
+       the quad carries no RE.
+     - ``vga_split`` at tt and ss (schematic, table and plot in the README). This departs from the
+       specification's description of the VGA and stands in ``signoff/pending``.
+   * - R24
+     - Under a fixed reference current the VGA's control step follows the resistor spread.
+     - moderate
+     - The trained gain code is held at least 4 codes from either end of its range at every corner.
+     - ``model`` bench: the trained gain code sits 20 codes from the nearer end at tt and ss and 22 at ff
+       (model, schematic characterisation).
+   * - R25
+     - The model is linear, and nothing shows that the path is linear where it is trained.
+     - moderate
+     - The characterisation measures the path's 1 dB compression at each corner and at the trained gain code,
+       and the gain loop's target holds the data level inside it.
+     - ``model`` bench: trained level 75.2, 71.4 and 66.7 mV against compression at 101.7, 88.6 and 97.7 mV at
+       tt, ss and ff (model level, schematic compression).
+   * - R26
+     - Figures were quoted from decks hard-wired to the tt model file, the lane reported wall time, and the
+       headroom bench drove less than the lane.
+     - moderate
+     - ``benches/run_deck.py`` and ``make blocks`` run every design deck at tt, ss and ff with the models from
+       ``$PDK_ROOT``. The lane reports ngspice's CPU time from ``getrusage``. ``ctle_headroom`` drives the
+       lane's DC pad level (0.39 V at tt).
+     - ``make blocks`` and ``tests/test_run_deck.py``. The lane prints ``ngspice_cpu_seconds``.
+   * - R27
+     - The sign-off decks' measurements had no tests, a missing column could drop a figure, and the eye centre
+       could not show late sampling.
+     - moderate
+     - The decks' measurements run in ``benches/deck_measure.py`` after each run and fail on a missing or
+       garbled input. The eye centre is where the eye height falls to half its best.
+     - ``tests/test_signoff_decks.py`` on known-answer decks in ``tests/cases/signoff_decks/`` (25 ohm a side
+       gives 9.54 dB, unequal bandwidths and minima in both orders) and ``tests/test_lane_measure.py``.

@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks and benches were first built, with its cause and its fix.
-Figures are from schematic simulations at tt unless a corner is named.
+Figures are from schematic simulations at tt unless a corner is named, and from the model where an
+entry says so.
 
 Front end
 ---------
@@ -75,12 +76,12 @@ No operating point for the lane
    The lane now starts from initial conditions, with the slow nodes set from a separate operating point of
    the termination and the clock buffer at the same corner.
 
-Deserialiser words with doubled wire loads (open)
-   In the sign-off run with every wire load doubled, the word latency moved by 2 UI at every corner, and
-   at ss 89 of the 352 compared bits were wrong although the slicers decided every bit correctly. The
-   shift registers and the word registers of the deserialiser load too close together for the slower
-   edges. No fix is in yet; the stretch row ``prbs_wires2`` stays missed and the item is on the pending
-   list.
+Deserialiser words with doubled wire loads
+   In the first lane's sign-off run with every wire load doubled, the word latency moved by 2 UI at every
+   corner, and at ss 89 of the 352 compared bits were wrong although the slicers decided every bit
+   correctly. The word registers loaded through three stages from a counter flop while the shift registers
+   moved on the other clock, and the words sat on one-fin dynamic nodes. The deserialiser was rewritten by
+   hand with the load enable decoded a cycle early and static word latches (below).
 
 Reset against the clock edge
    Releasing rstn 20 ps before a ck0 edge let the counter's start slip by one clock between corners in the
@@ -131,3 +132,124 @@ Measurement code
 Test tolerance in SI units
    ``pytest.approx`` keeps an absolute tolerance of 1e-12, so energies in joules and times in seconds passed
    whatever their value. The tests compare in pJ and ps, or state the tolerance.
+
+Junction capacitance and long nets
+----------------------------------
+
+Slicer clock to output with junction capacitance
+   Per-fin junction geometry (about 0.05 fF a fin on every diffusion) more than quadrupled the StrongARM's
+   internal node capacitance, which had carried only overlap, and clock to output at 20 mV went from 22.9 to
+   34.0 ps at tt and from 31.7 to 46.6 ps at ss. Widening the tail alone recovered only 2 to 3 ps, because
+   the pairs' own junctions grow with them. The tail went to 64 fins, the pairs to 12, the pmos latch down to
+   4 and the output chain was about doubled.
+
+Slicer hysteresis after the resize
+   With 12-fin pairs and junctions on the internal nodes, the 2- and 4-fin precharge devices no longer
+   restored them within the low phase at ss, and the previous decision moved the threshold by 4.4 mV. The
+   precharge devices are 6 fins, which gives 0.21 mV.
+
+Slicer output into the lane's decision load
+   The slicer bench loaded q and qb with 4 fF, while in the lane a data decision carries 8.6 fF of wire, both
+   tap pairs' gates and the deserialiser's input. Loaded so, clock to output at ss was 45.8 ps. Set and clear
+   drivers of 48 and 24 fins and a 16-fin cross-coupled pair bring it to 39.2 ps. Larger drivers reached
+   37.3 ps but their state-dependent gate load raised the hysteresis to 4.3 mV, so they were not kept, and
+   the h1 loop's slicer-and-latch allowance of 37 ps at ss is missed by about 2 ps (open, ``dfe_loop``).
+
+Clock buffer edges with junctions and the larger slicers
+   The larger slicers' clock pins, the 3.2 fF route and the drivers' own junctions took the slicer clock
+   edges from 8.8 to 15.3 ps and the delay from 28.1 to 38.8 ps at tt. Doubling every stage left the delay at
+   36.5 ps, because the self-biased input stage is loaded mostly by its own junctions. The input inverters
+   are 40 fins, the restoring stage 48, the drivers 80 and 96, and the feedback resistors 5 kohm so that
+   the bias still follows supply ripple: 9.4 ps edges and 30.7 ps delay at tt.
+
+VGA bandwidth with junctions
+   About 9 fF of drain junction on each quad device, 18 fF on each VGA output, took the least bandwidth over
+   the gain span from 48.5 to 19.6 GHz at tt and from 42.8 to 15.6 GHz at ss. No change was needed against
+   the 9 GHz row.
+
+VGA degeneration without compensation
+   At the quad's estimated gate resistance (11 ohm, rg·gm of 0.09 at balance) alpha at balance is
+   gm(rg + RE)/(1 + gm·RE), which RE raises whenever rg·gm is below 1, so the 56 ohm RE lowered the
+   bandwidth at every split (14.5 against 15.4 GHz at ss). The sweep showed compensation only at rg·gm = 4.
+   RE was removed from the quad sources and from the gain DAC's replica of the quad.
+
+CTLE bank plates
+   The bank's plates were held to ground by 200 kohm and settled with a 48 ns time constant (69 ns at ss),
+   longer than the lane, and a comment claimed they sat at the source level. Each bit now has clamp devices
+   that tie its plates to ground while the bit is on, and the plates settle within 1 mV in 1.0 ns at tt.
+
+Deserialiser
+------------
+
+Load window from a three-high NAND
+   In the rewritten deserialiser at ss the even load window came from a three-high 2-fin NAND of the clock
+   and two counter bits, whose pull-down took longer than the 71 ps clock phase, so no word ever loaded. The
+   enable is decoded a cycle early into a flop, and each window is a two-input gate of a clock and one
+   settled enable.
+
+Word latch written too weakly
+   With doubled wire loads at ss the word latches never changed, because the storage node was written through
+   one-fin stages and then had to flip its 1 fF output inside a window in which load and load_b overlapped by
+   35 ps. The window is made twice from the clocks, a NAND for load_b and a NOR for load, each through a
+   24-fin inverter, and the latch keeps its storage node with its own small inverter and drives the output
+   through a separate one.
+
+Odd enable sampled late
+   The odd enable flop sampled the buffered even enable half a clock period after the counter edge with
+   16 ps of setup left, and reached only 0.45 V at ss with doubled wires. It samples the even enable flop's
+   own output.
+
+Logic and model
+---------------
+
+Loops wandering in mission mode
+   With fine steps of 1/32 LSB a word on the levels and 1/64 code on the taps, the levels and h1 drifted
+   across the flat bottom of the sign-sign cost, the 2,048-word moving averages swung by 3.8 LSB and
+   ``lms_words`` read about 247,000 on a 250,000-word run (model). Steps of 1/256 code a word for the levels
+   and taps and 1/64 code every 16 words for the gain bring the swing to 1 to 2 LSB.
+
+Icarus and the inside operator
+   Icarus 13 rejects ``inside`` ("sorry: inside expressions not supported yet"). The time-out select is
+   written without it.
+
+Register write lost after reset
+   A register write in the first two clocks after ``rst_n`` rose was lost in the reset synchroniser, and a
+   time-out case ran through to mission mode. The logic bench clocks twice after reset before its first
+   access.
+
+Convergence read on a failed bring-up
+   With the summer's load capacitor written in picofarads the sequencer ended in its failed state, yet
+   ``lms_words`` read 180,185 and the row passed, because frozen codes look settled to the moving-average
+   rule. A run that ends outside mission mode now counts as never converged.
+
+Slow training and GetWave
+   The bit-level summer summed every cursor of a 500-UI pulse for every bit, and the filter of VGA code 0 was
+   never shortened because its response is all zeros. Cursors are trimmed where the dropped ends sum below
+   1e-4 of the largest, the linear part is cached per code over one PRBS period, and a zero response trims
+   to one tap. 250,000 words take 2 to 4 CPU seconds.
+
+Codes lost on reset in the characterisation
+   A first slicer search read the ref_dac step as 0.40 mV a code, because ngspice's ``reset`` restores every
+   altered source, so the codes were lost between trials. Codes that must survive a reset are on PWL sources
+   or parameters, and the search runs in one transient: 1.72 mV a code at tt.
+
+Operating points of the front end with both DFE halves
+   Every operating point with the slicers in place went through gmin stepping, about 1.3 s each. The code
+   sweeps run on the front end and summers alone, and the slicers' load is taken from one run with both
+   halves as a ratio of the summer's response.
+
+Slicer latches at their metastable point
+   The operating point put every slicer latch at its midpoint, so the h2 tap, switched by the slicer's own
+   decision, showed no step. 10 kohm holds on q and qb fix the decisions in the DC and AC runs.
+
+Benches
+-------
+
+A node named like a loop vector
+   A behavioural node named ``code`` in a known-answer deck shadowed the control loop's vector of the same
+   name in ``$&`` substitution, and every ``wrdata`` file landed under one name. The node was renamed, and the
+   sign-off deck's control block warns against such names.
+
+Eye centre read 0 ps at every phase
+   The eye centre was the middle of the open range within ±0.5 UI, and the summer's eye stays open across
+   the whole range. The sweep runs ±1 UI and takes the middle of the two half-height points.

@@ -10,6 +10,7 @@ import deserializer_check as checker
 VDD = 0.7
 UI = 70e-12
 FIRST_EDGE = 100e-12
+RELEASE = 800e-12
 FIRST_READ = 3500e-12
 FIRST_OFFSET = 10
 WORDS = 6
@@ -29,33 +30,46 @@ def levels(time, edges, values):
     return np.where(index >= 0, values[np.clip(index, 0, None)], 0) * VDD
 
 
-def synthetic_waves(data_flip=None):
-    time = np.arange(0, 15000e-12, 1e-12)
+def add_instance(waves, name, offset=FIRST_OFFSET, data_flip=None, power=70e-6):
+    """One deserializer whose words hold bits offset + 32 k on, read on wclk rising edges."""
+    time = waves['time']
     period = 2 * UI
     count = int(time[-1] / UI) + 1
     data_bits, err_bits = prbs7(count), 1 - prbs7(count, seed=0x35)
 
     clock = ((time - FIRST_EDGE) % period < UI) & (time >= FIRST_EDGE)
-    waves = {'time': time, 'v(vdd)': np.full_like(time, VDD), 'i(vvdd)': np.full_like(time, -100e-6)}
-    waves['v(ck0)'] = clock * VDD
-    waves['v(ck180)'] = (~clock) * VDD
-
+    waves[f'v(x{name}.ck0)'] = clock * VDD
+    waves[f'v(x{name}.ck180)'] = (~clock) * VDD
     launches = FIRST_EDGE + UI * np.arange(count) + 40e-12
-    for name, bits, parity in (('de', data_bits, 0), ('do', data_bits, 1),
-                               ('ee', err_bits, 0), ('eo', err_bits, 1)):
-        waves[f'v({name})'] = levels(time, launches[parity::2], bits[parity::2])
+    for pin, bits, parity in (('de', data_bits, 0), ('do', data_bits, 1), ('ee', err_bits, 0), ('eo', err_bits, 1)):
+        waves[f'v(x{name}.{pin})'] = levels(time, launches[parity::2], bits[parity::2])
 
+    waves[f'v(vdd_{name})'] = np.full_like(time, VDD)
+    waves[f'i(vdd_{name})'] = np.full_like(time, -power / VDD)
+    waves[f'v(rstn_{name})'] = (time >= RELEASE) * VDD
+
+    # word k holds bits offset + 32 k on and is read on rising edge k; wclk is high through the reset
+    shift = (offset - FIRST_OFFSET) * UI
     word_period = 32 * UI
-    reads = FIRST_READ + word_period * np.arange(WORDS)
-    phase = (time - FIRST_READ) % word_period
-    waves['v(wclk)'] = ((phase < word_period / 2) & (time >= FIRST_READ - word_period / 2)) * VDD
+    first_read = FIRST_READ + shift
+    phase = (time - first_read) % word_period
+    waves[f'v(wclk_{name})'] = ((phase < word_period / 2) | (time < first_read - word_period / 2)) * VDD
+    reads = first_read + word_period * np.arange(WORDS)
     changes = reads - word_period / 2
     for j in range(32):
         for bus, bits in (('data', data_bits), ('err', err_bits)):
-            values = bits[FIRST_OFFSET + 32 * np.arange(WORDS) + j].copy()
+            values = bits[offset + 32 * np.arange(WORDS) + j].copy()
             if bus == 'data' and data_flip == j:
                 values[3] ^= 1
-            waves[f'v({bus}{j})'] = levels(time, changes, values)
+            waves[f'v({bus}{j}_{name})'] = levels(time, changes, values)
+    return waves
+
+
+def synthetic_waves(*instances):
+    time = np.arange(0, 15000e-12, 2e-12)
+    waves = {'time': time}
+    for name, options in instances:
+        add_instance(waves, name, **options)
     return waves
 
 
@@ -66,19 +80,51 @@ def write(path, waves, drop=None):
 
 
 def test_correct_stream_aligns():
-    results = checker.check(synthetic_waves())
-    assert results['words_checked'] == WORDS - 2
+    results = checker.check(synthetic_waves(('a', {})))
+    assert results['words_checked_a'] == WORDS - checker.SKIPPED_WORDS
     assert results['word_errors'] == 0
-    offset = FIRST_OFFSET + 64
-    read = FIRST_READ + 2 * 32 * UI
-    assert results['latency_ui'] == pytest.approx((read - FIRST_EDGE - offset * UI) / UI, abs=0.05)
+    offset = FIRST_OFFSET + 32 * checker.SKIPPED_WORDS
+    read = FIRST_READ + 32 * UI * checker.SKIPPED_WORDS
+    assert results['latency_ui_a'] == pytest.approx((read - FIRST_EDGE - offset * UI) / UI, abs=0.05)
+    assert results['latency_spread_ui'] == 0
     assert results['power_uw'] == pytest.approx(70.0, rel=1e-3)
+    assert checker.passed(results)
 
 
 def test_one_flipped_bit_is_one_word_error():
-    results = checker.check(synthetic_waves(data_flip=17))
+    results = checker.check(synthetic_waves(('a', {}), ('b', {'data_flip': 17})))
+    assert results['word_errors_a'] == 0
+    assert results['word_errors_b'] == 1
     assert results['word_errors'] == 1
-    assert results['latency_ui'] == pytest.approx(checker.check(synthetic_waves())['latency_ui'])
+    assert not checker.passed(results)
+
+
+def test_word_boundary_moved_by_reset_keeps_latency():
+    results = checker.check(synthetic_waves(('a', {}), ('b', {'offset': FIRST_OFFSET + 2})))
+    assert results['word_errors'] == 0
+    assert results['latency_ui_b'] == pytest.approx(results['latency_ui_a'], abs=0.05)
+    assert checker.passed(results)
+
+
+@pytest.mark.parametrize('late', ['a', 'b'])
+def test_latency_moved_by_reset_fails(late):
+    waves = synthetic_waves(('a', {}), ('b', {}))
+    # words read one bit pair later than they were loaded: 2 UI more latency
+    time = waves['time']
+    later = {name: np.interp(time - 2 * UI, time, waves[name]) for name in waves if name.endswith(f'_{late})')
+             and (name.startswith('v(data') or name.startswith('v(err') or name.startswith('v(wclk'))}
+    waves.update(later)
+    results = checker.check(waves)
+    assert results['word_errors'] == 0
+    assert results[f'latency_ui_{late}'] == pytest.approx(results['latency_ui_a' if late == 'b' else 'latency_ui_b'] + 2,
+                                                          abs=0.05)
+    assert results['latency_spread_ui'] == pytest.approx(2, abs=0.05)
+    assert not checker.passed(results)
+
+
+def test_power_is_the_larger_instance():
+    assert checker.check(synthetic_waves(('a', {'power': 90e-6}), ('b', {})))['power_uw'] == pytest.approx(90, rel=1e-3)
+    assert checker.check(synthetic_waves(('a', {}), ('b', {'power': 90e-6})))['power_uw'] == pytest.approx(90, rel=1e-3)
 
 
 def test_align_finds_known_offset():
@@ -99,30 +145,52 @@ def test_align_needs_enough_bits():
         checker.align(np.zeros((2, 32), dtype=int), (stream,), np.arange(40) * UI, np.array([1.0, 2.0]))
 
 
+def test_reset_never_released_fails():
+    waves = synthetic_waves(('a', {}))
+    waves['v(rstn_a)'] = np.zeros_like(waves['time'])
+    with pytest.raises(ValueError):
+        checker.check(waves)
+
+
 def test_file_round_trip(tmp_path, capsys):
     path = tmp_path / 'waves.txt'
-    write(path, synthetic_waves())
+    write(path, synthetic_waves(('a', {}), ('b', {})))
     sys.argv = ['deserializer_check.py', str(path)]
     assert checker.main() == 0
-    assert 'word_errors = 0' in capsys.readouterr().out
+    output = capsys.readouterr().out
+    assert 'word_errors = 0' in output
+    assert 'latency_spread_ui = 0' in output
 
 
 def test_flipped_bit_fails_from_file(tmp_path):
     path = tmp_path / 'waves.txt'
-    write(path, synthetic_waves(data_flip=3))
+    write(path, synthetic_waves(('a', {'data_flip': 3})))
     sys.argv = ['deserializer_check.py', str(path)]
     assert checker.main() == 1
 
 
-def test_missing_column_fails(tmp_path):
+@pytest.mark.parametrize('dropped', ['v(err5_a)', 'v(xa.eo)', 'i(vdd_a)', 'v(rstn_a)'])
+def test_missing_column_fails(tmp_path, dropped):
     path = tmp_path / 'waves.txt'
-    write(path, synthetic_waves(), drop='v(err5)')
+    write(path, synthetic_waves(('a', {})), drop=dropped)
     sys.argv = ['deserializer_check.py', str(path)]
     assert checker.main() == 1
     with pytest.raises(KeyError):
         checker.check(checker.load(path))
 
 
+def test_no_instance_fails():
+    with pytest.raises(KeyError):
+        checker.check({'time': np.arange(10.0)})
+
+
 def test_missing_file_fails(tmp_path):
     sys.argv = ['deserializer_check.py', str(tmp_path / 'absent.txt')]
+    assert checker.main() == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / 'waves.txt'
+    path.write_text('time v(wclk_a)\n0 0.1 0.2\n1 0.3 0.4\n')
+    sys.argv = ['deserializer_check.py', str(path)]
     assert checker.main() == 1

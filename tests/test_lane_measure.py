@@ -295,6 +295,48 @@ def test_eye_centre_closed_reports_largest():
     assert heights.max() == pytest.approx(-0.05)
 
 
+def skewed_eye(time, bits, first_centre, amplitude, knots):
+    """Per bit +-amplitude times a piecewise-linear shape of the offset from its centre."""
+    position = (time - first_centre) / UI
+    index = np.clip(np.round(position).astype(int), 0, len(bits) - 1)
+    offset = time - (first_centre + index * UI)
+    shape = np.interp(offset, *np.array(knots).T)
+    return (2 * np.asarray(bits)[index] - 1) * amplitude * shape
+
+
+# half height at -15 and +20 ps, so the centre is +2.5 ps; the flat top is centred at -2.5 ps
+# and the open range (-20 to +35 ps) at +7.5 ps
+LATE_TAIL = [(-UI / 2, -1.0), (-20e-12, 0.0), (-10e-12, 1.0), (5e-12, 1.0), (35e-12, 0.0), (UI / 2, -0.2)]
+EARLY_TAIL = [(-offset, level) for offset, level in reversed(LATE_TAIL)]
+
+
+@pytest.mark.parametrize("knots, eye_middle", [(LATE_TAIL, 2.5e-12), (EARLY_TAIL, -2.5e-12)])
+@pytest.mark.parametrize("shift", [6.5e-12, -8.5e-12])
+def test_eye_centre_at_half_height(knots, eye_middle, shift):
+    bits = lm.prbs7(60)
+    first_centre = 200e-12
+    time = jittered_grid(first_centre + 62 * UI, 1e-12)
+    difference = skewed_eye(time, bits, first_centre, 0.04, knots)
+    instants = first_centre + np.arange(2, 58) * UI - shift
+    centre, is_open, deltas, heights = lm.eye_centre(time, difference, instants, bits[2:58], UI)
+    assert is_open
+    assert heights.max() == pytest.approx(0.08)
+    assert centre == pytest.approx(eye_middle + shift, abs=1e-14)
+
+
+@pytest.mark.parametrize("lead, side", [(0.5, "after"), (1.5, "before")])
+def test_eye_open_to_the_end_of_the_sweep_fails(lead, side):
+    # one half's instants are 2 UI apart, and each bit is held for 2 UI starting `lead` UI early
+    bits = np.array(lm.prbs7(40))
+    t_first = 300e-12
+    time = jittered_grid(t_first + 84 * UI, 1e-12)
+    index = np.clip(np.floor((time - t_first + lead * UI) / (2 * UI)).astype(int), 0, len(bits) - 1)
+    difference = (2 * bits[index] - 1) * 0.05
+    instants = t_first + 2 * UI * np.arange(2, 38)
+    with pytest.raises(lm.MeasureError, match=f"one UI {side}"):
+        lm.eye_centre(time, difference, instants, bits[2:38], UI)
+
+
 # energy and pad
 
 def test_energy_of_constant_current():
@@ -331,7 +373,7 @@ def build_lane_file(path, sent, word_offset, flipped_bit):
     slicer_delay = 35
     word_delay = 70
     amplitude = {"even": 0.060, "odd": 0.040}
-    centre_shift = 5.5e-12
+    centre_shift = {"even": 5.5e-12, "odd": -3.5e-12}
 
     first_edge = t_prbs + (word_offset + 31 + word_delay) * UI
     t_stop = first_edge + 9 * 32 * UI
@@ -355,10 +397,10 @@ def build_lane_file(path, sent, word_offset, flipped_bit):
     columns["v(ck0)"], even_edges = clock(decision_instant)
     columns["v(ck180)"], odd_edges = clock(decision_instant + UI)
 
-    # summer outputs, eye centred a little after each sampling instant
+    # summer outputs, the even eye centred late and the odd one early
     full = np.concatenate([np.zeros(slicer_delay + 5, dtype=int), sent, np.zeros(40, dtype=int)])
-    first_centre = decision_instant + centre_shift - (slicer_delay + 5) * UI
     for label, node in (("even", "sume"), ("odd", "sumo")):
+        first_centre = decision_instant + centre_shift[label] - (slicer_delay + 5) * UI
         difference = trapezoid_eye(time, full, first_centre, amplitude[label])
         columns[f"v({node}p)"] = 0.55 + difference / 2
         columns[f"v({node}n)"] = 0.55 - difference / 2
@@ -439,7 +481,7 @@ def test_cli_end_to_end(tmp_path, capsys):
     assert figures["eye_height_odd_mv"] == pytest.approx(80.0, abs=1e-3)
     assert figures["eye_height_mv"] == pytest.approx(80.0, abs=1e-3)
     assert figures["eye_centre_even_ps"] == pytest.approx(5.5, abs=0.01)
-    assert figures["eye_centre_odd_ps"] == pytest.approx(5.5, abs=0.01)
+    assert figures["eye_centre_odd_ps"] == pytest.approx(-3.5, abs=0.01)
     assert figures["energy_pj_per_bit"] == pytest.approx(10.02e-3 * VDD / 14e9 * 1e12, rel=1e-6)
     assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=1e-6)
     assert png.stat().st_size > 0
@@ -469,6 +511,27 @@ def test_cli_missing_column_fails(tmp_path, capsys):
     assert code != 0
     assert figures == {}
     assert "missing column" in error
+
+
+def drop_column(path, name):
+    lines = path.read_text().splitlines()
+    position = lines[0].split().index(name)
+    kept = [" ".join(field for index, field in enumerate(line.split()) if index != position) for line in lines]
+    path.write_text("\n".join(kept) + "\n")
+
+
+@pytest.mark.parametrize("column", ["v(sumon)", "v(ck0)"])
+def test_cli_missing_eye_column_fails(tmp_path, capsys, column):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    drop_column(wrdata, column)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "missing column" in error and column.strip("v()") in error
 
 
 def test_cli_unreadable_file_fails(tmp_path, capsys):

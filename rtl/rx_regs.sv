@@ -1,0 +1,248 @@
+module rx_regs (
+  input  logic        wclk,
+  input  logic        rst_n,
+
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
+
+  output logic        start,
+  output logic        manual,
+  output logic        mission_lms,
+  output logic        restart,
+  output logic [2:0]  manual_boost,
+  output logic [5:0]  manual_gain,
+  output logic [5:0]  manual_h1,
+  output logic [5:0]  manual_h2,
+  output logic [31:0] manual_refs,
+  output logic [3:0]  level_coarse,
+  output logic [3:0]  level_fine,
+  output logic [3:0]  tap_coarse,
+  output logic [3:0]  tap_fine,
+  output logic [3:0]  gain_coarse,
+  output logic [3:0]  gain_fine,
+  output logic [7:0]  target,
+  output logic [3:0]  dead_band,
+  output logic [7:0]  gain_interval,
+  output logic [5:0]  gain_init,
+  output logic [7:0]  window_words,
+  output logic [7:0]  blank_words,
+  output logic [15:0] reset_words,
+  output logic [19:0] cal_words,
+  output logic [19:0] sweep_words,
+  output logic [19:0] coarse_words,
+  output logic [19:0] eye_words,
+  output logic [19:0] final_words,
+  output logic [19:0] timeout_reset,
+  output logic [19:0] timeout_cal,
+  output logic [19:0] timeout_sweep,
+  output logic [19:0] timeout_eye,
+  output logic [19:0] timeout_final,
+  output logic [19:0] timeout_lock,
+
+  input  logic [31:0] status,
+  input  logic [31:0] codes,
+  input  logic [31:0] refs,
+  input  logic [31:0] levels,
+  input  logic [31:0] trims,
+  input  logic [31:0] code_records [8],
+  input  logic [5:0]  bit_errors,
+  input  logic        count_word
+);
+
+  // register addresses, word aligned
+  localparam logic [5:0] CONTROL       = 6'h00;
+  localparam logic [5:0] STATUS        = 6'h01;
+  localparam logic [5:0] CODES         = 6'h02;
+  localparam logic [5:0] REFS          = 6'h03;
+  localparam logic [5:0] MANUAL_CODES  = 6'h04;
+  localparam logic [5:0] MANUAL_REFS   = 6'h05;
+  localparam logic [5:0] STEPS         = 6'h06;
+  localparam logic [5:0] GAIN_LOOP     = 6'h07;
+  localparam logic [5:0] WINDOW        = 6'h08;
+  localparam logic [5:0] CAL_WORDS     = 6'h09;
+  localparam logic [5:0] SWEEP_WORDS   = 6'h0a;
+  localparam logic [5:0] COARSE_WORDS  = 6'h0b;
+  localparam logic [5:0] EYE_WORDS     = 6'h0c;
+  localparam logic [5:0] FINAL_WORDS   = 6'h0d;
+  localparam logic [5:0] TIMEOUT_RESET = 6'h0e;
+  localparam logic [5:0] TIMEOUT_CAL   = 6'h0f;
+  localparam logic [5:0] TIMEOUT_SWEEP = 6'h10;
+  localparam logic [5:0] TIMEOUT_EYE   = 6'h11;
+  localparam logic [5:0] TIMEOUT_FINAL = 6'h12;
+  localparam logic [5:0] TIMEOUT_LOCK  = 6'h13;
+  localparam logic [5:0] ERROR_COUNT   = 6'h14;
+  localparam logic [5:0] WORD_COUNT    = 6'h15;
+  localparam logic [5:0] LEVELS        = 6'h16;
+  localparam logic [5:0] TRIMS         = 6'h17;
+  localparam logic [5:0] CODE_RECORD   = 6'h18;
+
+  logic [5:0]  address;
+  logic        write, setup, known;
+  logic [31:0] read_value;
+  logic [31:0] steps_reg, gain_loop_reg, window_reg;
+  logic [31:0] manual_codes;
+  logic [31:0] error_count, word_count;
+  logic        clear_counts;
+  logic        access_error;
+
+  assign address = paddr[7:2];
+  assign setup   = psel && !penable;
+  assign write   = psel && penable && pwrite && paddr[1:0] == 2'b00;
+  assign pready  = 1'b1;
+  assign pslverr = psel && penable && access_error;
+
+  assign manual_boost  = manual_codes[2:0];
+  assign manual_gain   = manual_codes[13:8];
+  assign manual_h1     = manual_codes[21:16];
+  assign manual_h2     = manual_codes[29:24];
+  assign level_coarse  = steps_reg[3:0];
+  assign level_fine    = steps_reg[7:4];
+  assign tap_coarse    = steps_reg[11:8];
+  assign tap_fine      = steps_reg[15:12];
+  assign gain_coarse   = steps_reg[19:16];
+  assign gain_fine     = steps_reg[23:20];
+  assign target        = gain_loop_reg[7:0];
+  assign dead_band     = gain_loop_reg[11:8];
+  assign gain_interval = gain_loop_reg[23:16];
+  assign gain_init     = gain_loop_reg[29:24];
+  assign window_words  = window_reg[7:0];
+  assign blank_words   = window_reg[15:8];
+  assign reset_words   = window_reg[31:16];
+
+  always_comb begin
+    known = paddr[1:0] == 2'b00;
+    case (address)
+      CONTROL:       read_value = {28'b0, 1'b0, mission_lms, manual, start};
+      STATUS:        read_value = status;
+      CODES:         read_value = codes;
+      REFS:          read_value = refs;
+      MANUAL_CODES:  read_value = manual_codes;
+      MANUAL_REFS:   read_value = manual_refs;
+      STEPS:         read_value = steps_reg;
+      GAIN_LOOP:     read_value = gain_loop_reg;
+      WINDOW:        read_value = window_reg;
+      CAL_WORDS:     read_value = {12'b0, cal_words};
+      SWEEP_WORDS:   read_value = {12'b0, sweep_words};
+      COARSE_WORDS:  read_value = {12'b0, coarse_words};
+      EYE_WORDS:     read_value = {12'b0, eye_words};
+      FINAL_WORDS:   read_value = {12'b0, final_words};
+      TIMEOUT_RESET: read_value = {12'b0, timeout_reset};
+      TIMEOUT_CAL:   read_value = {12'b0, timeout_cal};
+      TIMEOUT_SWEEP: read_value = {12'b0, timeout_sweep};
+      TIMEOUT_EYE:   read_value = {12'b0, timeout_eye};
+      TIMEOUT_FINAL: read_value = {12'b0, timeout_final};
+      TIMEOUT_LOCK:  read_value = {12'b0, timeout_lock};
+      ERROR_COUNT:   read_value = error_count;
+      WORD_COUNT:    read_value = word_count;
+      LEVELS:        read_value = levels;
+      TRIMS:         read_value = trims;
+      default: begin
+        if (address >= CODE_RECORD && address < CODE_RECORD + 6'd8)
+          read_value = code_records[address[2:0]];
+        else begin
+          read_value = '0;
+          known = 1'b0;
+        end
+      end
+    endcase
+  end
+
+  // read data is taken in the setup phase and held through the access phase
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      prdata       <= '0;
+      access_error <= 1'b0;
+    end else if (setup) begin
+      prdata       <= pwrite ? 32'b0 : read_value;
+      access_error <= !known;
+    end
+  end
+
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      start         <= 1'b1;
+      manual        <= 1'b0;
+      mission_lms   <= 1'b1;
+      restart       <= 1'b0;
+      clear_counts  <= 1'b0;
+      manual_codes  <= '0;
+      manual_refs   <= '0;
+      // shifts in 1/256 code: levels 1/4 then 1/256, taps 1/8 then 1/256, gain 1/4 then 1/64.
+      // the fine steps are this small because larger ones let the levels and taps wander across the
+      // flat bottom of a sign-sign cost by more than 2 LSB
+      steps_reg     <= 32'h0026_0506;
+      // target 40 (80 mV), dead band 2, gain every 16 words, gain from 32
+      gain_loop_reg <= 32'h2010_0228;
+      // 64-word windows and 16 reset words. 8 words are left out of every count after a threshold
+      // change, to cover the deserialiser's latency and the logic's own four register stages
+      window_reg    <= 32'h0010_0840;
+      cal_words     <= 20'd256;
+      sweep_words   <= 20'd12288;
+      coarse_words  <= 20'd2048;
+      eye_words     <= 20'd256;
+      final_words   <= 20'd32768;
+      timeout_reset <= 20'd256;
+      timeout_cal   <= 20'd4608;
+      timeout_sweep <= 20'd24576;
+      timeout_eye   <= 20'd3072;
+      timeout_final <= 20'd65536;
+      timeout_lock  <= 20'd4096;
+    end else begin
+      restart      <= 1'b0;
+      clear_counts <= 1'b0;
+      if (write) begin
+        case (address)
+          CONTROL: begin
+            start        <= pwdata[0];
+            manual       <= pwdata[1];
+            mission_lms  <= pwdata[2];
+            restart      <= pwdata[3];
+            clear_counts <= pwdata[4];
+          end
+          MANUAL_CODES:  manual_codes  <= pwdata & 32'h3f3f_3f07;
+          MANUAL_REFS:   manual_refs   <= pwdata;
+          STEPS:         steps_reg     <= pwdata;
+          GAIN_LOOP:     gain_loop_reg <= pwdata;
+          WINDOW:        window_reg    <= pwdata;
+          CAL_WORDS:     cal_words     <= pwdata[19:0];
+          SWEEP_WORDS:   sweep_words   <= pwdata[19:0];
+          COARSE_WORDS:  coarse_words  <= pwdata[19:0];
+          EYE_WORDS:     eye_words     <= pwdata[19:0];
+          FINAL_WORDS:   final_words   <= pwdata[19:0];
+          TIMEOUT_RESET: timeout_reset <= pwdata[19:0];
+          TIMEOUT_CAL:   timeout_cal   <= pwdata[19:0];
+          TIMEOUT_SWEEP: timeout_sweep <= pwdata[19:0];
+          TIMEOUT_EYE:   timeout_eye   <= pwdata[19:0];
+          TIMEOUT_FINAL: timeout_final <= pwdata[19:0];
+          TIMEOUT_LOCK:  timeout_lock  <= pwdata[19:0];
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // bit errors and checked words in mission mode, both saturating
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n) begin
+      error_count <= '0;
+      word_count  <= '0;
+    end else if (clear_counts) begin
+      error_count <= '0;
+      word_count  <= '0;
+    end else if (count_word) begin
+      if (error_count <= 32'hffff_ffff - 32'(bit_errors))
+        error_count <= error_count + 32'(bit_errors);
+      else
+        error_count <= 32'hffff_ffff;
+      if (word_count != 32'hffff_ffff)
+        word_count <= word_count + 32'd1;
+    end
+  end
+
+endmodule

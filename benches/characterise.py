@@ -12,16 +12,13 @@ import sys
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
 
-LEAVES = ["rx_term", "ctle", "vga", "vga_dac", "dfe_summer", "tap_dac", "slicer",
-          "ref_dac", "clock_buffer", "deserializer", "bias"]
+import lane  # noqa: E402
+from lane import CORNERS, LEAVES  # noqa: E402
+
 LEVELS = ["rx_frontend", "dfe_half"]
 
-CORNERS = {
-    "tt": {"model": "7nm_TT.pm", "vdd": 0.70, "temp": 25, "res_scale": 1.0, "cap_scale": 1.0},
-    "ss": {"model": "7nm_SS.pm", "vdd": 0.665, "temp": 100, "res_scale": 1.2, "cap_scale": 1.2},
-    "ff": {"model": "7nm_FF.pm", "vdd": 0.735, "temp": 0, "res_scale": 0.8, "cap_scale": 0.8},
-}
 
 UI = 1.0 / 14e9
 REFERENCE_CURRENT = 50e-6
@@ -88,19 +85,10 @@ class CharacteriseError(Exception):
 def own_header(run_dir, corner, wire_scale):
     if not os.environ.get("PDK_ROOT"):
         raise CharacteriseError("PDK_ROOT is not set; the models are read from $PDK_ROOT/asap7")
-    c = CORNERS[corner]
-    models = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice" / c["model"]
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "asap7/models/ngspice" / CORNERS[corner]["model"]
     if not models.is_file():
         raise CharacteriseError(f"no model file {models}")
-    lines = [f"* {corner}", f".include {models}", ".option seed=1", f".temp {c['temp']}",
-             f".param vdd={c['vdd']}", f".param res_scale={c['res_scale']}",
-             f".param cap_scale={c['cap_scale']}", ".param wire_ff=0.15",
-             f".param wire_scale={wire_scale}"]
-    header = run_dir / "header.spice"
-    header.write_text("\n".join(lines) + "\n")
-    netlist = run_dir / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{leaf}.sp").read_text() for leaf in LEAVES))
-    return header, netlist, c["vdd"]
+    return lane.own_header(run_dir, corner, wire_scale)
 
 
 def setup(run_dir, corner):

@@ -1,7 +1,7 @@
 junction geometry: drain capacitance per fin of nmos_lvt and pmos_lvt with and without asej, adej, psej, pdej
 
 * junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls
-* (ASAP7: A 7-nm FinFET Predictive Process Design Kit, Section 2)
+* (ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4)
 * the kit's cards set no cjs or cjsws, so BSIM-CMG's defaults (5e-4 F/m2, 5e-10 F/m) apply
 .param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 

@@ -1,7 +1,7 @@
 * tap_dac: sign-magnitude current dac, one set of cells for each half
 .subckt tap_dac code0 code1 code2 code3 code4 code5 ip_even in_even ip_odd in_odd ibias vdd vss
 * junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
-* diffusion shared in a stack (ASAP7: A 7-nm FinFET Predictive Process Design Kit, Section 2)
+* diffusion shared in a stack (ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4)
 * the kit's cards set no junction capacitance, so BSIM-CMG's defaults apply, about 0.05 fF a fin
 .param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 

@@ -56,7 +56,8 @@ schematics or from the model. None comes from a layout.
      - The model is compared on its noise-free eye for the lane's own bits and sampling phase.
      - ``lane`` bench: ``model_error_pct`` compares the model's noise-free eye, sampled at the lane's own
        slicer clock crossings on the lane's own bits and codes, with the lane's eye. The statistical eye is
-       printed apart as an estimate (``stat_eye_estimate_mv``, 0.3 ps rms jitter assumed).
+       printed apart as an estimate (``stat_eye_estimate_mv``, 0.3 ps rms jitter assumed). In the sign-off
+       run the model's error was 4.9 % at tt, 7.6 % at ss and 4.8 % at ff (schematic lane, model).
    * - R6
      - 350 UI left as few as 224 compared bits for half of the word phases.
      - serious
@@ -101,7 +102,8 @@ schematics or from the model. None comes from a layout.
      - ``model`` and ``lane`` benches: the characterisation measures the sampling instant from the clock pins
        through the clock buffer to each slicer's decision, and the model trains at that instant. The lane
        reports the eye centre, where the eye height falls to half its best on either side, against each
-       slicer's clock edge (figures in the README's results, schematic).
+       slicer's clock edge: +10 ps at tt, +13 ps at ss and +6 ps at ff in the sign-off run (schematic). The
+       eye is flat-topped and lopsided, so its half-height centre lies later than its best point.
    * - R12
      - The word table and the convergence rule did not fit: the slow gain loop no longer fits each code's
        window.
@@ -157,7 +159,8 @@ schematics or from the model. None comes from a layout.
        only its overlap capacitance and every bandwidth and timing figure is optimistic.
      - serious
      - Every device carries ``asej``, ``adej``, ``psej`` and ``pdej`` from a per-fin geometry (27 nm fin pitch
-       by a 54 nm contacted gate pitch, half on a diffusion shared in a stack). The clocks, the VGA outputs,
+       by a 54 nm contacted gate pitch, half on a diffusion shared in a stack, from the ASAP7 PDK Design Rule Manual,
+       Sections 3.3 and 3.4). The clocks, the VGA outputs,
        the summer outputs, the decisions and the termination tap carry estimates from a floorplan sketch.
      - ``benches/junction_tb.sp``: 0.0495 fF of junction a fin at tt beside 0.011 fF of overlap (schematic).
        Every block figure and the lane were rerun: the VGA's least bandwidth fell from 42.8 to 15.4 GHz at ss
@@ -173,8 +176,10 @@ schematics or from the model. None comes from a layout.
      - Reset is released near a clock edge, which moves the word latency.
      - serious
      - A two-flop reset synchroniser on the deserialiser's own clock.
-     - ``benches/deserializer_tb.sp``: reset released at several phases against the clock, near an edge among
-       them, with the same word latency (schematic).
+     - ``benches/deserializer_tb.sp``: three copies with reset released 15, 35 and 105 ps after a clock source
+       edge. At ss, with and without doubled wire loads, the copies left reset on different clock edges and
+       kept the same word latency (schematic). At tt and ff all three left on the same edge, so the case is
+       not exercised there.
    * - R22
      - The CTLE's bank plates settle in 48 ns (69 ns at ss), longer than the lane.
      - serious
@@ -195,15 +200,16 @@ schematics or from the model. None comes from a layout.
      - Under a fixed reference current the VGA's control step follows the resistor spread.
      - moderate
      - The trained gain code is held at least 4 codes from either end of its range at every corner.
-     - ``model`` bench: the trained gain code sits 20 codes from the nearer end at tt and ss and 22 at ff
-       (model, schematic characterisation).
+     - ``lane`` and ``model`` benches in the sign-off run: the trained gain code sits 18 codes from the
+       nearer end at tt, 22 at ss and 27 at ff (model, on a characterisation of the schematics).
    * - R25
      - The model is linear, and nothing shows that the path is linear where it is trained.
      - moderate
      - The characterisation measures the path's 1 dB compression at each corner and at the trained gain code,
        and the gain loop's target holds the data level inside it.
-     - ``model`` bench: trained level 75.2, 71.4 and 66.7 mV against compression at 101.7, 88.6 and 97.7 mV at
-       tt, ss and ff (model level, schematic compression).
+     - ``lane`` and ``model`` benches in the sign-off run: trained level 74.7, 68.6 and 69.4 mV against
+       compression at 100.0, 90.3 and 105.2 mV at tt, ss and ff (model level, schematic compression). The
+       model also carries the path's DC transfer, which it measures at every gain code.
    * - R26
      - Figures were quoted from decks hard-wired to the tt model file, the lane reported wall time, and the
        headroom bench drove less than the lane.

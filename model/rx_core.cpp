@@ -763,12 +763,19 @@ std::vector<uint8_t> settled_prbs(const std::array<Cursors, 2>& cursors, long& f
 
 }  // namespace
 
-std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
-                                      long count) {
+struct Receiver::Run {
+    Timing timing;
+    Samples samples;
+};
+
+// the bits through the path at the given codes and phase, with the decisions fed back
+Receiver::Run Receiver::run(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
+                            long count, const char* caller) {
     check_codes(codes);
     if (first < 0 || count <= 0 || first + count > long(bits.size()))
-        throw std::out_of_range("samples: bits " + std::to_string(first) + " to " + std::to_string(first + count) +
-                                " lie outside the " + std::to_string(bits.size()) + " bits given");
+        throw std::out_of_range(std::string(caller) + ": bits " + std::to_string(first) + " to " +
+                                std::to_string(first + count) + " lie outside the " +
+                                std::to_string(bits.size()) + " bits given");
     Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
     const auto& p = summer_pulse(codes.boost, codes.gain);
     std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]), make_cursors(p, dt_, char_.ui, t.tau[1])};
@@ -781,39 +788,27 @@ std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Co
         Slicer s = half ? data_odd : data_even;
         feedback.threshold[size_t(half)] = codes.ref[s] * char_.ref_step + char_.slicer_offset[s] + extra_offset_[s];
     }
-    Samples run = run_bits(bits, c, nullptr, feedback, t.even_parity, first, count);
+    return {t, run_bits(bits, c, nullptr, feedback, t.even_parity, first, count)};
+}
+
+std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
+                                      long count) {
+    Run result = run(bits, codes, phase, first, count, "samples");
     std::vector<Sample> out;
     std::array<size_t, 2> next{};
     for (long n = first; n < first + count; ++n) {
         Sample s;
         s.bit = n;
-        s.half = int((n - t.even_parity) & 1);
+        s.half = int((n - result.timing.even_parity) & 1);
         s.sent = bits[size_t(n)];
-        s.value = run.value[s.half][next[size_t(s.half)]++];
+        s.value = result.samples.value[s.half][next[size_t(s.half)]++];
         out.push_back(s);
     }
     return out;
 }
 
 Eye Receiver::eye(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first, long count) {
-    check_codes(codes);
-    if (first < 0 || count <= 0 || first + count > long(bits.size()))
-        throw std::out_of_range("eye: bits " + std::to_string(first) + " to " + std::to_string(first + count) +
-                                " lie outside the " + std::to_string(bits.size()) + " bits given");
-    Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
-    const auto& p = summer_pulse(codes.boost, codes.gain);
-    std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]), make_cursors(p, dt_, char_.ui, t.tau[1])};
-    Feedback feedback;
-    feedback.h1 = tap_volts(0, codes.h1);
-    feedback.h2 = tap_volts(1, codes.h2);
-    feedback.path = this;
-    feedback.gain = codes.gain;
-    for (int half = 0; half < 2; ++half) {
-        Slicer s = half ? data_odd : data_even;
-        feedback.threshold[size_t(half)] =
-            codes.ref[s] * char_.ref_step + char_.slicer_offset[s] + extra_offset_[s];
-    }
-    return eye_of(run_bits(bits, c, nullptr, feedback, t.even_parity, first, count));
+    return eye_of(run(bits, codes, phase, first, count, "eye").samples);
 }
 
 Eye Receiver::eye(const Codes& codes, double phase) {

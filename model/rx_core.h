@@ -197,6 +197,9 @@ private:
     std::array<int, 2> decisions_{-1, -1};  // previous, the one before
     std::array<double, 32> last_summer_{};
 
+    struct Run;
+    Run run(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first, long count,
+            const char* caller);
     std::vector<std::complex<double>> response(int boost, int gain, size_t bins, double step) const;
     std::array<double, 2> sample_times(double phase) const;
     const std::vector<double>& periodic_linear(int boost, int gain);

@@ -1,57 +1,65 @@
 # Hesvar
 
-Hesvar is a 14 Gb/s NRZ receiver slice for the SerDes ports of a network-switch chip and its retimer, on the ASAP7 predictive FinFET models with low-threshold devices at 0.7 V. It takes the signal from the pads through a termination, a CTLE and a Gilbert-cell VGA with bandwidth-compensating degeneration into a half-rate two-tap DFE with StrongARM data and error slicers, and deserialises the decisions to a 32-bit word at 437.5 MHz. The circuits are hand-written SPICE subcircuits, simulated in ngspice with the kit's BSIM-CMG models.
+Hesvar is a 14 Gb/s NRZ receiver slice for the SerDes ports of a network-switch chip and its retimer, on the ASAP7 predictive FinFET models with low-threshold devices at 0.7 V. It takes the signal from the pads through a termination, a CTLE and a Gilbert-cell VGA into a half-rate two-tap DFE with StrongARM data and error slicers, and deserialises the decisions to a 32-bit word at 437.5 MHz. Logic on the word clock calibrates the slicers, chooses the CTLE code and adapts the VGA gain, both taps and the data levels by sign-sign LMS. A C++ IBIS-AMI model of the slice runs the same logic. The circuits are hand-written SPICE subcircuits, simulated in ngspice with the kit's BSIM-CMG models.
 
 ```
  driver 800 mVppd ─ channel 35 cm (AC-coupled) ─ padp/padn
                                                    │
    rx_term ── ctle ── vga ──┬── dfe_summer (even) ── slicer data, slicer error ── ck0   ──┐
-   (pad, 2x50 ohm,  (boost) │                                                           ├─ deserializer ── data[31:0], err[31:0], wclk
-    40 % tap)               └── dfe_summer (odd)  ── slicer data, slicer error ── ck180 ─┘
+   (pad, 2x50 ohm,  (boost) │                                                           ├─ deserializer ── data[31:0], err[31:0], wclk ── rx_logic
+    40 % tap)               └── dfe_summer (odd)  ── slicer data, slicer error ── ck180 ─┘        codes ◄──────────────────────────────── rx_logic
    clock_buffer: 7 GHz ck0/ck180 from the bench        bias: 50 uA reference from the bench
    tap_dac x2 (h1, h2), ref_dac x4, vga_dac
 ```
 
+The specification gives the VGA's gain-control quad bandwidth-compensating resistors in its sources. At the gate resistance of the quad's finger plan these resistors only lower the bandwidth, so the quad carries none. The sweep that shows this is under "VGA and its degeneration" below, and the departure stands in `signoff/pending`.
+
 ## Results
 
-Every figure below comes from the transistor schematics (no layout is drawn yet), run by `benches/lane.py` (the `lane` bench) at each corner with the codes of `benches/codes.json`, 450 UI of PRBS7 simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly.
+Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 4608b19, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
-| figure | tt | ss | ff | limit |
+| figure | from | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| trained boost, gain, h1, h2 | model | 7, 18, 9, -2 | 4, 22, 13, 0 | 7, 27, 7, -1 | |
+| trained thresholds, data even and odd, error even and odd | model | 0, 0, -40, -40 | 0, 1, -40, -39 | 0, 0, -41, -41 | |
+| clock phase, bench clock edge after a driver bit (ps) | model | 59 | 54 | 65 | |
+| `lms_words` | model | 114,925 | 114,929 | 114,924 | at most 200,000 |
+| gain code from the nearer end of its range | model | 18 | 22 | 27 | |
+| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 74.7, 100.0 | 68.6, 90.3 | 69.4, 105.2 | |
+| noise-free eye at the trained codes (mV) | model | 135.0 | 128.3 | 125.3 | at least 40 at ss (project row) |
+| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 106.4 | 102.4 | 100.9 | |
+| noise at the summer output (mV rms) | schematic | 2.15 | 1.96 | 1.85 | |
+| bit errors | schematic | 0 | 0 | 0 | 0 |
+| bits compared | schematic | 352 | 352 | 352 | at least 254 |
+| eye height at the slicer input, worse half (mV) | schematic | 117.0 | 101.8 | 113.9 | at least 40 at ss |
+| the model's eye on the lane's bits, at the lane's sampling instants (mV) | model | 122.7 | 109.5 | 119.4 | |
+| model error on the eye height | | 4.9 % | 7.6 % | 4.8 % | at most 20 % |
+| eye centre after the slicer clock edge, even and odd (ps) | schematic | +10.4, +9.9 | +13.2, +13.2 | +6.1, +6.3 | |
+| energy (pJ/bit) | schematic | 0.391 | 0.331 | 0.457 | at most 0.9 at tt |
+| mean pad voltage over a PRBS7 period (mV) | schematic | 2.9 | 3.2 | 2.6 | within 5 |
+| CPU seconds of the `lane` bench, characterisation and training included | | 1,502 | 1,464 | 1,474 | |
+| CPU seconds of the lane's ngspice run (a bit) | | 1,332 (2.96) | 1,303 (2.90) | 1,305 (2.90) | |
+| CPU seconds of the `model` bench | | 165 | 160 | 165 | |
+
+With every wire load doubled (the stretch rows, same run):
+
+| figure | from | tt | ss | limit |
 |---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 |
-| bits compared | 352 | 352 | 352 | at least 254 |
-| eye height at the slicer input, worse half (mV) | 177.2 | 178.4 | 86.5 | at least 40 at ss |
-| eye height, even and odd halves (mV) | 177.2, 178.4 | 179.2, 178.4 | 86.5, 86.8 | |
-| eye centre against the sampling instant, even and odd (ps) | 0, 0 | +1, +1 | -2, -2 | |
-| energy (pJ/bit) | 0.314 | 0.267 | 0.364 | at most 0.9 at tt |
-| mean pad voltage over a PRBS7 period (mV) | 2.9 | 3.2 | 2.6 | within 5 |
-| ngspice time of the lane alone on the machine (CPU s) | 1415 | 1430 | 1525 | |
+| trained boost, gain, h1, h2 | model | 5, 20, 10, -1 | 4, 23, 13, 0 | |
+| bit errors in 352 bits | schematic | 0 | 0 | 0 (stretch) |
+| eye height, worse half (mV) | schematic | 115.8 | 100.0 | at least 30 (stretch) |
+| energy (pJ/bit) | schematic | 0.401 | 0.344 | at most 0.9 at tt (stretch) |
+| model error on the eye height | | 6.6 % | 7.2 % | |
+| VGA least bandwidth (GHz) | schematic | | 14.2 | at least 9 at ss (stretch) |
+| return loss (dB) | schematic | 13.3 | 10.7 | at least 10 (stretch) |
 
-The same figures came out of the sign-off run in CI. With every wire load doubled (the stretch rows, same run):
+Every row that sign-off judges was met in that run except the rows of the parts that are not built yet (the mismatch bench and the logic's flow), which stand in `signoff/pending` with every other part still to come. The faults were caught (below).
 
-| figure | tt | ss | ff | limit |
-|---|---|---|---|---|
-| bit errors | 0 | 89 | 0 | 0 (stretch) |
-| eye height, worse half (mV) | 176.0 | 175.9 | 87.8 | at least 30 (stretch) |
-| energy (pJ/bit) | 0.320 | 0.273 | 0.368 | at most 0.9 at tt (stretch) |
+The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 6 to 13 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan that would show how far the clock edge sits from the best point is not built yet. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.4 dB or more inside the path's 1 dB compression.
 
-At ss with doubled wire loads the slicers decide every bit correctly, but the deserialiser's words carry errors: its shift and word registers load too close together for the slower edges. This is open and listed in `signoff/pending`.
-
-The lane costs about 3.2 CPU seconds a bit. The eye stays open across the whole +-0.5 UI sweep around each sampling instant, so the reported eye centre is the middle of that sweep, and the plot below shows the sampling instant within a few ps of the pulse peak. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
-
-| block figure | value | run |
-|---|---|---|
-| VGA least -3 dB bandwidth over a gain span of at least 12 dB | 48.5 GHz at tt, 42.8 GHz at ss, 41.4 GHz at ss and 0 C | `vga_ac`, schematic, driven by the CTLE and loaded by both summers |
-| return loss, 10 MHz to 7 GHz | 13.3 dB at tt, 10.7 dB at ss, 14.4 dB at ff | `return_loss`, schematic |
-| least CTLE tail voltage on a long run at the ripple trough | 160 mV at tt, 192 mV at ss, 131 mV at ff | `ctle_headroom`, schematic |
-| slicer clock to output at 20 mV | 22.9 ps at tt, 31.7 ps at ss | `benches/slicer_tb.sp`, schematic |
-| clock buffer delay, pins to ck0 | 28.2 ps at tt, 34.8 ps at ss | `benches/clock_buffer_tb.sp`, schematic |
-
-The eye at the slicer input at tt, sampled around each slicer's clock edge (from `make lane`):
+The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye`; the dashed line is the half-height centre):
 
 ![tt eye](doc/eye_tt.png)
-
-The IBIS-AMI model, the logic and its flow are not built yet, so no figure here comes from a model. Every row that is still open is listed with its reason in `signoff/pending`.
 
 ## Blocks
 
@@ -60,65 +68,311 @@ Each leaf block is one subcircuit in `circuits/`, with the reason for each devic
 | block | function | ports |
 |---|---|---|
 | rx_term | 200 fF pad per side, 30 + 20 ohm per side to a common mode set by a replica of the CTLE's input device; the CTLE input is the 40 % tap | padp padn outp outn ibias vdd vss |
-| ctle | pair with split tails, 700 ohm between the sources, 3-bit switched capacitor bank, 275 ohm loads | inp inn outp outn boost[2:0] ibias vdd vss |
-| vga | Gilbert cell, 56 ohm RE in each quad source, 190 ohm loads | inp inn outp outn vcp vcn ibias vdd vss |
-| vga_dac | 6-bit gain code to the quad's control voltages; code 0 balances the quad | gain[5:0] vcp vcn ibias vdd vss |
+| ctle | pair with split tails, 700 ohm between the sources, 3-bit switched capacitor bank whose plates are clamped to ground while a bit is on, 275 ohm loads | inp inn outp outn boost[2:0] ibias vdd vss |
+| vga | Gilbert cell, quad of 192 fins a device with its estimated gate resistance at each gate, 190 ohm loads | inp inn outp outn vcp vcn ibias vdd vss |
+| vga_dac | 6-bit gain code to the quad's control voltages, common mode from a replica of the quad; code 0 balances the quad | gain[5:0] vcp vcn ibias vdd vss |
 | dfe_summer | main pair, h1 and h2 signed tap pairs, 200 ohm loads | inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss |
 | tap_dac | sign-magnitude current DAC, 10 uA step, one set of cells for each half | code[5:0] ip_even in_even ip_odd in_odd ibias vdd vss |
 | slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers | inp inn refp refn clk q qb vdd vss |
-| ref_dac | 8-bit two's-complement threshold, 2 mV step at the slicer input | code[7:0] refp refn ibias vdd vss |
+| ref_dac | 8-bit two's-complement threshold, about 1.7 mV a code at the slicer input | code[7:0] refp refn ibias vdd vss |
 | clock_buffer | 100 ohm input, AC-coupled self-biased inverters, drivers for the slicers and the deserialiser | ckp ckn ck0 ck180 dck0 dck180 vdd vss |
-| deserializer | shift registers and word registers, divide-by-16 ring counter; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
+| deserializer | C2MOS shift registers on each half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
 | bias | the 50 uA reference mirrored into 20 uA for each block | iref ibias_* vdd vss |
 
-The lane's codes are not trained yet. They were chosen from pulse responses of the front end through the reference channel at tt and are kept in `benches/codes.json`:
+The kit's cards carry no junction capacitance and no gate resistance. Every device carries source and drain junction geometry of one fin pitch (27 nm) by one contacted gate pitch (54 nm) a fin, with both 54 nm walls, and half of that on a diffusion shared by two stacked devices (the fin and gate pitches of the ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4). With BSIM-CMG's default junction capacitances this adds 0.050 fF a fin to the 0.011 fF of overlap (`benches/junction_tb.sp` at tt). Every net carries 0.15 fF of local wire, and the nets that cross the slice carry estimates from a floorplan sketch at 0.2 fF/um, written beside them in `rx_lane.sp`, `dfe_half.sp` and `rx_frontend.sp`:
 
-| code | value | effect |
+| net | estimate a side |
+|---|---|
+| termination tap to the CTLE | 2.4 fF |
+| VGA outputs to both summers | 3.4 fF |
+| summer outputs to the data and error slicers | 1.6 fF |
+| slicer clocks ck0, ck180 | 3.2 fF |
+| deserialiser clocks | 4 fF |
+| data decisions to the other half's h1 pair, the own h2 pair and the deserialiser | 8.6 fF (3.6 fF on the complement) |
+| error decisions to the deserialiser | 6 fF |
+
+Every resistor is written `{R*res_scale}`, every capacitor `{C*cap_scale}` and every wire load `{C*1f*wire_scale*cap_scale}`, so the corners spread them and the stretch rows double the wires.
+
+The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `return_loss`, `ctle_headroom`) and from `make blocks` on the same circuits (the design decks), all schematic:
+
+| block figure | tt | ss | ff | run |
+|---|---|---|---|---|
+| VGA least -3 dB bandwidth over a gain span of at least 12 dB (GHz) | 19.1 | 15.4 (15.8 at 0 C) | | `vga_ac`, driven by the CTLE and loaded by both summers (tt from `signoff sim`) |
+| VGA gain span (dB) | 12.1 | 12.3 (12.3 at 0 C) | | `vga_ac` |
+| return loss, 10 MHz to 7 GHz (dB) | 13.3 | 10.7 | 14.4 | `return_loss` |
+| least CTLE tail voltage on a long run at the ripple trough (mV) | 155 | 188 | 128 | `ctle_headroom` |
+| slicer clock to output at 20 mV into the lane's decision load (ps) | 28.4 | 39.2 | 21.4 | `slicer_tb.sp` |
+| slicer hysteresis (mV) | 0.02 | 1.45 | 0.02 | `slicer_tb.sp` |
+| clock buffer delay, pins to ck0 (ps) | 30.7 | 38.9 | 24.8 | `clock_buffer_tb.sp` |
+| clock buffer edges at the slicers (ps) | 9.4 | 14.0 | 7.0 | `clock_buffer_tb.sp` |
+| ref_dac threshold step at a 500 ohm source (mV a code) | 2.07 | 2.40 | 1.73 | `ref_dac_tb.sp` |
+| ref_dac threshold step on the clock buffer in continuous operation (mV a code) | 1.82 | 1.71 | 1.68 | the characterisation in `lane` |
+| deserialiser, word errors and latency over three reset phases | 0, 46.69 UI | 0, 46.97 UI | 0, 46.52 UI | `deserializer_tb.sp` |
+| deserialiser power (uW) | 335 | 306 | 377 | `deserializer_tb.sp` |
+| deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
+| junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
+
+The slicer's clock to output at ss leaves about 2 ps less than the plan's h1 loop allows for slicer and latch (37 ps). The `dfe_loop` bench that measures the loop is not built yet.
+
+### VGA and its degeneration
+
+Each quad device (192 fins) is drawn as 16 fingers of 12 fins with the gate contacted at one end. BSIM-CMG's gate resistance relation, (RGEXT/NGCON + RGFIN·NFIN/3)/NF, with an assumed 30 ohm a fin and 60 ohm a contact, gives (60 + 30·12/3)/16 = 11 ohm, which is placed at each quad gate as `{rg*res_scale}`. At balance a quad device has gm of 8.4 mS at tt and 5.6 mS at ss, so rg·gm is 0.09 and 0.07.
+
+`benches/vga_split.py` sweeps the quad's current split with the VGA driven by the CTLE and loaded by both summers, at the plan's rg and at rg·gm of about 0.25, 1 and 4, each with and without a resistor RE in the quad sources (schematic, `benches/vga_split.py --corner tt --corner ss`). The control step is the difference of the quad's control voltages, 0.22 V at the top code at tt and 0.26 V at ss.
+
+| corner | rg (ohm) | rg·gm | RE (ohm) | bandwidth at a 0.01 V step, near balance (GHz) | at 0.10 V | at the top code |
+|---|---|---|---|---|---|---|
+| tt | 11 | 0.09 | 56 / 0 | 21.72 / 21.87 | 21.07 / 20.60 | 18.54 / 19.17 |
+| tt | 30 | 0.25 | 56 / 0 | 21.53 / 21.57 | 20.94 / 20.53 | 18.58 / 19.28 |
+| tt | 120 | 1 | 56 / 0 | 20.55 / 20.04 | 20.26 / 20.11 | 18.75 / 19.79 |
+| tt | 479 | 4 | 56 / 0 | 16.59 / 14.55 | 17.16 / 17.54 | 18.85 / 21.20 |
+| ss | 13 | 0.07 | 67 / 0 | 17.59 / 17.72 | 16.98 / 16.83 | 14.58 / 15.47 |
+| ss | 45 | 0.25 | 67 / 0 | 17.45 / 17.50 | 16.90 / 16.78 | 14.64 / 15.59 |
+| ss | 179 | 1 | 67 / 0 | 16.78 / 16.45 | 16.47 / 16.45 | 14.91 / 16.08 |
+| ss | 717 | 4 | 67 / 0 | 13.81 / 12.31 | 14.27 / 14.34 | 15.45 / 17.35 |
+
+At the plan's gate resistance the bandwidth shows no dip at mid gain. It is highest near balance and falls as the split goes to one side, and RE lowers it at every split and at every gain (at one control step RE also lowers the gain, so the middle column sets unequal gains side by side; the plot compares them at equal split and gain). At rg·gm = 1 the quad without RE is already flat. Only at rg·gm = 4 does RE flatten the bandwidth across gain, from a spread of 6.7 to 2.3 GHz at tt and 5.0 to 1.6 GHz at ss, and even there its least bandwidth is below that of the quad at the plan's rg without RE. This is the behaviour of K. Ohhata et al., "40-Gb/s Analog IC Chipset for Optical Receivers", Section II.A, Fig. 3, but it needs a gate resistance 40 to 55 times that of the finger plan.
+
+With the quad's gate resistance rg in place of the base resistance and Cgs/gm in place of the transit time, the reference's equations (2) and (3) become, for quad transconductances gm3 and gm4,
+
+    Gi0 = (gm3 - gm4) / (gm3 + gm4 + 2·RE·gm3·gm4)
+    alpha = 2(rg + RE)·gm3·gm4 / (gm3 + gm4 + 2·RE·gm3·gm4)
+
+At balance alpha = gm(rg + RE)/(1 + gm·RE), so RE lowers alpha only where gm·rg > 1. The quad therefore carries no RE, and the gain DAC's replica of the quad carries none either. The plot shows the sweep:
+
+![vga split](doc/vga_split.png)
+
+## Logic
+
+`rtl/` holds the slice's logic in synthesisable SystemVerilog, in one clock domain (`wclk`, 437.5 MHz). `rx_logic` is the top level, with an APB3 register port, the codes to the analog blocks and the sequencer's status. The reset `rst_n` is asserted at once and released through two flops. Bit 0 of `data` and `err` is the earliest bit, and even bits come from the even half, so each bit is compared against its own slicer's trim.
+
+| module | function |
+|---|---|
+| rx_logic | top level, input word registers, reset synchroniser, code formats (sign-magnitude taps, two's-complement thresholds) |
+| rx_regs | control, manual codes, LMS steps, phase lengths, time-outs, status and error counts |
+| rx_sequencer | reset, offset calibration, CTLE sweep with eye search, final LMS, wait for lock, mission mode, failed state with its cause |
+| offset_cal | VGA muted, successive approximation of all four thresholds at once, 8 steps and a check of 256 words |
+| lms | sign-sign LMS on gain, h1, h2, dLev1 and dLev0, and the eye search |
+| prbs7_checker | PRBS7 (x^7 + x^6 + 1) on 32 bits a word, self-seeding, free-running after lock |
+
+After reset the bring-up starts without any register access. Offset calibration mutes the path (gain code 0, taps 0) and searches each slicer's threshold for an even split of ones and zeros. A slicer whose code ends at either end of its range with a split outside 40 to 60 % fails calibration, and STATUS names it. The CTLE sweep then runs LMS at each code, coarse steps first and fine steps after, starting from the previous code's values. After LMS at a code the loops freeze and the error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives the inner eye edge. The gain, taps and levels reached at each code are stored with its edge, and the code with the highest edge is chosen. The final phase starts from that code's stored values and ends once the level is within the dead band, and the sequencer enters mission mode when the PRBS7 checker locks. LMS keeps running in mission mode.
+
+Each word gives one vote per loop, the majority of sign(error) times sign(regressor) over the bits that the current level applies to. The error slicers' threshold alternates every 64 words between trim + dLev1 (data-1 bits) and trim - dLev0 (data-0 bits), and the first 8 words after every threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at trim + (dLev1 - dLev0)/2, which removes the offset that the mute hid. The gain loop compares (dLev1 + dLev0)/2 with its target every 16 words and moves only outside a dead band of 2 LSB. The target (40 codes) holds the trained data level inside the path's 1 dB compression at every corner.
+
+| phase | words |
+|---|---|
+| reset | 16 |
+| offset calibration, 8 steps and a check of 256 words | 2,304 |
+| CTLE sweep, 8 codes of 12,288 LMS words and 1,536 eye-search words | 110,592 |
+| final LMS at the chosen code | 32,768 |
+| mission mode reached on the model (limit 200,000) | 145,701 |
+
+### Registers
+
+The register port is APB3 on `wclk`, with no wait states. Addresses are byte addresses of 32-bit registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes with `pslverr` asserted, and a write to a read-only register is ignored. Threshold codes and levels are in LSB of the ref_dac (1.6 to 1.8 mV at the slicer input over the corners, as the characterisation measures it), and `h1` and `h2` are read in the sign-magnitude format of their ports.
+
+| address | name | access | reset value | meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0x0000_0005 | [0] start: 1 runs the bring-up, 0 holds the sequencer idle. [1] manual: codes come from MANUAL_CODES and MANUAL_REFS, and the sequencer is held idle. [2] mission_lms: the loops keep running in mission mode. [3] restart: writing 1 starts the bring-up again from the reset state (reads 0). [4] writing 1 clears ERROR_COUNT and WORD_COUNT (reads 0) |
+| 0x04 | STATUS | RO | 0x0000_0000 | [3:0] sequencer state. [4] PRBS7 lock. [5] failed. [6] (dLev1 + dLev0)/2 within the dead band of the target. [10:8] failure cause. [15:12] slicers that failed calibration (bit 0 data even, 1 data odd, 2 error even, 3 error odd). [18:16] CTLE code set by the sequencer |
+| 0x08 | CODES | RO | 0x0000_0000 | codes on the ports: [2:0] boost, [13:8] gain, [21:16] h1, [29:24] h2 |
+| 0x0C | REFS | RO | 0x0000_0000 | thresholds on the ports: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
+| 0x10 | MANUAL_CODES | RW | 0x0000_0000 | codes used when CONTROL[1] is set, laid out as CODES |
+| 0x14 | MANUAL_REFS | RW | 0x0000_0000 | thresholds used when CONTROL[1] is set, laid out as REFS |
+| 0x18 | STEPS | RW | 0x0026_0506 | LMS step sizes as shifts, one step being 2^shift/256 of a code (shift 0 to 8): [3:0] levels coarse, [7:4] levels fine, [11:8] taps coarse, [15:12] taps fine, [19:16] gain coarse, [23:20] gain fine |
+| 0x1C | GAIN_LOOP | RW | 0x2010_0228 | [7:0] target for (dLev1 + dLev0)/2 (40). [11:8] dead band (2). [23:16] words between gain updates (16). [29:24] gain code at the start of the sweep (32) |
+| 0x20 | WINDOW | RW | 0x0010_0840 | [7:0] words between changes of the error slicers' level (64). [15:8] words left out of every count after a threshold change (8). [31:16] words in the reset state (16) |
+| 0x24 | CAL_WORDS | RW | 256 | words in each step of offset calibration and in its check |
+| 0x28 | SWEEP_WORDS | RW | 12,288 | LMS words at each CTLE code |
+| 0x2C | COARSE_WORDS | RW | 2,048 | words of coarse steps at the start of each CTLE code |
+| 0x30 | EYE_WORDS | RW | 256 | words in each of the 6 steps of the eye search |
+| 0x34 | FINAL_WORDS | RW | 32,768 | least number of LMS words at the chosen code |
+| 0x38 | TIMEOUT_RESET | RW | 256 | time-out of the reset state, in words (0 disables) |
+| 0x3C | TIMEOUT_CAL | RW | 4,608 | time-out of offset calibration |
+| 0x40 | TIMEOUT_SWEEP | RW | 24,576 | time-out of LMS at one CTLE code |
+| 0x44 | TIMEOUT_EYE | RW | 3,072 | time-out of the eye search at one CTLE code |
+| 0x48 | TIMEOUT_FINAL | RW | 65,536 | time-out of the final LMS, which ends only once the level is within the dead band |
+| 0x4C | TIMEOUT_LOCK | RW | 4,096 | time-out of the wait for PRBS7 lock |
+| 0x50 | ERROR_COUNT | RO | 0 | bit errors counted by the PRBS7 checker in mission mode, saturating |
+| 0x54 | WORD_COUNT | RO | 0 | words checked in mission mode, saturating |
+| 0x58 | LEVELS | RO | 0x0000_0000 | [6:0] dLev1, [14:8] dLev0, [23:16] error slicers' offset from their trim, [31:24] data slicers' offset from their trim, (dLev1 - dLev0)/2 |
+| 0x5C | TRIMS | RO | 0x0000_0000 | calibrated trims: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
+| 0x60 to 0x7C | CODE_RECORD0 to 7 | RO | 0x0000_0000 | one register for each CTLE code, written during the sweep: [7:0] inner eye edge (two's complement), [13:8] gain, [21:16] h1, [29:24] h2 reached at that code |
+
+The sequencer's states, as read in STATUS[3:0] and on the `state` port:
+
+| state | name | codes driven |
 |---|---|---|
-| boost | 5 | CTLE peak about 7 dB over its DC gain |
-| gain | 48 | VGA about +3 dB |
-| h1 | 12 | 24 mV subtracted by the last decision |
-| h2 | 0 | |
-| data thresholds | 0 | |
-| error thresholds | 40 | +80 mV, near the data-1 level |
-| clock delay | 66 ps | bench clock against the driver, for sampling at the pulse peak |
+| 0 | idle | all zero |
+| 1 | reset | all zero, for WINDOW[31:16] words |
+| 2 | offset calibration | gain 0 (muted), taps 0, thresholds from the search |
+| 3 | sweep, LMS at one CTLE code | from the loops |
+| 4 | sweep, eye search at one CTLE code | loops frozen, error thresholds from the search |
+| 5 | final LMS at the chosen code | from the loops |
+| 6 | wait for PRBS7 lock | from the loops |
+| 7 | mission mode | from the loops, which keep running while CONTROL[2] is set |
+| 8 | failed | held, with the path muted after a calibration failure |
+
+The failure causes in STATUS[10:8]:
+
+| cause | meaning |
+|---|---|
+| 0 | none |
+| 1 | offset calibration ended at an end code with a split outside 40 to 60 %, on the slicers in STATUS[15:12] |
+| 2 | time-out in the reset state |
+| 3 | time-out in offset calibration |
+| 4 | time-out in LMS at a CTLE code |
+| 5 | time-out in the eye search |
+| 6 | time-out in the final LMS (the level did not reach the target's dead band) |
+| 7 | time-out waiting for PRBS7 lock |
+
+`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (9,506 cells, 1,290 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is not built yet.
+
+The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic` bench) closes the loops around the model's C++ core on a synthetic characterisation (`tests/cases/model/`) and runs these cases:
+
+| case | checks |
+|---|---|
+| normal_bringup | mission mode within 200,000 words, lock, no bit errors in the checker or against the bits sent, `lms_words` under 200,000 on a 250,000-word run |
+| calibration_data_odd_high | an offset 50 mV beyond the trim range on the odd data slicer: failed, cause calibration, that slicer only |
+| calibration_error_even_low | the same offset, negative, on the even error slicer: failed, cause calibration, that slicer only |
+| calibration_in_range | offsets of 0.8, -0.16, 0 and -0.6 of the trim range: every trim within 1 LSB of the value that cancels its slicer's offset |
+| error_count_once | 40 isolated bit errors in mission mode count as 40 |
+| dead_path | no signal at the summer: no lock, failed |
+| all_zero_stream | an all-zero stream from the deserialiser: no lock, failed |
+| sweep_choice_code_2, sweep_choice_code_6 | every CTLE code but one has an extra pole at 3 GHz: that code is chosen |
+| lock_timeout_prbs9 | a PRBS9 source: the loops train, no lock, failed on the lock time-out |
+| final_timeout_weak_path | VGA gain divided by 10: the gain reaches code 63 and the final phase times out |
+| sweep_timeout | sweep time-out set below the sweep's length: failed on the sweep time-out |
+
+`tb/reset_test.sv` runs in Icarus (`iverilog -g2012`) and counts the outputs of `rx_logic` that hold an unknown bit during or after reset.
+
+## Model
+
+The receiver model is written in C++17 in `model/` and built by `make model` into `build/model/`. Its core reads a characterisation file and a channel pulse. For each CTLE and VGA code it multiplies the pulse's spectrum by the two sampled responses and transforms back, which gives the pulse at the summer output with the taps idle. The responses are interpolated in magnitude and unwrapped phase, rolled off over the top fifth of the characterised grid and taken as zero above it.
+
+The receiver then runs bit by bit. Each half samples at the bench's clock phase plus its own characterised clock delay, the odd half one UI after the even half. The summer takes the linear level of the transmitted bits through the path's DC transfer at the gain code in force, subtracts the h1 feedback of the other half's last decision and the h2 feedback of its own, each taken from the tap DAC's measured level at its code, and four slicers compare the result with their thresholds. A slicer decides 1 when the summer output is above its ref code times `ref_step` plus its characterised offset. The decisions are packed into 32-bit `data` and `err` words with bit 0 the earliest and the even bits from the even half, and the words reach the Verilated `rx_logic` after the deserialiser's latency, rounded up to whole words.
+
+| convention | value |
+|---|---|
+| pulse | pad differential voltage for one bit of the driver's one level from an idle 0 V, from that bit's driver edge |
+| bit stream | sum of s(n) p(t - n UI) with s(n) = +1 or -1, and 0 before the first bit |
+| clock phase | time of a `ckp` rising edge after the start of a driver bit, modulo 2 UI (`clock_delay_ps` in the codes file) |
+| h1, h2 | a positive code subtracts its level times the previous decision (+1 or -1) |
+
+The noise-free eye is the least data-1 sample less the greatest data-0 sample at the summer output in the worse half, with the decisions fed back through the taps. It is the eye that is compared with the transistor lane. The statistical eye is an estimate. It takes the characterised `noise_rms` as Gaussian noise at the summer output and an assumed 0.3 ps rms clock jitter, converted to voltage by the slope of the signal at each sample, over four periods of PRBS7 with correct decisions, and finds the levels at which a data-1 sample falls below (or a data-0 sample rises above) them at an error rate of 1e-12.
+
+| file | does |
+|---|---|
+| `build/model/hesvar_train` | runs the Verilated `rx_logic` on the model from reset, one word a clock, with its codes fed back, and prints `lms_words`, the trained codes, the clock phase and the eyes |
+| `build/model/hesvar_eye` | the noise-free eye for a bit file, codes and clock phase, and the statistical eye with `--stat` |
+| `build/model/hesvar_rx.so` | the IBIS-AMI model, with `model/hesvar_rx.ami` and `model/hesvar_rx.ibs` |
+
+`lms_words` is the first word after which the CTLE code equals its final value and every other code's 2,048-word moving average stays within 2 LSB of its final moving average, on a 250,000-word run. A run that ends outside mission mode counts as never converged, because frozen codes would otherwise look settled.
+
+`AMI_Init` integrates the host's channel impulse over one UI, scales it by `tx_level_mv` and builds the model on that pulse. With `adapt` set it trains the logic on the model for `train_words` words and uses the trained codes, otherwise the fixed codes. It returns the impulse through the CTLE and VGA (the DFE acts on decisions and is not in the impulse) and reports the noise-free eye and the statistical estimate in its output parameters and message. `AMI_GetWave` filters the waveform through the front end at the codes in force, samples it at each half's instant, subtracts the taps, slices and clocks the Verilated logic once a word, so that the codes change as the logic adapts. Each handle has its own `VerilatedContext` and logic, and a registry of live handles makes a second `AMI_Close` of a handle harmless.
+
+| parameter | kind | range | default |
+|---|---|---|---|
+| `corner` | In | tt, ss, ff | tt |
+| `char_file` | In | a path, whose corner must match `corner` | `hesvar_<corner>.char` beside the shared object |
+| `adapt` | In | True, False | True |
+| `ctle_code`, `gain_code` | In | 0 to 7, 0 to 63 | 5, 48 |
+| `h1_code`, `h2_code` | In | -31 to 31 | 12, 0 |
+| `ref_data_even`, `ref_data_odd`, `ref_error_even`, `ref_error_odd` | In | -128 to 127 | 0, 0, 40, 40 |
+| `auto_phase`, `clock_phase_ps` | In | True, False; 0 to 142.86 | True, 66 |
+| `tx_level_mv` | In | 1 to 2000 | 400 |
+| `train_words`, `seed` | In | 1,000 to 1,000,000; positive | 250,000, 1 |
+| `status`, `boost`, `gain`, `h1`, `h2`, `lms_words`, `eye_height_mv`, `stat_eye_estimate_mv` | Out | | |
+
+A garbled, out-of-range or repeated parameter makes `AMI_Init` return 0 with a message that names it, and GetWave then leaves the waveform unchanged. A missing parameter takes its default and is named in the message. The board teams' kit (`make ami`, its channel example and user's guide) is not built yet.
+
+`tests/test_model_core.py` checks the core against known answers on `tests/cases/model/flat.*`, where every response is exactly 1 and the pulse is straight lines between known cursors, and on small tap and transfer tables. `tests/test_ami.py` loads the shared object through pyibis-ami on the reference channel (its impulse from `channel/hesvar_channel.s4p` with scikit-rf), checks the equalised impulse against the characterised responses at DC and 7 GHz, runs 16,384 words of GetWave against the same words of training on the bit-level model, and feeds garbled, missing and out-of-range parameters.
+
+### Characterisation
+
+The `model` and `lane` benches characterise every block at their own corner before the logic is trained. `benches/characterise.py` simulates the schematic blocks in ngspice through the sign-off header and netlist, and writes the characterisation file and the channel pulse into the bench's run folder. Nothing is shared between benches or corners.
+
+| record | measured by |
+|---|---|
+| ctle B | AC from the pad differential voltage to the CTLE output at each boost code, with the termination in front and the VGA at gain code 32 as its load |
+| vga G | AC from the CTLE output to the even summer output at each gain code, with both summers and both tap DACs in place and the taps at code 0; the slicers' load is taken from one run with both DFE halves in place, as the ratio of the summer's response with and without them |
+| tap_step, tap_level | DC at the summer output at every tap code with every previous decision at +1; a positive code must subtract |
+| dc_sweep, dc_transfer | DC sweep of the pad differential voltage to the summer output at every gain code, taps idle, which carries the path's compression into the model |
+| slicer_offset, ref_step, clock_delay | one transient of the four slicers on the clock buffer, each with its own ref_dac, which searches each slicer's offset, its sampling instant after the bench clock edge and its threshold at ref codes of ±40 |
+| compression_1db | the summer output amplitude at which the odd part of the DC transfer falls 1 dB below its small-signal line, lowest over gain codes 7 to 63 in steps of 8, and again at the trained gain code |
+| noise_rms | `.noise` at the summer output from 1 MHz to 100 GHz at boost 7 and gain 63 |
+| pulse | the channel's Touchstone file in scikit-rf, driven by ±0.4 V a side behind 50 ohm with 20 ps edges and a 200 fF pad, into the receiver's input impedance from the same AC run |
+
+The slicer search runs inside one transient, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays).
+
+`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (recorded lane runs, schematic, recomputed on the model). The rest is the dynamics of the h1 feedback, which is still settling at the sampling instant at ss, and the slicers' loading, neither of which the model carries.
 
 ## Channel
 
-The reference channel is a scikit-rf model of 35 cm of differential board stripline, made as two uncoupled 50 ohm lines in an FR4-class dielectric (Dk 3.9, loss tangent 0.019 at 7 GHz). Conductor loss follows Rdc + Rs·√f with its internal inductance, and dielectric loss a wideband Djordjevic–Sarkar model. The differential insertion loss is 14.0 dB at 7 GHz, about 40 % from the conductor and 60 % from the dielectric, and 0.24 dB at DC, with 2.33 ns of flight time. Its 1-UI pulse response peaks at 0.420 of the pulse amplitude, with a pre-cursor of 0.040 and post-cursors of 0.185, 0.081 and 0.045. `channel/make_channel.py` writes the Touchstone file for board teams (`channel/hesvar_channel.s4p`, ports 1 inp, 2 inn, 3 outp, 4 outn, DC to 30 GHz) and the ngspice model (`channel/channel.sp`, lossless line segments with skin and dielectric lumps). The ngspice model's pulse response agrees with an FFT of Sdd21 within 0.1 % at the peak and 0.5 % of the peak over 40 UI (`tests/test_channel.py`). The channel is the project's own model, and no compliance with a standard is claimed.
+The reference channel is a scikit-rf model of 35 cm of differential board stripline, made as two uncoupled 50 ohm lines in an FR4-class dielectric (Dk 3.9, loss tangent 0.019 at 7 GHz). Conductor loss follows Rdc + Rs·√f with its internal inductance, and dielectric loss a wideband Djordjevic–Sarkar model. The differential insertion loss is 14.0 dB at 7 GHz, about 40 % from the conductor and 60 % from the dielectric, and 0.24 dB at DC, with 2.33 ns of flight time. Its 1-UI pulse response peaks at 0.420 of the pulse amplitude, with a pre-cursor of 0.040 and post-cursors of 0.185, 0.081 and 0.045 (`channel/check_pulse.py`).
+
+`channel/make_channel.py` writes the Touchstone file for board teams (`channel/hesvar_channel.s4p`, ports 1 inp, 2 inn, 3 outp, 4 outn, DC to 30 GHz) and two ngspice models of the pair. The lane uses `channel/channel.sp`, in which each line is a vector fit of its S21 (scikit-rf, 11 poles) with the bulk delay of 2.265 ns taken out, built from linear controlled sources and followed by an ideal 50 ohm line for that delay. The line's own reflection, below -23 dB, is left out of the fit. `channel/channel_ladder.sp`, 150 lossless line segments a side with skin and dielectric lumps, is kept as a check on the fit. Against an FFT of Sdd21 (`channel/check_pulse.py`), the fit's pulse response agrees within 0.02 % at the peak and 0.06 % of the peak over 40 UI, and the ladder's within 0.09 % and 0.42 %. The channel is the project's own model, and no compliance with a standard is claimed.
 
 ![channel loss](doc/channel_loss.png)
 
 ## Building and checking
 
-Two commands do all the set-up on a fresh machine:
-
 | command | does |
 |---|---|
-| `make lane` | makes the project's Python environment and runs the whole transistor lane at tt, printing its results |
+| `make setup` | installs the missing apt packages when run as root (g++, Verilator, Icarus Verilog and python3-venv, each only if it is not already on PATH) and makes the project's Python environment |
+| `make` | the Python environment, the channel models and the C++ model with the Verilated logic |
+| `make lane` | characterises the blocks at tt, trains the logic on the model and runs the transistor lane with the trained codes, printing its results |
+| `make eye` | the same, drawing the eye at the slicer input into `doc/eye_tt.png` |
+| `make logic` | lint, synthesis smoke test, Icarus reset test and logic bench |
+| `make blocks` | every design deck in `benches/` at tt, ss and ff into `build/blocks/<deck>/<corner>/`, printing each run's figures |
 | `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`make check` needs `signoff`, the project's sign-off command, which is installed on every machine and which the project does not write or wrap. Only a last line of `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints whole. The lane's limits and corners are the specification's, copied unchanged into `signoff/hesvar.limits.toml`.
+`make check` needs `signoff`, the project's sign-off command, which is installed on every machine and which the project does not write or wrap. Only a last line of `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints whole. The limits and corners are the specification's, copied unchanged into `signoff/hesvar.limits.toml`.
 
-The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Python 3 with scikit-rf, NumPy, SciPy, Matplotlib and pytest in a project environment (`.venv`), and GNU make.
+The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, Icarus Verilog 13, Yosys with `read_slang`, g++ (C++17), Python 3 with scikit-rf, NumPy, SciPy, Matplotlib, pyibis-ami and pytest in a project environment (`.venv`), and GNU make.
 
 ## Benches
 
 | bench | kind | prints |
 |---|---|---|
-| lane | command (`benches/lane.py`), every block | `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `energy_pj_per_bit`, `pad_mean_mv` |
-| vga_ac | deck, VGA driven by the CTLE and loaded by both summers, every gain code | `bw_min_ghz`, `gain_span_db` |
-| return_loss | deck, front end at the pads | `rl_min_db` |
-| ctle_headroom | deck, long run of ones at the ripple trough | `tail_vds_min_mv` |
+| model | command (`benches/hesvar_bench.py model`), every block | the characterisation figures, `lms_words`, `model_eye_height_mv`, the trained codes, `clock_delay_ps`, `stat_eye_estimate_mv`, `trained_level_mv`, `compression_at_gain_mv`, `compression_margin_db`, `gain_end_margin_codes`, `cpu_seconds` |
+| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct` |
+| logic | command (`tb/logic_bench.sh`), no corners | `failures`, `cases`, `reset_unknown_outputs` |
+| vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every gain code | `bw_min_ghz`, `gain_span_db`, `gain_top_db` |
+| return_loss | deck and `deck_measure.py`, front end at the pads | `rl_min_db`, `rl_7g_db` |
+| ctle_headroom | deck and `deck_measure.py`, long run of ones at the ripple trough | `tail_vds_min_mv` |
 
-The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with a 1 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s.
+The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
-ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). The nodes behind the coupling capacitors, the termination's common mode and the clock buffer's inputs start at levels that a separate operating point of those blocks gives at the same corner, and every other node settles in the 2.4 ns before the first bit arrives.
+ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). The nodes behind the coupling capacitors, the termination's common mode and the clock buffer's inputs start at levels that a separate operating point of those blocks gives at the same corner, and every other node, the CTLE's bank plates among them, settles in the 2.4 ns before the first bit arrives.
 
-The blocks' own design benches stay in `benches/` as plain decks (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`) and are not part of sign-off.
+A 2 ps step against 1 ps moved the lane's eye height by 0.5 mV at tt and 1.1 mV at ff, the eye centre by 0.1 ps and the energy by 0.0002 pJ/bit, and changed no decision (lane at tt and ff, schematic, hand-chosen codes). The vector-fitted channel in place of the ladder saved about a quarter of the lane's CPU time, the 2 ps step about a third and KLU 8 %.
+
+The three sign-off decks write their waves with `wrdata`, and `benches/deck_measure.py` turns them into figures after each run. Return loss is taken from the pad voltage under the 100 ohm differential source, Gamma = 2 Vpad/Vsource - 1, over 10 MHz to 7 GHz. The CTLE headroom is the lower of the two tail nodes' minima from 0.2 ns to the end of a long run of ones at the lane's DC pad level (0.39 V at tt) and the ripple trough. The VGA span starts at the top code and goes down to the first code whose gain is 12 dB or more below it, and `bw_min_ghz` is the least -3 dB bandwidth over those codes. A missing or garbled wave file, a sweep that does not cover its band, a missing gain code or a code in the span without a -3 dB point ends the script with an error, so the row fails instead of losing a figure. Known-answer decks in `tests/cases/signoff_decks/` run the decks' own control blocks: 25 ohm a side gives 9.54 dB, 50 ohm with 200 fF a side 13.36 dB at 7 GHz, two tail minima of 120 and 150 mV give 120 mV in either order, and two span codes with 30 and 35 GHz poles give 29.93 GHz in either order.
+
+The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`, `junction_tb.sp`) are not part of sign-off. They name no model file and set no corner of their own. `benches/run_deck.py DECK --corner tt|ss|ff [--wire-scale 2] [--temp T] --run-dir DIR` runs one the way sign-off runs a deck, with the corner from `signoff/hesvar.limits.toml`, the models from `$PDK_ROOT` and the cells from `circuits/`. `deserializer_tb.sp` drives three copies of the deserialiser from slicer-sized stream drivers, releases each copy's reset at a different phase of ck0 (15, 35 and 105 ps after a source edge), and `benches/deserializer_check.py` requires every word right and the same latency in all three. At ss the copies leave reset on different clock edges; at tt and ff all three leave on the same edge, so the synchroniser's case is exercised at ss only. Each copy checks two words. `benches/deserializer_delay.py` gives the least and greatest delay from the falling edge of wclk to any data or err output, which the logic's flow will take as its input delays.
+
+## Faults
+
+| fault | slip | caught by |
+|---|---|---|
+| `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom` |
+| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 131.9 to -121.9 mV and training fails (model, schematic characterisation) |
+| `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 4 of 12 cases fail |
+
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The layout fault is not written yet.
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the plan's review with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
+`doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs the packages it uses, calls `make check` and prints `signoff/pending` whole. A whole CI run on 8 cores took 37 minutes (2,230 s), against an aim of 30. Most of it is the six lane runs (three corners, with and without doubled wire loads), which run side by side at about 2,100 CPU seconds each.
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run. The sign-off run above took 1,893 s on 8 cores (31.5 minutes, against an aim of 30) and 8,322 CPU seconds in all, read from the kernel's account (getrusage) of the run and everything it started:
+
+| part | runs | CPU seconds |
+|---|---|---|
+| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 7,297 (1,403 to 1,502 each) |
+| `model` | 3 | 490 |
+| unit tests, builds, block decks, `logic` and the three faults | | 535 |
+| total | | 8,322 |
+
+The budget for a whole run is 14,000 CPU seconds on 8 cores, which leaves about 5,700 for the mismatch benches, the logic's flow and the layout fault. Side by side, the lane's ngspice run costs 2.9 CPU seconds a simulated bit. The lane's ngspice run at tt took 2.62 CPU seconds a bit with a few other runs beside it (hand-chosen codes, before the deserialiser was rewritten), above the aim of 2 a bit alone. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is now the largest part of what remains.

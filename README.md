@@ -16,7 +16,7 @@ The specification gives the VGA's gain-control quad bandwidth-compensating resis
 
 ## Results
 
-Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 4608b19, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
+Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 994a482, 8 cores), and an earlier run of commit 4608b19, which differs from it in comments, documents, plots, the CI script's CPU print and two refactors, gave the same figures. At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
@@ -37,9 +37,9 @@ Every lane figure below comes from the transistor schematics, and every model fi
 | eye centre after the slicer clock edge, even and odd (ps) | schematic | +10.4, +9.9 | +13.2, +13.2 | +6.1, +6.3 | |
 | energy (pJ/bit) | schematic | 0.391 | 0.331 | 0.457 | at most 0.9 at tt |
 | mean pad voltage over a PRBS7 period (mV) | schematic | 2.9 | 3.2 | 2.6 | within 5 |
-| CPU seconds of the `lane` bench, characterisation and training included | | 1,502 | 1,464 | 1,474 | |
-| CPU seconds of the lane's ngspice run (a bit) | | 1,332 (2.96) | 1,303 (2.90) | 1,305 (2.90) | |
-| CPU seconds of the `model` bench | | 165 | 160 | 165 | |
+| CPU seconds of the `lane` bench, characterisation and training included | | 1,620 | 1,628 | 1,624 | |
+| CPU seconds of the lane's ngspice run (a bit) | | 1,423 (3.16) | 1,430 (3.18) | 1,419 (3.15) | |
+| CPU seconds of the `model` bench | | 199 | 192 | 205 | |
 
 With every wire load doubled (the stretch rows, same run):
 
@@ -366,13 +366,13 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the p
 
 `doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run. The sign-off run above took 1,893 s on 8 cores (31.5 minutes, against an aim of 30) and 8,322 CPU seconds in all, read from the kernel's account (getrusage) of the run and everything it started:
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,052 s on 8 cores (34 minutes, against an aim of 30) and 9,212 CPU seconds in all:
 
 | part | runs | CPU seconds |
 |---|---|---|
-| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 7,297 (1,403 to 1,502 each) |
-| `model` | 3 | 490 |
-| unit tests, builds, block decks, `logic` and the three faults | | 535 |
-| total | | 8,322 |
+| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 8,022 (1,524 to 1,628 each) |
+| `model` | 3 | 595 |
+| unit tests, builds, block decks, `logic` and the three faults | | 595 |
+| total | | 9,212 |
 
-The budget for a whole run is 14,000 CPU seconds on 8 cores, which leaves about 5,700 for the mismatch benches, the logic's flow and the layout fault. Side by side, the lane's ngspice run costs 2.9 CPU seconds a simulated bit. The lane's ngspice run at tt took 2.62 CPU seconds a bit with a few other runs beside it (hand-chosen codes, before the deserialiser was rewritten), above the aim of 2 a bit alone. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is now the largest part of what remains.
+The earlier run of commit 4608b19 took 1,893 s and 8,322 CPU seconds for the same work, so a run's CPU time moves by about a tenth with the load on the machine. The budget for a whole run is 14,000 CPU seconds on 8 cores, which leaves about 4,800 for the mismatch benches, the logic's flow and the layout fault. Side by side, the lane's ngspice run costs 2.9 to 3.2 CPU seconds a simulated bit. The lane's ngspice run at tt took 2.62 CPU seconds a bit with a few other runs beside it (hand-chosen codes, before the deserialiser was rewritten), above the aim of 2 a bit alone. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is now the largest part of what remains.

@@ -47,7 +47,7 @@ def test_a_cell_included_by_the_deck_is_supplied_once(pdk, tmp_path):
 
 
 @pytest.mark.parametrize('line, reason', [
-    ('.include /opt/kit/asap7/models/ngspice/7nm_TT.pm', 'model file'),
+    ('.include models/ngspice/7nm_TT.pm', 'model file'),
     ('.temp 27', 'temperature'),
     ('.param vdd=0.7 cm=0.5', 'sets vdd'),
     ('.param wire_scale=1', 'sets wire_scale'),

@@ -185,8 +185,10 @@ schematics or from the model. None comes from a layout.
      - serious
      - Each bank bit has clamp devices that tie its plates to ground when the bit is on, and none when it is
        off.
-     - Plates started from initial conditions settle within 1 mV in 1.0 ns at tt, 1.8 ns at ss and 0.55 ns at
-       ff, inside the lane's 2.4 ns lead-in; the top code's boost at 7 GHz rose by 0.1 to 0.2 dB (schematic).
+     - A transient of the CTLE started from initial conditions, run outside the committed benches: the plates
+       settle within 1 mV in 1.0 ns at tt, 1.8 ns at ss and 0.55 ns at ff, inside the lane's 2.4 ns lead-in,
+       and the top code's boost at 7 GHz rose by 0.1 to 0.2 dB (schematic). The lane at every corner in the
+       sign-off run starts from the same initial conditions.
    * - R23
      - The quad's gates are AC grounds and the cards model no gate resistance, so RE only costs bandwidth.
      - serious

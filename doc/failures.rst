@@ -176,7 +176,8 @@ VGA degeneration without compensation
 CTLE bank plates
    The bank's plates were held to ground by 200 kohm and settled with a 48 ns time constant (69 ns at ss),
    longer than the lane, and a comment claimed they sat at the source level. Each bit now has clamp devices
-   that tie its plates to ground while the bit is on, and the plates settle within 1 mV in 1.0 ns at tt.
+   that tie its plates to ground while the bit is on, and the plates settle within 1 mV in 1.0 ns at tt (a
+   transient of the CTLE outside the committed benches).
 
 Deserialiser
 ------------

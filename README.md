@@ -305,7 +305,7 @@ The `model` and `lane` benches characterise every block at their own corner befo
 
 The slicer search runs inside one transient, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays).
 
-`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (recorded lane runs, schematic, recomputed on the model). The rest is the dynamics of the h1 feedback, which is still settling at the sampling instant at ss, and the slicers' loading, neither of which the model carries.
+`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The rest is the dynamics of the h1 feedback, which is still settling at the sampling instant at ss, and the slicers' loading, neither of which the model carries.
 
 ## Channel
 

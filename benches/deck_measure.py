@@ -10,6 +10,15 @@ HEADROOM_FROM_S = 0.2e-9
 GAIN_REFERENCE_HZ = 1e8
 SPAN_DB = 12
 TOP_CODE = 63
+PEAK_V = 0.05
+PEAK_TOLERANCE_V = 0.5e-3
+TAILS = {'ctle': ('xctle.ntailp', 'xctle.ntailn'), 'vga': ('xvga.ntail',), 'summer': ('xsume.ntail', 'xsumo.ntail')}
+H1_INPUT_V = 0.02
+H1_INPUT_TOLERANCE_V = 1e-3
+H1_BAND = 0.1
+# neither the receiving slicer's 5 ps before its edge nor the 5 ps of skew between the halves shows in a
+# schematic deck, so the margin keeps both from the plan's h1 budget
+H1_RESERVE_S = 10e-12
 TOLERANCE = 1e-9
 
 
@@ -124,6 +133,53 @@ def gain_span(gains, bandwidths):
             'bw_min_ghz': min(bandwidths[code] for code in span) / 1e9}
 
 
+def read_levels(path, counts):
+    # one line a name, then its values, as the deck's echo writes them
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f'{path}: {error.strerror}') from None
+    levels = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not (words := line.split()):
+            continue
+        if words[0] in levels:
+            raise MeasureError(f'{path}: {words[0]} appears twice')
+        try:
+            levels[words[0]] = [float(word) for word in words[1:]]
+        except ValueError:
+            raise MeasureError(f'{path}: line {number} holds a value that is not a number') from None
+    for name, count in counts.items():
+        if name not in levels:
+            raise MeasureError(f'{path}: no line {name}')
+        if len(levels[name]) != count:
+            raise MeasureError(f'{path}: {name} has {len(levels[name])} values, not {count}')
+        if not all(math.isfinite(value) for value in levels[name]):
+            raise MeasureError(f'{path}: {name} holds a value that is not finite')
+    return levels
+
+
+def tail_room(levels):
+    figures = {}
+    for block, devices in TAILS.items():
+        figures[f'{block}_tail_vds_mv'] = 1000 * min(levels[device][0] for device in devices)
+        figures[f'{block}_tail_sat_margin_mv'] = 1000 * min(levels[device][0] - levels[device][1] for device in devices)
+    return figures
+
+
+def top_peak(folder, gain_top):
+    counts = {'offset': 1, 'input': 1} | {device: 2 for devices in TAILS.values() for device in devices}
+    levels = read_levels(folder / 'vga_ac_peak_op.txt', counts)
+    reached = levels['input'][0]
+    if abs(reached - PEAK_V) > PEAK_TOLERANCE_V:
+        raise MeasureError(f'the vga input reached {1000 * reached:.4g} mV at the peak, not {1000 * PEAK_V:.4g} mV')
+    freq, waves = read_waves(folder / 'vga_ac_peak.txt', ['v(outp)', 'v(outn)', 'v(inp)', 'v(inn)'])
+    gain, _ = code_response(freq, *waves.values())
+    figures = {'top_compression_db': gain_top - gain, 'top_input_mv': 1000 * reached,
+               'top_ctle_offset_mv': 1000 * levels['offset'][0]}
+    return figures | tail_room(levels)
+
+
 def measure_return_loss(folder):
     freq, waves = read_waves(folder / 'return_loss.txt', ['v(padp)', 'v(padn)', 'v(sp)', 'v(sn)'])
     figures = return_loss(freq, *waves.values())
@@ -149,10 +205,99 @@ def measure_vga_ac(folder):
         lines.append(f'code {code} gain_db {gains[code]:.6g} f3db_ghz {shown}')
     figures = gain_span(gains, bandwidths)
     lines.append(f'span_codes {figures.pop("low_code")} to {TOP_CODE}')
+    figures |= top_peak(folder, figures['gain_top_db'])
     return lines + [f'{name} = {value:.6g}' for name, value in figures.items()]
 
 
-MEASURES = {'return_loss': measure_return_loss, 'ctle_headroom': measure_ctle_headroom, 'vga_ac': measure_vga_ac}
+def crossings(scale, values, level):
+    found = []
+    for index in range(1, len(scale)):
+        before, after = values[index - 1], values[index]
+        if (before < level) != (after < level):
+            fraction = (level - before) / (after - before)
+            found.append((scale[index - 1] + fraction * (scale[index] - scale[index - 1]), 1 if after > before else -1))
+    return found
+
+
+def band_entry(time, wave, index, final, band):
+    before, after = wave[index - 1] - final, wave[index] - final
+    bound = band if before > 0 else -band
+    return time[index - 1] + (bound - before) / (after - before) * (time[index] - time[index - 1])
+
+
+def settled(time, wave, final, band, decided, edge, end):
+    outside = [abs(value - final) > band for value in wave]
+    if abs(value_at(time, wave, edge) - final) <= band:
+        late = [index for index, point in enumerate(time) if decided <= point <= edge and outside[index]]
+        return band_entry(time, wave, late[-1] + 1, final, band) if late else decided
+    for index, point in enumerate(time):
+        if edge < point <= end and not outside[index]:
+            return band_entry(time, wave, index, final, band)
+    raise MeasureError(f'the summer never settles after the decision at {decided * 1e12:.1f} ps')
+
+
+def h1_event(time, launch, receive, decided, direction):
+    where = f'the decision at {decided * 1e12:.1f} ps'
+    if not (launched := [edge for edge in launch['edges'] if edge < decided]):
+        raise MeasureError(f'no launching clock edge before {where}')
+    launched = launched[-1]
+    following = [edge for edge in receive['edges'] if edge > launched]
+    if len(following) < 2 or following[1] <= decided:
+        raise MeasureError(f'the run ends before the receiving half settles after {where}')
+    edge, end = following[:2]
+
+    seen = value_at(time, launch['summer'], launched)
+    if seen * direction <= 0 or abs(abs(seen) - H1_INPUT_V) > H1_INPUT_TOLERANCE_V:
+        raise MeasureError(f'the launching slicer saw {seen * 1e3:.3g} mV before {where}, '
+                           f'not {direction * H1_INPUT_V * 1e3:+.3g} mV')
+    final = value_at(time, receive['summer'], end)
+    step = final - value_at(time, receive['summer'], launched)
+    if step * direction >= 0:
+        raise MeasureError(f'the h1 step of {step * 1e3:.3g} mV after {where} does not subtract the decision')
+    done = settled(time, receive['summer'], final, H1_BAND * abs(step), decided, edge, end)
+    return {'clk_to_q': decided - launched, 'input': seen, 'step': step, 'settle': done - decided, 'slack': edge - done}
+
+
+def h1_loop(time, supply, halves):
+    middle = supply / 2
+    for half in halves.values():
+        half['edges'] = [point for point, direction in crossings(time, half['clock'], middle) if direction > 0]
+    lines, events, missing = [], [], []
+    for launch, receive in (('even', 'odd'), ('odd', 'even')):
+        decisions = crossings(time, halves[launch]['decision'], middle)
+        for direction, word in ((1, 'rising'), (-1, 'falling')):
+            if direction not in [sense for _, sense in decisions]:
+                missing.append(f'{launch} {word}')
+        for decided, direction in decisions:
+            event = h1_event(time, halves[launch], halves[receive], decided, direction)
+            events.append(event)
+            lines.append(f'{launch} to {receive}, {"rising" if direction > 0 else "falling"} at {decided * 1e12:.1f} ps: '
+                         f'clk_to_q {event["clk_to_q"] * 1e12:.2f} ps, input {event["input"] * 1e3:.2f} mV, '
+                         f'step {event["step"] * 1e3:.2f} mV, settle {event["settle"] * 1e12:.2f} ps, '
+                         f'slack {event["slack"] * 1e12:.2f} ps')
+    if missing:
+        raise MeasureError(f'no {", ".join(missing)} decision')
+    slack = min(event['slack'] for event in events)
+    figures = {'clk_to_q_ps': 1e12 * max(event['clk_to_q'] for event in events),
+               'h1_settle_ps': 1e12 * max(event['settle'] for event in events),
+               'h1_slack_ps': 1e12 * slack, 'h1_margin_ps': 1e12 * (slack - H1_RESERVE_S),
+               'h1_step_min_mv': 1e3 * min(abs(event['step']) for event in events)}
+    return lines, figures
+
+
+def measure_dfe_loop(folder):
+    names = ['v(vdd)', 'v(ck0)', 'v(ck180)', 'v(qe)', 'v(qo)', 'v(sumep)', 'v(sumen)', 'v(sumop)', 'v(sumon)']
+    time, waves = read_waves(folder / 'dfe_loop.txt', names)
+    halves = {}
+    for half, clock, decision, summer in (('even', 'ck0', 'qe', 'sume'), ('odd', 'ck180', 'qo', 'sumo')):
+        difference = [p - n for p, n in zip(waves[f'v({summer}p)'], waves[f'v({summer}n)'])]
+        halves[half] = {'clock': waves[f'v({clock})'], 'decision': waves[f'v({decision})'], 'summer': difference}
+    lines, figures = h1_loop(time, waves['v(vdd)'][0], halves)
+    return lines + [f'{name} = {value:.6g}' for name, value in figures.items()]
+
+
+MEASURES = {'return_loss': measure_return_loss, 'ctle_headroom': measure_ctle_headroom, 'vga_ac': measure_vga_ac,
+            'dfe_loop': measure_dfe_loop}
 
 
 def main(argv=None):

@@ -129,21 +129,22 @@ def train(run_dir, files):
         print(f"compression_margin_db = {compression_margin_db(at_gain, level):.2f}")
 
 
-def lane(run_dir, corner, files, codes_path, eye_png=None):
+def lane(run_dir, corner, files, codes_path, eye_png=None, phase_offset_ps=0.0):
     lane_dir = run_dir / "lane"
     lane_dir.mkdir(parents=True, exist_ok=True)
     plot = ["--eye-png", pathlib.Path(eye_png).resolve()] if eye_png else []
+    shift = ["--phase-offset-ps", f"{phase_offset_ps:g}"] if phase_offset_ps else []
     figures = run_tool([sys.executable, ROOT / "benches/lane.py", "--corner", corner, "--codes", codes_path,
-                        "--run-dir", lane_dir, *plot],
+                        "--run-dir", lane_dir, *plot, *shift],
                        run_dir / "lane.log", LANE_KEYS + ["alignment_offset_bits"])
     for line in (run_dir / "lane.log").read_text().splitlines():
         name = line.partition("=")[0].strip()
         if name in figures and name not in CODE_KEYS + ["clock_delay_ps", "cpu_seconds"]:
             print(line.strip())
-    compare_model(run_dir, lane_dir, files, codes_path, figures)
+    compare_model(run_dir, lane_dir, files, codes_path, figures, phase_offset_ps)
 
 
-def compare_model(run_dir, lane_dir, files, codes_path, figures):
+def compare_model(run_dir, lane_dir, files, codes_path, figures, phase_offset_ps=0.0):
     """The model's noise-free eye on the lane's compared bits, sampled where the lane reads its eye."""
     try:
         facts = json.loads((lane_dir / "facts.json").read_text())
@@ -158,7 +159,7 @@ def compare_model(run_dir, lane_dir, files, codes_path, figures):
     if first_bit + count > len(sent):
         raise BenchError(f"compared bits {first_bit} to {first_bit + count - 1} run past the {len(sent)} sent")
     codes = json.loads(pathlib.Path(codes_path).read_text())
-    phase = codes["clock_delay_ps"] * 1e-12
+    phase = (codes["clock_delay_ps"] + phase_offset_ps) * 1e-12
 
     # the lane reads its eye at each slicer clock's crossing, so the model is sampled there too
     ui, vdd = float(facts["ui"]), float(facts["vdd"])
@@ -195,6 +196,8 @@ def main(argv=None):
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--touchstone", default=str(ROOT / "channel/hesvar_channel.s4p"))
     parser.add_argument("--eye-png", default=None, help="lane only: draw the eye at the slicer input")
+    parser.add_argument("--phase-offset-ps", type=float, default=0.0,
+                        help="lane only: added to the trained clock phase of the lane")
     args = parser.parse_args(argv)
     run_dir = pathlib.Path(args.run_dir or ROOT / "build" / args.bench / args.corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -203,7 +206,7 @@ def main(argv=None):
         files = characterise.characterise(run_dir / "characterise", args.corner, pathlib.Path(args.touchstone))
         train(run_dir, files)
         if args.bench == "lane":
-            lane(run_dir, args.corner, files, run_dir / "codes.json", args.eye_png)
+            lane(run_dir, args.corner, files, run_dir / "codes.json", args.eye_png, args.phase_offset_ps)
     except (characterise.CharacteriseError, BenchError) as error:
         print(f"hesvar_bench {args.bench}: {error}", file=sys.stderr)
         return 1

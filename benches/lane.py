@@ -165,13 +165,15 @@ def initial_conditions(levels):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 
-def write_deck(run_dir, header, netlist, vdd, codes, sent, levels):
+def write_deck(run_dir, header, netlist, vdd, codes, sent, levels, phase_offset=0.0):
     t_stop = T_START + RUN_UI * UI
     t_reset = T_START + FLIGHT_UI * UI
     pins = code_pins(codes)
     drive_p = measure.pwl_points(sent, UI, T_START, DRIVER_EDGE, DRIVER_SWING, -DRIVER_SWING, 0.0)
     drive_n = [(t, -v) for t, v in drive_p]
-    delay = codes["clock_delay_ps"] * 1e-12
+    delay = codes["clock_delay_ps"] * 1e-12 + phase_offset
+    if T_START + delay < CLOCK_EDGE:
+        fail(f"clock phase {delay * 1e12:.1f} ps puts the first clock edge before the start of the run")
     clock_p = clock_pwl(t_stop, delay, CLOCK_COMMON + CLOCK_SWING, CLOCK_COMMON - CLOCK_SWING, T_START)
     clock_n = [(t, 2 * CLOCK_COMMON - v) for t, v in clock_p]
 
@@ -186,6 +188,7 @@ def write_deck(run_dir, header, netlist, vdd, codes, sent, levels):
                       for n in [f"data{i}" for i in range(32)] + ["wclk"])
     probes = (["v(padp)", "v(padn)", "v(xlane.sumep)", "v(xlane.sumen)", "v(xlane.sumop)",
                "v(xlane.sumon)", "v(xlane.ck0)", "v(xlane.ck180)", "v(xlane.qe)", "v(xlane.qo)",
+               "v(xlane.ee)", "v(xlane.eo)", "v(xlane.xdes.clock0)", "v(xlane.xdes.clock180)",
                "v(wclk)"] + [f"v(data{i})" for i in range(32)] + ["i_vdd", "i_ref"])
     deck = f"""hesvar lane
 .include {header}
@@ -247,6 +250,7 @@ def main():
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/lane")))
     parser.add_argument("--codes", required=True, help="codes and clock phase, as the model writes them")
     parser.add_argument("--eye-png", default=None)
+    parser.add_argument("--phase-offset-ps", type=float, default=0.0, help="added to the trained clock phase")
     args = parser.parse_args()
 
     run_dir = pathlib.Path(args.run_dir).resolve()
@@ -263,7 +267,7 @@ def main():
     codes = json.loads(pathlib.Path(args.codes).read_text())
     sent = measure.prbs7(RUN_UI + 8)
     levels = settled_levels(run_dir, header, netlist, vdd)
-    t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels)
+    t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels, args.phase_offset_ps * 1e-12)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "ngspice.log", "w") as log:
@@ -280,18 +284,20 @@ def main():
         "t_words_valid": t_reset + 2 * 32 * UI,
         "min_delay_bits": 20, "max_delay_bits": 60,
         "min_word_delay_bits": 30, "max_word_delay_bits": 150,
-        "channel_delay": CHANNEL_DELAY,
+        "channel_delay": CHANNEL_DELAY, "phase_offset_ps": args.phase_offset_ps,
         "columns": {
             "padp": "v(padp)", "padn": "v(padn)",
             "sum_even_p": "v(xlane.sumep)", "sum_even_n": "v(xlane.sumen)",
             "sum_odd_p": "v(xlane.sumop)", "sum_odd_n": "v(xlane.sumon)",
             "ck_even": "v(xlane.ck0)", "ck_odd": "v(xlane.ck180)",
-            "q_even": "v(xlane.qe)", "q_odd": "v(xlane.qo)",
+            "q_even": "v(xlane.qe)", "q_odd": "v(xlane.qo)", "e_even": "v(xlane.ee)", "e_odd": "v(xlane.eo)",
+            "des_ck_even": "v(xlane.xdes.clock180)", "des_ck_odd": "v(xlane.xdes.clock0)",
             "wclk": "v(wclk)", "data_prefix": "v(data", "i_vdd": "i_vdd", "i_ref": "i_ref",
         },
     }
     (run_dir / "facts.json").write_text(json.dumps(facts, indent=1))
-    command = [sys.executable, str(ROOT / "benches/lane_measure.py"), str(data), str(run_dir / "facts.json")]
+    command = [sys.executable, str(ROOT / "benches/lane_measure.py"), str(data), str(run_dir / "facts.json"),
+               "--scan-csv", str(run_dir / "scan.csv")]
     if args.eye_png:
         command += ["--eye-png", args.eye_png]
     measured = subprocess.run(command, capture_output=True, text=True)
@@ -299,6 +305,8 @@ def main():
     sys.stderr.write(measured.stderr)
     if measured.returncode != 0:
         fail("measurement failed")
+    if args.phase_offset_ps:
+        print(f"clock_phase_offset_ps = {args.phase_offset_ps:g}")
     print(f"simulated_ui = {RUN_UI}")
     print(f"ngspice_cpu_seconds = {cpu:.0f}")
     print(f"cpu_seconds_per_bit = {cpu / RUN_UI:.3f}")

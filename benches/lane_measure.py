@@ -379,6 +379,106 @@ def eye_centre(time, difference, instants, sent_bits, ui, step=1e-12):
     return (early + late) / 2, True, deltas, heights
 
 
+# sampling-margin scan
+
+SCAN_OFFSETS = np.arange(-36, 37) * 1e-12
+
+
+def sampling_scan(time, difference, instants, sent_bits, offsets=SCAN_OFFSETS):
+    """Eye height at each offset from the sampling instants."""
+    return np.array([eye_height(sample(time, difference, np.asarray(instants) + offset), sent_bits)
+                     for offset in offsets])
+
+
+def open_edge(offsets, heights, start, direction):
+    index = start
+    while 0 <= index + direction < len(heights):
+        following = index + direction
+        if heights[following] <= 0:
+            fraction = heights[index] / (heights[index] - heights[following])
+            return float(offsets[index] + fraction * (offsets[following] - offsets[index])), False
+        index = following
+    return float(offsets[index]), True
+
+
+def eye_width(offsets, heights):
+    """Width of the span around offset 0 where the height stays above 0, and whether it reaches a scan end.
+
+    Each side ends where the height falls to 0, interpolated between steps. A side still open at the
+    end of the scan is cut there, so the width is then a lower bound.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != heights.shape or offsets.size < 2:
+        raise MeasureError(f"scan of {offsets.size} offsets and {heights.size} heights")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(heights))):
+        raise MeasureError("scan holds a value that is not finite")
+    steps = np.diff(offsets)
+    if np.any(steps <= 0):
+        raise MeasureError("scan offsets do not rise")
+    zero = np.flatnonzero(np.abs(offsets) < 1e-3 * steps.min())
+    if zero.size != 1:
+        raise MeasureError("scan has no offset 0")
+    start = int(zero[0])
+    if heights[start] <= 0:
+        return 0.0, False
+    early, early_cut = open_edge(offsets, heights, start, -1)
+    late, late_cut = open_edge(offsets, heights, start, 1)
+    return late - early, early_cut or late_cut
+
+
+def write_scan(path, offsets, even, odd):
+    lines = ["offset_ps,eye_even_mv,eye_odd_mv"]
+    lines += [f"{offset * 1e12:.0f},{a * 1e3:.3f},{b * 1e3:.3f}" for offset, a, b in zip(offsets, even, odd)]
+    with open(path, "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+# deserializer timing windows
+
+def capture_windows(time, net, clock, instants, vdd, ui):
+    """Least setup and hold windows of a decision net over the given slicer instants.
+
+    A bit is captured on the first rising crossing of the deserializer clock after its slicer instant.
+    The setup window runs from the net's last crossing of vdd / 2 to that edge, the hold window from
+    the edge to the net's next crossing. A net that holds one level through every capture, as an error
+    slicer can whose threshold lies outside the data, has no window and gives None.
+    """
+    instants = np.asarray(instants, dtype=float)
+    if instants.size == 0:
+        raise MeasureError("no slicer instant to time the deserializer against")
+    edges = crossings(time, clock, vdd / 2, "rising")
+    position = np.searchsorted(edges, instants, side="right")
+    if np.any(position >= len(edges)):
+        raise MeasureError(f"no deserializer clock edge after the slicer instant at "
+                           f"{instants[np.argmax(position >= len(edges))]:.6g} s")
+    captures = edges[position]
+    late = captures - instants
+    if late.max() > 2 * ui or np.unique(position).size != position.size:
+        raise MeasureError(f"deserializer clock edges follow the slicer instants by {late.min() * 1e12:.1f} to "
+                           f"{late.max() * 1e12:.1f} ps; an edge is missing")
+
+    changes = np.sort(np.concatenate([crossings(time, net, vdd / 2, "rising"),
+                                      crossings(time, net, vdd / 2, "falling")]))
+    if changes.size == 0:
+        return None
+    before = np.searchsorted(changes, captures, side="right") - 1
+    after = before + 1
+    setup = np.where(before >= 0, captures - changes[np.maximum(before, 0)], np.inf)
+    hold = np.where(after < changes.size, changes[np.minimum(after, changes.size - 1)] - captures, np.inf)
+    if np.all(np.isinf(setup)) or np.all(np.isinf(hold)):
+        return None
+    return float(np.min(setup)), float(np.min(hold))
+
+
+def least_windows(windows):
+    """Least setup and least hold window over the nets that toggle, each from its own net."""
+    timed = [window for window in windows.values() if window is not None]
+    if not timed:
+        raise MeasureError("no decision net toggles at the deserializer")
+    return min(setup for setup, _ in timed), min(hold for _, hold in timed)
+
+
 # power and pad
 
 def energy_per_bit(time, current, vdd, bit_rate, t_start, t_stop):
@@ -393,7 +493,12 @@ def pad_mean(time, padp, padn, ui, t_end, periods=1):
 # lane
 
 COLUMN_KEYS = ("padp", "padn", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n",
-               "ck_even", "ck_odd", "q_even", "q_odd", "wclk", "i_vdd", "i_ref")
+               "ck_even", "ck_odd", "q_even", "q_odd", "e_even", "e_odd", "des_ck_even", "des_ck_odd",
+               "wclk", "i_vdd", "i_ref")
+
+# decision nets by the half that decides them, with the deserializer clock that captures them
+CAPTURED = {"qe": (0, "q_even", "des_ck_even"), "ee": (0, "e_even", "des_ck_even"),
+            "qo": (1, "q_odd", "des_ck_odd"), "eo": (1, "e_odd", "des_ck_odd")}
 
 
 def _fact(facts, key):
@@ -467,7 +572,7 @@ def measure_lane(waves, facts):
     slicer_errors = int(np.count_nonzero(merged.decisions[chosen] != chosen_sent))
 
     # eye per half
-    heights, centres, opened, sweeps = {}, {}, {}, {}
+    heights, centres, opened, sweeps, scans = {}, {}, {}, {}, {}
     for half, label, positive, negative in ((0, "even", "sum_even_p", "sum_even_n"),
                                             (1, "odd", "sum_odd_p", "sum_odd_n")):
         mine = chosen & (merged.half == half)
@@ -477,6 +582,24 @@ def measure_lane(waves, facts):
         centre, is_open, _, _ = eye_centre(time, difference, merged.instants[mine], bits, ui)
         centres[label], opened[label] = centre, is_open
         sweeps[label] = (difference, merged.instants[mine], bits, centre)
+        scans[label] = sampling_scan(time, difference, merged.instants[mine], bits)
+
+    # eye width, both halves open at the same offset for the worse-half figure
+    widths, cut = {}, False
+    for label, curve in (("even", scans["even"]), ("odd", scans["odd"]),
+                         ("both", np.minimum(scans["even"], scans["odd"]))):
+        widths[label], at_end = eye_width(SCAN_OFFSETS, curve)
+        cut = cut or at_end
+
+    # deserializer windows
+    windows = {}
+    for net, (half, key, clock) in CAPTURED.items():
+        try:
+            windows[net] = capture_windows(time, waves[name[key]], waves[name[clock]],
+                                           merged.instants[chosen & (merged.half == half)], vdd, ui)
+        except MeasureError as error:
+            raise MeasureError(f"{net} at the deserializer: {error}") from None
+    setup, hold = least_windows(windows)
 
     # energy and pad
     window = merged.instants[chosen]
@@ -509,8 +632,20 @@ def measure_lane(waves, facts):
         "slicer_alignment_offset_bits": slicers.offset,
         "eye_centre_even_open": int(opened["even"]),
         "eye_centre_odd_open": int(opened["odd"]),
+        "eye_width_ps": widths["both"] * 1e12,
+        "eye_width_even_ps": widths["even"] * 1e12,
+        "eye_width_odd_ps": widths["odd"] * 1e12,
+        "eye_width_at_scan_end": int(cut),
+        "des_setup_window_ps": setup * 1e12,
+        "des_hold_window_ps": hold * 1e12,
+        "des_nets_without_toggle": sum(window is None for window in windows.values()),
     }
-    return figures, {"time": time, "ui": ui, "sweeps": sweeps}
+    for net, window in windows.items():
+        if window is not None:
+            figures[f"des_setup_window_{net}_ps"] = window[0] * 1e12
+            figures[f"des_hold_window_{net}_ps"] = window[1] * 1e12
+    return figures, {"time": time, "ui": ui, "sweeps": sweeps,
+                     "scan": (SCAN_OFFSETS, scans["even"], scans["odd"])}
 
 
 def format_figure(value):
@@ -556,7 +691,8 @@ FACTS_HELP = """facts file keys:
   t_pad_end or channel_delay end of the pad window, or the flight time to the pad
   current_sign               optional, -1 for source branch currents
   columns                    padp padn sum_even_p sum_even_n sum_odd_p sum_odd_n
-                             ck_even ck_odd q_even q_odd wclk data_prefix i_vdd i_ref
+                             ck_even ck_odd q_even q_odd e_even e_odd des_ck_even des_ck_odd
+                             wclk data_prefix i_vdd i_ref
 """
 
 
@@ -567,6 +703,7 @@ def main(argv=None):
     parser.add_argument("wrdata")
     parser.add_argument("facts")
     parser.add_argument("--eye-png", metavar="PATH")
+    parser.add_argument("--scan-csv", metavar="PATH", help="eye height of each half against the sampling offset")
     arguments = parser.parse_args(argv)
 
     try:
@@ -584,6 +721,11 @@ def main(argv=None):
         figures, details = measure_lane(waves, facts)
         if arguments.eye_png:
             write_eye_png(arguments.eye_png, details)
+        if arguments.scan_csv:
+            try:
+                write_scan(arguments.scan_csv, *details["scan"])
+            except OSError as error:
+                raise MeasureError(f"cannot write {arguments.scan_csv}: {error.strerror}") from None
     except MeasureError as error:
         print(f"lane_measure: error: {error}", file=sys.stderr)
         return 2

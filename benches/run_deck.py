@@ -16,6 +16,15 @@ FAILURE = re.compile(r'^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep to
                      r'unable to open|measure .* failed|failed!$|undefined parameter|is not a valid', re.I)
 
 
+# the specification's ranges crossed where the locked corners do not reach
+CROSSINGS = {
+    'ss_cold': {'process': 'ss', 'vdd': 0.665, 'temp': 0, 'res_scale': 1.2, 'cap_scale': 1.2},
+    'ff_hot_low_vdd': {'process': 'ff', 'vdd': 0.665, 'temp': 100, 'res_scale': 0.8, 'cap_scale': 0.8},
+    'ss_passives_low': {'process': 'ss', 'vdd': 0.665, 'temp': 100, 'res_scale': 0.8, 'cap_scale': 0.8},
+    'ff_passives_high': {'process': 'ff', 'vdd': 0.735, 'temp': 0, 'res_scale': 1.2, 'cap_scale': 1.2},
+}
+
+
 class DeckError(Exception):
     pass
 
@@ -30,6 +39,17 @@ def corner_table(name):
     if name not in corners:
         raise DeckError(f'{LIMITS.name} has no corner {name} (it has {", ".join(corners) or "none"})')
     return corners[name]
+
+
+def crossing_table(name):
+    if name not in CROSSINGS:
+        raise DeckError(f'no crossing {name} (there are {", ".join(CROSSINGS)})')
+    crossing = CROSSINGS[name]
+    # the other parameters, wire loads among them, are those of the locked corner with the same devices
+    locked = corner_table(crossing['process'])
+    params = {**locked.get('params', {}), 'res_scale': crossing['res_scale'], 'cap_scale': crossing['cap_scale']}
+    return {'name': name, 'process': crossing['process'], 'vdd': crossing['vdd'], 'temp': crossing['temp'],
+            'params': params}
 
 
 def cell_table():
@@ -101,7 +121,8 @@ def reached_cells(texts, cells):
     return [cells[name] for name in reached]
 
 
-def build(deck, corner, wire_scale, temp):
+def build(deck, corner, wire_scale, temp=None):
+    temp = corner['temp'] if temp is None else temp
     params = {'vdd': corner['vdd'], **corner.get('params', {})}
     if wire_scale is not None:
         params['wire_scale'] = wire_scale
@@ -112,7 +133,8 @@ def build(deck, corner, wire_scale, temp):
         raise DeckError(f'no model file {models}')
     header = [
         title,
-        f'* {deck.name} at {corner["name"]}, {params["vdd"]} V, {temp} C, wire_scale {params.get("wire_scale")}',
+        f'* {deck.name} at {corner["name"]} ({corner["process"]} devices), {params["vdd"]} V, {temp} C, '
+        f'res_scale {params.get("res_scale")}, cap_scale {params.get("cap_scale")}, wire_scale {params.get("wire_scale")}',
         f'.include {models}',
         '.option seed=1',
         f'.temp {temp}',
@@ -146,9 +168,7 @@ def run_post(command, run_dir):
     return figures(done.stdout)
 
 
-def run(deck, corner_name, run_dir, wire_scale=None, temp=None, post=None):
-    corner = corner_table(corner_name)
-    temp = corner['temp'] if temp is None else temp
+def run(deck, corner, run_dir, wire_scale=None, temp=None, post=None):
     run_dir.mkdir(parents=True, exist_ok=True)
     for name in ('run.sp', 'run.log', 'post.log', 'figures.txt'):
         (run_dir / name).unlink(missing_ok=True)
@@ -177,7 +197,9 @@ def run(deck, corner_name, run_dir, wire_scale=None, temp=None, post=None):
 def main():
     parser = argparse.ArgumentParser(description='Run a design deck at a corner of the specification.')
     parser.add_argument('deck', type=Path)
-    parser.add_argument('--corner', required=True, choices=['tt', 'ss', 'ff'])
+    where = parser.add_mutually_exclusive_group(required=True)
+    where.add_argument('--corner', choices=['tt', 'ss', 'ff'])
+    where.add_argument('--crossing', help=f'one of {", ".join(CROSSINGS)}')
     parser.add_argument('--wire-scale', type=float)
     parser.add_argument('--temp', type=float)
     parser.add_argument('--run-dir', type=Path, required=True)
@@ -186,7 +208,8 @@ def main():
     wire_scale = None if args.wire_scale is None else f'{args.wire_scale:g}'
     temp = None if args.temp is None else f'{args.temp:g}'
     try:
-        lines = run(args.deck.resolve(), args.corner, args.run_dir.resolve(), wire_scale, temp, args.post)
+        corner = crossing_table(args.crossing) if args.crossing else corner_table(args.corner)
+        lines = run(args.deck.resolve(), corner, args.run_dir.resolve(), wire_scale, temp, args.post)
     except (DeckError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f'run_deck: {args.deck}: {error}', file=sys.stderr)
         return 1

@@ -33,7 +33,7 @@ clp outp 0 {3.4*1f*wire_scale*cap_scale}
 cln outn 0 {3.4*1f*wire_scale*cap_scale}
 
 .control
-* a node named code, bit, k, level or vs would shadow these vectors after op and ac
+* a node named like any vector here would shadow it after op and ac
 set wr_singlescale
 set wr_vecnames
 let vs = @vsup[dc]
@@ -55,5 +55,50 @@ while code < 64
   setplot const
   let code = code + 1
 end
+
+* top code at the lane's full input peak
+* the ctle's input offset is rescaled until the vga's own inputs sit 50 mV apart, since the ctle's gain follows the corner
+foreach index 0 1 2 3 4 5
+  alter vg$index dc = $&vs
+end
+let peak = 0.05
+let offset = peak
+let tp_dc = @vtp[dc]
+let tn_dc = @vtn[dc]
+let step = 0
+while step < 7
+  let high = tp_dc + offset / 2
+  let low = tn_dc - offset / 2
+  alter vtp dc = $&high
+  alter vtn dc = $&low
+  op
+  let reached = v(inp) - v(inn)
+  set reached = "$&reached"
+  setplot const
+  let offset = offset * peak / $reached
+  let step = step + 1
+end
+let high = tp_dc + offset / 2
+let low = tn_dc - offset / 2
+alter vtp dc = $&high
+alter vtn dc = $&low
+op
+
+* tail drain levels and saturation voltages at the peak
+let reached = v(inp) - v(inn)
+let ctlep = @n.xctle.ntailp[vdssat]
+let ctlen = @n.xctle.ntailn[vdssat]
+let vgatail = @n.xvga.ntail[vdssat]
+let summereven = @n.xsume.ntail[vdssat]
+let summerodd = @n.xsumo.ntail[vdssat]
+echo offset $&offset > vga_ac_peak_op.txt
+echo input $&reached >> vga_ac_peak_op.txt
+echo xctle.ntailp $&v(xctle.srcp) $&ctlep >> vga_ac_peak_op.txt
+echo xctle.ntailn $&v(xctle.srcn) $&ctlen >> vga_ac_peak_op.txt
+echo xvga.ntail $&v(xvga.tail) $&vgatail >> vga_ac_peak_op.txt
+echo xsume.ntail $&v(xsume.src) $&summereven >> vga_ac_peak_op.txt
+echo xsumo.ntail $&v(xsumo.src) $&summerodd >> vga_ac_peak_op.txt
+ac dec 40 1e8 1e11
+wrdata vga_ac_peak.txt v(outp) v(outn) v(inp) v(inn)
 .endc
 .end

@@ -1,3 +1,29 @@
+.subckt ref_stack d g s vss nfin=1
+* junction per fin as in ref_dac, with the inner diffusions shared
+.param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
+Nstack0 n1 g s vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea} adej={nfin*jarea_shared} psej={nfin*jper} pdej={nfin*jper_shared}
+Nstack1 n2 g n1 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack2 n3 g n2 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack3 n4 g n3 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack4 n5 g n4 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack5 n6 g n5 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack6 n7 g n6 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack7 n8 g n7 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack8 n9 g n8 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack9 n10 g n9 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack10 n11 g n10 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack11 n12 g n11 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack12 n13 g n12 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack13 n14 g n13 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack14 n15 g n14 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack15 n16 g n15 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack16 n17 g n16 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack17 n18 g n17 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack18 n19 g n18 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
+Nstack19 d g n19 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea} psej={nfin*jper_shared} pdej={nfin*jper}
+Cw_n1 n1 vss {wire_ff*1f*wire_scale*cap_scale}
+.ends ref_stack
+
 .subckt ref_dac code0 code1 code2 code3 code4 code5 code6 code7 refp refn ibias vdd vss
 * junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
 * diffusion shared in a stack (ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4)
@@ -5,9 +31,10 @@
 .param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 
 * bias
-* 200 fins, two high: 0.1 uA a fin, so a one-fin cell is one lsb
-Nbiasup ibias ibias bstack vss nmos_lvt l=20n nfin=200 asej={200*jarea_shared} adej={200*jarea} psej={200*jper_shared} pdej={200*jper}
-Nbias bstack ibias vss vss nmos_lvt l=20n nfin=200 asej={200*jarea} adej={200*jarea_shared} psej={200*jper} pdej={200*jper_shared}
+* 20 high with tied gates, as every cell is
+* 180 fins: the bias block delivers about 20.5 uA into this stack, so a unit carries about 0.114 uA,
+* 2.1 mV a code differential
+Xbias ibias ibias vss vss ref_stack nfin=180
 
 * code inverters
 * 1 fin: static levels only
@@ -29,34 +56,27 @@ Ninvn7 codeb7 code7 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} 
 Ninvp7 codeb7 code7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 
 * current cells
-* every cell is two devices high, as the bias is, to keep its current flat against its drain voltage
+* every cell is 20 devices high with tied gates, one fin a unit, because a unit in weak inversion
+* moves by its threshold offset over n kT/q (57 % for one fin), and a stack that averages 20 draws at a
+* lower gm/I brings the -1 to 0 carry to about 1.5 lsb of sigma
 * 1 fin: weight of bit 0
-Ncellup0 s0 ibias c0 vss nmos_lvt l=20n nfin=1 asej={1*jarea_shared} adej={1*jarea} psej={1*jper_shared} pdej={1*jper}
-Ncell0 c0 ibias vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea_shared} psej={1*jper} pdej={1*jper_shared}
+Xcell0 s0 ibias vss vss ref_stack nfin=1
 * 2 fins: weight of bit 1
-Ncellup1 s1 ibias c1 vss nmos_lvt l=20n nfin=2 asej={2*jarea_shared} adej={2*jarea} psej={2*jper_shared} pdej={2*jper}
-Ncell1 c1 ibias vss vss nmos_lvt l=20n nfin=2 asej={2*jarea} adej={2*jarea_shared} psej={2*jper} pdej={2*jper_shared}
+Xcell1 s1 ibias vss vss ref_stack nfin=2
 * 4 fins: weight of bit 2
-Ncellup2 s2 ibias c2 vss nmos_lvt l=20n nfin=4 asej={4*jarea_shared} adej={4*jarea} psej={4*jper_shared} pdej={4*jper}
-Ncell2 c2 ibias vss vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea_shared} psej={4*jper} pdej={4*jper_shared}
+Xcell2 s2 ibias vss vss ref_stack nfin=4
 * 8 fins: weight of bit 3
-Ncellup3 s3 ibias c3 vss nmos_lvt l=20n nfin=8 asej={8*jarea_shared} adej={8*jarea} psej={8*jper_shared} pdej={8*jper}
-Ncell3 c3 ibias vss vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea_shared} psej={8*jper} pdej={8*jper_shared}
+Xcell3 s3 ibias vss vss ref_stack nfin=8
 * 16 fins: weight of bit 4
-Ncellup4 s4 ibias c4 vss nmos_lvt l=20n nfin=16 asej={16*jarea_shared} adej={16*jarea} psej={16*jper_shared} pdej={16*jper}
-Ncell4 c4 ibias vss vss nmos_lvt l=20n nfin=16 asej={16*jarea} adej={16*jarea_shared} psej={16*jper} pdej={16*jper_shared}
+Xcell4 s4 ibias vss vss ref_stack nfin=16
 * 32 fins: weight of bit 5
-Ncellup5 s5 ibias c5 vss nmos_lvt l=20n nfin=32 asej={32*jarea_shared} adej={32*jarea} psej={32*jper_shared} pdej={32*jper}
-Ncell5 c5 ibias vss vss nmos_lvt l=20n nfin=32 asej={32*jarea} adej={32*jarea_shared} psej={32*jper} pdej={32*jper_shared}
+Xcell5 s5 ibias vss vss ref_stack nfin=32
 * 64 fins: weight of bit 6
-Ncellup6 s6 ibias c6 vss nmos_lvt l=20n nfin=64 asej={64*jarea_shared} adej={64*jarea} psej={64*jper_shared} pdej={64*jper}
-Ncell6 c6 ibias vss vss nmos_lvt l=20n nfin=64 asej={64*jarea} adej={64*jarea_shared} psej={64*jper} pdej={64*jper_shared}
+Xcell6 s6 ibias vss vss ref_stack nfin=64
 * 128 fins: weight of bit 7
-Ncellup7 s7 ibias c7 vss nmos_lvt l=20n nfin=128 asej={128*jarea_shared} adej={128*jarea} psej={128*jper_shared} pdej={128*jper}
-Ncell7 c7 ibias vss vss nmos_lvt l=20n nfin=128 asej={128*jarea} adej={128*jarea_shared} psej={128*jper} pdej={128*jper_shared}
+Xcell7 s7 ibias vss vss ref_stack nfin=128
 * 1 fin: one unit always on refp cancels the half-lsb offset of offset binary
-Ncellupfixed refp ibias cfixed vss nmos_lvt l=20n nfin=1 asej={1*jarea_shared} adej={1*jarea} psej={1*jper_shared} pdej={1*jper}
-Ncellfixed cfixed ibias vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea_shared} psej={1*jper} pdej={1*jper_shared}
+Xcellfixed refp ibias vss vss ref_stack nfin=1
 
 * steering
 * both gates of a pair swing rail to rail
@@ -97,7 +117,6 @@ Crefn refn vss {20f*cap_scale}
 
 * wire loads
 Cw_ibias ibias vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_bstack bstack vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_top top vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_refp refp vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_refn refn vss {wire_ff*1f*wire_scale*cap_scale}
@@ -117,14 +136,5 @@ Cw_s4 s4 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s5 s5 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s6 s6 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s7 s7 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c0 c0 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c1 c1 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c2 c2 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c3 c3 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c4 c4 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c5 c5 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c6 c6 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_c7 c7 vss {wire_ff*1f*wire_scale*cap_scale}
-Cw_cfixed cfixed vss {wire_ff*1f*wire_scale*cap_scale}
 
 .ends ref_dac

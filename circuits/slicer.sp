@@ -49,19 +49,22 @@ Ninvop_p opb op vdd vdd pmos_lvt l=20n nfin=12 asej={12*jarea} adej={12*jarea} p
 Nbufon_n ond onb vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea} psej={20*jper} pdej={20*jper}
 * 6 fins: restores ond during precharge
 Nbufon_p ond onb vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
-* 20 fins: matches nbufon_n
-Nbufop_n opd opb vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea} psej={20*jper} pdej={20*jper}
+* 32 fins: fast fall of opd into the wider set driver of qb
+Nbufop_n opd opb vss vss nmos_lvt l=20n nfin=32 asej={32*jarea} adej={32*jarea} psej={32*jper} pdej={32*jper}
 * 6 fins: matches nbufon_p
 Nbufop_p opd opb vdd vdd pmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
-* 48 fins: pulls q up into a data decision's lane load, the long net, both tap pairs and the deserializer
-* larger drivers load onb and opb differently for each held state of q, which gave about 4 mV of hysteresis at 72 fins
-Nsetq q ond vdd vdd pmos_lvt l=20n nfin=48 asej={48*jarea} adej={48*jarea} psej={48*jper} pdej={48*jper}
-* 24 fins: pulls q down into the same load
+* each clear driver starts a stage before the other output's set driver, so the set drivers are sized for the
+* rising one of q and qb to catch up. When the falling one leads, the other half's h1 pair has both gates low,
+* its tail node dips and that summer overshoots its h1 step for some 40 ps at ss
+* 64 fins: pulls q up into a data decision's lane load, the long net, both tap pairs and the deserializer
+Nsetq q ond vdd vdd pmos_lvt l=20n nfin=64 asej={64*jarea} adej={64*jarea} psej={64*jper} pdej={64*jper}
+* 24 fins: pulls q down into the same load. A weaker driver held q's fall back for the tap, but the deserializer
+* then missed bits at ss with doubled wire loads
 Nclrq q opb vss vss nmos_lvt l=20n nfin=24 asej={24*jarea} adej={24*jarea} psej={24*jper} pdej={24*jper}
-* 48 fins: matches nsetq
-Nsetqb qb opd vdd vdd pmos_lvt l=20n nfin=48 asej={48*jarea} adej={48*jarea} psej={48*jper} pdej={48*jper}
-* 24 fins: matches nclrq
-Nclrqb qb onb vss vss nmos_lvt l=20n nfin=24 asej={24*jarea} adej={24*jarea} psej={24*jper} pdej={24*jper}
+* 128 fins: qb carries under half of q's load, so a wide driver lets it rise before q has fallen far
+Nsetqb qb opd vdd vdd pmos_lvt l=20n nfin=128 asej={128*jarea} adej={128*jarea} psej={128*jper} pdej={128*jper}
+* 6 fins: holds qb's fall back behind the rise of q
+Nclrqb qb onb vss vss nmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
 * 1 fin keepers: hold q and qb through precharge, weak against the drivers
 Nkeepq_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 Nkeepq_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}

@@ -254,3 +254,45 @@ A node named like a loop vector
 Eye centre read 0 ps at every phase
    The eye centre was the middle of the open range within ±0.5 UI, and the summer's eye stays open across
    the whole range. The sweep runs ±1 UI and takes the middle of the two half-height points.
+
+Negative values in compose
+   ``compose levels values 0 0.12 0 -0.12`` gave a vector of three values, because ngspice read ``0 -0.12``
+   as one difference. A negative value in such a list is written in parentheses, as the slicer bench does.
+
+First tap
+---------
+
+h1 loop short at ss
+   The first ``dfe_loop`` runs, with h1 at code 13, gave an h1 margin of 7.5 ps at tt, -10.6 ps at ss, -7.3 ps
+   at ss and 0 C and 19.9 ps at ff (full scale gave 11.8 ps at ss). The decision came 40.3 ps after the clock
+   at ss, close to the slicer bench's 39.2 ps, but the other half's summer then took 31.6 ps to settle within
+   10 % of its h1 step, against 20 ps in the plan. Each clear driver of the output latch starts a stage before
+   the other output's set driver, so qb fell before q rose and the other half's h1 pair crossed over near
+   0.3 V with both devices almost off. Its tail node fell by about 0.1 V and recovered slowly through the
+   pair, which drew extra current from one load and held the summer 10 to 20 % past its final level for some
+   40 ps.
+
+Output drivers for the crossover, first attempt
+   The set drivers were widened from 48 to 64 fins and the clear drivers narrowed from 24 to 12 fins on q
+   and to 6 on qb, so that the rising output leads in both directions. The margin went to 24.8 ps at tt,
+   11.2 ps at ss, 14.5 ps at ss and 0 C and 33.7 ps at ff, and the lane at ss decided all 352 bits with an
+   eye of 101.7 mV and 0.332 pJ/bit (101.8 mV and 0.331 pJ/bit before). With every wire load doubled at ss,
+   however, q fell through mid rail up to 55 ps after the clock, against 43 ps before, and the deserialiser
+   lost 90 of 352 bits while every slicer decided correctly. The same lane with the original latch and the
+   same codes had no error, so the change was reverted. Clear drivers of 8 fins on both outputs, tried at ss
+   with the input levels held, were worse still (q at 55 ps at 1x wires).
+
+Output drivers for the crossover, second attempt
+   q keeps its 24-fin clear driver, so it falls as fast as before. qb, which carries under half of q's load,
+   gets a 128-fin set driver behind a 32-fin buffer and rises before q has fallen far, and its 6-fin clear
+   driver holds its own fall behind the rise of q. The set driver of q is 64 fins. With h1 at code 13 the
+   margin is 23.2 ps at tt, 8.9 ps at ss, 12.4 ps at ss and 0 C and 32.4 ps at ff. After a falling decision
+   the summer still overshoots by 8 % of its step at ss, inside the 10 % band, and a 64-fin set driver on qb
+   left 11 % and 4.3 ps. Full scale now settles later than code 13, because the pair needs a wider gate
+   difference to steer the whole current while qb's fall is held back, so the bench runs at full scale:
+   22.0 ps at tt, 6.3 ps at ss, 10.5 ps at ss and 0 C and 31.9 ps at ff. In the slicer bench the later output
+   at 20 mV is now qb, whose fall is slow by design: 42.1 ps at tt, 58.2 ps at ss and 31.4 ps at ff, while q
+   crosses mid rail within 30.1, 42.1 and 22.7 ps in ``dfe_loop``. The hysteresis is 0.45, 1.09 and 0.06 mV,
+   the offset at most 0.43 mV, and the slicer's power at tt rose from 138 to 157 uW. The lane at ss decided
+   all 352 bits with an eye of 101.9 mV and 0.333 pJ/bit, and with doubled wire loads all 352 bits with an eye
+   of 104.0 mV. The change is kept.

@@ -260,12 +260,12 @@ def test_worse_half_in_both_orders():
     assert lm.worse_half(0.050, 0.030) == 0.030
 
 
-def trapezoid_eye(time, bits, first_centre, amplitude, offset=0.0, flat=10e-12):
-    """Per bit +-amplitude within `flat` of its centre, zero at 20 ps, wrong sign beyond."""
+def trapezoid_eye(time, bits, first_centre, amplitude, offset=0.0, flat=10e-12, zero=20e-12):
+    """Per bit +-amplitude within `flat` of its centre, zero at `zero`, wrong sign beyond."""
     position = (time - first_centre) / UI
     index = np.clip(np.round(position).astype(int), 0, len(bits) - 1)
     distance = np.abs(time - (first_centre + index * UI))
-    shape = np.clip((20e-12 - distance) / (20e-12 - flat), -1.0, 1.0)
+    shape = np.clip((zero - distance) / (zero - flat), -1.0, 1.0)
     return (2 * np.asarray(bits)[index] - 1) * (amplitude * shape - offset)
 
 
@@ -337,6 +337,131 @@ def test_eye_open_to_the_end_of_the_sweep_fails(lead, side):
         lm.eye_centre(time, difference, instants, bits[2:38], UI)
 
 
+# sampling-margin scan
+
+def test_eye_width_interpolates_both_sides():
+    offsets = lm.SCAN_OFFSETS
+    heights = 0.010 - np.abs(offsets - 3e-12) * 1e9
+    width, at_end = lm.eye_width(offsets, heights)
+    assert width == pytest.approx(20e-12, abs=1e-16)
+    assert not at_end
+
+
+def test_scan_of_a_known_eye():
+    bits = lm.prbs7(60)
+    first_centre = 200e-12
+    time = jittered_grid(first_centre + 62 * UI, 1e-12)
+    difference = trapezoid_eye(time, bits, first_centre, 0.05, zero=12e-12, flat=4e-12)
+    instants = first_centre + np.arange(2, 58) * UI + 2e-12
+    heights = lm.sampling_scan(time, difference, instants, bits[2:58])
+    assert heights[36] == pytest.approx(0.10)
+    width, at_end = lm.eye_width(lm.SCAN_OFFSETS, heights)
+    assert width == pytest.approx(24e-12, abs=1e-15)
+    assert not at_end
+    assert lm.SCAN_OFFSETS[heights > 0][[0, -1]] == pytest.approx([-13e-12, 9e-12])
+
+
+def test_scan_that_never_opens_has_no_width():
+    bits = lm.prbs7(60)
+    first_centre = 200e-12
+    time = jittered_grid(first_centre + 62 * UI, 1e-12)
+    difference = trapezoid_eye(time, bits, first_centre, 0.05, offset=0.075, flat=0.0)
+    instants = first_centre + np.arange(2, 58) * UI
+    heights = lm.sampling_scan(time, difference, instants, bits[2:58])
+    assert heights.max() <= 0
+    assert lm.eye_width(lm.SCAN_OFFSETS, heights) == (0.0, False)
+
+
+def test_eye_closed_at_zero_has_no_width_even_if_open_elsewhere():
+    heights = np.where(lm.SCAN_OFFSETS > 5e-12, 0.02, -0.01)
+    assert lm.eye_width(lm.SCAN_OFFSETS, heights) == (0.0, False)
+
+
+# closed 11 ps early or 21 ps late, open to the other end of the scan
+@pytest.mark.parametrize("open_side, expected", [(1, 46.5e-12), (-1, 56.5e-12)])
+def test_eye_open_at_the_scan_end_is_cut_there(open_side, expected):
+    offsets = lm.SCAN_OFFSETS
+    closed = -open_side * offsets > (10e-12 if open_side == 1 else 20e-12)
+    width, at_end = lm.eye_width(offsets, np.where(closed, -0.01, 0.01))
+    assert at_end
+    assert width == pytest.approx(expected, abs=1e-16)
+
+
+@pytest.mark.parametrize("offsets, heights, message", [
+    (lm.SCAN_OFFSETS, np.where(lm.SCAN_OFFSETS == 0, np.nan, 0.01), "not finite"),
+    (lm.SCAN_OFFSETS + 0.5e-12, np.full(73, 0.01), "no offset 0"),
+    (lm.SCAN_OFFSETS, np.full(72, 0.01), "scan of"),
+    (lm.SCAN_OFFSETS[::-1], np.full(73, 0.01), "do not rise"),
+])
+def test_garbled_scan_fails(offsets, heights, message):
+    with pytest.raises(lm.MeasureError, match=message):
+        lm.eye_width(offsets, heights)
+
+
+# deserializer windows
+
+def capture_case(crossings, rises, t_stop=2e-9):
+    """A decision net crossing vdd / 2 at the given times and a clock rising at the given ones, 10 ps ramps."""
+    time = jittered_grid(t_stop, 2e-12, seed=3)
+    corner_time = np.concatenate([[0.0], np.repeat(crossings, 2) + np.tile([-5e-12, 5e-12], len(crossings))])
+    corner_value = np.concatenate([[0.0], np.repeat(np.arange(1, len(crossings) + 1) % 2, 2)])
+    corner_value[1::2] = np.r_[0, corner_value[2::2][:-1]]
+    net = np.interp(time, corner_time, corner_value * VDD)
+    clock_time = np.concatenate([rises - 5e-12, rises + 5e-12, rises + 20e-12, rises + 30e-12])
+    clock_value = np.concatenate([np.zeros_like(rises), np.full_like(rises, VDD),
+                                  np.full_like(rises, VDD), np.zeros_like(rises)])
+    order = np.argsort(clock_time)
+    clock = np.interp(time, clock_time[order], clock_value[order])
+    return time, net, clock
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_capture_windows_least_of_the_bits(worst_first):
+    # three bits 2 UI apart, one with a late decision and one with an early next decision
+    instants = 300e-12 + np.arange(3) * 2 * UI
+    rises = instants + UI + 15e-12
+    late = [50e-12, 35e-12, 35e-12] if worst_first else [35e-12, 35e-12, 50e-12]
+    crossings = instants + np.array(late)
+    following = instants[-1] + 2 * UI + 35e-12 - (0 if worst_first else 20e-12)
+    time, net, clock = capture_case(np.r_[crossings, following], rises)
+    setup, hold = lm.capture_windows(time, net, clock, instants, VDD, UI)
+    assert setup == pytest.approx(UI + 15e-12 - 50e-12, abs=1e-16)
+    assert hold == pytest.approx(UI + 35e-12 - 15e-12 - (0 if worst_first else 20e-12), abs=1e-16)
+
+
+def test_capture_windows_use_the_last_change_before_the_edge():
+    # a decision that repeats keeps its older crossing, so only the toggles set the least window
+    instants = 300e-12 + np.arange(4) * 2 * UI
+    rises = instants + UI + 15e-12
+    crossings = np.r_[instants[0] + 35e-12, instants[3] + 35e-12]
+    time, net, clock = capture_case(crossings, rises)
+    setup, hold = lm.capture_windows(time, net, clock, instants[:3], VDD, UI)
+    assert setup == pytest.approx(UI - 20e-12, abs=1e-16)
+    assert hold == pytest.approx(UI + 20e-12, abs=1e-16)
+
+
+def test_capture_windows_fail_without_crossings_or_edges():
+    instants = 300e-12 + np.arange(3) * 2 * UI
+    time, net, clock = capture_case(np.array([]), instants + UI + 15e-12)
+    assert lm.capture_windows(time, net, clock, instants, VDD, UI) is None
+    time, net, clock = capture_case(np.array([instants[0] - 60e-12]), instants + UI + 15e-12)
+    assert lm.capture_windows(time, net, clock, instants, VDD, UI) is None
+    time, net, clock = capture_case(instants + 35e-12, instants[[0, 2]] + UI + 15e-12)
+    with pytest.raises(lm.MeasureError, match="edge is missing"):
+        lm.capture_windows(time, net, clock, instants, VDD, UI)
+
+
+def test_least_windows_in_both_orders():
+    windows = {"qe": (40e-12, 90e-12), "eo": (55e-12, 70e-12)}
+    assert lm.least_windows(windows) == (40e-12, 70e-12)
+    assert lm.least_windows(dict(reversed(list(windows.items())))) == (40e-12, 70e-12)
+    with pytest.raises(lm.MeasureError):
+        lm.least_windows({})
+    with pytest.raises(lm.MeasureError):
+        lm.least_windows({"qe": None, "ee": None})
+    assert lm.least_windows({"ee": None, **windows}) == (40e-12, 70e-12)
+
+
 # energy and pad
 
 def test_energy_of_constant_current():
@@ -367,13 +492,15 @@ def test_pad_mean_window_and_sign():
 
 # command line
 
-def build_lane_file(path, sent, word_offset, flipped_bit):
+def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12, 12e-12)):
     """Synthetic lane record with known slicer and word delays."""
     t_prbs = 200e-12
     slicer_delay = 35
     word_delay = 70
     amplitude = {"even": 0.060, "odd": 0.040}
     centre_shift = {"even": 5.5e-12, "odd": -3.5e-12}
+    flat = {"even": 10e-12, "odd": 8e-12}
+    open_distance = {"even": 20e-12, "odd": 18e-12}
 
     first_edge = t_prbs + (word_offset + 31 + word_delay) * UI
     t_stop = first_edge + 9 * 32 * UI
@@ -401,18 +528,33 @@ def build_lane_file(path, sent, word_offset, flipped_bit):
     full = np.concatenate([np.zeros(slicer_delay + 5, dtype=int), sent, np.zeros(40, dtype=int)])
     for label, node in (("even", "sume"), ("odd", "sumo")):
         first_centre = decision_instant + centre_shift[label] - (slicer_delay + 5) * UI
-        difference = trapezoid_eye(time, full, first_centre, amplitude[label])
+        difference = trapezoid_eye(time, full, first_centre, amplitude[label], flat=flat[label],
+                                   zero=open_distance[label])
         columns[f"v({node}p)"] = 0.55 + difference / 2
         columns[f"v({node}n)"] = 0.55 - difference / 2
 
-    # slicer outputs settle 35 ps after their own edge
-    for label, edges in (("ck0", even_edges), ("ck180", odd_edges)):
-        index = np.round((edges - t_prbs) / UI).astype(int) - slicer_delay
-        levels = np.where((index >= 0) & (index < len(sent)), sent[np.clip(index, 0, len(sent) - 1)], 0)
-        corner_time = np.concatenate([[0.0], np.repeat(edges + 35e-12, 2) + np.tile([0, 3e-12], len(edges))])
+    # decisions ramp over 10 ps, so the crossings survive the jittered grid exactly
+    # data decisions cross 36.5 ps after their own edge, error decisions 30 ps (even) and 40 ps (odd)
+    def decision(edges, levels, crossing):
+        corner_time = np.concatenate([[0.0], np.repeat(edges + crossing, 2) + np.tile([-5e-12, 5e-12], len(edges))])
         corner_value = np.concatenate([[0.0], np.column_stack([np.r_[0, levels[:-1]], levels]).ravel()])
         order = np.argsort(corner_time, kind="stable")
-        columns[f"v(q_{label})"] = np.interp(time, corner_time[order], corner_value[order] * VDD)
+        return np.interp(time, corner_time[order], corner_value[order] * VDD)
+
+    for label, edges, error, crossing in (("ck0", even_edges, "ee", 30e-12), ("ck180", odd_edges, "eo", 40e-12)):
+        index = np.round((edges - t_prbs) / UI).astype(int) - slicer_delay
+        levels = np.where((index >= 0) & (index < len(sent)), sent[np.clip(index, 0, len(sent) - 1)], 0)
+        columns[f"v(q_{label})"] = decision(edges, levels, 36.5e-12)
+        columns[f"v({error})"] = decision(edges, levels ^ (index % 3 == 0), crossing)
+
+    # deserializer clocks rise a UI and capture_delay after the slicer clock and fall 30 ps later
+    for label, edges, delay in (("even", even_edges, capture_delay[0]), ("odd", odd_edges, capture_delay[1])):
+        rises = edges + UI + delay
+        corner_time = np.concatenate([rises - 5e-12, rises + 5e-12, rises + 25e-12, rises + 35e-12])
+        corner_value = np.concatenate([np.zeros_like(rises), np.full_like(rises, VDD),
+                                       np.full_like(rises, VDD), np.zeros_like(rises)])
+        order = np.argsort(corner_time)
+        columns[f"v(dck_{label})"] = np.interp(time, corner_time[order], corner_value[order])
 
     # deserializer words, one garbage word before t_words_valid
     period = 32 * UI
@@ -447,6 +589,7 @@ def lane_facts(sent, t_prbs, t_valid):
             "sum_even_p": "sumep", "sum_even_n": "sumen",
             "sum_odd_p": "v(sumop)", "sum_odd_n": "v(sumon)",
             "ck_even": "ck0", "ck_odd": "ck180", "q_even": "q_ck0", "q_odd": "q_ck180",
+            "e_even": "ee", "e_odd": "v(eo)", "des_ck_even": "dck_even", "des_ck_odd": "v(dck_odd)",
             "wclk": "wclk", "data_prefix": "v(data", "i_vdd": "i(vmeas)", "i_ref": "i(vref)",
         },
     }
@@ -470,7 +613,8 @@ def test_cli_end_to_end(tmp_path, capsys):
     facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
     png = tmp_path / "eye.png"
 
-    code, figures, error = run_cli([wrdata, facts, "--eye-png", png], capsys)
+    scan = tmp_path / "scan.csv"
+    code, figures, error = run_cli([wrdata, facts, "--eye-png", png, "--scan-csv", scan], capsys)
     assert code == 0, error
     assert figures["bit_errors"] == 1
     assert figures["bits_compared"] == 256
@@ -485,6 +629,40 @@ def test_cli_end_to_end(tmp_path, capsys):
     assert figures["energy_pj_per_bit"] == pytest.approx(10.02e-3 * VDD / 14e9 * 1e12, rel=1e-6)
     assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=1e-6)
     assert png.stat().st_size > 0
+
+    # even open from -14.5 to +25.5 ps, odd from -21.5 to +14.5 ps
+    assert figures["eye_width_even_ps"] == pytest.approx(40.0, abs=0.01)
+    assert figures["eye_width_odd_ps"] == pytest.approx(36.0, abs=0.01)
+    assert figures["eye_width_ps"] == pytest.approx(29.0, abs=0.01)
+    assert figures["eye_width_at_scan_end"] == 0
+    lines = scan.read_text().splitlines()
+    assert lines[0] == "offset_ps,eye_even_mv,eye_odd_mv"
+    table = np.array([line.split(",") for line in lines[1:]], dtype=float)
+    assert table[:, 0].tolist() == list(range(-36, 37))
+    assert table[36, 1:] == pytest.approx([120.0, 80.0], abs=1e-2)
+    assert table[36 + 24, 1:] == pytest.approx([2 * 60 * (20 - 18.5) / 10, 2 * 40 * (18 - 27.5) / 10], abs=1e-2)
+
+
+# data crossings 36.5 ps after the slicer edge, error crossings 30 ps (even) and 40 ps (odd)
+@pytest.mark.parametrize("capture_delay, setups, holds", [
+    ((20e-12, 12e-12), {"qe": UI - 16.5e-12, "ee": UI - 10e-12, "qo": UI - 24.5e-12, "eo": UI - 28e-12},
+     {"qe": UI + 16.5e-12, "ee": UI + 10e-12, "qo": UI + 24.5e-12, "eo": UI + 28e-12}),
+    ((12e-12, 20e-12), {"qe": UI - 24.5e-12, "ee": UI - 18e-12, "qo": UI - 16.5e-12, "eo": UI - 20e-12},
+     {"qe": UI + 24.5e-12, "ee": UI + 18e-12, "qo": UI + 16.5e-12, "eo": UI + 20e-12}),
+])
+def test_cli_deserializer_windows(tmp_path, capsys, capture_delay, setups, holds):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100, capture_delay=capture_delay)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code == 0, error
+    for net in setups:
+        assert figures[f"des_setup_window_{net}_ps"] == pytest.approx(setups[net] * 1e12, abs=0.01)
+        assert figures[f"des_hold_window_{net}_ps"] == pytest.approx(holds[net] * 1e12, abs=0.01)
+    assert figures["des_setup_window_ps"] == pytest.approx(min(setups.values()) * 1e12, abs=0.01)
+    assert figures["des_hold_window_ps"] == pytest.approx(min(holds.values()) * 1e12, abs=0.01)
 
 
 def test_cli_window_of_a_prbs_period_fails(tmp_path, capsys):
@@ -520,7 +698,7 @@ def drop_column(path, name):
     path.write_text("\n".join(kept) + "\n")
 
 
-@pytest.mark.parametrize("column", ["v(sumon)", "v(ck0)"])
+@pytest.mark.parametrize("column", ["v(sumon)", "v(ck0)", "v(eo)", "v(dck_even)"])
 def test_cli_missing_eye_column_fails(tmp_path, capsys, column):
     sent = np.array(lm.prbs7(300))
     wrdata = tmp_path / "lane.txt"

@@ -76,3 +76,47 @@ def test_unknown_corner_fails():
 def test_figures_are_printed_lines_and_not_measures():
     log = 'delay_ps = 36.59\ntcross              =  2.109935e-09\nrise_ps = -1.5e-01\ncode 3 gain_db 2\n'
     assert run_deck.figures(log) == [('delay_ps', '36.59'), ('rise_ps', '-1.5e-01')]
+
+
+@pytest.mark.parametrize('name, model, vdd, temp, scale', [
+    ('ss_cold', 'SS', '0.665', '0', '1.2'),
+    ('ff_hot_low_vdd', 'FF', '0.665', '100', '0.8'),
+    ('ss_passives_low', 'SS', '0.665', '100', '0.8'),
+    ('ff_passives_high', 'FF', '0.735', '0', '1.2'),
+])
+def test_crossing_header(pdk, tmp_path, name, model, vdd, temp, scale):
+    deck = write_deck(tmp_path, 'Vdd vdd 0 {vdd}\n.end\n')
+    text = run_deck.build(deck, run_deck.crossing_table(name), None)
+    assert f'.include {pdk}/asap7/models/ngspice/7nm_{model}.pm\n' in text
+    assert text.count('7nm_') == 1
+    assert f'.param vdd={vdd}\n' in text
+    assert f'.temp {temp}\n' in text
+    assert f'.param res_scale={scale}\n' in text
+    assert f'.param cap_scale={scale}\n' in text
+    assert '.param wire_scale=1\n' in text
+    assert f'* case_tb.sp at {name} ({model.lower()} devices), {vdd} V, {temp} C,' in text
+
+
+def test_wire_scale_holds_at_a_crossing(pdk, tmp_path):
+    deck = write_deck(tmp_path, 'Vdd vdd 0 {vdd}\n.end\n')
+    text = run_deck.build(deck, run_deck.crossing_table('ss_cold'), '2')
+    assert '.param wire_scale=2\n' in text
+    assert '.param cap_scale=1.2\n' in text
+
+
+def test_unknown_crossing_fails(pdk, tmp_path, monkeypatch, capsys):
+    with pytest.raises(DeckError, match='no crossing sf_cold'):
+        run_deck.crossing_table('sf_cold')
+    deck = write_deck(tmp_path, 'Vdd vdd 0 {vdd}\n.end\n')
+    monkeypatch.setattr(sys, 'argv', ['run_deck.py', str(deck), '--crossing', 'sf_cold', '--run-dir', str(tmp_path / 'run')])
+    assert run_deck.main() == 1
+    assert 'no crossing sf_cold' in capsys.readouterr().err
+    assert not (tmp_path / 'run').exists()
+
+
+def test_corner_and_crossing_together_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, 'argv', ['run_deck.py', 'deck.sp', '--corner', 'ss', '--crossing', 'ss_cold',
+                                      '--run-dir', str(tmp_path)])
+    with pytest.raises(SystemExit) as stop:
+        run_deck.main()
+    assert stop.value.code != 0

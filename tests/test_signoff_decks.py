@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -29,6 +30,14 @@ def simulate(case, folder, changes=()):
                           env=os.environ | {'SPICE_USERINIT_DIR': str(folder)})
     assert done.returncode == 0, done.stdout + done.stderr
     return folder
+
+
+def simulate_with_devices(case, folder, changes=()):
+    # the case's tails are BSIM-CMG devices, so the kit's OSDI model is loaded as sign-off loads it
+    osdi = Path(os.environ['PDK_ROOT']) / 'asap7' / 'models' / 'osdi' / 'bsimcmg.osdi'
+    assert osdi.is_file(), osdi
+    (folder / '.spiceinit').write_text(f'set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n')
+    return simulate(case, folder, changes)
 
 
 def measure(bench, folder):
@@ -131,8 +140,8 @@ def three_db_point(pole_hz):
 
 @pytest.mark.parametrize('first, second', [(30, 35), (35, 30)])
 def test_vga_worst_is_the_lower_bandwidth_in_the_span(tmp_path, first, second):
-    folder = simulate('vga_ac_poles.sp', tmp_path,
-                      [('.param first_ghz=30 second_ghz=35', f'.param first_ghz={first} second_ghz={second}')])
+    folder = simulate_with_devices('vga_ac_poles.sp', tmp_path,
+                                   [('.param first_ghz=30 second_ghz=35', f'.param first_ghz={first} second_ghz={second}')])
     figures = measure('vga_ac', folder)
     assert figures['gain_top_db'] == pytest.approx(20 * math.log10(1.4), abs=1e-3)
     assert figures['gain_span_db'] == pytest.approx(20 * math.log10(63 / 15), abs=1e-3)
@@ -140,7 +149,7 @@ def test_vga_worst_is_the_lower_bandwidth_in_the_span(tmp_path, first, second):
 
 
 def test_vga_code_without_a_3_db_point_fails(tmp_path):
-    folder = simulate('vga_ac_poles.sp', tmp_path, [('.param first_ghz=30', '.param first_ghz=3000')])
+    folder = simulate_with_devices('vga_ac_poles.sp', tmp_path, [('.param first_ghz=30', '.param first_ghz=3000')])
     with pytest.raises(MeasureError, match='codes 20$'):
         measure('vga_ac', folder)
 
@@ -191,6 +200,201 @@ def test_falling_crossing_is_interpolated_on_the_falling_edge():
     gains = [0.0, 1.0, -1.0, -4.0, -2.0]
     assert deck_measure.falling_crossing(freq, gains, -3.0) == pytest.approx(3e9 + 2e9 / 3)
     assert deck_measure.falling_crossing(freq, gains, -5.0) is None
+
+
+# vga top code at the input peak
+
+@pytest.mark.parametrize('ctle, summer', [('ctle_p=0.12 ctle_n=0.15', 'summer_even=0.2 summer_odd=0.18'),
+                                          ('ctle_p=0.15 ctle_n=0.12', 'summer_even=0.18 summer_odd=0.2')])
+def test_top_peak_from_the_deck(tmp_path, ctle, summer):
+    changes = [('ctle_p=0.12 ctle_n=0.15', ctle), ('summer_even=0.2 summer_odd=0.18', summer)]
+    figures = measure('vga_ac', simulate_with_devices('vga_ac_poles.sp', tmp_path, changes))
+    assert figures['top_compression_db'] == pytest.approx(40 * math.log10(math.cosh(0.5)), abs=0.01)
+    assert figures['top_input_mv'] == pytest.approx(50, abs=0.01)
+    # root of 0.6o + o^3 = 0.05, the case's front stage
+    assert figures['top_ctle_offset_mv'] == pytest.approx(82.4008, abs=0.05)
+    assert figures['ctle_tail_vds_mv'] == pytest.approx(120, abs=1e-3)
+    assert figures['vga_tail_vds_mv'] == pytest.approx(90, abs=1e-3)
+    assert figures['summer_tail_vds_mv'] == pytest.approx(180, abs=1e-3)
+    # gates alike, so every tail's saturation voltage is within a millivolt of the others
+    saturation = [figures[f'{block}_tail_vds_mv'] - figures[f'{block}_tail_sat_margin_mv']
+                  for block in ('ctle', 'vga', 'summer')]
+    assert 20 < saturation[0] < 100
+    assert max(saturation) - min(saturation) < 1
+
+
+def test_top_peak_out_of_reach_fails(tmp_path):
+    changes = [('0.6*v(tp) + 4*v(tp)*v(tp)*v(tp)', '0.02*tanh(v(tp)/0.02)'),
+               ('0.6*v(tn) + 4*v(tn)*v(tn)*v(tn)', '0.02*tanh(v(tn)/0.02)')]
+    folder = simulate_with_devices('vga_ac_poles.sp', tmp_path, changes)
+    with pytest.raises(MeasureError, match='reached 40 mV'):
+        measure('vga_ac', folder)
+
+
+# the least drain level and the least margin fall on different tails
+TAIL_LEVELS = {'xctle.ntailp': [0.12, 0.05], 'xctle.ntailn': [0.15, 0.10], 'xvga.ntail': [0.09, 0.06],
+               'xsume.ntail': [0.20, 0.07], 'xsumo.ntail': [0.18, 0.02]}
+SWAPPED_TAIL_LEVELS = TAIL_LEVELS | {'xctle.ntailp': [0.15, 0.10], 'xctle.ntailn': [0.12, 0.05],
+                                     'xsume.ntail': [0.18, 0.02], 'xsumo.ntail': [0.20, 0.07]}
+
+
+@pytest.mark.parametrize('levels', [TAIL_LEVELS, SWAPPED_TAIL_LEVELS])
+def test_tail_room_takes_each_blocks_least(levels):
+    figures = deck_measure.tail_room(levels)
+    assert figures['ctle_tail_vds_mv'] == pytest.approx(120)
+    assert figures['ctle_tail_sat_margin_mv'] == pytest.approx(50)
+    assert figures['vga_tail_vds_mv'] == pytest.approx(90)
+    assert figures['vga_tail_sat_margin_mv'] == pytest.approx(30)
+    assert figures['summer_tail_vds_mv'] == pytest.approx(180)
+    assert figures['summer_tail_sat_margin_mv'] == pytest.approx(130)
+
+
+@pytest.mark.parametrize('text, message', [
+    ('offset 0.08\ninput 0.05\n', 'no line xctle.ntailp'),
+    ('offset 0.08\ninput 0.05 0.01\n', 'input has 2 values, not 1'),
+    ('offset 0.08\ninput 5.0e-2x\n', 'line 2 holds a value that is not a number'),
+    ('offset 0.08\noffset 0.08\n', 'offset appears twice'),
+    ('offset nan\ninput 0.05\n', 'offset holds a value that is not finite'),
+])
+def test_levels_garbled_or_short_fail(tmp_path, text, message):
+    (tmp_path / 'levels.txt').write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        deck_measure.read_levels(tmp_path / 'levels.txt', {'offset': 1, 'input': 1, 'xctle.ntailp': 2})
+
+
+def test_top_peak_without_its_sweep_fails(tmp_path):
+    lines = ['offset 0.08', 'input 0.05'] + [f'{name} 0.1 0.05' for name in TAIL_LEVELS]
+    (tmp_path / 'vga_ac_peak_op.txt').write_text('\n'.join(lines) + '\n')
+    with pytest.raises(MeasureError, match='vga_ac_peak.txt: No such file'):
+        deck_measure.top_peak(tmp_path, 3.0)
+
+
+# dfe loop: the first tap from one half's decision to the other half's summer
+
+UI = 71.4286e-12
+VDD = 0.7
+LOOP_EVENTS = {'even rising': ('even', 4, 1), 'even falling': ('even', 8, -1),
+               'odd rising': ('odd', 13, 1), 'odd falling': ('odd', 17, -1)}
+
+
+def edge_at(bit):
+    return 100e-12 + bit * UI
+
+
+def loop_waves(ramps, delays=None, inputs=None, signs=None, bump=None, last_bit=21, events=LOOP_EVENTS):
+    # each launching summer sits at its input on its edge, and the receiving summer ramps linearly over the
+    # event's ramp from the decision, so it settles 0.9 of the ramp after the decision
+    delays, inputs, signs = delays or [30e-12] * 4, inputs or [0.02] * 4, signs or [1] * 4
+    time = np.arange(0, edge_at(last_bit) + 30e-12, 0.25e-12)
+    clocks = {}
+    for half, first in (('even', 0), ('odd', 1)):
+        points = [(0, 0)]
+        for bit in range(first, last_bit + 3, 2):
+            points += [(edge_at(bit) - 5e-12, 0), (edge_at(bit) + 5e-12, VDD),
+                       (edge_at(bit) + UI - 5e-12, VDD), (edge_at(bit) + UI + 5e-12, 0)]
+        clocks[half] = np.interp(time, *zip(*points))
+    decisions = {half: [(0, 0)] for half in ('even', 'odd')}
+    summers = {half: np.zeros_like(time) for half in ('even', 'odd')}
+    launches = [value for value in events.values()]
+    for (half, bit, direction), ramp, delay, seen, sign in zip(launches, ramps, delays, inputs, signs):
+        other = 'odd' if half == 'even' else 'even'
+        decided = edge_at(bit) + delay
+        level = VDD if direction > 0 else 0
+        decisions[half] += [(decided - 2e-12, VDD - level), (decided + 2e-12, level)]
+        summers[half] += direction * seen * ((time >= edge_at(bit) - UI / 2) & (time < edge_at(bit) + UI / 2))
+        summers[other] -= sign * direction * 0.04 * np.clip((time - decided) / ramp, 0, 1)
+        if bump and half == 'even' and direction > 0:
+            start = decided + ramp + 5e-12
+            summers[other] -= 0.008 * np.interp(time, [start, start + 2e-12, start + 4e-12], [0, 1, 0], left=0, right=0)
+    for half, points in decisions.items():
+        decisions[half] = np.interp(time, *zip(*(points + [(time[-1], points[-1][1])])))
+    halves = {half: {'clock': list(clocks[half]), 'decision': list(decisions[half]), 'summer': list(summers[half])}
+              for half in ('even', 'odd')}
+    return list(time), halves
+
+
+def loop_figures(*args, **options):
+    time, halves = loop_waves(*args, **options)
+    return deck_measure.h1_loop(time, VDD, halves)[1]
+
+
+@pytest.mark.parametrize('ramps', [[40e-12, 40e-12, 30e-12, 30e-12], [30e-12, 30e-12, 40e-12, 40e-12]])
+def test_h1_settle_against_the_other_halfs_next_edge(ramps):
+    figures = loop_figures(ramps)
+    assert figures['clk_to_q_ps'] == pytest.approx(30, abs=0.05)
+    assert figures['h1_settle_ps'] == pytest.approx(36, abs=0.05)
+    assert figures['h1_slack_ps'] == pytest.approx(71.4286 - 30 - 36, abs=0.05)
+    assert figures['h1_margin_ps'] == pytest.approx(71.4286 - 30 - 36 - 10, abs=0.05)
+    assert figures['h1_step_min_mv'] == pytest.approx(40, abs=0.01)
+
+
+@pytest.mark.parametrize('delays', [[30e-12, 34e-12, 30e-12, 30e-12], [30e-12, 30e-12, 30e-12, 34e-12]])
+def test_h1_takes_the_slowest_decision_in_either_half(delays):
+    figures = loop_figures([20e-12] * 4, delays)
+    assert figures['clk_to_q_ps'] == pytest.approx(34, abs=0.05)
+    assert figures['h1_settle_ps'] == pytest.approx(18, abs=0.05)
+    assert figures['h1_slack_ps'] == pytest.approx(71.4286 - 34 - 18, abs=0.05)
+
+
+def test_h1_settled_after_the_edge_gives_negative_slack():
+    figures = loop_figures([60e-12, 20e-12, 20e-12, 20e-12])
+    assert figures['h1_settle_ps'] == pytest.approx(54, abs=0.05)
+    assert figures['h1_slack_ps'] == pytest.approx(71.4286 - 30 - 54, abs=0.05)
+
+
+def test_h1_settles_when_the_summer_last_enters_the_band():
+    # a bump of 20 % of the step 5 ps after the ramp leaves the band for 2 ps
+    figures = loop_figures([20e-12] * 4, bump=True)
+    assert figures['h1_settle_ps'] == pytest.approx(20 + 5 + 3, abs=0.05)
+
+
+@pytest.mark.parametrize('options, message', [
+    ({'events': {name: event for name, event in LOOP_EVENTS.items() if name != 'odd falling'}}, 'no odd falling'),
+    ({'inputs': [0.02, 0.02, 0.025, 0.02]}, 'saw 25 mV'),
+    ({'inputs': [0.02, -0.02, 0.02, 0.02]}, 'saw 20 mV'),
+    ({'signs': [1, 1, 1, -1]}, 'does not subtract'),
+    ({'last_bit': 19}, 'run ends'),
+])
+def test_h1_loop_that_cannot_be_read_fails(options, message):
+    with pytest.raises(MeasureError, match=message):
+        loop_figures([20e-12] * 4, **options)
+
+
+def write_loop(folder, drop=None):
+    time, halves = loop_waves([40e-12, 40e-12, 30e-12, 30e-12])
+    columns = {'v(vdd)': [VDD] * len(time), 'v(ck0)': halves['even']['clock'], 'v(ck180)': halves['odd']['clock'],
+               'v(qe)': halves['even']['decision'], 'v(qo)': halves['odd']['decision'],
+               'v(sumep)': [0.55 + value / 2 for value in halves['even']['summer']],
+               'v(sumen)': [0.55 - value / 2 for value in halves['even']['summer']],
+               'v(sumop)': [0.55 + value / 2 for value in halves['odd']['summer']],
+               'v(sumon)': [0.55 - value / 2 for value in halves['odd']['summer']]}
+    columns.pop(drop, None)
+    rows = [[point, *values] for point, *values in zip(time, *columns.values())]
+    write_waves(folder / 'dfe_loop.txt', ['time', *columns], rows)
+
+
+def test_h1_figures_from_the_decks_file(tmp_path, capsys):
+    write_loop(tmp_path)
+    assert deck_measure.main(['dfe_loop', '--dir', str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert re.search(r'(?m)^h1_margin_ps = -4\.5\d*$', output)
+    assert re.search(r'(?m)^clk_to_q_ps = 30(\.0*)?$', output)
+
+
+def test_h1_file_without_a_summer_fails(tmp_path):
+    write_loop(tmp_path, drop='v(sumon)')
+    with pytest.raises(MeasureError, match=r'no column v\(sumon\)'):
+        deck_measure.measure_dfe_loop(tmp_path)
+
+
+def test_h1_file_garbled_or_missing_fails(tmp_path, capsys):
+    assert deck_measure.main(['dfe_loop', '--dir', str(tmp_path)]) == 1
+    write_loop(tmp_path)
+    text = (tmp_path / 'dfe_loop.txt').read_text().splitlines()
+    text[500] = text[500].rsplit(' ', 1)[0] + ' 0.5.5'
+    (tmp_path / 'dfe_loop.txt').write_text('\n'.join(text) + '\n')
+    with pytest.raises(MeasureError, match='not a number'):
+        deck_measure.measure_dfe_loop(tmp_path)
 
 
 # files and the command line

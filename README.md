@@ -142,6 +142,31 @@ At balance alpha = gm(rg + RE)/(1 + gm·RE), so RE lowers alpha only where gm·r
 
 ![vga split](doc/vga_split.png)
 
+## Crossed corners
+
+The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. Every design deck and sign-off deck was therefore run once at the four crossings in the table, with the wire loads of the locked corners, by `make -j2 crossed` on the working tree above commit a177125 (schematic). Each run is kept in `build/crossed/<deck>/<crossing>/`, and `benches/run_deck.py DECK --crossing NAME --run-dir DIR` runs one deck at one crossing. CI does not run them. The locked figures beside them were run on the same tree with `--corner`, except the deserialiser's and the ref_dac's at ff, which are from the block table above. The ref_dac in these runs has two-high current cells. The slicer has clear drivers of 12 and 6 fins, so its locked figures differ from the block table above, which was measured with 24 fins.
+
+| deck | figures | `ss_cold` (ss, 0.665 V, 0 C, passives +20 %) | `ff_hot_low_vdd` (ff, 0.665 V, 100 C, passives -20 %) | `ss_passives_low` (ss, 0.665 V, 100 C, passives -20 %) | `ff_passives_high` (ff, 0.735 V, 0 C, passives +20 %) | locked ss / ff | limit |
+|---|---|---|---|---|---|---|---|
+| `slicer_tb` | clock to output at 20 mV (ps), hysteresis (mV), wrong decisions at ±2 mV | 47.8, 0.37, 0 | 32.7, 0.06, 0 | 47.5, 1.23, 0 | 29.1, 0.00, 0 | 50.8, 1.37, 0 / 27.3, 0.02, 0 | |
+| `clock_buffer_tb` | delay from the pins to ck0, edges at the slicers (ps) | 38.8, 11.7 | 28.9, 9.2 | 40.1, 14.0 | 24.7, 7.1 | 38.9, 14.0 / 24.8, 7.0 | |
+| `ref_dac_tb` | threshold step at a 500 ohm source (mV a code) | 2.40 | 1.72 | 1.65 | 2.50 | 2.40 / 1.73 | |
+| `deserializer_tb` | word errors, latency (UI), delay from the fall of wclk to data and err (ps) | 0, 46.89, 86.1 to 159.8 | 0, 46.63, 81.7 to 154.4 | 0, 46.89, 85.4 to 159.9 | 0, 46.56, 80.3 to 152.4 | 0, 46.97, 86.2 to 160.9 / 0, 46.52, 79.9 to 151.9 | no word error, one latency in all three copies |
+| `junction_tb` | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.050 | 0.049 | 0.050 / 0.049 | |
+| `vga_split` | quad gm at balance (mS), bandwidth over the control steps at the plan's rg without RE (GHz) | 6.76, 15.7 to 17.7 | 7.91, 22.2 to 26.9 | 6.47, 22.0 to 27.0 | 9.70, 15.4 to 17.6 | 5.58, 15.3 to 17.7 / 10.15, 23.4 to 27.4 | |
+| `return_loss` | least return loss, 10 MHz to 7 GHz (dB) | 10.70 | 14.41 | 14.41 | 10.69 | 10.71 / 14.41 | at least 10 |
+| `ctle_headroom` | least CTLE tail voltage (mV) | 177 | 139 | 158 | 164 | 188 / 128 | at least 100 |
+| `vga_ac` | least bandwidth over the span (GHz), span (dB), gain at the top code (dB) | 15.8, 12.3, 6.9 | 23.6, 12.1, 2.7 | 23.5, 12.1, 0.1 | 15.5, 12.8, 9.8 | 15.5, 12.3, 5.2 / 24.1, 12.6, 5.1 | at least 9 GHz over at least 12 dB |
+| `dfe_loop` | h1 margin, slicer clock to output (ps) | 14.5, 45.0 | 28.3, 30.4 | 15.7, 44.0 | no figure | 11.2, 48.1 / 33.7, 25.2 | margin at least 0 |
+
+Every deck ran to its end at every crossing except `dfe_loop` at `ff_passives_high`, and every figure that was measured met its limit. The slicer decided every ±2 mV input, and its clock to output and hysteresis stayed within those of the locked ss corner. The deserialiser's check passed at every crossing.
+
+Four figures go past both locked corners, each because it follows the passives and not the transistors. The ref_dac steers its unit currents into resistors, so its step follows res_scale, from 1.65 mV a code at `ss_passives_low` to 2.50 at `ff_passives_high`, against 1.73 to 2.40 at the locked corners. The gain loop's target is a number of codes, so the trained data level moves with the step. The VGA's top code gives 0.1 dB at `ss_passives_low`, 5 dB below the locked ss corner, because its loads are 20 % below nominal and the gain DAC's control step at the top code falls from 0.26 to 0.18 V with its resistors. Its span still meets 12 dB. The clock buffer's delay at `ss_passives_low` is 1.2 ps longer than at the locked ss corner. The return loss follows the termination's resistors, so `ff_passives_high` gives 10.69 dB, 0.02 dB below the locked ss corner and 0.7 dB above the limit.
+
+`dfe_loop` fails at `ff_passives_high` because its search for the input levels does not converge. Its first run, at input levels that should decide as intended, reads -8 mV at the launching slicers for the upper level where the locked ff corner reads +18 mV, so it starts from an h1 of 11 mV and an offset of -19 mV (20 and -1 mV at ff). The three secant steps then jump across a decision, the launching slicer sees 6.8 mV instead of 20 mV, and `deck_measure.py` rejects the run. The input gain to the summer is 2.2 there against 0.9 at ff, which the search was not shown to handle. Whether the h1 loop itself meets its margin at this crossing is therefore not known.
+
+Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known. The whole run took 9,378 CPU seconds (getrusage of make and its children) and 79 minutes at two runs at a time, of which the four deserialiser runs took about 6,400. The `dfe_loop` runs took 827 more.
+
 ## Logic
 
 `rtl/` holds the slice's logic in synthesisable SystemVerilog, in one clock domain (`wclk`, 437.5 MHz). `rx_logic` is the top level, with an APB3 register port, the codes to the analog blocks and the sequencer's status. The reset `rst_n` is asserted at once and released through two flops. Bit 0 of `data` and `err` is the earliest bit, and even bits come from the even half, so each bit is compared against its own slicer's trim.

@@ -69,23 +69,35 @@ schematics or from the model. None comes from a layout.
      - serious
      - The error slicer tracks both data levels and the data threshold moves by half their difference. The
        mismatch bench draws every device from the CTLE input to one half's slicers.
-     - ``logic`` bench, case ``calibration_in_range``: every trim lands within 1 LSB of the value that cancels
-       its slicer's offset (model core). The data levels carry the remaining offset in ``lms``. The mismatch
-       bench is not built, so the front end's offsets are not yet drawn.
+     - ``slicer_offset`` bench at every corner: every transistor from the pads to one half's slicers is drawn
+       for 30 seeds, the trims are searched with the path muted, and the data threshold is moved by the error
+       slicer's move at the trained gain code, as the logic composes it. The largest offset after trim is
+       3.2 mV at tt and 4.2 mV at ss (schematic, sign-off run of commit 5cdab87). At ff the bench
+       stopped at seed 12, where one step's operating point left the data slicer's output latch off its
+       midpoint, so the ff figure is not known. The front end's
+       offset at the slicer before the correction reaches 43 mV. The first bench run found the ref_dac's
+       major carry 13.6 to 30.3 mV wide with one-fin cells in weak inversion, which left 14.6 mV at ss; the
+       cells are now stacks of 20 devices (``doc/failures.rst``). ``logic`` bench, case
+       ``calibration_in_range``: every trim lands within 1 LSB of the value that cancels its slicer's offset
+       (model core).
    * - R8
      - Offset calibration as written costs about an hour of transistor time a seed.
      - serious
      - The mismatch bench runs the binary search with a few clocks a step.
-     - None yet. The mismatch bench is not built.
+     - ``slicer_offset`` bench: each step is one decision from the last operating point, with the code
+       inverters' outputs moved to the new code, since the transient has no noise. 30 seeds cost 1,286 to 1,387
+       CPU seconds a corner in the sign-off run, over the 600 aimed at (schematic).
    * - R9
      - At ss and 0.650 V with all of the quad's current in one RE, the VGA's stack left 35 mV for a 50 mV
        input peak.
      - serious
      - A 0.13 V load drop with a wide signal pair, replica-set common modes, and a stack worked at 0.650 V.
-     - ``vga_ac`` driven by the CTLE at ss and 0.650 V: top-code gain +5.0 dB (+6.6 dB at 0 C), 15.3 GHz over a
-       12.4 dB span. At the top code the stack is tail 95 mV, signal pair 206 mV, quad 217 mV and load 132 mV;
-       the signal pair has least room near balance, 127 mV (``vga_split``, schematic). The quad carries no RE
-       (R23).
+     - Project rows on ``vga_ac`` at ss and 0.650 V with the CTLE driving: ``vga_trough_bandwidth`` 15.3 GHz
+       over ``vga_trough_gain_span`` 12.6 dB, ``vga_trough_compression`` 0.55 dB at the top code with 50 mV
+       at the VGA input, and tail rows for the CTLE (176 mV), the VGA (97 mV) and the summer (182 mV)
+       (schematic, ``signoff sim`` before the sign-off run). The VGA's tail sits 83 mV below its saturation
+       voltage there, so its current follows the CTLE's output level: the CTLE's common mode is set by its
+       275 ohm loads, not by a replica of the VGA's pair as the fix intended. The quad carries no RE (R23).
    * - R10
      - The operating point at the driver's first bit leaves 400 mV on the coupling capacitors for 10 us.
      - serious
@@ -118,20 +130,25 @@ schematics or from the model. None comes from a layout.
      - The return loss margin at ss is thin once the CTLE input is counted.
      - minor
      - 10 fF a side budgeted beyond the pad, and a 2-bit termination trim if the row misses.
-     - ``return_loss`` bench at every corner: 13.3 dB at tt, 10.7 dB at ss, 14.4 dB at ff, so no trim is
-       needed yet.
+     - ``return_loss`` bench at every corner: 13.3 dB at tt, 10.7 dB at ss, 14.4 dB at ff, and the same with
+       every wire load doubled (``make margins``) and 10.69 dB at ff devices with passives at +20 %
+       (``make crossed``), so no trim is needed yet (schematic).
    * - R14
      - The h1 loop has 4 ps to spare in one UI.
      - minor
      - The ``dfe_loop`` bench measures the margin at every corner, with the loop-unrolled first tap as the
        fallback.
-     - None yet. The ``dfe_loop`` bench is not built.
+     - ``dfe_loop`` bench and the project rows ``h1_margin`` and ``h1_margin_cold``, at the ripple trough with
+       a 20 mV input and h1 at full scale: 22.0 ps at tt, 6.3 ps at ss, 10.5 ps at ss and 0 C and 31.9 ps at
+       ff after 10 ps for the receiving slicer's set-up and the clock skew (schematic). The first run gave
+       -10.6 ps at ss, and two sizings of the slicer's output latch recovered it (``doc/failures.rst``).
    * - R15
      - FinFETs at 0.665 V can be slower cold, which no locked corner covers.
      - minor
      - The VGA and DFE benches also run at ss and 0 C as the project's own rows.
      - ``vga_bandwidth_cold`` and ``vga_gain_span_cold``, project rows on the ``vga_ac`` bench at ss and 0 C:
-       41.4 GHz over a 12.5 dB span (schematic). The DFE's cold rows wait for the ``dfe_loop`` bench.
+       15.8 GHz over a 12.3 dB span, and ``h1_margin_cold`` on ``dfe_loop`` at ss and 0 C: 10.5 ps
+       (schematic). ``make crossed`` runs every deck at ss and 0 C with passives at +20 %.
    * - R16
      - CI time left out characterisation and mismatch runs.
      - minor

@@ -61,6 +61,16 @@ Fixed-gate steering in the ref_dac
    and bent the ends of the range by up to 3.5 LSB. Both gates now swing rail to rail from code inverters,
    and the ss error is within 0.6 LSB.
 
+Major carry of the ref_dac under mismatch
+   The first mismatch bench left 14.3 mV at tt and 14.6 mV at ss after trim, against 12 mV, and every seed
+   above 9 mV had its data trim at code -1, where bits 0 to 6 hand over to bit 7. The cells were one fin a
+   unit in weak inversion, where a unit's current moves by its threshold offset over n kT/q, about 57 % for
+   one fin, so that carry's step reached 13.6 to 30.3 mV across seven seeds against 2 mV. Each unit is now a
+   stack of 20 one-fin devices with tied gates (``ref_stack``), which averages 20 draws at a lower gm/I, and
+   the sign-off run gives 3.2 mV at tt and 4.2 mV at ss. The stacks add about 700 devices to the lane, which
+   costs about 30 % of its CPU time. Two-high cells with ten fins a unit add no device and gave a sigma of
+   2.25 LSB on that carry at ss (op runs of the DAC alone, 30 seeds), against about 1.5 LSB for the stacks.
+
 Deserialiser and lane
 ---------------------
 

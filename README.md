@@ -18,6 +18,8 @@ The specification gives the VGA's gain-control quad bandwidth-compensating resis
 
 Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 994a482, 8 cores), and an earlier run of commit 4608b19, which differs from it in comments, documents, plots, the CI script's CPU print and two refactors, gave the same figures. At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
+The slicer's output latch and the ref_dac's current cells changed after that run (commit 5cdab87, below and in `doc/failures.rst`). On the changed circuits the model trained boost, gain, h1 and h2 to 6, 19, 10, -2 at tt, 4, 22, 13, 0 at ss and 6, 28, 8, 0 at ff, with `lms_words` of 114,928, 114,844 and 114,935 and noise-free eyes of 140.6, 128.3 and 120.8 mV (model benches of the sign-off run of 5cdab87). The lane at ss on the changed circuits decided all 352 bits, with a 101.9 mV eye and 0.333 pJ/bit, and 104.0 mV and 0.346 pJ/bit with doubled wires (`signoff sim` on the working tree of that commit). The table below keeps the figures of the earlier run until a whole sign-off run of the changed circuits has finished.
+
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
 | trained boost, gain, h1, h2 | model | 7, 18, 9, -2 | 4, 22, 13, 0 | 7, 27, 7, -1 | |
@@ -55,11 +57,40 @@ With every wire load doubled (the stretch rows, same run):
 
 Every row that sign-off judges was met in that run except the rows of the parts that are not built yet (the mismatch bench and the logic's flow), which stand in `signoff/pending` with every other part still to come. The faults were caught (below).
 
-The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 6 to 13 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan that would show how far the clock edge sits from the best point is not built yet. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.4 dB or more inside the path's 1 dB compression.
+The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 6 to 13 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan below shows how far the clock edge sits from the best point. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.4 dB or more inside the path's 1 dB compression.
 
 The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye`; the dashed line is the half-height centre):
 
 ![tt eye](doc/eye_tt.png)
+
+## Margins
+
+ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The lane columns at ss are from `signoff sim` of the lane at ss on the working tree of commit 5cdab87, measured again by the committed `lane_measure.py`, and the ff lane at 2x is from `make margins` on the same circuits. The tt and ff lanes of the sign-off run of that commit had not finished when this was written, so those cells say so. The decks at 2x are from `make margins`, and the decks at 1x from `signoff sim` runs of each deck on the same circuits. All figures are from the schematics.
+
+| margin | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | run |
+|---|---|---|---|---|---|---|---|
+| bit errors in 352 bits | not finished | not finished | 0 | 0 | not finished | 0 | lane |
+| eye height at the slicer input, worse half (mV) | not finished | not finished | 101.9 | 104.0 | not finished | 111.9 | lane |
+| eye width at the slicer input, at least (ps) | not finished | not finished | 55.5 | 54.2 | not finished | 64.6 | lane |
+| deserialiser setup window (ps) | not finished | not finished | 40.8 | 53.0 | not finished | 32.6 | lane |
+| deserialiser hold window (ps) | not finished | not finished | 83.5 | 82.3 | not finished | 75.8 | lane |
+| h1 margin (ps) | 22.0 | 17.4 | 6.3 | -2.0 | 31.9 | 29.3 | `dfe_loop` |
+| VGA least bandwidth over a 12 dB span (GHz) | 19.1 | 17.8 | 15.4 | 14.2 | 24.1 | 22.8 | `vga_ac` |
+| return loss (dB) | 13.3 | 13.3 | 10.7 | 10.7 | 14.4 | 14.4 | `return_loss` |
+| CTLE tail headroom (mV) | 155 | 155 | 188 | 188 | 128 | 128 | `ctle_headroom` |
+| slicer offset after trim, worst of 30 seeds (mV) | 3.2 | not run | 4.2 | 4.2 | stopped at seed 12 | not run | `slicer_offset` |
+| energy (pJ/bit) | not finished | not finished | 0.333 | 0.346 | not finished | 0.473 | lane |
+| trained boost, gain, h1, h2 | 6, 19, 10, -2 | 6, 19, 10, -1 | 4, 22, 13, 0 | 4, 23, 14, 0 | 6, 28, 8, 0 | 7, 26, 7, 0 | model, in the lane bench |
+
+The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. At ss the error slicers' decisions held one level through all the compared bits, because their threshold sits at a fixed code in the lane, so only the data nets set the ss windows.
+
+With every wire load doubled the h1 margin at ss falls to -2.0 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 14 at that corner. The slicer offset with doubled wires was run at ss only (4.2 mV, `make margins`), and at tt and ff it was not run.
+
+The sampling-margin scan at tt, from the lane's summer outputs in the run above and from the model on the same codes, with the model's statistical eye at an estimated error rate of 1e-12 (2.15 mV rms of noise from the characterisation and an assumed 0.3 ps rms of clock jitter; `benches/margin_scan.py` on a `make margins` lane run at tt before the slicer's output latch was resized):
+
+![margin scan](doc/margin_scan.png)
+
+The lane's eye closes 22 ps before the clock edge and is still 40 mV open 36 ps after it, so the model's phase puts the sampling instant early in the eye. The model's window for one bit ends 11 ps before the clock edge, so its curves start there. `make phase-sweep` counts the transistor lane's bit errors at ss with the clock phase moved in 5 ps steps; it has not been run yet.
 
 ## Blocks
 
@@ -73,8 +104,8 @@ Each leaf block is one subcircuit in `circuits/`, with the reason for each devic
 | vga_dac | 6-bit gain code to the quad's control voltages, common mode from a replica of the quad; code 0 balances the quad | gain[5:0] vcp vcn ibias vdd vss |
 | dfe_summer | main pair, h1 and h2 signed tap pairs, 200 ohm loads | inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss |
 | tap_dac | sign-magnitude current DAC, 10 uA step, one set of cells for each half | code[5:0] ip_even in_even ip_odd in_odd ibias vdd vss |
-| slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers | inp inn refp refn clk q qb vdd vss |
-| ref_dac | 8-bit two's-complement threshold, about 1.7 mV a code at the slicer input | code[7:0] refp refn ibias vdd vss |
+| slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers; each output rises before the other falls, so that the other half's h1 pair never has both gates low | inp inn refp refn clk q qb vdd vss |
+| ref_dac | 8-bit two's-complement threshold, about 1.7 mV a code at the slicer input; each current cell is a stack of 20 devices with tied gates (`ref_stack`), so that a unit's threshold offset is the mean of 20 draws | code[7:0] refp refn ibias vdd vss |
 | clock_buffer | 100 ohm input, AC-coupled self-biased inverters, drivers for the slicers and the deserialiser | ckp ckn ck0 ck180 dck0 dck180 vdd vss |
 | deserializer | C2MOS shift registers on each half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
 | bias | the 50 uA reference mirrored into 20 uA for each block | iref ibias_* vdd vss |
@@ -101,8 +132,9 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | VGA gain span (dB) | 12.1 | 12.3 (12.3 at 0 C) | | `vga_ac` |
 | return loss, 10 MHz to 7 GHz (dB) | 13.3 | 10.7 | 14.4 | `return_loss` |
 | least CTLE tail voltage on a long run at the ripple trough (mV) | 155 | 188 | 128 | `ctle_headroom` |
-| slicer clock to output at 20 mV into the lane's decision load (ps) | 28.4 | 39.2 | 21.4 | `slicer_tb.sp` |
-| slicer hysteresis (mV) | 0.02 | 1.45 | 0.02 | `slicer_tb.sp` |
+| slicer clock to the later of q and qb at 20 mV into the lane's decision load (ps) | 42.1 | 58.2 | 31.4 | `slicer_tb.sp` |
+| slicer clock to q at 20 mV in the h1 loop, at the ripple trough (ps) | 30.1 | 42.1 | 22.7 | `dfe_loop` |
+| slicer hysteresis (mV) | 0.45 | 1.09 | 0.06 | `slicer_tb.sp` |
 | clock buffer delay, pins to ck0 (ps) | 30.7 | 38.9 | 24.8 | `clock_buffer_tb.sp` |
 | clock buffer edges at the slicers (ps) | 9.4 | 14.0 | 7.0 | `clock_buffer_tb.sp` |
 | ref_dac threshold step at a 500 ohm source (mV a code) | 2.07 | 2.40 | 1.73 | `ref_dac_tb.sp` |
@@ -112,7 +144,7 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
 | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
 
-The slicer's clock to output at ss leaves about 2 ps less than the plan's h1 loop allows for slicer and latch (37 ps). The `dfe_loop` bench that measures the loop is not built yet.
+The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts.
 
 ### VGA and its degeneration
 
@@ -350,6 +382,9 @@ The reference channel is a scikit-rf model of 35 cm of differential board stripl
 | `make eye` | the same, drawing the eye at the slicer input into `doc/eye_tt.png` |
 | `make logic` | lint, synthesis smoke test, Icarus reset test and logic bench |
 | `make blocks` | every design deck in `benches/` at tt, ss and ff into `build/blocks/<deck>/<corner>/`, printing each run's figures |
+| `make crossed` | every design and sign-off deck at the four crossed corners into `build/crossed/` |
+| `make margins` | the lane, every deck and the mismatch bench at tt, ss and ff with every wire load doubled, into `build/margins/`, with a summary |
+| `make phase-sweep` | the transistor lane at ss on the codes of an ss lane, with the clock phase moved from -35 to +35 ps in 5 ps steps, into `build/phase_sweep/`, with a summary of bit errors and eye heights |
 | `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make check` needs `signoff`, the project's sign-off command, which is installed on every machine and which the project does not write or wrap. Only a last line of `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints whole. The limits and corners are the specification's, copied unchanged into `signoff/hesvar.limits.toml`.
@@ -361,9 +396,11 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, 
 | bench | kind | prints |
 |---|---|---|
 | model | command (`benches/hesvar_bench.py model`), every block | the characterisation figures, `lms_words`, `model_eye_height_mv`, the trained codes, `clock_delay_ps`, `stat_eye_estimate_mv`, `trained_level_mv`, `compression_at_gain_mv`, `compression_margin_db`, `gain_end_margin_codes`, `cpu_seconds` |
-| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct` |
+| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct` |
+| slicer_offset | command (`benches/slicer_offset.py`), the pads to one DFE half with every transistor's threshold drawn | `offset_max_mv`, `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `calibration_failures`, `gain_code`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `cpu_seconds` |
+| dfe_loop | deck and `deck_measure.py`, both DFE halves on the clock buffer with the VGA in front, at the ripple trough | `clk_to_q_ps`, `h1_settle_ps`, `h1_slack_ps`, `h1_margin_ps` |
 | logic | command (`tb/logic_bench.sh`), no corners | `failures`, `cases`, `reset_unknown_outputs` |
-| vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every gain code | `bw_min_ghz`, `gain_span_db`, `gain_top_db` |
+| vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every gain code, then the top code at a 50 mV input | `bw_min_ghz`, `gain_span_db`, `gain_top_db`, `top_compression_db`, `ctle_tail_vds_mv`, `vga_tail_vds_mv`, `summer_tail_vds_mv` and each tail's margin to its saturation voltage |
 | return_loss | deck and `deck_measure.py`, front end at the pads | `rl_min_db`, `rl_7g_db` |
 | ctle_headroom | deck and `deck_measure.py`, long run of ones at the ripple trough | `tail_vds_min_mv` |
 
@@ -401,3 +438,5 @@ CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make che
 | total | | 9,212 |
 
 The earlier run of commit 4608b19 took 1,893 s and 8,322 CPU seconds for the same work, so a run's CPU time moves by about a tenth with the load on the machine. The budget for a whole run is 14,000 CPU seconds on 8 cores, which leaves about 4,800 for the mismatch benches, the logic's flow and the layout fault. Side by side, the lane's ngspice run costs 2.9 to 3.2 CPU seconds a simulated bit. The lane's ngspice run at tt took 2.62 CPU seconds a bit with a few other runs beside it (hand-chosen codes, before the deserialiser was rewritten), above the aim of 2 a bit alone. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is now the largest part of what remains.
+
+The changes of commit 5cdab87 raise this well past the budget, so the sign-off run no longer fits 14,000 CPU seconds. The ref_dac's stacked cells add about 700 devices to the lane: its ngspice run took 1,832 CPU seconds (4.07 a bit) at ff with doubled wires, where the lane bench with characterisation and training took 2,169, against 1,524 to 1,628 before. The `model` bench's characterisation rose from about 200 to 464 to 488 CPU seconds, most of it in the slicer search with four ref_dacs. The `slicer_offset` bench took 1,286 CPU seconds at tt and 1,387 at ss, against 600 aimed at, and each `dfe_loop` run about 230. From these, a whole run is estimated at about 19,000 CPU seconds. The sign-off run of that commit had not finished when this was written, so its own total is not known. Two-high ref_dac cells with ten fins a unit would add no device, at a carry sigma of 2.25 LSB at ss against about 1.5 for the stacks (`doc/failures.rst`).

@@ -77,7 +77,7 @@ MARGIN_DECKS := $(BLOCK_DECKS) $(basename $(notdir $(SIGNOFF_DECKS)))
 MARGIN_LANES := $(foreach corner,$(CORNERS),build/margins/lane_w2/$(corner)/figures.txt)
 MARGIN_BLOCKS := $(foreach deck,$(MARGIN_DECKS),$(foreach corner,$(CORNERS),build/margins/blocks_w2/$(deck)/$(corner)/figures.txt))
 MARGIN_OFFSETS := $(foreach corner,$(CORNERS),build/margins/slicer_offset_w2/$(corner)/figures.txt)
-CODES ?= build/margins/lane_w1/ss/codes.json
+CODES ?= build/phase_sweep/codes/codes.json
 PHASE_OFFSETS := -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35
 PHASE_RUNS := $(foreach offset,$(PHASE_OFFSETS),build/phase_sweep/$(offset)/figures.txt)
 PHASE_COLUMNS := bit_errors bits_compared slicer_bit_errors eye_height_mv eye_height_even_mv eye_height_odd_mv
@@ -110,11 +110,10 @@ build/margins/blocks_w2/%/figures.txt: FORCE | venv
 	$(PYTHON) benches/run_deck.py benches/$(*D).sp --corner $(*F) --wire-scale 2 --run-dir $(@D) \
 	  $(if $(filter $(*D).sp,$(notdir $(SIGNOFF_DECKS))),--post '$(PYTHON) benches/deck_measure.py $(*D) --dir {dir}',$($(*D)_post)) >/dev/null
 
-# the codes come from the lane bench, which trains before it runs the lane
-build/margins/lane_w1/%/figures.txt build/margins/lane_w1/%/codes.json: | all
+# the codes come from the model bench at ss, which characterises and trains as the lane bench does
+build/phase_sweep/codes/codes.json: | all
 	mkdir -p $(@D)
-	$(PYTHON) benches/hesvar_bench.py lane --corner $* --run-dir $(@D) > $(@D)/figures.txt.part
-	mv $(@D)/figures.txt.part $(@D)/figures.txt
+	$(PYTHON) benches/hesvar_bench.py model --corner ss --run-dir $(@D) > $(@D)/figures.txt
 
 phase-sweep: $(PHASE_RUNS)
 	@{ printf "%-10s" offset_ps; printf " %19s" $(PHASE_COLUMNS); echo; \

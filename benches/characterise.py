@@ -48,7 +48,6 @@ OFFSET_STEPS = 9
 INSTANT_CENTRE = 45e-12
 INSTANT_SPAN = 40e-12
 INSTANT_STEPS = 8
-SETTLE_CYCLES = 2
 REF_TEST_CODE = {"data_even": 40, "data_odd": 40, "error_even": -40, "error_odd": -40}
 REF_NOMINAL = 2e-3
 THRESHOLD_SPAN = 0.09
@@ -353,17 +352,21 @@ def pwl_text(points):
 
 
 class Timeline:
-    """Clock cycles of the slicer run: offsets, a dead cycle, sampling instants, a dead cycle, the ref code
-    change and its settling, then thresholds at the test codes."""
+    """Clock cycles of a slicer run: offsets, a dead cycle and sampling instants with every ref_dac at code 0;
+    or, in a run of its own, thresholds at the test codes, which the ref_dacs hold from the operating point."""
 
-    def __init__(self):
+    def __init__(self, thresholds=False):
         first = 1
-        self.offset = list(range(first, first + OFFSET_STEPS))
-        first = self.offset[-1] + 2
-        self.instant = list(range(first, first + INSTANT_STEPS))
-        first = self.instant[-1] + 2 + SETTLE_CYCLES
-        self.threshold = list(range(first, first + THRESHOLD_STEPS))
-        self.stop = self.edge(self.threshold[-1], "odd") + PHASE_END + 10e-12
+        self.offset, self.instant, self.threshold = [], [], []
+        if thresholds:
+            self.threshold = list(range(first, first + THRESHOLD_STEPS))
+            last = self.threshold[-1]
+        else:
+            self.offset = list(range(first, first + OFFSET_STEPS))
+            first = self.offset[-1] + 2
+            self.instant = list(range(first, first + INSTANT_STEPS))
+            last = self.instant[-1]
+        self.stop = self.edge(last, "odd") + PHASE_END + 10e-12
 
     @staticmethod
     def edge(cycle, half):
@@ -404,29 +407,39 @@ def halving(span, count):
     return [span / 2 ** (k + 1) for k in range(count)]
 
 
-def slicer_deck(header, netlist, vdd, common):
+def slicer_deck(header, netlist, vdd, common, thresholds=False):
     """Every slicer on the clock buffer with its own ref_dac, searched by its own decisions in one run.
 
     Each slicer's input is the sum of integrator nodes that its decisions move by halving steps between
-    evaluations, so the ref_dacs see their slicers' kickback in continuous operation, as in the lane.
+    evaluations, so the ref_dacs see their slicers' kickback in continuous operation, as in the lane. The
+    offsets and sampling instants are searched at code 0, and the thresholds at the test codes in a run of
+    their own: a ref_dac with twenty-fin units settles from a code step with a time constant of about 1 ns,
+    which the logic covers by blanking 8 words after a threshold change and one run could only cover with
+    some 50 more clock cycles.
     """
-    line = Timeline()
+    line = Timeline(thresholds)
     clock = clock_pwl(line.stop)
     parts = []
     for half in ("even", "odd"):
         h = half[0]
-        parts += [f"Vwx{h} wx{h} 0 pwl({pwl_text(line.windows(half, line.offset, halving(OFFSET_SPAN, OFFSET_STEPS)) + line.windows(half, line.threshold, halving(THRESHOLD_SPAN, THRESHOLD_STEPS))[1:])})",
-                  f"Vwt{h} wt{h} 0 pwl({pwl_text(line.windows(half, line.instant, halving(INSTANT_SPAN * 1e9, INSTANT_STEPS)))})",
-                  f"Vsaw{h} saw{h} 0 pwl({pwl_text(line.saw(half))})"]
-    switch = line.boundary(line.instant)
-    parts.append(f"Vamp amp 0 pwl({pwl_text(step_pwl(line.boundary(line.offset), 0.0, STEP_AMPLITUDE) + [(switch, STEP_AMPLITUDE), (switch + 10e-12, 0.0)])})")
+        if thresholds:
+            moves = line.windows(half, line.threshold, halving(THRESHOLD_SPAN, THRESHOLD_STEPS))
+            parts += [f"Vwx{h} wx{h} 0 pwl({pwl_text(moves)})", f"Vwt{h} wt{h} 0 dc 0"]
+        else:
+            parts += [f"Vwx{h} wx{h} 0 pwl({pwl_text(line.windows(half, line.offset, halving(OFFSET_SPAN, OFFSET_STEPS)))})",
+                      f"Vwt{h} wt{h} 0 pwl({pwl_text(line.windows(half, line.instant, halving(INSTANT_SPAN * 1e9, INSTANT_STEPS)))})"]
+        parts.append(f"Vsaw{h} saw{h} 0 pwl({pwl_text(line.saw(half))})")
+    if thresholds:
+        parts.append("Vamp amp 0 dc 0")
+    else:
+        parts.append(f"Vamp amp 0 pwl({pwl_text(step_pwl(line.boundary(line.offset), 0.0, STEP_AMPLITUDE))})")
     for slicer in SLICERS:
         s = SHORT[slicer]
         h = "e" if slicer.endswith("even") else "o"
-        code = REF_TEST_CODE[slicer]
+        code = REF_TEST_CODE[slicer] if thresholds else 0
         bits = rails(twos_complement(code), 8, vdd)
-        parts += [f"Vr{s}{bit} r{s}{bit} 0 pwl({pwl_text(step_pwl(switch, 0.0, level))})" for bit, level in enumerate(bits)]
-        parts += [f"""Vctr{s} ctr{s} 0 pwl({pwl_text(step_pwl(switch, 0.0, code * REF_NOMINAL))})
+        parts += [f"Vr{s}{bit} r{s}{bit} 0 dc {level:g}" for bit, level in enumerate(bits)]
+        parts += [f"""Vctr{s} ctr{s} 0 dc {code * REF_NOMINAL:g}
 Cx{s} x{s} 0 1p
 Rx{s} x{s} 0 1e15
 Bx{s} 0 x{s} I = v(wx{h}) * tanh(({vdd / 2:g} - v(q{s})) * 40)
@@ -441,13 +454,18 @@ X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if h == 'e' else 'ck180'} q{s} qb{s} vdd 0
     measures = []
     for slicer in SLICERS:
         s = SHORT[slicer]
-        measures += [f"meas tran off_{s} find v(x{s}) at={line.boundary(line.offset):.6e}",
-                     f"meas tran tau_{s} find v(tau{s}) at={line.boundary(line.instant):.6e}",
-                     f"meas tran th_{s} find v(d{s}) at={line.stop - 5e-12:.6e}",
-                     f"echo result {slicer} $&off_{s} $&tau_{s} $&th_{s}"]
+        if thresholds:
+            measures += [f"meas tran th_{s} find v(d{s}) at={line.stop - 5e-12:.6e}",
+                         f"echo result {slicer} $&th_{s}"]
+        else:
+            measures += [f"meas tran off_{s} find v(x{s}) at={line.boundary(line.offset):.6e}",
+                         f"meas tran tau_{s} find v(tau{s}) at={line.boundary(line.instant):.6e}",
+                         f"echo result {slicer} $&off_{s} $&tau_{s}"]
     save = " ".join(f"v(x{SHORT[s]}) v(tau{SHORT[s]}) v(d{SHORT[s]}) v(q{SHORT[s]})" for s in SLICERS)
     body = "\n".join(parts)
-    return f"""hesvar characterisation: slicer offsets, sampling instants and ref steps
+    name = "slicer_ref" if thresholds else "slicer"
+    title = "ref steps" if thresholds else "slicer offsets and sampling instants"
+    return f"""hesvar characterisation: {title}
 {includes(header, netlist, levels=[])}
 {supplies(vdd)}
 Vckp cksp 0 pwl({pwl_text(clock)})
@@ -466,7 +484,7 @@ Vtstart tstart 0 dc {INSTANT_CENTRE * 1e9:g}
 tran 1p {line.stop:.6e} 0 1p
 set wr_singlescale
 set wr_vecnames
-wrdata slicer.dat {save}
+wrdata {name}.dat {save}
 {chr(10).join(measures)}
 .endc
 .end
@@ -805,14 +823,17 @@ def read_pulse(path):
 
 def measure_slicers(run_dir, header, netlist, vdd, common):
     """Offsets, ref steps per code and sampling instants after the bench clock edge, by slicer."""
-    deck, line = slicer_deck(header, netlist, vdd, common)
-    log = run_ngspice(run_dir, "slicer", deck)
-    found = echo_values(log, "result", 3)
+    deck, _ = slicer_deck(header, netlist, vdd, common)
+    found = echo_values(run_ngspice(run_dir, "slicer", deck), "result", 2)
+    deck, _ = slicer_deck(header, netlist, vdd, common, thresholds=True)
+    held = echo_values(run_ngspice(run_dir, "slicer_ref", deck), "result", 1)
     offsets, steps, instants = {}, {}, {}
     for slicer in SLICERS:
-        if slicer not in found:
-            raise CharacteriseError(f"slicer search gave nothing for {slicer}, see {run_dir / 'slicer.log'}")
-        offset, tau, threshold = found[slicer]
+        for rows, name in ((found, "slicer"), (held, "slicer_ref")):
+            if slicer not in rows:
+                raise CharacteriseError(f"slicer search gave nothing for {slicer}, see {run_dir / (name + '.log')}")
+        offset, tau = found[slicer]
+        threshold = held[slicer][0]
         offsets[slicer] = offset
         instants[slicer] = tau * 1e-9
         steps[slicer] = (threshold - offset) / REF_TEST_CODE[slicer]
@@ -820,7 +841,7 @@ def measure_slicers(run_dir, header, netlist, vdd, common):
             raise CharacteriseError(f"{slicer}: offset at the end of its search range")
         if abs(tau * 1e-9 - INSTANT_CENTRE) > INSTANT_SPAN * (1 - 2 ** -INSTANT_STEPS) - 1e-15:
             raise CharacteriseError(f"{slicer}: sampling instant at the end of its search range")
-        if abs(threshold - offset - REF_TEST_CODE[slicer] * REF_NOMINAL) > THRESHOLD_SPAN * (1 - 2 ** -THRESHOLD_STEPS) - 1e-6:
+        if abs(threshold - REF_TEST_CODE[slicer] * REF_NOMINAL) > THRESHOLD_SPAN * (1 - 2 ** -THRESHOLD_STEPS) - 1e-6:
             raise CharacteriseError(f"{slicer}: threshold at ref code {REF_TEST_CODE[slicer]} at the end of its search range")
     if min(steps.values()) <= 0:
         raise CharacteriseError("a positive ref code lowers a slicer's threshold")

@@ -103,8 +103,6 @@ let inputs = vector(4)
 compose levels values (-0.1) 0
 compose wanted values (-0.02) 0.02
 let reached = vector(2)
-let lastlevels = vector(2)
-let lastreached = vector(2)
 let half = 0
 let tedge = 0
 let tnom = 0
@@ -120,7 +118,7 @@ let pass = 0
 let passes = 4
 
 * three coarse runs find the low and high levels that put 20 mV on each launching slicer, the first at levels
-* that decide as intended at any trained h1, then a secant step on each level; the last run is the one measured
+* that decide as intended at any trained h1, then a Newton step on each level; the last run is the one measured
 while pass < passes
   if pass < passes - 1
     tran 2p 1.9n 0.5n 2p
@@ -164,21 +162,20 @@ while pass < passes
     let offset = reached[1] - tap
     let gain = (reached[1] - reached[0])/(levels[1] - levels[0])
     echo "h1 of $&tap V, offset $&offset V and input gain $&gain from the first run"
-    let lastlevels = levels
-    let lastreached = reached
     let levels = (wanted - offset - tap)/gain
   else
+    * both levels step on the slope between the two of this run, which lie about 40 mV apart in the linear range
+    * of the summer with the other half's decision low in both; a slope from the first run's -0.1 V level takes
+    * in the vga's compression and overshot at ff with the passives 20 % high
+    let slope = gain
+    if abs(levels[1] - levels[0]) > 1e-3
+      let slope = (reached[1] - reached[0])/(levels[1] - levels[0])
+    end
+    if slope < gain/4
+      let slope = gain
+    end
     let k = 0
     while k < 2
-      let slope = gain
-      if abs(levels[k] - lastlevels[k]) > 1e-3
-        let slope = (reached[k] - lastreached[k])/(levels[k] - lastlevels[k])
-      end
-      if slope < gain/4
-        let slope = gain
-      end
-      let lastlevels[k] = levels[k]
-      let lastreached[k] = reached[k]
       let levels[k] = levels[k] + (wanted[k] - reached[k])/slope
       let k = k + 1
     end

@@ -1,29 +1,3 @@
-.subckt ref_stack d g s vss nfin=1
-* junction per fin as in ref_dac, with the inner diffusions shared
-.param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
-Nstack0 n1 g s vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea} adej={nfin*jarea_shared} psej={nfin*jper} pdej={nfin*jper_shared}
-Nstack1 n2 g n1 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack2 n3 g n2 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack3 n4 g n3 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack4 n5 g n4 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack5 n6 g n5 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack6 n7 g n6 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack7 n8 g n7 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack8 n9 g n8 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack9 n10 g n9 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack10 n11 g n10 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack11 n12 g n11 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack12 n13 g n12 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack13 n14 g n13 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack14 n15 g n14 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack15 n16 g n15 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack16 n17 g n16 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack17 n18 g n17 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack18 n19 g n18 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea_shared} psej={nfin*jper_shared} pdej={nfin*jper_shared}
-Nstack19 d g n19 vss nmos_lvt l=20n nfin={nfin} asej={nfin*jarea_shared} adej={nfin*jarea} psej={nfin*jper_shared} pdej={nfin*jper}
-Cw_n1 n1 vss {wire_ff*1f*wire_scale*cap_scale}
-.ends ref_stack
-
 .subckt ref_dac code0 code1 code2 code3 code4 code5 code6 code7 refp refn ibias vdd vss
 * junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
 * diffusion shared in a stack (ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4)
@@ -31,10 +5,9 @@ Cw_n1 n1 vss {wire_ff*1f*wire_scale*cap_scale}
 .param jarea=1.458e-15 jper=108n jarea_shared=0.729e-15 jper_shared=54n
 
 * bias
-* 20 high with tied gates, as every cell is
-* 180 fins: the bias block delivers about 20.5 uA into this stack, so a unit carries about 0.114 uA,
-* 2.1 mV a code differential
-Xbias ibias ibias vss vss ref_stack nfin=180
+* 4000 fins, two high: 5 nA a fin, so a twenty-fin unit is one lsb
+Nbiasup ibias ibias bstack vss nmos_lvt l=20n nfin=4000 asej={4000*jarea_shared} adej={4000*jarea} psej={4000*jper_shared} pdej={4000*jper}
+Nbias bstack ibias vss vss nmos_lvt l=20n nfin=4000 asej={4000*jarea} adej={4000*jarea_shared} psej={4000*jper} pdej={4000*jper_shared}
 
 * code inverters
 * 1 fin: static levels only
@@ -56,27 +29,39 @@ Ninvn7 codeb7 code7 vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} 
 Ninvp7 codeb7 code7 vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 
 * current cells
-* every cell is 20 devices high with tied gates, one fin a unit, because a unit in weak inversion
-* moves by its threshold offset over n kT/q (57 % for one fin), and a stack that averages 20 draws at a
-* lower gm/I brings the -1 to 0 carry to about 1.5 lsb of sigma
-* 1 fin: weight of bit 0
-Xcell0 s0 ibias vss vss ref_stack nfin=1
-* 2 fins: weight of bit 1
-Xcell1 s1 ibias vss vss ref_stack nfin=2
-* 4 fins: weight of bit 2
-Xcell2 s2 ibias vss vss ref_stack nfin=4
-* 8 fins: weight of bit 3
-Xcell3 s3 ibias vss vss ref_stack nfin=8
-* 16 fins: weight of bit 4
-Xcell4 s4 ibias vss vss ref_stack nfin=16
-* 32 fins: weight of bit 5
-Xcell5 s5 ibias vss vss ref_stack nfin=32
-* 64 fins: weight of bit 6
-Xcell6 s6 ibias vss vss ref_stack nfin=64
-* 128 fins: weight of bit 7
-Xcell7 s7 ibias vss vss ref_stack nfin=128
-* 1 fin: one unit always on refp cancels the half-lsb offset of offset binary
-Xcellfixed refp ibias vss vss ref_stack nfin=1
+* every cell is two devices high, as the bias is, to keep its current flat against its drain voltage
+* twenty fins a unit: in weak inversion a unit's current moves by its threshold offset over n kT/q, 57 %
+* for one fin at 20 mV, and the -1 to 0 carry sets 255 units against each other; twenty fins bring its sigma
+* to 1.5 lsb at ss (30 seeds), as a stack of 20 one-fin devices did with 180 more devices
+* the wide cells load each s node, so a code step settles with a time constant of about 1 ns, well inside
+* the 8 words that the logic leaves out of its counts after a threshold change
+* 20 fins: weight of bit 0
+Ncellup0 s0 ibias c0 vss nmos_lvt l=20n nfin=20 asej={20*jarea_shared} adej={20*jarea} psej={20*jper_shared} pdej={20*jper}
+Ncell0 c0 ibias vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea_shared} psej={20*jper} pdej={20*jper_shared}
+* 40 fins: weight of bit 1
+Ncellup1 s1 ibias c1 vss nmos_lvt l=20n nfin=40 asej={40*jarea_shared} adej={40*jarea} psej={40*jper_shared} pdej={40*jper}
+Ncell1 c1 ibias vss vss nmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea_shared} psej={40*jper} pdej={40*jper_shared}
+* 80 fins: weight of bit 2
+Ncellup2 s2 ibias c2 vss nmos_lvt l=20n nfin=80 asej={80*jarea_shared} adej={80*jarea} psej={80*jper_shared} pdej={80*jper}
+Ncell2 c2 ibias vss vss nmos_lvt l=20n nfin=80 asej={80*jarea} adej={80*jarea_shared} psej={80*jper} pdej={80*jper_shared}
+* 160 fins: weight of bit 3
+Ncellup3 s3 ibias c3 vss nmos_lvt l=20n nfin=160 asej={160*jarea_shared} adej={160*jarea} psej={160*jper_shared} pdej={160*jper}
+Ncell3 c3 ibias vss vss nmos_lvt l=20n nfin=160 asej={160*jarea} adej={160*jarea_shared} psej={160*jper} pdej={160*jper_shared}
+* 320 fins: weight of bit 4
+Ncellup4 s4 ibias c4 vss nmos_lvt l=20n nfin=320 asej={320*jarea_shared} adej={320*jarea} psej={320*jper_shared} pdej={320*jper}
+Ncell4 c4 ibias vss vss nmos_lvt l=20n nfin=320 asej={320*jarea} adej={320*jarea_shared} psej={320*jper} pdej={320*jper_shared}
+* 640 fins: weight of bit 5
+Ncellup5 s5 ibias c5 vss nmos_lvt l=20n nfin=640 asej={640*jarea_shared} adej={640*jarea} psej={640*jper_shared} pdej={640*jper}
+Ncell5 c5 ibias vss vss nmos_lvt l=20n nfin=640 asej={640*jarea} adej={640*jarea_shared} psej={640*jper} pdej={640*jper_shared}
+* 1280 fins: weight of bit 6
+Ncellup6 s6 ibias c6 vss nmos_lvt l=20n nfin=1280 asej={1280*jarea_shared} adej={1280*jarea} psej={1280*jper_shared} pdej={1280*jper}
+Ncell6 c6 ibias vss vss nmos_lvt l=20n nfin=1280 asej={1280*jarea} adej={1280*jarea_shared} psej={1280*jper} pdej={1280*jper_shared}
+* 2560 fins: weight of bit 7
+Ncellup7 s7 ibias c7 vss nmos_lvt l=20n nfin=2560 asej={2560*jarea_shared} adej={2560*jarea} psej={2560*jper_shared} pdej={2560*jper}
+Ncell7 c7 ibias vss vss nmos_lvt l=20n nfin=2560 asej={2560*jarea} adej={2560*jarea_shared} psej={2560*jper} pdej={2560*jper_shared}
+* 20 fins: one unit always on refp cancels the half-lsb offset of offset binary
+Ncellupfixed refp ibias cfixed vss nmos_lvt l=20n nfin=20 asej={20*jarea_shared} adej={20*jarea} psej={20*jper_shared} pdej={20*jper}
+Ncellfixed cfixed ibias vss vss nmos_lvt l=20n nfin=20 asej={20*jarea} adej={20*jarea_shared} psej={20*jper} pdej={20*jper_shared}
 
 * steering
 * both gates of a pair swing rail to rail
@@ -117,6 +102,7 @@ Crefn refn vss {20f*cap_scale}
 
 * wire loads
 Cw_ibias ibias vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_bstack bstack vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_top top vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_refp refp vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_refn refn vss {wire_ff*1f*wire_scale*cap_scale}
@@ -136,5 +122,14 @@ Cw_s4 s4 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s5 s5 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s6 s6 vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_s7 s7 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c0 c0 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c1 c1 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c2 c2 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c3 c3 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c4 c4 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c5 c5 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c6 c6 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_c7 c7 vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_cfixed cfixed vss {wire_ff*1f*wire_scale*cap_scale}
 
 .ends ref_dac

@@ -72,12 +72,10 @@ schematics or from the model. None comes from a layout.
      - ``slicer_offset`` bench at every corner: every transistor from the pads to one half's slicers is drawn
        for 30 seeds, the trims are searched with the path muted, and the data threshold is moved by the error
        slicer's move at the trained gain code, as the logic composes it. The largest offset after trim is
-       3.2 mV at tt and 4.2 mV at ss (schematic, sign-off run of commit 5cdab87). At ff the bench
-       stopped at seed 12, where one step's operating point left the data slicer's output latch off its
-       midpoint, so the ff figure is not known. The front end's
-       offset at the slicer before the correction reaches 43 mV. The first bench run found the ref_dac's
+       6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff, with no calibration failure (schematic, `signoff sim` before the sign-off run). Before trim the
+       data threshold lies up to 37 mV from the muted path's centre. The first bench run found the ref_dac's
        major carry 13.6 to 30.3 mV wide with one-fin cells in weak inversion, which left 14.6 mV at ss; the
-       cells are now stacks of 20 devices (``doc/failures.rst``). ``logic`` bench, case
+       cells now have twenty fins a unit (``doc/failures.rst``). ``logic`` bench, case
        ``calibration_in_range``: every trim lands within 1 LSB of the value that cancels its slicer's offset
        (model core).
    * - R8
@@ -85,8 +83,8 @@ schematics or from the model. None comes from a layout.
      - serious
      - The mismatch bench runs the binary search with a few clocks a step.
      - ``slicer_offset`` bench: each step is one decision from the last operating point, with the code
-       inverters' outputs moved to the new code, since the transient has no noise. 30 seeds cost 1,286 to 1,387
-       CPU seconds a corner in the sign-off run, over the 600 aimed at (schematic).
+       inverters' outputs moved to the new code, since the transient has no noise. 30 seeds cost 371 to 452
+       CPU seconds a corner in those runs, against the 600 aimed at (schematic).
    * - R9
      - At ss and 0.650 V with all of the quad's current in one RE, the VGA's stack left 35 mV for a 50 mV
        input peak.

@@ -269,6 +269,14 @@ Negative values in compose
    ``compose levels values 0 0.12 0 -0.12`` gave a vector of three values, because ngspice read ``0 -0.12``
    as one difference. A negative value in such a list is written in parentheses, as the slicer bench does.
 
+First-tap level search at ff with the passives high
+   ``dfe_loop`` finds the two input levels that put ±20 mV on each launching slicer in three coarse runs. Its
+   steps took each level's secant from the run before, and the first run's -0.1 V level lies in the VGA's
+   compression, so at ff with the passives 20 % high the second step overshot to levels where the halves
+   decided against the pattern, and the measured run reached -20.0 and +66.5 mV. Each step now takes the
+   slope between the two levels of the same run, which both lie in the linear range with the other half's
+   decision low. The crossing then reached -19.9 and +20.5 mV and gave an h1 margin of 27.8 ps.
+
 First tap
 ---------
 
@@ -306,3 +314,38 @@ Output drivers for the crossover, second attempt
    the offset at most 0.43 mV, and the slicer's power at tt rose from 138 to 157 uW. The lane at ss decided
    all 352 bits with an eye of 101.9 mV and 0.333 pJ/bit, and with doubled wire loads all 352 bits with an eye
    of 104.0 mV. The change is kept.
+
+Mismatch
+--------
+
+ref_dac carries under threshold mismatch
+   The two-high cells of the ref_dac ran in weak inversion at one fin a unit, where a threshold offset of
+   20 mV moves the current of a unit by about 57 %. With every device drawn, the carry from -1 to 0, where
+   bits 0 to 6 hand over to bit 7, had a sigma of 8.2 LSB over 30 seeds at tt (15 LSB at worst), and the
+   carries at ±32 and ±64 about 4 LSB. The data threshold is set from its trim and the level codes of the
+   error slicer, so every carry crossed between them adds its error, and slicer_offset gave 14.3 mV at tt
+   and 14.6 mV at ss. A first fix made every cell and the bias 20 devices high with tied gates, which
+   averages 20 draws and lowers gm/I: the -1 to 0 carry fell to a sigma of 1.5 LSB (4.2 LSB at worst) and
+   slicer_offset to 3.2 mV at tt and 4.2 mV at ss. It gave each ref_dac 232 devices in place of 52, and the
+   four in the lane took its ngspice run from about 3.2 to 4.9 CPU seconds a bit, the slicer search of the
+   characterisation from about 100 to 320 CPU seconds and slicer_offset to about 1,300 CPU seconds a corner,
+   which put a whole sign-off run near 20,000 CPU seconds against 14,000.
+
+ref_dac cells with twenty fins a unit
+   The cells are two high again, with twenty fins a unit and 4,000 fins in the bias, so no device is added.
+   Over 30 seeds at ss (op only, every ref_dac device drawn), the -1 to 0 carry has a sigma of 1.51 LSB
+   (2.81 at worst) and every other carry 0.85 LSB or less, against 2.13 LSB (3.95 at worst) with ten fins a
+   unit, 1.50 with four-high cells of ten fins and 1.83 with three-high. The LSB at ss is 2.60 mV and the
+   common mode 457 mV, against 2.45 mV and 470 mV for the stacks. slicer_offset gives 6.4 mV at tt, 4.9 mV
+   at ss and 7.6 mV at ff in 371, 452 and 387 CPU seconds (signoff sim, schematic), against 3.2 and 4.2 mV
+   for the stacks at tt and ss. The worst seeds sit at a trim of -1, beside the major carry.
+
+Characterised ref step with the twenty-fin cells
+   The characterisation searched each slicer's threshold at ±40 codes two clock cycles after it changed the
+   code, in the run that had searched the offsets at code 0. The twenty-fin cells load each s node of the
+   ref_dac about twenty times as much, and a 40-code step settled with a time constant of about 1 ns (82 %
+   of the step after 1 ns at tt, 99.9 % after 9 ns). The search read 1.71 mV a code at tt and 0.87 mV at ss,
+   where the stacks had given 1.82 and 1.71, and the model trained the ss gain to code 10. The thresholds now
+   have a run of their own, with the codes held from the operating point: 1.92 mV a code at ss and 1.80 at
+   ff, and the model trains the ss gain to code 25. In the product the logic leaves 8 words (18 ns) out of
+   its counts after every threshold change.

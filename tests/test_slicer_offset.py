@@ -388,7 +388,8 @@ def test_planted_offset_is_trimmed_in_both_signs(tmp_path):
         # a raised input device decides one at a lower input, so its threshold sits below the centre; the
         # before-trim threshold is in ref_dac volts, which the ref pair's lower gm makes larger than at the input
         assert plant - step / 2 <= -sign * result["before"] <= plant / 0.7 + step / 2
-        assert result["trim_data"] == pytest.approx(sign * plant / step, abs=1.5)
+        # the trim is in ref_dac codes, so it carries the same ratio, and the search lands within a code
+        assert plant / step - 1 <= sign * result["trim_data"] <= plant / (0.7 * step) + 1
         assert abs(result["trim_error"]) <= 1
         assert result["bracketed"] and result["resolution"] <= so.BRACKET_WIDTH / 2
         assert abs(result["offset"]) <= step

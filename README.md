@@ -105,7 +105,7 @@ Each leaf block is one subcircuit in `circuits/`, with the reason for each devic
 | dfe_summer | main pair, h1 and h2 signed tap pairs, 200 ohm loads | inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss |
 | tap_dac | sign-magnitude current DAC, 10 uA step, one set of cells for each half | code[5:0] ip_even in_even ip_odd in_odd ibias vdd vss |
 | slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers; each output rises before the other falls, so that the other half's h1 pair never has both gates low | inp inn refp refn clk q qb vdd vss |
-| ref_dac | 8-bit two's-complement threshold, about 1.7 mV a code at the slicer input; each current cell is a stack of 20 devices with tied gates (`ref_stack`), so that a unit's threshold offset is the mean of 20 draws | code[7:0] refp refn ibias vdd vss |
+| ref_dac | 8-bit two's-complement threshold, about 1.8 to 1.9 mV a code at the slicer input; two-high current cells with twenty fins a unit, for the matching of the major carry | code[7:0] refp refn ibias vdd vss |
 | clock_buffer | 100 ohm input, AC-coupled self-biased inverters, drivers for the slicers and the deserialiser | ckp ckn ck0 ck180 dck0 dck180 vdd vss |
 | deserializer | C2MOS shift registers on each half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
 | bias | the 50 uA reference mirrored into 20 uA for each block | iref ibias_* vdd vss |
@@ -355,12 +355,12 @@ The `model` and `lane` benches characterise every block at their own corner befo
 | vga G | AC from the CTLE output to the even summer output at each gain code, with both summers and both tap DACs in place and the taps at code 0; the slicers' load is taken from one run with both DFE halves in place, as the ratio of the summer's response with and without them |
 | tap_step, tap_level | DC at the summer output at every tap code with every previous decision at +1; a positive code must subtract |
 | dc_sweep, dc_transfer | DC sweep of the pad differential voltage to the summer output at every gain code, taps idle, which carries the path's compression into the model |
-| slicer_offset, ref_step, clock_delay | one transient of the four slicers on the clock buffer, each with its own ref_dac, which searches each slicer's offset, its sampling instant after the bench clock edge and its threshold at ref codes of ±40 |
+| slicer_offset, ref_step, clock_delay | a transient of the four slicers on the clock buffer, each with its own ref_dac at code 0, which searches each slicer's offset and its sampling instant after the bench clock edge; then a second transient that searches each threshold at ref codes of ±40, held from the operating point |
 | compression_1db | the summer output amplitude at which the odd part of the DC transfer falls 1 dB below its small-signal line, lowest over gain codes 7 to 63 in steps of 8, and again at the trained gain code |
 | noise_rms | `.noise` at the summer output from 1 MHz to 100 GHz at boost 7 and gain 63 |
 | pulse | the channel's Touchstone file in scikit-rf, driven by ±0.4 V a side behind 50 ohm with 20 ps edges and a 200 fF pad, into the receiver's input impedance from the same AC run |
 
-The slicer search runs inside one transient, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays).
+The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays).
 
 `model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The rest is the dynamics of the h1 feedback, which is still settling at the sampling instant at ss, and the slicers' loading, neither of which the model carries.
 
@@ -384,7 +384,7 @@ The reference channel is a scikit-rf model of 35 cm of differential board stripl
 | `make blocks` | every design deck in `benches/` at tt, ss and ff into `build/blocks/<deck>/<corner>/`, printing each run's figures |
 | `make crossed` | every design and sign-off deck at the four crossed corners into `build/crossed/` |
 | `make margins` | the lane, every deck and the mismatch bench at tt, ss and ff with every wire load doubled, into `build/margins/`, with a summary |
-| `make phase-sweep` | the transistor lane at ss on the codes of an ss lane, with the clock phase moved from -35 to +35 ps in 5 ps steps, into `build/phase_sweep/`, with a summary of bit errors and eye heights |
+| `make phase-sweep` | the transistor lane at ss on the codes that the model bench trains at ss, with the clock phase moved from -35 to +35 ps in 5 ps steps, into `build/phase_sweep/`, with a summary of bit errors and eye heights |
 | `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make check` needs `signoff`, the project's sign-off command, which is installed on every machine and which the project does not write or wrap. Only a last line of `SIGNOFF PASS` is signed off. Every row that is not met yet, and every part of the specification that is not built yet, is listed with its reason in `signoff/pending`, which CI prints whole. The limits and corners are the specification's, copied unchanged into `signoff/hesvar.limits.toml`.

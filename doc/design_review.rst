@@ -57,7 +57,8 @@ schematics or from the model. None comes from a layout.
      - ``lane`` bench: ``model_error_pct`` compares the model's noise-free eye, sampled at the lane's own
        slicer clock crossings on the lane's own bits and codes, with the lane's eye. The statistical eye is
        printed apart as an estimate (``stat_eye_estimate_mv``, 0.3 ps rms jitter assumed). In the sign-off
-       run the model's error was 4.9 % at tt, 7.6 % at ss and 4.8 % at ff (schematic lane, model).
+       run of commit ead5827 the model's error was 6.3 % at tt, 7.9 % at ss and 4.9 % at ff (schematic lane,
+       model).
    * - R6
      - 350 UI left as few as 224 compared bits for half of the word phases.
      - serious
@@ -72,7 +73,7 @@ schematics or from the model. None comes from a layout.
      - ``slicer_offset`` bench at every corner: every transistor from the pads to one half's slicers is drawn
        for 30 seeds, the trims are searched with the path muted, and the data threshold is moved by the error
        slicer's move at the trained gain code, as the logic composes it. The largest offset after trim is
-       6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff, with no calibration failure (schematic, `signoff sim` before the sign-off run). Before trim the
+       6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff, with no calibration failure (schematic, sign-off run of commit ead5827). Before trim the
        data threshold lies up to 37 mV from the muted path's centre. The first bench run found the ref_dac's
        major carry 13.6 to 30.3 mV wide with one-fin cells in weak inversion, which left 14.6 mV at ss; the
        cells now have twenty fins a unit (``doc/failures.rst``). ``logic`` bench, case
@@ -83,8 +84,8 @@ schematics or from the model. None comes from a layout.
      - serious
      - The mismatch bench runs the binary search with a few clocks a step.
      - ``slicer_offset`` bench: each step is one decision from the last operating point, with the code
-       inverters' outputs moved to the new code, since the transient has no noise. 30 seeds cost 371 to 452
-       CPU seconds a corner in those runs, against the 600 aimed at (schematic).
+       inverters' outputs moved to the new code, since the transient has no noise. 30 seeds cost 401 to 479
+       CPU seconds a corner in the sign-off run of commit ead5827, against the 600 aimed at (schematic).
    * - R9
      - At ss and 0.650 V with all of the quad's current in one RE, the VGA's stack left 35 mV for a 50 mV
        input peak.
@@ -93,7 +94,7 @@ schematics or from the model. None comes from a layout.
      - Project rows on ``vga_ac`` at ss and 0.650 V with the CTLE driving: ``vga_trough_bandwidth`` 15.3 GHz
        over ``vga_trough_gain_span`` 12.6 dB, ``vga_trough_compression`` 0.55 dB at the top code with 50 mV
        at the VGA input, and tail rows for the CTLE (176 mV), the VGA (97 mV) and the summer (182 mV)
-       (schematic, ``signoff sim`` before the sign-off run). The VGA's tail sits 83 mV below its saturation
+       (schematic, sign-off run of commit ead5827). The VGA's tail sits 83 mV below its saturation
        voltage there, so its current follows the CTLE's output level: the CTLE's common mode is set by its
        275 ohm loads, not by a replica of the VGA's pair as the fix intended. The quad carries no RE (R23).
    * - R10
@@ -112,7 +113,7 @@ schematics or from the model. None comes from a layout.
      - ``model`` and ``lane`` benches: the characterisation measures the sampling instant from the clock pins
        through the clock buffer to each slicer's decision, and the model trains at that instant. The lane
        reports the eye centre, where the eye height falls to half its best on either side, against each
-       slicer's clock edge: +10 ps at tt, +13 ps at ss and +6 ps at ff in the sign-off run (schematic). The
+       slicer's clock edge: +10 ps at tt, +14 ps at ss and +7 ps at ff in the sign-off run of commit ead5827 (schematic). The
        eye is flat-topped and lopsided, so its half-height centre lies later than its best point.
    * - R12
      - The word table and the convergence rule did not fit: the slow gain loop no longer fits each code's
@@ -137,21 +138,23 @@ schematics or from the model. None comes from a layout.
      - The ``dfe_loop`` bench measures the margin at every corner, with the loop-unrolled first tap as the
        fallback.
      - ``dfe_loop`` bench and the project rows ``h1_margin`` and ``h1_margin_cold``, at the ripple trough with
-       a 20 mV input and h1 at full scale: 22.0 ps at tt, 6.3 ps at ss, 10.5 ps at ss and 0 C and 31.9 ps at
-       ff after 10 ps for the receiving slicer's set-up and the clock skew (schematic). The first run gave
+       a 20 mV input and h1 at full scale: 22.0 ps at tt, 6.0 ps at ss, 10.4 ps at ss and 0 C and 31.9 ps at
+       ff after 10 ps for the receiving slicer's set-up and the clock skew (schematic, sign-off run of commit
+       ead5827). With every wire load doubled it is 17.4, -2.3 and 29.3 ps at tt, ss and ff (``make margins``). The first run gave
        -10.6 ps at ss, and two sizings of the slicer's output latch recovered it (``doc/failures.rst``).
    * - R15
      - FinFETs at 0.665 V can be slower cold, which no locked corner covers.
      - minor
      - The VGA and DFE benches also run at ss and 0 C as the project's own rows.
      - ``vga_bandwidth_cold`` and ``vga_gain_span_cold``, project rows on the ``vga_ac`` bench at ss and 0 C:
-       15.8 GHz over a 12.3 dB span, and ``h1_margin_cold`` on ``dfe_loop`` at ss and 0 C: 10.5 ps
+       15.8 GHz over a 12.3 dB span, and ``h1_margin_cold`` on ``dfe_loop`` at ss and 0 C: 10.4 ps
        (schematic). ``make crossed`` runs every deck at ss and 0 C with passives at +20 %.
    * - R16
      - CI time left out characterisation and mismatch runs.
      - minor
      - Lanes run first and the real time of every bench is recorded.
-     - CI time is recorded in the README.
+     - CI time is recorded in the README: 2,320 s and 11,192 CPU seconds on 8 cores for the sign-off run of
+       commit ead5827.
    * - R17
      - With the CTLE's gates on the pads, a run of seven ones at ss and the ripple trough swings each source
        by about 0.16 V, and the falling one pulls its tail out of saturation. No common mode fits the stack.
@@ -217,15 +220,16 @@ schematics or from the model. None comes from a layout.
      - Under a fixed reference current the VGA's control step follows the resistor spread.
      - moderate
      - The trained gain code is held at least 4 codes from either end of its range at every corner.
-     - ``lane`` and ``model`` benches in the sign-off run: the trained gain code sits 18 codes from the
-       nearer end at tt, 22 at ss and 27 at ff (model, on a characterisation of the schematics).
+     - ``lane`` and ``model`` benches in the sign-off run of commit ead5827: the trained gain code sits 23
+       codes from the nearer end at tt, 25 at ss and 29 at ff (model, on a characterisation of the schematics).
    * - R25
      - The model is linear, and nothing shows that the path is linear where it is trained.
      - moderate
      - The characterisation measures the path's 1 dB compression at each corner and at the trained gain code,
        and the gain loop's target holds the data level inside it.
-     - ``lane`` and ``model`` benches in the sign-off run: trained level 74.7, 68.6 and 69.4 mV against
-       compression at 100.0, 90.3 and 105.2 mV at tt, ss and ff (model level, schematic compression). The
+     - ``lane`` and ``model`` benches in the sign-off run of commit ead5827: trained level 80.7, 76.7 and
+       74.5 mV against compression at 104.0, 96.8 and 104.8 mV at tt, ss and ff (model level, schematic
+       compression). The
        model also carries the path's DC transfer, which it measures at every gain code.
    * - R26
      - Figures were quoted from decks hard-wired to the tt model file, the lane reported wall time, and the

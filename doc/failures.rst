@@ -68,8 +68,10 @@ Major carry of the ref_dac under mismatch
    one fin, so that carry's step reached 13.6 to 30.3 mV across seven seeds against 2 mV. Each unit is now a
    stack of 20 one-fin devices with tied gates (``ref_stack``), which averages 20 draws at a lower gm/I, and
    the sign-off run gives 3.2 mV at tt and 4.2 mV at ss. The stacks add about 700 devices to the lane, which
-   costs about 30 % of its CPU time. Two-high cells with ten fins a unit add no device and gave a sigma of
-   2.25 LSB on that carry at ss (op runs of the DAC alone, 30 seeds), against about 1.5 LSB for the stacks.
+   costs about 30 % of its CPU time, and with them a whole sign-off run came to about 19,000 CPU seconds.
+   Two-high cells with ten fins a unit add no device and gave a sigma of 2.25 LSB on that carry at ss (op
+   runs of the DAC alone, 30 seeds), against about 1.5 LSB for the stacks. The stacks were replaced by
+   twenty-fin units (Mismatch, below).
 
 Deserialiser and lane
 ---------------------
@@ -125,7 +127,7 @@ Dielectric fit
    cannot remove. Taking it at 300 GHz brought the S21 error at 7 GHz to about 1.3 %.
 
 Reflection of the lumps
-   With 100 segments the evenly spaced lumps reflected with |S11| of 0.38 near 22 GHz. 150 segments moved
+   With 100 segments the evenly spaced lumps reflected with a \|S11\| of 0.38 near 22 GHz. 150 segments moved
    the peak to about 33 GHz, beyond the Touchstone band.
 
 Simulator memory
@@ -318,27 +320,15 @@ Output drivers for the crossover, second attempt
 Mismatch
 --------
 
-ref_dac carries under threshold mismatch
-   The two-high cells of the ref_dac ran in weak inversion at one fin a unit, where a threshold offset of
-   20 mV moves the current of a unit by about 57 %. With every device drawn, the carry from -1 to 0, where
-   bits 0 to 6 hand over to bit 7, had a sigma of 8.2 LSB over 30 seeds at tt (15 LSB at worst), and the
-   carries at ±32 and ±64 about 4 LSB. The data threshold is set from its trim and the level codes of the
-   error slicer, so every carry crossed between them adds its error, and slicer_offset gave 14.3 mV at tt
-   and 14.6 mV at ss. A first fix made every cell and the bias 20 devices high with tied gates, which
-   averages 20 draws and lowers gm/I: the -1 to 0 carry fell to a sigma of 1.5 LSB (4.2 LSB at worst) and
-   slicer_offset to 3.2 mV at tt and 4.2 mV at ss. It gave each ref_dac 232 devices in place of 52, and the
-   four in the lane took its ngspice run from about 3.2 to 4.9 CPU seconds a bit, the slicer search of the
-   characterisation from about 100 to 320 CPU seconds and slicer_offset to about 1,300 CPU seconds a corner,
-   which put a whole sign-off run near 20,000 CPU seconds against 14,000.
-
 ref_dac cells with twenty fins a unit
-   The cells are two high again, with twenty fins a unit and 4,000 fins in the bias, so no device is added.
-   Over 30 seeds at ss (op only, every ref_dac device drawn), the -1 to 0 carry has a sigma of 1.51 LSB
-   (2.81 at worst) and every other carry 0.85 LSB or less, against 2.13 LSB (3.95 at worst) with ten fins a
-   unit, 1.50 with four-high cells of ten fins and 1.83 with three-high. The LSB at ss is 2.60 mV and the
-   common mode 457 mV, against 2.45 mV and 470 mV for the stacks. slicer_offset gives 6.4 mV at tt, 4.9 mV
-   at ss and 7.6 mV at ff in 371, 452 and 387 CPU seconds (signoff sim, schematic), against 3.2 and 4.2 mV
-   for the stacks at tt and ss. The worst seeds sit at a trim of -1, beside the major carry.
+   To bring the sign-off run back within its CPU budget the cells are two high again, with twenty fins a
+   unit and 4,000 fins in the bias, so no device is added. Over 30 seeds at ss (op only, every ref_dac device
+   drawn), the -1 to 0 carry has a sigma of 1.51 LSB (2.81 at worst) and every other carry 0.85 LSB or less,
+   against 2.13 LSB (3.95 at worst) with ten fins a unit, 1.50 with four-high cells of ten fins and 1.83 with
+   three-high. ref_dac_tb at ss gives a step of 2.46 mV a code and a common mode of 457 mV, against 2.45 mV
+   and 470 mV for the stacks. slicer_offset gives 6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff in 435, 479
+   and 401 CPU seconds (sign-off run of commit ead5827, schematic), against 3.2 and 4.2 mV for the stacks at
+   tt and ss. The worst seeds have their data trim at -1, next to the major carry.
 
 Characterised ref step with the twenty-fin cells
    The characterisation searched each slicer's threshold at ±40 codes two clock cycles after it changed the

@@ -152,6 +152,36 @@ def test_ideal_slicers_known_answers(tmp_path):
         assert instants[slicer] == pytest.approx(delay, abs=0.3e-12)
 
 
+def slicer_logs(monkeypatch, found, held):
+    """measure_slicers on given logs of its two runs in place of ngspice."""
+    logs = {"slicer": found, "slicer_ref": held}
+    monkeypatch.setattr(ch, "run_ngspice", lambda run_dir, name, deck: logs[name])
+
+
+def test_slicer_steps_from_two_runs(tmp_path, monkeypatch):
+    found = "".join(f"result {s} 0.003 {0.03 + 0.002 * k}\n" for k, s in enumerate(ch.SLICERS))
+    held = "".join(f"result {s} {0.003 + ch.REF_TEST_CODE[s] * (1 + k) * 1e-3}\n" for k, s in enumerate(ch.SLICERS))
+    slicer_logs(monkeypatch, found, held)
+    offsets, steps, instants = ch.measure_slicers(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", 0.7, 0.5)
+    for k, slicer in enumerate(ch.SLICERS):
+        assert offsets[slicer] == pytest.approx(3e-3)
+        assert steps[slicer] == pytest.approx((1 + k) * 1e-3)
+        assert instants[slicer] == pytest.approx((30 + 2 * k) * 1e-12)
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "lowered"])
+def test_slicer_runs_missing_garbled_or_reversed_fail(tmp_path, monkeypatch, case):
+    found = "".join(f"result {s} 0.003 0.03\n" for s in ch.SLICERS)
+    held = "".join(f"result {s} {0.003 + ch.REF_TEST_CODE[s] * 2e-3}\n" for s in ch.SLICERS[:-1])
+    last = ch.SLICERS[-1]
+    held += {"missing": "", "garbled": f"result {last} nan\n",
+             "lowered": f"result {last} {0.005 if ch.REF_TEST_CODE[last] < 0 else 0.001}\n"}[case]
+    slicer_logs(monkeypatch, found, held)
+    match = {"missing": "slicer_ref.log", "garbled": "garbled", "lowered": "lowers"}[case]
+    with pytest.raises(ch.CharacteriseError, match=match):
+        ch.measure_slicers(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", 0.7, 0.5)
+
+
 # channel pulse
 
 def test_pulse_through_matched_delay():

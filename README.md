@@ -16,81 +16,88 @@ The specification gives the VGA's gain-control quad bandwidth-compensating resis
 
 ## Results
 
-Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 994a482, 8 cores), and an earlier run of commit 4608b19, which differs from it in comments, documents, plots, the CI script's CPU print and two refactors, gave the same figures. At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
-
-The slicer's output latch and the ref_dac's current cells changed after that run (commit 5cdab87, below and in `doc/failures.rst`). On the changed circuits the model trained boost, gain, h1 and h2 to 6, 19, 10, -2 at tt, 4, 22, 13, 0 at ss and 6, 28, 8, 0 at ff, with `lms_words` of 114,928, 114,844 and 114,935 and noise-free eyes of 140.6, 128.3 and 120.8 mV (model benches of the sign-off run of 5cdab87). The lane at ss on the changed circuits decided all 352 bits, with a 101.9 mV eye and 0.333 pJ/bit, and 104.0 mV and 0.346 pJ/bit with doubled wires (`signoff sim` on the working tree of that commit). The table below keeps the figures of the earlier run until a whole sign-off run of the changed circuits has finished.
+Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit ead5827, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 7, 18, 9, -2 | 4, 22, 13, 0 | 7, 27, 7, -1 | |
-| trained thresholds, data even and odd, error even and odd | model | 0, 0, -40, -40 | 0, 1, -40, -39 | 0, 0, -41, -41 | |
+| trained boost, gain, h1, h2 | model | 4, 23, 12, 0 | 4, 25, 14, 0 | 7, 29, 7, -1 | |
+| trained thresholds, data even and odd, error even and odd | model | 0, 0, -41, -41 | -1, 0, -40, -39 | 0, 0, -41, -41 | |
 | clock phase, bench clock edge after a driver bit (ps) | model | 59 | 54 | 65 | |
-| `lms_words` | model | 114,925 | 114,929 | 114,924 | at most 200,000 |
-| gain code from the nearer end of its range | model | 18 | 22 | 27 | |
-| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 74.7, 100.0 | 68.6, 90.3 | 69.4, 105.2 | |
-| noise-free eye at the trained codes (mV) | model | 135.0 | 128.3 | 125.3 | at least 40 at ss (project row) |
-| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 106.4 | 102.4 | 100.9 | |
+| `lms_words` | model | 114,925 | 114,925 | 114,922 | at most 200,000 |
+| gain code from the nearer end of its range | model | 23 | 25 | 29 | |
+| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 80.7, 104.0 | 76.7, 96.8 | 74.5, 104.8 | |
+| noise-free eye at the trained codes (mV) | model | 144.7 | 142.3 | 133.7 | at least 40 at ss (project row) |
+| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 116.3 | 115.7 | 109.3 | |
 | noise at the summer output (mV rms) | schematic | 2.15 | 1.96 | 1.85 | |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | bits compared | schematic | 352 | 352 | 352 | at least 254 |
-| eye height at the slicer input, worse half (mV) | schematic | 117.0 | 101.8 | 113.9 | at least 40 at ss |
-| the model's eye on the lane's bits, at the lane's sampling instants (mV) | model | 122.7 | 109.5 | 119.4 | |
-| model error on the eye height | | 4.9 % | 7.6 % | 4.8 % | at most 20 % |
-| eye centre after the slicer clock edge, even and odd (ps) | schematic | +10.4, +9.9 | +13.2, +13.2 | +6.1, +6.3 | |
-| energy (pJ/bit) | schematic | 0.391 | 0.331 | 0.457 | at most 0.9 at tt |
+| eye height at the slicer input, worse half (mV) | schematic | 123.5 | 111.3 | 121.1 | at least 40 at ss |
+| the model's eye on the lane's bits, at the lane's sampling instants (mV) | model | 131.3 | 120.1 | 127.0 | |
+| model error on the eye height | | 6.3 % | 7.9 % | 4.9 % | at most 20 % |
+| eye centre after the slicer clock edge, even and odd (ps) | schematic | +10.5, +10.6 | +13.8, +13.7 | +6.6, +6.8 | |
+| energy (pJ/bit) | schematic | 0.394 | 0.336 | 0.463 | at most 0.9 at tt |
 | mean pad voltage over a PRBS7 period (mV) | schematic | 2.9 | 3.2 | 2.6 | within 5 |
-| CPU seconds of the `lane` bench, characterisation and training included | | 1,620 | 1,628 | 1,624 | |
-| CPU seconds of the lane's ngspice run (a bit) | | 1,423 (3.16) | 1,430 (3.18) | 1,419 (3.15) | |
-| CPU seconds of the `model` bench | | 199 | 192 | 205 | |
+| CPU seconds of the `lane` bench, characterisation and training included | | 1,678 | 1,641 | 1,681 | |
+| CPU seconds of the lane's ngspice run (a bit) | | 1,469 (3.26) | 1,440 (3.20) | 1,463 (3.25) | |
+| CPU seconds of the `model` bench | | 209 | 198 | 209 | |
 
 With every wire load doubled (the stretch rows, same run):
 
 | figure | from | tt | ss | limit |
 |---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 5, 20, 10, -1 | 4, 23, 13, 0 | |
+| trained boost, gain, h1, h2 | model | 4, 23, 12, 1 | 4, 26, 15, 1 | |
 | bit errors in 352 bits | schematic | 0 | 0 | 0 (stretch) |
-| eye height, worse half (mV) | schematic | 115.8 | 100.0 | at least 30 (stretch) |
-| energy (pJ/bit) | schematic | 0.401 | 0.344 | at most 0.9 at tt (stretch) |
-| model error on the eye height | | 6.6 % | 7.2 % | |
+| eye height, worse half (mV) | schematic | 121.7 | 114.6 | at least 30 (stretch) |
+| energy (pJ/bit) | schematic | 0.409 | 0.350 | at most 0.9 at tt (stretch) |
+| model error on the eye height | | 6.4 % | 6.6 % | |
 | VGA least bandwidth (GHz) | schematic | | 14.2 | at least 9 at ss (stretch) |
 | return loss (dB) | schematic | 13.3 | 10.7 | at least 10 (stretch) |
 
-Every row that sign-off judges was met in that run except the rows of the parts that are not built yet (the mismatch bench and the logic's flow), which stand in `signoff/pending` with every other part still to come. The faults were caught (below).
+Every row that sign-off judges was met in that run except the rows of the logic's flow, which is not built yet and stands in `signoff/pending` with every other part still to come. The faults were caught (below).
 
-The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 6 to 13 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan below shows how far the clock edge sits from the best point. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.4 dB or more inside the path's 1 dB compression.
+The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 7 to 14 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan below shows how far the clock edge sits from the best point. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.0 dB or more inside the path's 1 dB compression.
 
-The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye`; the dashed line is the half-height centre):
+The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye` on commit ead5827; the dashed line is the half-height centre):
 
 ![tt eye](doc/eye_tt.png)
 
 ## Margins
 
-ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The lane columns at ss are from `signoff sim` of the lane at ss on the working tree of commit 5cdab87, measured again by the committed `lane_measure.py`, and the ff lane at 2x is from `make margins` on the same circuits. The tt and ff lanes of the sign-off run of that commit had not finished when this was written, so those cells say so. The decks at 2x are from `make margins`, and the decks at 1x from `signoff sim` runs of each deck on the same circuits. All figures are from the schematics.
+ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The 1x columns and the lanes at tt and ss at 2x are from the sign-off run of commit ead5827 above. The ff lane at 2x, the mismatch bench at 2x and every deck at 2x are from `make margins` on the same circuits, and the VGA's bandwidth at 1x at tt and ff from `signoff sim` runs of `vga_ac` on the same VGA, CTLE and summers. All figures are from the schematics.
 
 | margin | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | run |
 |---|---|---|---|---|---|---|---|
-| bit errors in 352 bits | not finished | not finished | 0 | 0 | not finished | 0 | lane |
-| eye height at the slicer input, worse half (mV) | not finished | not finished | 101.9 | 104.0 | not finished | 111.9 | lane |
-| eye width at the slicer input, at least (ps) | not finished | not finished | 55.5 | 54.2 | not finished | 64.6 | lane |
-| deserialiser setup window (ps) | not finished | not finished | 40.8 | 53.0 | not finished | 32.6 | lane |
-| deserialiser hold window (ps) | not finished | not finished | 83.5 | 82.3 | not finished | 75.8 | lane |
-| h1 margin (ps) | 22.0 | 17.4 | 6.3 | -2.0 | 31.9 | 29.3 | `dfe_loop` |
+| bit errors in 352 bits | 0 | 0 | 0 | 0 | 0 | 0 | lane |
+| eye height at the slicer input, worse half (mV) | 123.5 | 121.7 | 111.3 | 114.6 | 121.1 | 121.7 | lane |
+| eye width at the slicer input, at least (ps) | 58.1 | 58.2 | 54.8 | 53.8 | 62.8 | 63.1 | lane |
+| deserialiser setup window (ps) | 21.5 | 16.5 | 15.8 | 31.1 | 25.3 | 30.3 | lane |
+| deserialiser hold window (ps) | 78.0 | 77.0 | 80.5 | 78.8 | 76.3 | 76.0 | lane |
+| h1 margin (ps) | 22.0 | 17.4 | 6.0 | -2.3 | 31.9 | 29.3 | `dfe_loop` |
 | VGA least bandwidth over a 12 dB span (GHz) | 19.1 | 17.8 | 15.4 | 14.2 | 24.1 | 22.8 | `vga_ac` |
 | return loss (dB) | 13.3 | 13.3 | 10.7 | 10.7 | 14.4 | 14.4 | `return_loss` |
 | CTLE tail headroom (mV) | 155 | 155 | 188 | 188 | 128 | 128 | `ctle_headroom` |
-| slicer offset after trim, worst of 30 seeds (mV) | 3.2 | not run | 4.2 | 4.2 | stopped at seed 12 | not run | `slicer_offset` |
-| energy (pJ/bit) | not finished | not finished | 0.333 | 0.346 | not finished | 0.473 | lane |
-| trained boost, gain, h1, h2 | 6, 19, 10, -2 | 6, 19, 10, -1 | 4, 22, 13, 0 | 4, 23, 14, 0 | 6, 28, 8, 0 | 7, 26, 7, 0 | model, in the lane bench |
+| slicer offset after trim, worst of 30 seeds (mV) | 6.4 | 6.8 | 4.9 | 6.8 | 7.6 | 7.6 | `slicer_offset` |
+| energy (pJ/bit) | 0.394 | 0.409 | 0.336 | 0.350 | 0.463 | 0.472 | lane |
+| trained boost, gain, h1, h2 | 4, 23, 12, 0 | 4, 23, 12, 1 | 4, 25, 14, 0 | 4, 26, 15, 1 | 7, 29, 7, -1 | 7, 29, 7, -1 | model, in the lane bench |
 
-The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. At ss the error slicers' decisions held one level through all the compared bits, because their threshold sits at a fixed code in the lane, so only the data nets set the ss windows.
+The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. The error slicers' nets set the setup window at every corner and load, while the data nets give 52.9 to 62.7 ps. A slicer resolves later the nearer its input lies to its threshold, and the error slicer's input sits near its level by design. This was not analysed further.
 
-With every wire load doubled the h1 margin at ss falls to -2.0 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 14 at that corner. The slicer offset with doubled wires was run at ss only (4.2 mV, `make margins`), and at tt and ff it was not run.
+With every wire load doubled the h1 margin at ss falls to -2.3 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 15 at that corner. The `h1_margin` rows judge the schematic's wire loads (6.0 ps at ss), and no sizing was tried for the doubled wires.
 
-The sampling-margin scan at tt, from the lane's summer outputs in the run above and from the model on the same codes, with the model's statistical eye at an estimated error rate of 1e-12 (2.15 mV rms of noise from the characterisation and an assumed 0.3 ps rms of clock jitter; `benches/margin_scan.py` on a `make margins` lane run at tt before the slicer's output latch was resized):
+The sampling-margin scan at each corner, from the lane's summer outputs in the sign-off run above and from the model on the same codes, with the model's statistical eye at an estimated error rate of 1e-12 (the characterised noise, 2.15, 1.96 and 1.85 mV rms, and an assumed 0.3 ps rms of clock jitter; `benches/margin_scan.py` on the three lane runs):
 
 ![margin scan](doc/margin_scan.png)
 
-The lane's eye closes 22 ps before the clock edge and is still 40 mV open 36 ps after it, so the model's phase puts the sampling instant early in the eye. The model's window for one bit ends 11 ps before the clock edge, so its curves start there. `make phase-sweep` counts the transistor lane's bit errors at ss with the clock phase moved in 5 ps steps; it has not been run yet.
+The lane's eye opens 18 to 26 ps before the clock edge and is still 18 to 65 mV open 36 ps after it, so the model's phase puts the sampling instant early in the eye. The model's window for one bit ends 9 to 16 ps before the clock edge, so its curves start there.
+
+`make phase-sweep` ran the transistor lane at ss on the codes that the model bench trains there (boost 4, gain 25, h1 14, h2 0, thresholds -1, 0, -40, -39, clock phase 54 ps), with the clock moved from -35 to +35 ps in 5 ps steps (commit ead5827's circuits, schematic, 1,455 to 1,504 CPU seconds a run):
+
+| clock offset (ps) | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | +5 | +10 | +15 | +20 | +25 | +30 | +35 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bit errors in 352 | 0 | 0 | 26 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height at the clock edge, worse half (mV) | 59.7 | 32.7 | -118.0 | -7.0 | 24.2 | 54.9 | 84.2 | 111.3 | 134.8 | 138.0 | 131.9 | 121.7 | 107.6 | 89.4 | 66.9 |
+
+Only the run at -25 ps made errors, 26 of 352 bits, so the span of clock phase without an error is at least 55 ps (-20 to +35 ps) of the 71.4 ps UI, and the errors lie within 5 ps of -25 ps. At -30 and -35 ps the slicers sample the late part of the previous bit's eye: the eye centre reads -16 to -19 ps against the moved edge, and word alignment moved by one bit against the run at 0 ps. At -20 ps the eye read at the clock edge is -7.0 mV while every bit was decided, which fits a slicer that resolves a few ps after its clock edge, where the eye is open. The trained phase (0 ps) lies 20 to 30 ps after the phases that made errors and at least 35 ps before the next ones.
 
 ## Blocks
 
@@ -124,7 +131,7 @@ The kit's cards carry no junction capacitance and no gate resistance. Every devi
 
 Every resistor is written `{R*res_scale}`, every capacitor `{C*cap_scale}` and every wire load `{C*1f*wire_scale*cap_scale}`, so the corners spread them and the stretch rows double the wires.
 
-The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `return_loss`, `ctle_headroom`) and from `make blocks` on the same circuits (the design decks), all schematic:
+The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `return_loss`, `ctle_headroom`, `dfe_loop`) and from `make blocks` on the same circuits (the design decks), all schematic:
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
@@ -133,12 +140,12 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | return loss, 10 MHz to 7 GHz (dB) | 13.3 | 10.7 | 14.4 | `return_loss` |
 | least CTLE tail voltage on a long run at the ripple trough (mV) | 155 | 188 | 128 | `ctle_headroom` |
 | slicer clock to the later of q and qb at 20 mV into the lane's decision load (ps) | 42.1 | 58.2 | 31.4 | `slicer_tb.sp` |
-| slicer clock to q at 20 mV in the h1 loop, at the ripple trough (ps) | 30.1 | 42.1 | 22.7 | `dfe_loop` |
+| slicer clock to q at 20 mV in the h1 loop, at the ripple trough (ps) | 30.1 | 42.3 | 22.7 | `dfe_loop` |
 | slicer hysteresis (mV) | 0.45 | 1.09 | 0.06 | `slicer_tb.sp` |
 | clock buffer delay, pins to ck0 (ps) | 30.7 | 38.9 | 24.8 | `clock_buffer_tb.sp` |
 | clock buffer edges at the slicers (ps) | 9.4 | 14.0 | 7.0 | `clock_buffer_tb.sp` |
-| ref_dac threshold step at a 500 ohm source (mV a code) | 2.07 | 2.40 | 1.73 | `ref_dac_tb.sp` |
-| ref_dac threshold step on the clock buffer in continuous operation (mV a code) | 1.82 | 1.71 | 1.68 | the characterisation in `lane` |
+| ref_dac threshold step at a 500 ohm source (mV a code) | 2.13 | 2.46 | 1.80 | `ref_dac_tb.sp` |
+| ref_dac threshold step on the clock buffer in continuous operation (mV a code) | 1.95 | 1.92 | 1.80 | the characterisation in `lane` |
 | deserialiser, word errors and latency over three reset phases | 0, 46.69 UI | 0, 46.97 UI | 0, 46.52 UI | `deserializer_tb.sp` |
 | deserialiser power (uW) | 335 | 306 | 377 | `deserializer_tb.sp` |
 | deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
@@ -176,28 +183,28 @@ At balance alpha = gm(rg + RE)/(1 + gm·RE), so RE lowers alpha only where gm·r
 
 ## Crossed corners
 
-The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. Every design deck and sign-off deck was therefore run once at the four crossings in the table, with the wire loads of the locked corners, by `make -j2 crossed` on the working tree above commit a177125 (schematic). Each run is kept in `build/crossed/<deck>/<crossing>/`, and `benches/run_deck.py DECK --crossing NAME --run-dir DIR` runs one deck at one crossing. CI does not run them. The locked figures beside them were run on the same tree with `--corner`, except the deserialiser's and the ref_dac's at ff, which are from the block table above. The ref_dac in these runs has two-high current cells. The slicer has clear drivers of 12 and 6 fins, so its locked figures differ from the block table above, which was measured with 24 fins.
+The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. Every design deck and sign-off deck was therefore run once at the four crossings in the table, with the wire loads of the locked corners, by `make -j2 crossed` on the working tree above commit a177125 (schematic). The three decks that contain the slicer or the ref_dac (`slicer_tb`, `ref_dac_tb` and `dfe_loop`) were run again at every crossing on the circuits of commit ead5827, with its output latch in the slicer and twenty-fin units in the ref_dac, and their locked figures come from `make blocks` and the sign-off run of that commit. No other deck contains either block, and no other circuit has changed since. Each run is kept in `build/crossed/<deck>/<crossing>/`, and `benches/run_deck.py DECK --crossing NAME --run-dir DIR` runs one deck at one crossing. CI does not run them. The other locked figures were run on the earlier tree with `--corner`, except the deserialiser's at ff, which is from the block table above.
 
 | deck | figures | `ss_cold` (ss, 0.665 V, 0 C, passives +20 %) | `ff_hot_low_vdd` (ff, 0.665 V, 100 C, passives -20 %) | `ss_passives_low` (ss, 0.665 V, 100 C, passives -20 %) | `ff_passives_high` (ff, 0.735 V, 0 C, passives +20 %) | locked ss / ff | limit |
 |---|---|---|---|---|---|---|---|
-| `slicer_tb` | clock to output at 20 mV (ps), hysteresis (mV), wrong decisions at ±2 mV | 47.8, 0.37, 0 | 32.7, 0.06, 0 | 47.5, 1.23, 0 | 29.1, 0.00, 0 | 50.8, 1.37, 0 / 27.3, 0.02, 0 | |
+| `slicer_tb` | clock to output at 20 mV (ps), hysteresis (mV), wrong decisions at ±2 mV | 55.0, 0.74, 0 | 37.5, 0.53, 0 | 54.9, 1.00, 0 | 33.3, 0.08, 0 | 58.2, 1.09, 0 / 31.4, 0.06, 0 | |
 | `clock_buffer_tb` | delay from the pins to ck0, edges at the slicers (ps) | 38.8, 11.7 | 28.9, 9.2 | 40.1, 14.0 | 24.7, 7.1 | 38.9, 14.0 / 24.8, 7.0 | |
-| `ref_dac_tb` | threshold step at a 500 ohm source (mV a code) | 2.40 | 1.72 | 1.65 | 2.50 | 2.40 / 1.73 | |
+| `ref_dac_tb` | threshold step at a 500 ohm source (mV a code), integral nonlinearity (LSB) | 2.43, 0.12 | 1.91, 0.51 | 1.76, 0.09 | 2.55, 0.47 | 2.46, 0.04 / 1.80, 0.32 | |
 | `deserializer_tb` | word errors, latency (UI), delay from the fall of wclk to data and err (ps) | 0, 46.89, 86.1 to 159.8 | 0, 46.63, 81.7 to 154.4 | 0, 46.89, 85.4 to 159.9 | 0, 46.56, 80.3 to 152.4 | 0, 46.97, 86.2 to 160.9 / 0, 46.52, 79.9 to 151.9 | no word error, one latency in all three copies |
 | `junction_tb` | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.050 | 0.049 | 0.050 / 0.049 | |
 | `vga_split` | quad gm at balance (mS), bandwidth over the control steps at the plan's rg without RE (GHz) | 6.76, 15.7 to 17.7 | 7.91, 22.2 to 26.9 | 6.47, 22.0 to 27.0 | 9.70, 15.4 to 17.6 | 5.58, 15.3 to 17.7 / 10.15, 23.4 to 27.4 | |
 | `return_loss` | least return loss, 10 MHz to 7 GHz (dB) | 10.70 | 14.41 | 14.41 | 10.69 | 10.71 / 14.41 | at least 10 |
 | `ctle_headroom` | least CTLE tail voltage (mV) | 177 | 139 | 158 | 164 | 188 / 128 | at least 100 |
 | `vga_ac` | least bandwidth over the span (GHz), span (dB), gain at the top code (dB) | 15.8, 12.3, 6.9 | 23.6, 12.1, 2.7 | 23.5, 12.1, 0.1 | 15.5, 12.8, 9.8 | 15.5, 12.3, 5.2 / 24.1, 12.6, 5.1 | at least 9 GHz over at least 12 dB |
-| `dfe_loop` | h1 margin, slicer clock to output (ps) | 14.5, 45.0 | 28.3, 30.4 | 15.7, 44.0 | no figure | 11.2, 48.1 / 33.7, 25.2 | margin at least 0 |
+| `dfe_loop` | h1 margin, slicer clock to output (ps) | 10.4, 39.4 | 25.7, 27.5 | no figure | 27.8, 24.1 | 6.0, 42.3 / 31.9, 22.7 | margin at least 0 |
 
-Every deck ran to its end at every crossing except `dfe_loop` at `ff_passives_high`, and every figure that was measured met its limit. The slicer decided every ±2 mV input, and its clock to output and hysteresis stayed within those of the locked ss corner. The deserialiser's check passed at every crossing.
+Every deck ran to its end at every crossing except `dfe_loop` at `ss_passives_low`, and every figure that was measured met its limit. The slicer decided every ±2 mV input, and its clock to output and hysteresis stayed within those of the locked ss corner. The deserialiser's check passed at every crossing.
 
-Four figures go past both locked corners, each because it follows the passives and not the transistors. The ref_dac steers its unit currents into resistors, so its step follows res_scale, from 1.65 mV a code at `ss_passives_low` to 2.50 at `ff_passives_high`, against 1.73 to 2.40 at the locked corners. The gain loop's target is a number of codes, so the trained data level moves with the step. The VGA's top code gives 0.1 dB at `ss_passives_low`, 5 dB below the locked ss corner, because its loads are 20 % below nominal and the gain DAC's control step at the top code falls from 0.26 to 0.18 V with its resistors. Its span still meets 12 dB. The clock buffer's delay at `ss_passives_low` is 1.2 ps longer than at the locked ss corner. The return loss follows the termination's resistors, so `ff_passives_high` gives 10.69 dB, 0.02 dB below the locked ss corner and 0.7 dB above the limit.
+Four figures go past both locked corners, each because it follows the passives and not the transistors. The ref_dac steers its unit currents into resistors, so its step follows res_scale, from 1.76 mV a code at `ss_passives_low` to 2.55 at `ff_passives_high`, against 1.80 to 2.46 at the locked corners. The gain loop's target is a number of codes, so the trained data level moves with the step. The VGA's top code gives 0.1 dB at `ss_passives_low`, 5 dB below the locked ss corner, because its loads are 20 % below nominal and the gain DAC's control step at the top code falls from 0.26 to 0.18 V with its resistors. Its span still meets 12 dB. The clock buffer's delay at `ss_passives_low` is 1.2 ps longer than at the locked ss corner. The return loss follows the termination's resistors, so `ff_passives_high` gives 10.69 dB, 0.02 dB below the locked ss corner and 0.7 dB above the limit.
 
-`dfe_loop` fails at `ff_passives_high` because its search for the input levels does not converge. Its first run, at input levels that should decide as intended, reads -8 mV at the launching slicers for the upper level where the locked ff corner reads +18 mV, so it starts from an h1 of 11 mV and an offset of -19 mV (20 and -1 mV at ff). The three secant steps then jump across a decision, the launching slicer sees 6.8 mV instead of 20 mV, and `deck_measure.py` rejects the run. The input gain to the summer is 2.2 there against 0.9 at ff, which the search was not shown to handle. Whether the h1 loop itself meets its margin at this crossing is therefore not known.
+`dfe_loop` first failed at `ff_passives_high`: the first run's -0.1 V level lies in the VGA's compression, so the secant steps taken from it overshot, the launching slicer saw 6.8 mV in place of 20 mV, and `deck_measure.py` rejected the run. The level search now steps on the slope between the two levels of the same run (`doc/failures.rst`), and the crossing gives 27.8 ps. On the final circuits `dfe_loop` gives no figure at `ss_passives_low`. There the VGA's gain at code 22 is 0.28, so the first run's -0.1 V reaches only -28 mV at the summer against a full-scale h1 of 18 mV. The even half's decision then stays high and the odd half's low through every run, so the search trims an average of a held half and a moving one, and `deck_measure.py` finds no rising or falling decision. The search of commit f3ba214 does the same on these circuits. The earlier run, on the previous slicer and ref_dac, gave 15.7 ps there. Whether the h1 loop meets its margin at `ss_passives_low` on the final circuits is therefore not known. The gain loop raises the VGA's code until the data level reaches its target, and this deck holds code 22.
 
-Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known. The whole run took 9,378 CPU seconds (getrusage of make and its children) and 79 minutes at two runs at a time, of which the four deserialiser runs took about 6,400. The `dfe_loop` runs took 827 more.
+Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known. The whole run took 9,378 CPU seconds (getrusage of make and its children) and 79 minutes at two runs at a time, of which the four deserialiser runs took about 6,400. The `dfe_loop` runs took 827 more. The reruns of the three decks on the final circuits were not timed.
 
 ## Logic
 
@@ -428,15 +435,16 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the p
 
 `doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,052 s on 8 cores (34 minutes, against an aim of 30) and 9,212 CPU seconds in all:
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,320 s on 8 cores (39 minutes) and 11,192 CPU seconds in all (11,102 user and 90 system), against a budget of 14,000:
 
 | part | runs | CPU seconds |
 |---|---|---|
-| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 8,022 (1,524 to 1,628 each) |
-| `model` | 3 | 595 |
-| unit tests, builds, block decks, `logic` and the three faults | | 595 |
-| total | | 9,212 |
+| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 8,164 (1,560 to 1,681 each) |
+| `slicer_offset` | 3 | 1,315 (401 to 479 each) |
+| `model` | 3 | 616 |
+| unit tests, builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 1,097 |
+| total | | 11,192 |
 
-The earlier run of commit 4608b19 took 1,893 s and 8,322 CPU seconds for the same work, so a run's CPU time moves by about a tenth with the load on the machine. The budget for a whole run is 14,000 CPU seconds on 8 cores, which leaves about 4,800 for the mismatch benches, the logic's flow and the layout fault. Side by side, the lane's ngspice run costs 2.9 to 3.2 CPU seconds a simulated bit. The lane's ngspice run at tt took 2.62 CPU seconds a bit with a few other runs beside it (hand-chosen codes, before the deserialiser was rewritten), above the aim of 2 a bit alone. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is now the largest part of what remains.
+On two cores the same work needs at least 93 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. The lane's ngspice run costs 3.0 to 3.3 CPU seconds a simulated bit. A run's CPU time moves by about a tenth with the load on the machine: runs of commit 994a482 and 4608b19, which did the same work, took 9,212 and 8,322 CPU seconds. The budget leaves about 2,800 CPU seconds for the logic's flow and the layout fault. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
 
-The changes of commit 5cdab87 raise this well past the budget, so the sign-off run no longer fits 14,000 CPU seconds. The ref_dac's stacked cells add about 700 devices to the lane: its ngspice run took 1,832 CPU seconds (4.07 a bit) at ff with doubled wires, where the lane bench with characterisation and training took 2,169, against 1,524 to 1,628 before. The `model` bench's characterisation rose from about 200 to 464 to 488 CPU seconds, most of it in the slicer search with four ref_dacs. The `slicer_offset` bench took 1,286 CPU seconds at tt and 1,387 at ss, against 600 aimed at, and each `dfe_loop` run about 230. From these, a whole run is estimated at about 19,000 CPU seconds. The sign-off run of that commit had not finished when this was written, so its own total is not known. Two-high ref_dac cells with ten fins a unit would add no device, at a carry sigma of 2.25 LSB at ss against about 1.5 for the stacks (`doc/failures.rst`).
+The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

@@ -279,6 +279,14 @@ First-tap level search at ff with the passives high
    slope between the two levels of the same run, which both lie in the linear range with the other half's
    decision low. The crossing then reached -19.9 and +20.5 mV and gave an h1 margin of 27.8 ps.
 
+First-tap levels at ss with the passives low, not fixed
+   At ss devices with the passives 20 % low the VGA's gain at code 22 is 0.28, and the first run's -0.1 V
+   level reaches -28 mV at the summer against a full-scale h1 of about 37 mV. The even decision stays high and
+   the odd one low through every run, the two summers 73 mV apart, and the search trims the average of the two
+   halves' levels, so it converges without a single decision changing. The searches before and after the
+   Newton step both fail so. The first run's levels would have to scale with the gain and h1 that it has not
+   measured yet; the case stands in ``signoff/pending``.
+
 First tap
 ---------
 

@@ -202,7 +202,7 @@ Every deck ran to its end at every crossing except `dfe_loop` at `ss_passives_lo
 
 Four figures go past both locked corners, each because it follows the passives and not the transistors. The ref_dac steers its unit currents into resistors, so its step follows res_scale, from 1.76 mV a code at `ss_passives_low` to 2.55 at `ff_passives_high`, against 1.80 to 2.46 at the locked corners. The gain loop's target is a number of codes, so the trained data level moves with the step. The VGA's top code gives 0.1 dB at `ss_passives_low`, 5 dB below the locked ss corner, because its loads are 20 % below nominal and the gain DAC's control step at the top code falls from 0.26 to 0.18 V with its resistors. Its span still meets 12 dB. The clock buffer's delay at `ss_passives_low` is 1.2 ps longer than at the locked ss corner. The return loss follows the termination's resistors, so `ff_passives_high` gives 10.69 dB, 0.02 dB below the locked ss corner and 0.7 dB above the limit.
 
-`dfe_loop` first failed at `ff_passives_high`: the first run's -0.1 V level lies in the VGA's compression, so the secant steps taken from it overshot, the launching slicer saw 6.8 mV in place of 20 mV, and `deck_measure.py` rejected the run. The level search now steps on the slope between the two levels of the same run (`doc/failures.rst`), and the crossing gives 27.8 ps. On the final circuits `dfe_loop` gives no figure at `ss_passives_low`. There the VGA's gain at code 22 is 0.28, so the first run's -0.1 V reaches only -28 mV at the summer against a full-scale h1 of 18 mV. The even half's decision then stays high and the odd half's low through every run, so the search trims an average of a held half and a moving one, and `deck_measure.py` finds no rising or falling decision. The search of commit f3ba214 does the same on these circuits. The earlier run, on the previous slicer and ref_dac, gave 15.7 ps there. Whether the h1 loop meets its margin at `ss_passives_low` on the final circuits is therefore not known. The gain loop raises the VGA's code until the data level reaches its target, and this deck holds code 22.
+`dfe_loop` first failed at `ff_passives_high`: the first run's -0.1 V level lies in the VGA's compression, so the secant steps taken from it overshot, the launching slicer saw 6.8 mV in place of 20 mV, and `deck_measure.py` rejected the run. The level search now steps on the slope between the two levels of the same run (`doc/failures.rst`), and the crossing gives 27.8 ps. On the final circuits `dfe_loop` gives no figure at `ss_passives_low`. There the VGA's gain at code 22 is 0.28, so the first run's -0.1 V reaches only -28 mV at the summer, against a full-scale h1 of about 37 mV: the two summers stay 73 mV apart through the last run, twice h1, with the even one between +16 and +58 mV and the odd one between -58 and -14 mV. The even half's decision stays high and the odd half's low through every run, so the search trims an average of a held half and a moving one, and `deck_measure.py` finds no rising or falling decision. The search of commit f3ba214 does the same on these circuits. The earlier run, on the previous slicer and ref_dac, gave 15.7 ps there. Whether the h1 loop meets its margin at `ss_passives_low` on the final circuits is therefore not known. The gain loop raises the VGA's code until the data level reaches its target, and this deck holds code 22.
 
 Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known. The whole run took 9,378 CPU seconds (getrusage of make and its children) and 79 minutes at two runs at a time, of which the four deserialiser runs took about 6,400. The `dfe_loop` runs took 827 more. The reruns of the three decks on the final circuits were not timed.
 
@@ -445,6 +445,6 @@ CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make che
 | unit tests, builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 1,097 |
 | total | | 11,192 |
 
-On two cores the same work needs at least 93 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. The lane's ngspice run costs 3.0 to 3.3 CPU seconds a simulated bit. A run's CPU time moves by about a tenth with the load on the machine: runs of commit 994a482 and 4608b19, which did the same work, took 9,212 and 8,322 CPU seconds. The budget leaves about 2,800 CPU seconds for the logic's flow and the layout fault. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
+A second whole run, of commit 5dc0271, which adds documents and tests, gave the same 32 figures in 2,392 s and 11,786 CPU seconds. On two cores the same work needs at least 93 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. The lane's ngspice run costs 3.0 to 3.3 CPU seconds a simulated bit. A run's CPU time moves by about a tenth with the load on the machine: runs of commit 994a482 and 4608b19, which did the same work, took 9,212 and 8,322 CPU seconds. The budget leaves about 2,800 CPU seconds for the logic's flow and the layout fault. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
 
 The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

@@ -408,7 +408,7 @@ def halving(span, count):
 
 
 def slicer_deck(header, netlist, vdd, common, thresholds=False):
-    """Every slicer on the clock buffer with its own ref_dac, searched by its own decisions in one run.
+    """Every slicer on the clock buffer with its own ref_dac, searched by its own decisions in one transient.
 
     Each slicer's input is the sum of integrator nodes that its decisions move by halving steps between
     evaluations, so the ref_dacs see their slicers' kickback in continuous operation, as in the lane. The

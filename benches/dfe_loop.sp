@@ -117,8 +117,10 @@ let level = 0
 let pass = 0
 let passes = 4
 
-* three coarse runs find the low and high levels that put 20 mV on each launching slicer, the first at levels
-* that decide as intended at any trained h1, then a Newton step on each level; the last run is the one measured
+* three coarse runs find the low and high levels that put 20 mV on each launching slicer, the first at -0.1 and
+* 0 V, then a Newton step on each level; the last run is the one measured
+* -0.1 V decides as intended at the locked corners, but not at ss with the passives 20 % low, where the vga's
+* gain at code 22 is 0.28 and a full-scale h1 holds both halves (doc/failures.rst)
 while pass < passes
   if pass < passes - 1
     tran 2p 1.9n 0.5n 2p

@@ -263,6 +263,12 @@ A node named like a loop vector
    name in ``$&`` substitution, and every ``wrdata`` file landed under one name. The node was renamed, and the
    sign-off deck's control block warns against such names.
 
+Two lanes in one folder in the phase sweep
+   The phase sweep took its codes from a lane run at ss, through a pattern rule with two targets. Asked for
+   the sweep while that lane was still running, make started a second lane in the same folder, which removed
+   the first one's codes. The sweep now takes its codes from the model bench at ss, in a folder of its own,
+   which characterises and trains as the lane bench does in a tenth of its time.
+
 Eye centre read 0 ps at every phase
    The eye centre was the middle of the open range within ±0.5 UI, and the summer's eye stays open across
    the whole range. The sweep runs ±1 UI and takes the middle of the two half-height points.
@@ -275,7 +281,8 @@ First-tap level search at ff with the passives high
    ``dfe_loop`` finds the two input levels that put ±20 mV on each launching slicer in three coarse runs. Its
    steps took each level's secant from the run before, and the first run's -0.1 V level lies in the VGA's
    compression, so at ff with the passives 20 % high the second step overshot to levels where the halves
-   decided against the pattern, and the measured run reached -20.0 and +66.5 mV. Each step now takes the
+   decided against the pattern, and the measured run reached -20.0 and +66.5 mV (``make crossed``,
+   schematic). Each step now takes the
    slope between the two levels of the same run, which both lie in the linear range with the other half's
    decision low. The crossing then reached -19.9 and +20.5 mV and gave an h1 margin of 27.8 ps.
 
@@ -284,8 +291,9 @@ First-tap levels at ss with the passives low, not fixed
    level reaches -28 mV at the summer against a full-scale h1 of about 37 mV. The even decision stays high and
    the odd one low through every run, the two summers 73 mV apart, and the search trims the average of the two
    halves' levels, so it converges without a single decision changing. The searches before and after the
-   Newton step both fail so. The first run's levels would have to scale with the gain and h1 that it has not
-   measured yet; the case stands in ``signoff/pending``.
+   Newton step both fail so (``make crossed`` on commit ead5827's circuits, schematic). The first run's
+   levels would have to scale with the gain and h1 that it has not measured yet; the case stands in
+   ``signoff/pending``.
 
 First tap
 ---------
@@ -330,11 +338,11 @@ Mismatch
 
 ref_dac cells with twenty fins a unit
    To bring the sign-off run back within its CPU budget the cells are two high again, with twenty fins a
-   unit and 4,000 fins in the bias, so no device is added. Over 30 seeds at ss (op only, every ref_dac device
-   drawn), the -1 to 0 carry has a sigma of 1.51 LSB (2.81 at worst) and every other carry 0.85 LSB or less,
+   unit and 4,000 fins in the bias, so no device is added. Over 30 seeds at ss (operating points of the DAC
+   alone with every device drawn, run outside the committed benches, schematic), the -1 to 0 carry has a sigma of 1.51 LSB (2.81 at worst) and every other carry 0.85 LSB or less,
    against 2.13 LSB (3.95 at worst) with ten fins a unit, 1.50 with four-high cells of ten fins and 1.83 with
    three-high. ref_dac_tb at ss gives a step of 2.46 mV a code and a common mode of 457 mV, against 2.45 mV
-   and 470 mV for the stacks. slicer_offset gives 6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff in 435, 479
+   and 470 mV for the stacks (make blocks, schematic). slicer_offset gives 6.4 mV at tt, 4.9 mV at ss and 7.6 mV at ff in 435, 479
    and 401 CPU seconds (sign-off run of commit ead5827, schematic), against 3.2 and 4.2 mV for the stacks at
    tt and ss. The worst seeds have their data trim at -1, next to the major carry.
 
@@ -342,8 +350,10 @@ Characterised ref step with the twenty-fin cells
    The characterisation searched each slicer's threshold at ±40 codes two clock cycles after it changed the
    code, in the run that had searched the offsets at code 0. The twenty-fin cells load each s node of the
    ref_dac about twenty times as much, and a 40-code step settled with a time constant of about 1 ns (82 %
-   of the step after 1 ns at tt, 99.9 % after 9 ns). The search read 1.71 mV a code at tt and 0.87 mV at ss,
-   where the stacks had given 1.82 and 1.71, and the model trained the ss gain to code 10. The thresholds now
-   have a run of their own, with the codes held from the operating point: 1.92 mV a code at ss and 1.80 at
-   ff, and the model trains the ss gain to code 25. In the product the logic leaves 8 words (18 ns) out of
+   of the step after 1 ns at tt, 99.9 % after 9 ns; a transient of one ref_dac on the bias block, run outside
+   the committed benches, schematic). The search read 1.71 mV a code at tt and 0.87 mV at ss (lane bench
+   runs on the working tree), where the stacks had given 1.82 and 1.71 in the sign-off run of commit
+   5cdab87, and the model trained the ss gain to code 10. The thresholds now have a run of their own, with
+   the codes held from the operating point: 1.92 mV a code at ss and 1.80 at ff, and the model trains the ss
+   gain to code 25 (sign-off run of commit ead5827). In the product the logic leaves 8 words (18 ns) out of
    its counts after every threshold change.

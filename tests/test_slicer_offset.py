@@ -379,17 +379,25 @@ def planted(tmp_path, delvtrand):
                        sigma_one_fin=0.0, planted={("data", "ninp"): delvtrand})
 
 
+def undrawn_ratio(tmp_path):
+    tmp_path.mkdir()
+    header, netlist, vdd = lane.own_header(tmp_path, "tt", 1.0)
+    cells = so.subcircuits(netlist.read_text())
+    return so.nominal_ratio(tmp_path / "undrawn", header, cells, vdd, so.TRAINED["tt"])
+
+
 def test_planted_offset_is_trimmed_in_both_signs(tmp_path):
     plant = 10e-3
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         raised, lowered = pool.map(lambda value: planted(tmp_path, value), [plant, -plant])
+        ratio = pool.submit(undrawn_ratio, tmp_path / "ratio").result()
     for result, sign in [(raised, 1), (lowered, -1)]:
         step = result["ref_step"]
         # a raised input device decides one at a lower input, so its threshold sits below the centre; the
         # before-trim threshold is in ref_dac volts, which the ref pair's lower gm makes larger than at the input
         assert plant - step / 2 <= -sign * result["before"] <= plant / 0.7 + step / 2
-        # the trim is in ref_dac codes, so it carries the same ratio, and the search lands within a code
-        assert plant / step - 1 <= sign * result["trim_data"] <= plant / (0.7 * step) + 1
+        # the trim is in ref_dac codes, so the ref pair's ratio to the input pair scales it
+        assert result["trim_data"] == pytest.approx(sign * plant / (ratio * step), abs=1.5)
         assert abs(result["trim_error"]) <= 1
         assert result["bracketed"] and result["resolution"] <= so.BRACKET_WIDTH / 2
         assert abs(result["offset"]) <= step

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
 from lane import CORNERS, LEAVES  # noqa: E402
+from lane_measure import prbs7  # noqa: E402
 
 LEVELS = ["rx_frontend", "dfe_half"]
 
@@ -60,6 +61,18 @@ WINDOW_FLAT = 20e-12
 SAW_WRAP = 120e-12
 PHASE_END = 150e-12
 
+WORD_BITS = 32
+STREAM_LEVEL = 0.05
+ERROR_STREAM_SHIFT = 64
+RESET_CYCLE = 6
+RESET_AFTER_EDGE = 110e-12
+RESET_RAMP = 20e-12
+RESET_CLEARANCE = 0.3 * UI
+WORD_CYCLES = 18
+READ_AFTER_EDGE = 150e-12
+OUTPUT_LOAD = lane.OUTPUT_LOAD
+LATENCY_STEP = 4e-12
+
 DRIVER_LEVEL = 0.4
 DRIVER_OHMS = 50.0
 # a long run of ones puts about this much across the pads, so a code that compresses only beyond it never does in use
@@ -72,7 +85,7 @@ PULSE_LENGTH = 12e-9
 REQUIRED = ["corner", "ui", "freq", "ctle", "vga", "tap_step h1", "tap_step h2", "ref_step",
             "slicer_offset data_even", "slicer_offset data_odd", "slicer_offset error_even",
             "slicer_offset error_odd", "clock_delay even", "clock_delay odd", "compression_1db",
-            "noise_rms"]
+            "noise_rms", "latency_bits"]
 
 
 class CharacteriseError(Exception):
@@ -399,6 +412,15 @@ class Timeline:
         return [(0.0, points[0][1])] + points
 
 
+def clock_source(clock):
+    """The bench's clock source through 50 ohm a side into the clock buffer."""
+    return f"""Vckp cksp 0 pwl({pwl_text(clock)})
+Vckn cksn 0 pwl({pwl_text([(t, 2 * CLOCK_COMMON - v) for t, v in clock])})
+Rckp cksp ckp 50
+Rckn cksn ckn 50
+Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer"""
+
+
 def step_pwl(at, before, after, edge=10e-12):
     return [(0.0, before), (at, before), (at + edge, after)]
 
@@ -468,11 +490,7 @@ X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if h == 'e' else 'ck180'} q{s} qb{s} vdd 0
     return f"""hesvar characterisation: {title}
 {includes(header, netlist, levels=[])}
 {supplies(vdd)}
-Vckp cksp 0 pwl({pwl_text(clock)})
-Vckn cksn 0 pwl({pwl_text([(t, 2 * CLOCK_COMMON - v) for t, v in clock])})
-Rckp cksp ckp 50
-Rckn cksn ckn 50
-Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer
+{clock_source(clock)}
 {lane_loads({"ck0", "ck180", "dck0", "dck180"})}
 Vtstart tstart 0 dc {INSTANT_CENTRE * 1e9:g}
 
@@ -489,6 +507,107 @@ wrdata {name}.dat {save}
 .endc
 .end
 """, line
+
+
+def stream_bits(count):
+    """Bits for the data and error slicers, bit n decided at the n-th bench clock edge."""
+    data = prbs7(count)
+    error = prbs7(count + ERROR_STREAM_SHIFT)[ERROR_STREAM_SHIFT:]
+    return data, error
+
+
+def stream_pwl(bits, half):
+    """One half's slicer input, each bit changing on the other half's clock edge.
+
+    The ramps share the clock source's breakpoints, which keeps the run's time steps down. A slicer samples
+    some 35 to 45 ps after its bench clock edge, well before the ramp starts 61 ps after it.
+    """
+    parity = 0 if half == "even" else 1
+    level = [STREAM_LEVEL if bit else -STREAM_LEVEL for bit in bits[parity::2]]
+    points = [(0.0, level[0])]
+    for k in range(1, len(level)):
+        change = CLOCK_FIRST + (2 * k + parity - 1) * UI - CLOCK_EDGE / 2
+        points += [(change, level[k - 1]), (change + CLOCK_EDGE, level[k])]
+    return points
+
+
+def latency_times():
+    """Reset release, half a cycle after a clock0 edge, and the end of the run just after the first word."""
+    release = CLOCK_FIRST + 2 * RESET_CYCLE * UI + RESET_AFTER_EDGE
+    stop = CLOCK_FIRST + 2 * (RESET_CYCLE + WORD_CYCLES) * UI + READ_AFTER_EDGE
+    return release, stop
+
+
+def latency_levels_deck(header, netlist, vdd):
+    return f"""hesvar characterisation: clock buffer and bias levels for the latency run
+{includes(header, netlist, levels=[])}
+{supplies(vdd)}
+Vcks cks 0 dc {CLOCK_COMMON}
+Rckp cks ckp 50
+Rckn cks ckn 50
+Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer
+.control
+op
+echo level nodes $&v(iref) $&v(xbias.pg) $&v(xclk.mid) $&v(xclk.ap) $&v(xclk.an) $&v(xclk.bp) $&v(xclk.bn)
+.endc
+.end
+"""
+
+
+def latency_deck(header, netlist, vdd, common, levels):
+    """The deserialiser on the clock buffer, fed by the four slicers, from reset to its first word."""
+    release, stop = latency_times()
+    nodes = ["iref", "xbias.pg", "xclk.mid", "xclk.ap", "xclk.an", "xclk.bp", "xclk.bn"]
+    start = " ".join(f"v({node})={value:.6g}" for node, value in zip(nodes, levels))
+    clock = clock_pwl(stop)
+    data, error = stream_bits(int(stop / UI) + 4)
+    outputs = {"data_even": ("qe", "qbe"), "error_even": ("ee", "eeb"),
+               "data_odd": ("qo", "qbo"), "error_odd": ("eo", "eob")}
+    parts = []
+    for slicer in SLICERS:
+        s = SHORT[slicer]
+        half = "even" if slicer.endswith("even") else "odd"
+        bits = data if slicer.startswith("data") else error
+        q, qb = outputs[slicer]
+        parts.append(f"""Vd{s} d{s} 0 pwl({pwl_text(stream_pwl(bits, half))})
+B{s}p i{s}p 0 V = {common:.6g} + v(d{s}) / 2
+B{s}n i{s}n 0 V = {common:.6g} - v(d{s}) / 2
+Xref{s} 0 0 0 0 0 0 0 0 rf{s}p rf{s}n ib_ref{s} vdd 0 ref_dac
+X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if half == 'even' else 'ck180'} {q} {qb} vdd 0 slicer""")
+    words = [f"data{i}" for i in range(WORD_BITS)] + [f"err{i}" for i in range(WORD_BITS)]
+    loaded = [f"data{i}" for i in range(WORD_BITS)] + ["wclk"]
+    loads = "\n".join(f"Cload_{net} {net} 0 {OUTPUT_LOAD:g}" for net in loaded)
+    save = latency_columns()
+    return f"""hesvar characterisation: deserialiser latency from its first word after reset
+{includes(header, netlist, levels=[])}
+{supplies(vdd)}
+{clock_source(clock)}
+Vrstn rstn 0 pwl(0 0 {release:.6e} 0 {release + RESET_RAMP:.6e} {vdd:g})
+
+* slicer inputs about the summers' common mode, each bit settled 61 ps before its slicer's clock edge
+{chr(10).join(parts)}
+
+Xdes qe qo ee eo dck0 dck180 rstn {' '.join(words)} wclk vdd 0 deserializer
+
+* the lane's loads
+{lane_loads({"ck0", "ck180", "dck0", "dck180", "qe", "qbe", "qo", "qbo", "ee", "eo"})}
+{loads}
+
+* no operating point: with its clocks at mid rail the deserialiser's dynamic nodes defeat Newton, so the run
+* starts from the clock buffer's and the bias's own levels and the flops flush from zero
+.ic v(ckp)={CLOCK_COMMON} v(ckn)={CLOCK_COMMON} {start}
+
+* klu stops on a time step too small at the first clock edge, and a 1 Tohm shunt on every node carries it through
+.save {' '.join(save)}
+.option klu rshunt=1e12
+.control
+tran 1p {stop:.6e} 0 {LATENCY_STEP * 1e12:g}p uic
+set wr_singlescale
+set wr_vecnames
+wrdata latency.dat {' '.join(save)}
+.endc
+.end
+"""
 
 
 # readers
@@ -556,6 +675,89 @@ def echo_values(log, key, count):
         if len(rows[fields[0]]) != count or not all(np.isfinite(rows[fields[0]])):
             raise CharacteriseError(f"garbled '{key}' line: {' '.join(fields)}")
     return rows
+
+
+def rising_edges(time, wave, threshold):
+    above = wave >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def latency_columns():
+    names = ["v(ck0)", "v(ck180)", "v(xdes.clock0)", "v(rstn)", "v(wclk)"] + [f"v(d{SHORT[s]})" for s in SLICERS]
+    names += ["v(qe)", "v(qo)", "v(ee)", "v(eo)"]
+    return names + [f"v(data{i})" for i in range(WORD_BITS)] + [f"v(err{i})" for i in range(WORD_BITS)]
+
+
+def read_latency(block, vdd, ui=UI):
+    """Time from the slicer clock edge that launches bit 0 of the first word after reset to the rising edge
+    of wclk that takes it, in ui, with the launch time and the words read."""
+    names = latency_columns()
+    missing = [name for name in names if name not in block]
+    if missing:
+        raise CharacteriseError(f"latency: no column {missing[0]} in the record")
+    time = np.asarray(block["scale"], dtype=float)
+    waves = {name: np.asarray(block[name], dtype=float) for name in names}
+    if time.size < 2 or np.any(np.diff(time) <= 0) or not all(np.all(np.isfinite(w)) for w in waves.values()):
+        raise CharacteriseError("latency: the record's time is not increasing or a value is not finite")
+    threshold = vdd / 2
+
+    # reset, clear of the synchroniser's clock
+    releases = rising_edges(time, waves["v(rstn)"], threshold)
+    if releases.size != 1:
+        raise CharacteriseError(f"latency: reset released {releases.size} times, not once")
+    release = releases[0]
+    sync_edges = rising_edges(time, waves["v(xdes.clock0)"], threshold)
+    if sync_edges.size == 0 or np.min(np.abs(sync_edges - release)) < RESET_CLEARANCE:
+        raise CharacteriseError(f"latency: reset released within {RESET_CLEARANCE * 1e12:.0f} ps of a clock edge "
+                                "of the synchroniser")
+
+    # the first word after reset
+    reads = rising_edges(time, waves["v(wclk)"], threshold)
+    reads = reads[reads > release]
+    if reads.size == 0:
+        raise CharacteriseError("latency: no rising edge of wclk after the reset, so no word was taken")
+    read = reads[0]
+    word = {kind: np.array([np.interp(read, time, waves[f"v({kind}{i})"]) > threshold for i in range(WORD_BITS)])
+            for kind in ("data", "err")}
+
+    # every bit launched in time for the read, as driven at its slicer's input and as decided
+    rows = []
+    for clock, half, data, error in (("v(ck0)", 0, "v(qe)", "v(ee)"), ("v(ck180)", 1, "v(qo)", "v(eo)")):
+        h = "eo"[half]
+        for edge in rising_edges(time, waves[clock], threshold):
+            decided = edge + 1.5 * ui
+            if decided <= read:
+                rows.append([edge, half, np.interp(edge, time, waves[f"v(dd{h})"]) > 0,
+                             np.interp(edge, time, waves[f"v(de{h})"]) > 0,
+                             np.interp(decided, time, waves[data]) > threshold,
+                             np.interp(decided, time, waves[error]) > threshold])
+    if len(rows) < WORD_BITS:
+        raise CharacteriseError(f"latency: {len(rows)} bits launched before the first word, fewer than a word")
+    rows.sort(key=lambda row: row[0])
+    edges, halves, driven_data, driven_error, decided_data, decided_error = (np.array(column) for column in zip(*rows))
+
+    # the one run of launched bits that the word holds
+    matches = [k for k in range(edges.size - WORD_BITS + 1)
+               if np.array_equal(decided_data[k:k + WORD_BITS], word["data"])
+               and np.array_equal(decided_error[k:k + WORD_BITS], word["err"])]
+    shown = "".join("1" if bit else "0" for bit in word["data"])
+    if not matches:
+        raise CharacteriseError(f"latency: the first word (data {shown}) holds no 32 bits that the slicers launched")
+    if len(matches) > 1:
+        raise CharacteriseError(f"latency: the first word (data {shown}) matches {len(matches)} runs of launched bits")
+    first = matches[0]
+    bits = slice(first, first + WORD_BITS)
+    if halves[first] != 0:
+        raise CharacteriseError("latency: bit 0 of the word was launched by ck180, not ck0")
+    if np.any(halves[bits][1:] == halves[bits][:-1]):
+        raise CharacteriseError("latency: the word's bits do not alternate between ck0 and ck180")
+    wrong = np.nonzero((driven_data[bits] != decided_data[bits]) | (driven_error[bits] != decided_error[bits]))[0]
+    if wrong.size:
+        raise CharacteriseError(f"latency: a slicer decided bit {wrong[0]} of the word against its input")
+    return {"latency_ui": (read - edges[first]) / ui, "launch": edges[first], "read": read, "release": release,
+            "data": word["data"], "err": word["err"]}
 
 
 # measurements
@@ -794,6 +996,9 @@ def read_characterisation(path):
     for key in ("tap_step h1", "tap_step h2", "ref_step", "compression_1db", "noise_rms"):
         if records[key].size != 1 or records[key][0] <= 0:
             raise CharacteriseError(f"{path}: record {key} must be one positive number")
+    latency = records["latency_bits"]
+    if latency.size != 1 or latency[0] != round(latency[0]) or latency[0] < WORD_BITS:
+        raise CharacteriseError(f"{path}: record latency_bits must be one whole number of bits, at least {WORD_BITS}")
     return records
 
 
@@ -848,6 +1053,21 @@ def measure_slicers(run_dir, header, netlist, vdd, common):
     return offsets, steps, instants
 
 
+def measure_latency(run_dir, header, netlist, vdd, common):
+    """The deserialiser's latency in ui, and in whole bits rounded up."""
+    levels = echo_values(run_ngspice(run_dir, "latency_levels", latency_levels_deck(header, netlist, vdd)), "level", 7)
+    if "nodes" not in levels:
+        raise CharacteriseError(f"no clock buffer levels in {run_dir / 'latency_levels.log'}")
+    (run_dir / "latency.dat").unlink(missing_ok=True)
+    run_ngspice(run_dir, "latency", latency_deck(header, netlist, vdd, common, levels["nodes"]))
+    blocks = read_blocks(run_dir / "latency.dat", latency_columns())
+    if len(blocks) != 1:
+        raise CharacteriseError(f"latency: {len(blocks)} records in {run_dir / 'latency.dat'}, not one")
+    found = read_latency(blocks[0], vdd)
+    # the logic cannot take a word before the edge, so a part bit counts as a whole one
+    return found["latency_ui"], int(np.ceil(found["latency_ui"]))
+
+
 def lowest_compression(table):
     """Lowest compression over the codes that reach it, with its code."""
     reached = {code: value for code, value in table.items() if value is not None}
@@ -861,7 +1081,7 @@ def lowest_compression(table):
 
 def characterise(run_dir, corner, touchstone, report=print):
     header, netlist, vdd = setup(run_dir, corner)
-    for stale in ("ctle.dat", "vga.dat", "load.dat", "compression.dat"):
+    for stale in ("ctle.dat", "vga.dat", "load.dat", "compression.dat", "latency.dat"):
         (run_dir / stale).unlink(missing_ok=True)
 
     # front end and summers, ac
@@ -921,6 +1141,9 @@ def characterise(run_dir, corner, touchstone, report=print):
     delay_even = (instants["data_even"] + instants["error_even"]) / 2
     delay_odd = (instants["data_odd"] + instants["error_odd"]) / 2
 
+    # deserialiser latency
+    latency_ui, latency_bits = measure_latency(run_dir, header, netlist, vdd, common)
+
     # channel pulse at the pads
     zin = ctle[ZIN_BOOST]["zin"]
     pulse = channel_pulse(touchstone, freq, zin)
@@ -935,7 +1158,7 @@ def characterise(run_dir, corner, touchstone, report=print):
                 ("ref_step", ref_step)]
     records += [(f"slicer_offset {slicer}", offsets[slicer]) for slicer in SLICERS]
     records += [("clock_delay even", delay_even), ("clock_delay odd", delay_odd),
-                ("compression_1db", lowest), ("noise_rms", noise[0])]
+                ("compression_1db", lowest), ("noise_rms", noise[0]), ("latency_bits", latency_bits)]
     records += [(f"tap_level {tap}", levels[tap]) for tap in ("h1", "h2")]
     records.append(("dc_sweep", [sweep.size] + list(sweep)))
     records += [(f"dc_transfer {gain}", transfer[gain]) for gain in GAIN_CODES]
@@ -969,6 +1192,8 @@ def characterise(run_dir, corner, touchstone, report=print):
     report(f"compression_1db_mv = {1e3 * lowest:.1f}")
     report(f"compression_1db_gain_code = {lowest_code}")
     report(f"noise_rms_mv = {1e3 * noise[0]:.4f}")
+    report(f"deserializer_latency_ui = {latency_ui:.3f}")
+    report(f"latency_bits = {latency_bits}")
     report(f"pulse_peak_mv = {1e3 * float(np.max(pulse)):.2f}")
     for name, seconds in CPU_SECONDS.items():
         report(f"cpu_{name}_s = {seconds:.1f}")

@@ -135,7 +135,7 @@ def lane(run_dir, corner, files, codes_path, eye_png=None, phase_offset_ps=0.0):
     plot = ["--eye-png", pathlib.Path(eye_png).resolve()] if eye_png else []
     shift = ["--phase-offset-ps", f"{phase_offset_ps:g}"] if phase_offset_ps else []
     figures = run_tool([sys.executable, ROOT / "benches/lane.py", "--corner", corner, "--codes", codes_path,
-                        "--run-dir", lane_dir, *plot, *shift],
+                        "--char", files["characterisation"], "--run-dir", lane_dir, *plot, *shift],
                        run_dir / "lane.log", LANE_KEYS + ["alignment_offset_bits"])
     for line in (run_dir / "lane.log").read_text().splitlines():
         name = line.partition("=")[0].strip()
@@ -178,15 +178,20 @@ def compare_model(run_dir, lane_dir, files, codes_path, figures, phase_offset_ps
         print(f"lane_clock_edge_{half}_ps = {lane_delay[half] * 1e12:.2f}")
     print(f"model_sampling_shift_ps = {shift * 1e12:.2f}")
 
+    # both readings decide the bits of the lane's own phase, whichever side of the model's window the shift lands
     eyes = {}
     for label, at in (("edge", phase + shift), ("instant", phase)):
         eyes[label] = run_tool([tool(EYE), "--char", files["characterisation"], "--pulse", files["pulse"],
                                 "--codes", codes_path, "--bits", run_dir / "lane_bits.txt", "--first", first_bit,
-                                "--count", count, "--phase-ps", f"{at * 1e12:.3f}"],
+                                "--count", count, "--phase-ps", f"{at * 1e12:.3f}", "--hold-phase-ps",
+                                f"{phase * 1e12:.3f}"],
                                run_dir / f"model_eye_{label}.log", ["eye_height_mv"])["eye_height_mv"]
     print(f"model_eye_at_sampling_instant_mv = {eyes['instant']:.2f}")
     print(f"model_eye_on_lane_bits_mv = {eyes['edge']:.2f}")
     print(f"model_error_pct = {model_error_pct(eyes['edge'], figures['eye_height_mv']):.2f}")
+    if "eye_height_instant_mv" not in figures:
+        raise BenchError("the lane printed no eye_height_instant_mv")
+    print(f"model_error_at_instant_pct = {model_error_pct(eyes['instant'], figures['eye_height_instant_mv']):.2f}")
 
 
 def main(argv=None):

@@ -165,6 +165,17 @@ def initial_conditions(levels):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
 
 
+def sampling_delays(path):
+    """Each half's characterised time from the bench clock edge to its slicer decision (s)."""
+    import characterise
+
+    try:
+        records = characterise.read_characterisation(path)
+        return {half: float(records[f"clock_delay {half}"][0]) for half in ("even", "odd")}
+    except (characterise.CharacteriseError, KeyError, IndexError, TypeError, ValueError) as error:
+        fail(f"no sampling instants in the characterisation {path} ({error}); give it with --char")
+
+
 def write_deck(run_dir, header, netlist, vdd, codes, sent, levels, phase_offset=0.0):
     t_stop = T_START + RUN_UI * UI
     t_reset = T_START + FLIGHT_UI * UI
@@ -249,6 +260,9 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(CORNERS))
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/lane")))
     parser.add_argument("--codes", required=True, help="codes and clock phase, as the model writes them")
+    parser.add_argument("--char", default=None,
+                        help="characterisation with the slicers' sampling instants "
+                             "(default: characterise/characterisation beside the codes)")
     parser.add_argument("--eye-png", default=None)
     parser.add_argument("--phase-offset-ps", type=float, default=0.0, help="added to the trained clock phase")
     args = parser.parse_args()
@@ -265,6 +279,8 @@ def main():
     osdi = pdk_root() / "asap7/models/osdi/bsimcmg.osdi"
     (run_dir / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n")
     codes = json.loads(pathlib.Path(args.codes).read_text())
+    char_path = pathlib.Path(args.codes).parent / "characterise/characterisation"
+    delays = sampling_delays(pathlib.Path(args.char) if args.char else char_path)
     sent = measure.prbs7(RUN_UI + 8)
     levels = settled_levels(run_dir, header, netlist, vdd)
     t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels, args.phase_offset_ps * 1e-12)
@@ -285,6 +301,7 @@ def main():
         "min_delay_bits": 20, "max_delay_bits": 60,
         "min_word_delay_bits": 30, "max_word_delay_bits": 150,
         "channel_delay": CHANNEL_DELAY, "phase_offset_ps": args.phase_offset_ps,
+        "clock_phase": codes["clock_delay_ps"] * 1e-12 + args.phase_offset_ps * 1e-12, "sampling_delay": delays,
         "columns": {
             "padp": "v(padp)", "padn": "v(padn)",
             "sum_even_p": "v(xlane.sumep)", "sum_even_n": "v(xlane.sumen)",

@@ -379,6 +379,25 @@ def eye_centre(time, difference, instants, sent_bits, ui, step=1e-12):
     return (early + late) / 2, True, deltas, heights
 
 
+def characterised_instants(crossings_at, first_edge, delay, period):
+    """Each clock crossing's sampling instant as characterised: the nearest bench clock edge plus the delay.
+
+    first_edge is any bench clock edge of the half, delay the characterised time from such an edge to the
+    slicer's decision. The instant must lie within half a UI (a quarter period) of its crossing.
+    """
+    crossings_at = np.asarray(crossings_at, dtype=float)
+    if not (math.isfinite(first_edge) and math.isfinite(delay) and period > 0):
+        raise MeasureError(f"bench clock edge {first_edge:.6g} s, delay {delay:.6g} s or period {period:.6g} s "
+                           f"is not usable")
+    edges = first_edge + np.round((crossings_at - delay - first_edge) / period) * period
+    instants = edges + delay
+    apart = np.abs(instants - crossings_at)
+    if apart.size and apart.max() > period / 4:
+        raise MeasureError(f"a characterised sampling instant lies {apart.max() * 1e12:.1f} ps from its slicer "
+                           f"clock crossing, more than half a UI")
+    return instants
+
+
 # sampling-margin scan
 
 SCAN_OFFSETS = np.arange(-36, 37) * 1e-12
@@ -571,8 +590,19 @@ def measure_lane(waves, facts):
     chosen_sent = sent[sample_sent_index[chosen]]
     slicer_errors = int(np.count_nonzero(merged.decisions[chosen] != chosen_sent))
 
-    # eye per half
+    # the characterised instants: bench clock edge (ckp rising for even, falling for odd) plus each half's delay
+    delays = _fact(facts, "sampling_delay")
+    try:
+        clock_phase = float(_fact(facts, "clock_phase"))
+        delays = {label: float(delays[label]) for label in ("even", "odd")}
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("facts file needs a number for clock_phase and for sampling_delay even and odd") from None
+    if not all(math.isfinite(value) for value in [clock_phase, *delays.values()]):
+        raise MeasureError("facts file's clock_phase or sampling_delay is not finite")
+
+    # eye per half, at each slicer clock's crossing and at its characterised instant
     heights, centres, opened, sweeps, scans = {}, {}, {}, {}, {}
+    at_instant, centres_at_instant, instant_lead = {}, {}, {}
     for half, label, positive, negative in ((0, "even", "sum_even_p", "sum_even_n"),
                                             (1, "odd", "sum_odd_p", "sum_odd_n")):
         mine = chosen & (merged.half == half)
@@ -583,6 +613,12 @@ def measure_lane(waves, facts):
         centres[label], opened[label] = centre, is_open
         sweeps[label] = (difference, merged.instants[mine], bits, centre)
         scans[label] = sampling_scan(time, difference, merged.instants[mine], bits)
+
+        instants = characterised_instants(merged.instants[mine], t_prbs + clock_phase + half * ui,
+                                          delays[label], 2 * ui)
+        at_instant[label] = eye_height(sample(time, difference, instants), bits)
+        centres_at_instant[label], _, _, _ = eye_centre(time, difference, instants, bits, ui)
+        instant_lead[label] = float(np.mean(instants - merged.instants[mine]))
 
     # eye width, both halves open at the same offset for the worse-half figure
     widths, cut = {}, False
@@ -632,6 +668,13 @@ def measure_lane(waves, facts):
         "slicer_alignment_offset_bits": slicers.offset,
         "eye_centre_even_open": int(opened["even"]),
         "eye_centre_odd_open": int(opened["odd"]),
+        "eye_height_instant_mv": worse_half(at_instant["even"], at_instant["odd"]) * 1e3,
+        "eye_height_instant_even_mv": at_instant["even"] * 1e3,
+        "eye_height_instant_odd_mv": at_instant["odd"] * 1e3,
+        "eye_centre_even_instant_ps": centres_at_instant["even"] * 1e12,
+        "eye_centre_odd_instant_ps": centres_at_instant["odd"] * 1e12,
+        "instant_after_clock_edge_even_ps": instant_lead["even"] * 1e12,
+        "instant_after_clock_edge_odd_ps": instant_lead["odd"] * 1e12,
         "eye_width_ps": widths["both"] * 1e12,
         "eye_width_even_ps": widths["even"] * 1e12,
         "eye_width_odd_ps": widths["odd"] * 1e12,
@@ -689,6 +732,9 @@ FACTS_HELP = """facts file keys:
   min_word_delay_bits, max_word_delay_bits, min_slicer_delay_bits,
   max_slicer_delay_bits      optional windows of one stream
   t_pad_end or channel_delay end of the pad window, or the flight time to the pad
+  clock_phase                time of a bench ckp rising edge after t_prbs_start (s)
+  sampling_delay             {"even": s, "odd": s}, characterised time from the bench clock edge (ckp
+                             rising for even, falling for odd) to each half's slicer decision
   current_sign               optional, -1 for source branch currents
   columns                    padp padn sum_even_p sum_even_n sum_odd_p sum_odd_n
                              ck_even ck_odd q_even q_odd e_even e_odd des_ck_even des_ck_odd

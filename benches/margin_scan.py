@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""The model's bathtub at 1e-12 beside the lane's sampling-margin scan, per corner, with one plot."""
+"""The model's bathtub at 1e-12 beside the lane's sampling-margin scan, per corner, with one plot.
+
+With no run folder given, it reads the lane runs of a finished sign-off run (tt, ss and ff).
+"""
 
 import argparse
 import csv
@@ -20,11 +23,14 @@ import hesvar_bench  # noqa: E402
 import lane_measure  # noqa: E402
 
 EYE = ROOT / "build/model/hesvar_eye"
+SIGNOFF_RUN = ROOT / "build/signoff/hesvar"
+SIGNOFF_CORNERS = ["tt", "ss", "ff"]
 SCAN_HEADER = ["offset_ps", "eye_even_mv", "eye_odd_mv"]
 ERROR_RATE = 1e-12
 MODEL_KEYS = ["eye_height_mv", "stat_eye_estimate_mv", "stat_noise_rms_mv", "stat_jitter_rms_ps"]
+LANE_CENTRES = ["eye_centre_even_ps", "eye_centre_odd_ps", "eye_centre_even_instant_ps", "eye_centre_odd_instant_ps"]
 TABLE_HEADER = ["offset_ps", "model_phase_ps", "lane_eye_even_mv", "lane_eye_odd_mv", "lane_eye_mv",
-                "model_eye_mv", "model_stat_eye_mv", "model_same_bit"]
+                "model_eye_mv", "model_stat_eye_mv"]
 
 
 class MarginError(Exception):
@@ -133,9 +139,11 @@ def lane_clock_delays(lane_dir, facts, lane_phase):
         raise MarginError(f"no slicer clock edges in the lane record ({error})") from None
 
 
-def run_model(files, codes_path, phase, error_rate, jitter_ps, log_path):
+def run_model(files, codes_path, phase, span_ps, step_ps, error_rate, jitter_ps, log_path):
+    """The model's scan about a phase, on the bits that that phase decides: offsets (ps) and eyes (mV)."""
     command = [EYE, "--char", files["characterisation"], "--pulse", files["pulse"], "--codes", codes_path,
-               "--phase-ps", f"{phase * 1e12:.3f}", "--stat", "--error-rate", f"{error_rate:g}"]
+               "--phase-ps", f"{phase * 1e12:.3f}", "--scan-ps", f"{span_ps:g}", "--scan-step-ps", f"{step_ps:g}",
+               "--stat", "--error-rate", f"{error_rate:g}"]
     if jitter_ps is not None:
         command += ["--jitter-ps", f"{jitter_ps:g}"]
     result = subprocess.run([str(part) for part in command], capture_output=True, text=True)
@@ -147,32 +155,63 @@ def run_model(files, codes_path, phase, error_rate, jitter_ps, log_path):
     missing = [key for key in MODEL_KEYS if key not in figures or not math.isfinite(figures[key])]
     if missing:
         raise MarginError(f"hesvar_eye printed no {', '.join(missing)}, see {log_path}")
-    return figures
 
-
-def first_bit_half(files, codes_path, phase, bits_path, log_path):
-    """The half that decides bit 0 at a phase, which flips wherever the model's phase window wraps."""
-    command = [EYE, "--char", files["characterisation"], "--pulse", files["pulse"], "--codes", codes_path,
-               "--phase-ps", f"{phase * 1e12:.3f}", "--bits", bits_path, "--first", "0", "--count", "4", "--summer"]
-    result = subprocess.run([str(part) for part in command], capture_output=True, text=True)
-    with open(log_path, "a") as log:
-        log.write(f"$ {' '.join(str(part) for part in command)}\n{result.stdout}{result.stderr}")
+    rows = []
     for line in result.stdout.splitlines():
         fields = line.split()
-        if result.returncode == 0 and len(fields) > 2 and fields[:2] == ["summer", "0"] \
-                and fields[2] in ("even", "odd"):
-            return fields[2]
-    raise MarginError(f"hesvar_eye gave no half for bit 0 at {phase * 1e12:.3f} ps, see {log_path}")
+        if fields[:1] != ["scan"]:
+            continue
+        try:
+            row = [float(field) for field in fields[1:]]
+        except ValueError:
+            raise MarginError(f"hesvar_eye printed a garbled scan line '{line}', see {log_path}") from None
+        if len(row) != 5 or not all(math.isfinite(value) for value in row):
+            raise MarginError(f"hesvar_eye printed a garbled scan line '{line}', see {log_path}")
+        rows.append(row)
+    expected = 2 * math.floor(span_ps / step_ps + 1e-9) + 1
+    if len(rows) != expected:
+        raise MarginError(f"hesvar_eye printed {len(rows)} scan lines, not {expected}, see {log_path}")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) <= 0):
+        raise MarginError(f"hesvar_eye's scan offsets do not rise, see {log_path}")
+    return figures, {"offset": table[:, 0], "eye": table[:, 1], "even": table[:, 2], "odd": table[:, 3],
+                     "stat": table[:, 4]}
 
 
-def same_bit_span(halves, zero):
-    """Indices of the run of phases around offset 0 whose decisions carry the same bit labels."""
-    low = high = zero
-    while low > 0 and halves[low - 1] == halves[zero]:
-        low -= 1
-    while high < len(halves) - 1 and halves[high + 1] == halves[zero]:
-        high += 1
-    return low, high
+def half_height_centre(offsets, heights):
+    """Middle of the offsets, one each side of the best, where the height falls to half its best."""
+    offsets = np.asarray(offsets, dtype=float)
+    heights = np.asarray(heights, dtype=float)
+    best = int(np.argmax(heights))
+    if heights[best] <= 0:
+        raise MarginError(f"the model's eye never opens (best {heights[best]:.4g} mV), so it has no centre")
+    early = lane_measure.half_height_offset(offsets, heights, best, -1)
+    late = lane_measure.half_height_offset(offsets, heights, best, 1)
+    if early is None or late is None:
+        raise MarginError("the model's eye stays above half its best to the end of its scan, so it has no centre")
+    return (early + late) / 2
+
+
+def lane_figures(run_dir):
+    """The lane's eye centres from the bench's log of its lane run."""
+    path = run_dir / "lane.log"
+    try:
+        figures = hesvar_bench.parse_figures(path.read_text())
+    except OSError as error:
+        raise MarginError(f"cannot read {path}: {error.strerror}") from None
+    missing = [key for key in LANE_CENTRES if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise MarginError(f"{path} holds no {', '.join(missing)}")
+    return {key: figures[key] for key in LANE_CENTRES}
+
+
+def signoff_runs(folder):
+    """The lane bench's run folders of a sign-off run, one a corner."""
+    runs = [folder / "spec/lane" / corner for corner in SIGNOFF_CORNERS]
+    missing = [str(run) for run in runs if not (run / "lane/scan.csv").is_file()]
+    if missing:
+        raise MarginError(f"no finished lane run in {', '.join(missing)}")
+    return runs
 
 
 def model_offsets(scan_offsets, step):
@@ -185,6 +224,7 @@ def model_offsets(scan_offsets, step):
 def scan_run(run_dir, step, error_rate, jitter_ps, shift_ps):
     lane_dir = run_dir / "lane"
     scan = read_scan(lane_dir / "scan.csv")
+    lane_centres = lane_figures(run_dir)
     files = {"characterisation": run_dir / "characterise/characterisation", "pulse": run_dir / "characterise/pulse"}
     try:
         records = characterise.read_characterisation(files["characterisation"])
@@ -208,59 +248,62 @@ def scan_run(run_dir, step, error_rate, jitter_ps, shift_ps):
     else:
         lane_phase, shift = trained_phase, shift_ps * 1e-12
 
-    offsets = model_offsets(scan["offset"], step) * 1e-12
-    phases = np.array([model_phase(lane_phase, shift, offset) for offset in offsets])
+    # one scan a UI each way about the phase at which the lane reads its eye, on that phase's bits, so that
+    # the model's curves follow the bit that the lane decides past the clock edge
+    ui = float(records["ui"][0])
+    centre_phase = model_phase(lane_phase, shift, 0.0)
     log_path = lane_dir / "margin_scan.log"
     log_path.unlink(missing_ok=True)
-    results = [run_model(files, codes_path, phase, error_rate, jitter_ps, log_path) for phase in phases]
-    noise = {round(r["stat_noise_rms_mv"], 6) for r in results}
-    jitter = {round(r["stat_jitter_rms_ps"], 6) for r in results}
-    if len(noise) != 1 or len(jitter) != 1:
-        raise MarginError(f"the model's noise or jitter changes with phase, see {log_path}")
-
-    # the model keeps its sampling instant within half a UI of a reference pulse's peak and relabels the bits
-    # when the phase crosses that edge, so only the phases that decide the same bits as at offset 0 match the scan
-    bits_path = lane_dir / "margin_scan_bits.txt"
-    bits_path.write_text("0011\n")
-    halves = [first_bit_half(files, codes_path, phase, bits_path, log_path) for phase in phases]
-    low, high = same_bit_span(halves, int(np.argmin(np.abs(offsets))))
-    same = np.zeros(offsets.size, dtype=bool)
-    same[low:high + 1] = True
+    printed, model_scan = run_model(files, codes_path, centre_phase, math.floor(ui * 1e12 / step) * step, step,
+                                    error_rate, jitter_ps, log_path)
+    inside = np.isin(np.round(model_scan["offset"] / step).astype(int),
+                     np.round(model_offsets(scan["offset"], step) / step).astype(int))
+    offsets = model_scan["offset"][inside]
 
     lane_eye = worse_half(scan)
-    model = {"offset": offsets * 1e12, "phase": phases * 1e12, "same_bit": same,
-             "eye": np.array([r["eye_height_mv"] for r in results]),
-             "stat": np.array([r["stat_eye_estimate_mv"] for r in results])}
+    model = {"offset": offsets, "phase": centre_phase * 1e12 + offsets,
+             "eye": model_scan["eye"][inside], "stat": model_scan["stat"][inside]}
     widths = {"lane_eye_width_ps": (scan["offset"], lane_eye),
               "lane_eye_width_even_ps": (scan["offset"], scan["even"]),
               "lane_eye_width_odd_ps": (scan["offset"], scan["odd"]),
-              "model_eye_width_ps": (model["offset"][same], model["eye"][same]),
-              "model_stat_width_ps": (model["offset"][same], model["stat"][same])}
+              "model_eye_width_ps": (model["offset"], model["eye"]),
+              "model_stat_width_ps": (model["offset"], model["stat"])}
     figures, cut = {}, {"lane": False, "model": False}
     for name, (x, y) in widths.items():
         figures[name], at_end = open_width(x, y)
         cut[name.split("_")[0]] |= at_end
     figures["lane_width_at_scan_end"] = int(cut["lane"])
-    figures["model_width_at_window_end"] = int(cut["model"])
-    figures["model_window_first_ps"] = float(model["offset"][low])
-    figures["model_window_last_ps"] = float(model["offset"][high])
+    figures["model_width_at_scan_end"] = int(cut["model"])
+
+    # eye centres against the clock edge and against the characterised sampling instant, which lies at an
+    # offset of -shift on the lane's axis for both the lane and the model
+    centres = {}
+    for half in ("even", "odd"):
+        model_centre = half_height_centre(model_scan["offset"], model_scan[half])
+        centres[half] = {"lane": lane_centres[f"eye_centre_{half}_ps"], "model": model_centre,
+                         "lane_instant": lane_centres[f"eye_centre_{half}_instant_ps"],
+                         "model_instant": model_centre + shift * 1e12}
+        figures[f"lane_eye_centre_{half}_ps"] = centres[half]["lane"]
+        figures[f"model_eye_centre_{half}_ps"] = model_centre
+        figures[f"lane_eye_centre_{half}_instant_ps"] = centres[half]["lane_instant"]
+        figures[f"model_eye_centre_{half}_instant_ps"] = centres[half]["model_instant"]
+        figures[f"lane_centre_after_model_{half}_ps"] = centres[half]["lane_instant"] - centres[half]["model_instant"]
     return {
         "run_dir": run_dir, "corner": records["corner"], "scan": scan, "lane_eye": lane_eye, "model": model,
         "trained_offset_ps": (trained_phase - lane_phase) * 1e12, "trained_phase_ps": trained_phase * 1e12,
-        "shift_ps": shift * 1e12, "noise_mv": noise.pop(), "jitter_ps": jitter.pop(), "figures": figures,
+        "shift_ps": shift * 1e12, "noise_mv": printed["stat_noise_rms_mv"], "jitter_ps": printed["stat_jitter_rms_ps"],
+        "figures": figures, "centres": centres,
     }
 
 
 def write_table(path, result):
     scan, model = result["scan"], result["model"]
     lines = [",".join(TABLE_HEADER)]
-    for offset, phase, eye, stat, same in zip(model["offset"], model["phase"], model["eye"], model["stat"],
-                                              model["same_bit"]):
+    for offset, phase, eye, stat in zip(model["offset"], model["phase"], model["eye"], model["stat"]):
         match = np.nonzero(np.abs(scan["offset"] - offset) < 1e-6)[0]
         lane = [f"{scan['even'][match[0]]:.3f}", f"{scan['odd'][match[0]]:.3f}",
                 f"{result['lane_eye'][match[0]]:.3f}"] if match.size else ["", "", ""]
-        lines.append(",".join([f"{offset:.3f}", f"{phase:.3f}", *lane, f"{eye:.3f}", f"{stat:.3f}",
-                               str(int(same))]))
+        lines.append(",".join([f"{offset:.3f}", f"{phase:.3f}", *lane, f"{eye:.3f}", f"{stat:.3f}"]))
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -275,20 +318,14 @@ def draw(path, results, error_rate):
         axis.plot(scan["offset"], scan["even"], color="0.6", linewidth=0.5, label="lane, each half")
         axis.plot(scan["offset"], scan["odd"], color="0.6", linewidth=0.5)
         axis.plot(scan["offset"], result["lane_eye"], color="black", linewidth=1.4, label="lane, worse half")
-        same = model["same_bit"]
-        axis.plot(model["offset"], np.where(same, model["eye"], np.nan), color="tab:blue", linewidth=1.0,
-                  linestyle="--", label="model, noise-free")
-        axis.plot(model["offset"], np.where(same, model["stat"], np.nan), color="tab:red", linewidth=1.2,
+        axis.plot(model["offset"], model["eye"], color="tab:blue", linewidth=1.0, linestyle="--",
+                  label="model, noise-free")
+        axis.plot(model["offset"], model["stat"], color="tab:red", linewidth=1.2,
                   label=f"model at BER {error_rate:.0e}")
-        window = model["offset"][same]
-        step = np.diff(model["offset"]).min()
-        outside = [(scan["offset"][0], window[0] - step / 2), (window[-1] + step / 2, scan["offset"][-1])]
-        for number, (start, stop) in enumerate(span for span in outside if span[1] > span[0]):
-            axis.axvspan(start, stop, color="0.9", label="outside the model's window" if number == 0 else None)
         axis.axhline(0, color="black", linewidth=0.6)
         axis.axvline(0, color="black", linewidth=0.4)
-        axis.axvline(result["trained_offset_ps"], color="tab:green", linewidth=1.0, linestyle=":",
-                     label="trained sampling instant")
+        axis.axvline(result["trained_offset_ps"] - result["shift_ps"], color="tab:green", linewidth=1.0,
+                     linestyle=":", label="characterised sampling instant")
         axis.set_title(f"{result['corner']}, noise {result['noise_mv']:.2f} mV, "
                        f"jitter {result['jitter_ps']:.2f} ps assumed", fontsize=8)
         axis.set_xlabel("offset from slicer clock edge (ps)", fontsize=8)
@@ -307,7 +344,10 @@ def draw(path, results, error_rate):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run_dirs", nargs="+", metavar="RUN_DIR", help="lane bench run folder, one a corner")
+    parser.add_argument("run_dirs", nargs="*", metavar="RUN_DIR",
+                        help="lane bench run folder, one a corner (default: the lane runs of --signoff-run)")
+    parser.add_argument("--signoff-run", default=str(SIGNOFF_RUN),
+                        help="a finished sign-off run, whose lane runs at tt, ss and ff are drawn")
     parser.add_argument("--png", default=str(ROOT / "build/margin_scan.png"))
     parser.add_argument("--step-ps", type=float, default=1.0, help="model phase step, 2 ps or finer")
     parser.add_argument("--error-rate", type=float, default=ERROR_RATE)
@@ -322,8 +362,9 @@ def main(argv=None):
     try:
         if not EYE.is_file():
             raise MarginError(f"{EYE.relative_to(ROOT)} is missing; build the model with 'make -C model' first")
+        run_dirs = args.run_dirs or signoff_runs(pathlib.Path(args.signoff_run).resolve())
         results = []
-        for run_dir in args.run_dirs:
+        for run_dir in run_dirs:
             result = scan_run(pathlib.Path(run_dir).resolve(), args.step_ps, args.error_rate, args.jitter_ps,
                               args.shift_ps)
             write_table(result["run_dir"] / "lane/margin_scan.csv", result)

@@ -247,3 +247,113 @@ schematics or from the model. None comes from a layout.
        garbled input. The eye centre is where the eye height falls to half its best.
      - ``tests/test_signoff_decks.py`` on known-answer decks in ``tests/cases/signoff_decks/`` (25 ohm a side
        gives 9.54 dB, unequal bandwidths and minima in both orders) and ``tests/test_lane_measure.py``.
+
+Review of the trained slice
+---------------------------
+
+The slice with its logic, model, mismatch bench, h1 loop bench and margins was reviewed by reading its
+circuits, benches, logic, model and documents, with short runs of single blocks at ss, the logic bench with
+planted mode changes, the AMI model in pyibis-ami on channels that the project had not used, and one whole
+sign-off run on a clean clone. The findings of the logic and the model are repaired below. The circuit and
+bench findings (R28, R29, R32 to R34, R38, R39, R41, R42 and the circuit's side of R44) are not repaired
+yet, and no row of this table covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R30
+     - GetWave started a new logic from reset, so its output was zero for 65,536 bits and it reached mission
+       mode only after about 4.7 million, while Init reported trained codes.
+     - serious
+     - Init keeps the logic that it trained, and GetWave goes on from it in mission mode with the words that
+       were inside the deserialiser's latency. ``Ignore_Bits`` is 64. Init's status is ``converged`` only in
+       mission mode with the checker locked, ``not_converged`` with the state and cause in the message
+       otherwise, and ``lms_words`` is given only in mission mode.
+     - ``tests/test_ami.py`` in pyibis-ami on the synthetic characterisation: Init trains 160,000 words on the
+       reference channel, and 4,096 bits of GetWave start at Init's codes, give every bit its sign from
+       ``Ignore_Bits`` after the channel's flight time on, read Init's eye within 10 % and relock. On a
+       channel 1.6 times as long Init trains to mission mode (boost 7, gain 15, h1 20, h2 6, eye 108.0 mV).
+       Training stopped in the sweep and after a final-LMS time-out gives ``not_converged`` with the state
+       (model).
+   * - R31
+     - A dead path in mission mode left the state at 7 and ``failed`` at 0, ran the codes from gain 20, h1 10,
+       h2 -1 to gain 63, h1 23, h2 -14, and counted a 3.2 Mbit outage as 15 errors.
+     - serious
+     - A loss-of-signal test on the decisions (R43) freezes every loop at the end of the first window without
+       signal, sets the sticky ``signal_lost`` and ``lock_lost`` bits in LINK, and the loops resume once a
+       window shows the signal and the checker has relocked. Words in mission mode while the checker is out
+       of lock are counted in UNLOCKED_WORDS.
+     - ``logic`` bench, cases ``outage_dead_no_offset``, ``outage_offset_above_h1`` and
+       ``outage_mission_lms_off``: 100,000 words of dead path in mission mode move no code by more than 2 LSB,
+       the outage shows as about 100,000 unlocked words, and every code is within 3 LSB of its earlier value
+       20,000 words after the signal returns. ``bringup_without_link_events``: an ordinary bring-up with
+       noise and 50,000 mission words raises no event (model core).
+   * - R35
+     - After mission mode and a restart that failed calibration, the failed state kept gain 12 and h1 8.
+     - serious
+     - Entering the reset state re-initialises the loops, and a failure in the reset state or in offset
+       calibration mutes the path whatever ran before.
+     - ``logic`` bench, case ``restart_into_calibration_failure``: failed on calibration with the slicer named
+       and gain, h1 and h2 at 0 after a restart from mission mode (model core).
+   * - R36
+     - No bench case restarted, entered or left manual mode, switched mission LMS, fired the reset,
+       calibration or eye time-outs, an APB error or a loss of lock, so a sequencer that ignored restart
+       or swapped two time-out causes passed all 12 cases.
+     - moderate
+     - Cases for each, 31 in all (the case table in the README).
+     - ``logic`` bench, and ``tests/test_logic_bench_checks.py``, which applies three deliberate slips to
+       copies of the logic and the model core: a restart that is ignored misses six ``restart_from_*`` cases and
+       ``restart_into_calibration_failure``, swapped calibration and eye time-out causes miss
+       ``calibration_timeout`` and ``eye_timeout``, and error decisions one stream position late against
+       their data decisions fail offset calibration in 26 cases.
+   * - R37
+     - The characterisation wrote no deserialiser latency, so training took 0 words against the lane's
+       46.7 UI.
+     - moderate
+     - The characterisation measures the latency at its own corner in a transient of the deserialiser on the
+       clock buffer, fed by the four slicers, and writes ``latency_bits``, which the C++ model now requires.
+       Training delays the words by the whole words between the end of a word and the wclk edge that takes it,
+       one word for 33 to 64 bits. The earlier conversion, ``ceil(latency_bits / 32)``, would have added a
+       word, because the model already applies each word's codes to the whole next word.
+     - ``benches/characterise.py`` at tt, ss and ff: 46.65, 46.93 and 46.49 UI, 47 bits at every corner
+       (schematic), and in every ``model`` and ``lane`` bench of the sign-off run. ``tests/test_characterise.py``
+       on synthetic waves with known latencies. LATENCY_RUN
+   * - R40
+     - The model's phase scans re-assigned the bit under test 15 ps before the chosen instant, so its window
+       ended 9 to 16 ps before the clock edge, and the h1 feedback's settling was not carried.
+     - moderate
+     - A phase scan holds the bits of its middle phase for up to one UI each way (``hesvar_eye --scan-ps``
+       and ``benches/margin_scan.py``). The h1 settling is not carried in the model; the part of the h1 step
+       still unsettled at each sampling offset, from ``dfe_loop``, stands for it, and the model's scan is not
+       read earlier than the offset where the tap is within 10 %. The lane reads its eye and eye centre at each
+       slicer's characterised sampling instant as well as at its clock crossing.
+     - ``tests/test_model_core.py``: a scan of the flat case across the old re-assignment point follows the
+       held bit's straight-line pulse. ``tests/test_lane_measure.py`` and ``tests/test_margin_scan.py`` on
+       known eyes. PHASE_RUN
+   * - R43
+     - A loss-of-signal test on the loops' own level cannot fire: an offset beyond h1 leaves dLev0 at its old
+       value, a sustained 1010 pattern lets the taps climb to meet the levels, and with mission LMS off the
+       levels never move.
+     - serious
+     - The test counts the data bits equal to the bit two before over each window of 64 words (about 50 % on
+       live data, 100 % for both dead patterns) and fires above 90 %. It runs in mission mode only.
+     - ``logic`` bench, the three ``outage_*`` cases, one for each dead pattern and one with mission LMS off.
+   * - R44
+     - Error decisions retimed alone would pair each error bit with the wrong data bit.
+     - moderate
+     - The model core keeps ``data[i]`` and ``err[i]`` on one bit. The retiming of the circuit is not built
+       yet.
+     - ``tests/test_logic_bench_checks.py``: error decisions one stream position late fail 26 of the 31
+       cases of the logic bench. The lane's comparison of ``err`` is not built yet.
+   * - R45
+     - 14,490 CPU seconds on 2 cores do not fit CI's 120 minutes.
+     - moderate
+     - The budget is 13,000 CPU seconds, the doubled-wire lane runs in sign-off at ss only, and the lanes at
+       tt and ff with doubled wires run in ``make margins``.
+     - CPU_COVER

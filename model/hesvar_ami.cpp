@@ -24,6 +24,7 @@ namespace {
 
 const char* const root_name = "hesvar_rx";
 const size_t impulse_span = 4096;
+const long ignore_bits = 64;  // Ignore_Bits in hesvar_rx.ami
 
 // parameter string
 
@@ -266,7 +267,8 @@ struct Instance {
     uint32_t err = 0;
     int bit = 0;
     std::deque<std::pair<uint32_t, uint32_t>> pipeline;  // the deserialiser's latency in words
-    std::vector<Codes> trace;
+    Convergence convergence;  // every word from reset, Init's training first
+    long words = 0;
     double last_value = 0;
     double last_time = 0;
 
@@ -378,13 +380,13 @@ void initialise(Instance& m, double* impulse_matrix, long row_size, long aggress
     receiver->set_clock_phase(m.phase);
     receiver->set_noise(c.noise_rms, uint64_t(s.integer("seed")));
 
-    long lms = -1;
     Codes codes = fixed_codes(s);
+    std::unique_ptr<LogicLoop> logic;
+    Training t;
     if (m.adapt) {
-        LogicLoop logic;
-        Training t = train(*receiver, logic, s.integer("train_words"));
-        codes = t.final;
-        lms = t.lms_words;
+        logic = std::make_unique<LogicLoop>();
+        t = train(*receiver, *logic, s.integer("train_words"));
+        codes = logic->codes();
     }
     receiver->set_noise(0, 1);
 
@@ -399,31 +401,49 @@ void initialise(Instance& m, double* impulse_matrix, long row_size, long aggress
     Eye eye = receiver->eye(codes, m.phase);
     StatisticalEye stat = receiver->statistical_eye(codes, m.phase);
 
+    m.codes = codes;
+    m.receiver = std::move(receiver);
+    if (m.adapt) {
+        // the words still inside the deserialiser reach the logic first, so it sees the model's own stream up
+        // to the host's first word. The prbs7 checker then reseeds once on the host's pattern and relocks.
+        m.logic = std::move(logic);
+        for (const Word& w : t.pending) m.pipeline.emplace_back(w.data, w.err);
+        for (const Codes& trained : t.trace) m.convergence.add(trained);
+    }
+    double memory = double(m.impulse().size()) * m.dt / m.ui;
+
+    const char* status = !m.adapt ? "fixed" : t.mission() ? "converged" : "not_converged";
     std::ostringstream out;
     out.precision(6);
-    out << "(" << root_name << " (status \"ok\")" << codes_text(codes) << "(clock_phase_ps " << m.phase * 1e12 << ")"
-        << "(eye_height_mv " << eye.height * 1e3 << ")(stat_eye_estimate_mv " << stat.height * 1e3 << ")";
-    if (lms >= 0) out << "(lms_words " << lms << ")";
+    out << "(" << root_name << " (status \"" << status << "\")" << codes_text(codes) << "(clock_phase_ps "
+        << m.phase * 1e12 << ")(eye_height_mv " << eye.height * 1e3 << ")(stat_eye_estimate_mv " << stat.height * 1e3
+        << ")";
+    if (m.adapt) out << "(state " << t.state << ")(locked " << int(t.locked) << ")(failed " << int(t.failed) << ")";
+    if (t.mission()) out << "(lms_words " << t.lms_words << ")";
     out << ")";
     m.parameters_out = out.str();
 
     std::ostringstream message;
     message.precision(4);
-    message << "hesvar_rx: Init ok at " << c.corner << (m.adapt ? ", codes trained on the model" : ", fixed codes")
-            << "; noise-free eye " << eye.height * 1e3 << " mV; statistical eye estimate " << stat.height * 1e3
+    message << "hesvar_rx: Init ok at " << c.corner;
+    if (!m.adapt)
+        message << ", fixed codes";
+    else if (t.mission())
+        message << ", codes trained on the model, mission mode reached";
+    else
+        message << ", training did not reach mission mode: state " << state_names[t.state & 0xf] << " after "
+                << s.integer("train_words") << " words, failure cause " << t.cause << " (" << cause_names[t.cause & 7]
+                << ")";
+    message << "; noise-free eye " << eye.height * 1e3 << " mV; statistical eye estimate " << stat.height * 1e3
             << " mV at 1e-12 with " << stat.noise_rms * 1e3 << " mV rms noise and an assumed "
             << stat.jitter_rms * 1e12 << " ps rms clock jitter";
+    if (memory > double(ignore_bits - 2))
+        message << "; the front end's response at these codes lasts " << memory
+                << " UI, longer than Ignore_Bits covers, so a waveform that does not start from an idle line needs "
+                   "more bits ignored";
     if (!s.notes.empty()) message << "; " << join(s.notes);
     m.message = message.str();
 
-    m.codes = m.adapt ? Codes{} : fixed_codes(s);
-    m.receiver = std::move(receiver);
-    if (m.adapt) {
-        m.logic = std::make_unique<LogicLoop>();
-        m.logic->reset();
-        m.codes = m.logic->codes();
-        m.pipeline.assign(size_t(latency_words(c)), {0u, 0u});
-    }
     m.history.assign(2 * impulse_span, 0.0);
     m.ready = true;
 }
@@ -447,6 +467,10 @@ void get_wave(Instance& m, double* wave, long size, double* clock_times) {
         double h1 = m.receiver->tap_volts(0, m.codes.h1);
         double h2 = m.receiver->tap_volts(1, m.codes.h2);
 
+        // a decision's feedback shows from the next sample on, so that a host interpolating between the two
+        // samples around an instant reads what the slicers saw
+        const double feedback = h1 * m.decisions[0] + h2 * m.decisions[1];
+
         // decisions whose instants fall inside this step
         while (m.instant(m.decision) <= now) {
             double t = m.instant(m.decision);
@@ -466,13 +490,14 @@ void get_wave(Instance& m, double* wave, long size, double* clock_times) {
             ++ticks;
             ++m.decision;
             if (++m.bit == 32) {
+                ++m.words;
                 if (m.adapt) {
                     m.pipeline.emplace_back(m.data, m.err);
                     auto [data_word, err_word] = m.pipeline.front();
                     m.pipeline.pop_front();
                     m.logic->step(data_word, err_word);
                     m.codes = m.logic->codes();
-                    m.trace.push_back(m.codes);
+                    m.convergence.add(m.codes);
                 }
                 m.data = m.err = 0;
                 m.bit = 0;
@@ -482,15 +507,19 @@ void get_wave(Instance& m, double* wave, long size, double* clock_times) {
         }
         m.last_value = level;
         m.last_time = now;
-        wave[i] = level - h1 * m.decisions[0] - h2 * m.decisions[1];
+        wave[i] = level - feedback;
     }
     if (clock_times) clock_times[ticks] = -1;
 
+    // the host's pattern need not be prbs7, so mission mode here does not ask for the lock
+    bool mission = m.adapt && m.logic->state() == mission_state && !m.logic->failed();
+    const char* status = !m.adapt ? "fixed" : mission ? "converged" : "not_converged";
     std::ostringstream out;
-    out << "(" << root_name << " (status \"ok\")" << codes_text(m.codes) << "(words " << m.trace.size() << ")";
-    if (m.adapt && !m.trace.empty())
-        out << "(lms_words " << lms_words(m.trace) << ")(state " << m.logic->state() << ")(locked "
-            << int(m.logic->locked()) << ")(failed " << int(m.logic->failed()) << ")";
+    out << "(" << root_name << " (status \"" << status << "\")" << codes_text(m.codes) << "(words " << m.words << ")";
+    if (m.adapt)
+        out << "(state " << m.logic->state() << ")(locked " << int(m.logic->locked()) << ")(failed "
+            << int(m.logic->failed()) << ")";
+    if (mission) out << "(lms_words " << m.convergence.lms_words() << ")";
     out << ")";
     m.parameters_out = out.str();
 }

@@ -14,8 +14,11 @@ namespace {
 const char* const usage =
     "usage: hesvar_eye --char FILE --pulse FILE --codes JSON [--phase-ps PS] [--bits FILE]\n"
     "                  [--first N] [--count N] [--offset SLICER=VOLTS]... [--summer]\n"
-    "                  [--best-phase] [--stat] [--error-rate P] [--jitter-ps PS]\n"
-    "       hesvar_eye ... --words N [--dead]   (the receiver on the bits, repeated, word by word)\n";
+    "                  [--best-phase] [--stat] [--error-rate P] [--jitter-ps PS] [--hold-phase-ps PS]\n"
+    "                  [--scan-ps SPAN [--scan-step-ps STEP]]\n"
+    "       hesvar_eye ... --words N [--dead]   (the receiver on the bits, repeated, word by word)\n"
+    "--hold-phase-ps keeps the bits that that phase decides; --scan-ps prints 'scan OFFSET EYE EVEN ODD [STAT]'\n"
+    "in ps and mV from -SPAN to +SPAN about --phase-ps, on the bits of --hold-phase-ps or else of --phase-ps\n";
 
 std::vector<uint8_t> read_bits(const std::string& path) {
     std::ifstream in(path);
@@ -62,6 +65,9 @@ int run(int argc, char** argv) {
     double jitter_ps = args.number("--jitter-ps", 0.3);
     long words = long(args.number("--words", 0));
     bool dead = args.flag("--dead");
+    double hold_ps = args.number("--hold-phase-ps", NAN);
+    double span_ps = args.number("--scan-ps", NAN);
+    double step_ps = args.number("--scan-step-ps", 1);
     args.finish();
     if (char_path.empty() || pulse_path.empty() || codes_path.empty())
         throw std::invalid_argument("--char, --pulse and --codes are needed");
@@ -76,6 +82,8 @@ int run(int argc, char** argv) {
     }
 
     if (words > 0) {
+        if (!std::isnan(hold_ps) || !std::isnan(span_ps))
+            throw std::invalid_argument("--words runs at --phase-ps alone, with no held bits or scan");
         if (!bits_path.empty()) receiver.set_pattern(read_bits(bits_path));
         receiver.set_codes(codes.codes);
         receiver.set_clock_phase(phase);
@@ -87,17 +95,40 @@ int run(int argc, char** argv) {
         return 0;
     }
 
-    Eye eye;
-    if (bits_path.empty()) {
-        eye = receiver.eye(codes.codes, phase);
-    } else {
-        auto bits = read_bits(bits_path);
-        long first = first_arg < 0 ? 0 : long(first_arg);
-        long count = count_arg < 0 ? long(bits.size()) - first : long(count_arg);
-        eye = receiver.eye(bits, codes.codes, phase, first, count);
-        if (summer)
-            for (const auto& s : receiver.samples(bits, codes.codes, phase, first, count))
-                std::printf("summer %ld %s %d %.9g\n", s.bit, s.half ? "odd" : "even", s.sent, s.value);
+    double held = std::isnan(hold_ps) ? phase : hold_ps * 1e-12;
+    std::vector<uint8_t> bits;
+    long first = 0, count = 0;
+    if (!bits_path.empty()) {
+        bits = read_bits(bits_path);
+        first = first_arg < 0 ? 0 : long(first_arg);
+        count = count_arg < 0 ? long(bits.size()) - first : long(count_arg);
+    }
+    auto eye_at = [&](const BitTiming& timing) {
+        return bits.empty() ? receiver.eye(codes.codes, timing) : receiver.eye(bits, codes.codes, timing, first, count);
+    };
+
+    BitTiming timing = receiver.bit_timing(phase, held);
+    Eye eye = eye_at(timing);
+    if (summer && !bits.empty())
+        for (const auto& s : receiver.samples(bits, codes.codes, timing, first, count))
+            std::printf("summer %ld %s %d %.9g\n", s.bit, s.half ? "odd" : "even", s.sent, s.value);
+
+    if (!std::isnan(span_ps)) {
+        if (!(span_ps >= 0 && step_ps > 0 && span_ps <= receiver.ui() * 1e12 * (1 + 1e-9)))
+            throw std::invalid_argument("--scan-ps must lie from 0 to one ui and --scan-step-ps above 0");
+        long steps = long(std::floor(span_ps / step_ps + 1e-9));
+        for (long k = -steps; k <= steps; ++k) {
+            double offset = double(k) * step_ps * 1e-12;
+            BitTiming at = receiver.bit_timing(phase + offset, held);
+            Eye e = eye_at(at);
+            std::printf("scan %.3f %.3f %.3f %.3f", offset * 1e12, e.height * 1e3, e.height_even * 1e3,
+                        e.height_odd * 1e3);
+            if (stat) {
+                StatisticalEye s = receiver.statistical_eye(codes.codes, at, error_rate, jitter_ps * 1e-12);
+                std::printf(" %.3f", s.height * 1e3);
+            }
+            std::printf("\n");
+        }
     }
 
     std::printf("clock_delay_ps = %.2f\n", phase * 1e12);
@@ -111,7 +142,7 @@ int run(int argc, char** argv) {
     std::printf("eye_bits = %ld\n", eye.bits);
     if (best) std::printf("best_phase_ps = %.2f\n", receiver.best_phase(codes.codes) * 1e12);
     if (stat) {
-        StatisticalEye s = receiver.statistical_eye(codes.codes, phase, error_rate, jitter_ps * 1e-12);
+        StatisticalEye s = receiver.statistical_eye(codes.codes, timing, error_rate, jitter_ps * 1e-12);
         std::printf("stat_eye_estimate_mv = %.3f\n", s.height * 1e3);
         std::printf("stat_error_rate = %.0e\n", s.error_rate);
         std::printf("stat_noise_rms_mv = %.3f\n", s.noise_rms * 1e3);

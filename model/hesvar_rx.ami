@@ -4,6 +4,8 @@
         (AMI_Version (Usage Info) (Type String) (Format Value "7.0") (Description "IBIS-AMI version"))
         (Init_Returns_Impulse (Usage Info) (Type Boolean) (Format Value True) (Description "Init returns the equalised impulse"))
         (GetWave_Exists (Usage Info) (Type Boolean) (Format Value True) (Description "GetWave runs the receiver bit by bit"))
+        (Ignore_Bits (Usage Info) (Type Integer) (Format Value 64)
+            (Description "GetWave starts from the codes that Init trained, so only its start-up settles. The first two DFE decisions start from -1, and the front end history starts from zero and lasts up to 30 UI at any code of the synthetic characterisation. The Init message warns where the front end response at the trained codes is longer than 62 UI. The flight time of the channel is not counted"))
     )
     (Model_Specific
         (corner (Usage In) (Type String) (Format List "tt" "ss" "ff") (Default "tt")
@@ -29,13 +31,18 @@
         (train_words (Usage In) (Type Integer) (Format Range 250000 1000 1000000)
             (Description "Words of training on the model in Init when adapt is True"))
         (seed (Usage In) (Type Integer) (Format Range 1 1 2147483647) (Description "Seed of the noise in Init's training"))
-        (status (Usage Out) (Type String) (Format Value "ok") (Description "ok, or error with the cause in the message"))
+        (status (Usage Out) (Type String) (Format Value "converged")
+            (Description "converged while adapt is True and the logic is in mission mode, from Init only with the PRBS7 of the model locked. not_converged where training has not reached mission mode, and the Init message then names the state and the failure cause. fixed where adapt is False, and error with the cause in the message"))
         (boost (Usage Out) (Type Integer) (Format Value 0) (Description "CTLE code in use"))
         (gain (Usage Out) (Type Integer) (Format Value 0) (Description "VGA code in use"))
         (h1 (Usage Out) (Type Integer) (Format Value 0) (Description "First tap code in use"))
         (h2 (Usage Out) (Type Integer) (Format Value 0) (Description "Second tap code in use"))
         (lms_words (Usage Out) (Type Integer) (Format Value 0)
-            (Description "Words to convergence: the CTLE code final and every other code's 2048-word average within 2 codes of its final one"))
+            (Description "Words from reset to convergence, Init's training included: the CTLE code final and every other code's 2048-word average within 2 codes of its final one. Given only in mission mode"))
+        (state (Usage Out) (Type Integer) (Format Value 0) (Description "Sequencer state, 7 in mission mode and 8 after a failure"))
+        (locked (Usage Out) (Type Integer) (Format Value 0) (Description "1 while the PRBS7 checker is locked"))
+        (failed (Usage Out) (Type Integer) (Format Value 0) (Description "1 after a failure, whose cause Init's message names"))
+        (words (Usage Out) (Type Integer) (Format Value 0) (Description "Words decided in GetWave"))
         (eye_height_mv (Usage Out) (Type Float) (Format Value 0) (Description "Noise-free eye at the summer output, worse half"))
         (stat_eye_estimate_mv (Usage Out) (Type Float) (Format Value 0)
             (Description "Statistical eye at 1e-12 with the characterised noise and an assumed 0.3 ps rms clock jitter, an estimate"))

@@ -8,6 +8,15 @@ namespace hesvar {
 const char* const state_names[16] = {"idle", "reset", "cal", "sweep", "eye", "final", "lock", "mission",
                                      "failed", "9", "10", "11", "12", "13", "14", "15"};
 
+const char* const cause_names[8] = {"none",
+                                    "offset calibration out of range",
+                                    "reset time-out",
+                                    "offset calibration time-out",
+                                    "sweep time-out",
+                                    "eye search time-out",
+                                    "final LMS time-out",
+                                    "PRBS7 lock time-out"};
+
 struct LogicLoop::Model {
     VerilatedContext context;
     Vrx_logic logic{&context, "rx_logic"};

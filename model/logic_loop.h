@@ -32,5 +32,6 @@ private:
 };
 
 extern const char* const state_names[16];
+extern const char* const cause_names[8];  // STATUS[10:8]
 
 }  // namespace hesvar

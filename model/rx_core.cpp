@@ -114,11 +114,6 @@ std::vector<complex> interpolate(const std::vector<double>& freq, const std::vec
 
 double normal_tail(double x) { return 0.5 * std::erfc(x / std::sqrt(2.0)); }
 
-struct Timing {
-    std::array<double, 2> tau{};
-    int even_parity = 0;
-};
-
 }  // namespace
 
 // parsing
@@ -261,7 +256,7 @@ Characterisation parse_characterisation(std::istream& in, const std::string& sou
         }
     }
 
-    std::vector<std::string> required = {"corner", "ui", "freq", "tap_step h1", "tap_step h2", "ref_step",
+    std::vector<std::string> required = {"corner", "ui", "freq", "tap_step h1", "tap_step h2", "ref_step", "latency_bits",
                                          "clock_delay even", "clock_delay odd", "compression_1db", "noise_rms"};
     for (auto name : slicer_names) required.push_back(std::string("slicer_offset ") + name);
     for (int b = 0; b < boost_codes; ++b) required.push_back("ctle " + std::to_string(b));
@@ -365,6 +360,13 @@ void check_codes(const Codes& codes) {
     check(codes.h1, -tap_limit, tap_limit, "h1");
     check(codes.h2, -tap_limit, tap_limit, "h2");
     for (int s = 0; s < 4; ++s) check(codes.ref[s], ref_min, ref_max, std::string("ref_") + slicer_names[s]);
+}
+
+// The logic takes a word on the first wclk edge at least latency_bits after its bit 0 was launched. Up to
+// 32 bits that edge ends the word itself, and from 33 to 64 it falls inside the next word, which the model
+// rounds up to the end of that word. The logic's own input register is in the verilated logic.
+int latency_words(const Characterisation& characterisation) {
+    return characterisation.latency_bits <= 32 ? 0 : (characterisation.latency_bits - 1) / 32;
 }
 
 std::vector<uint8_t> prbs7(size_t count, unsigned seed) {
@@ -475,8 +477,8 @@ double Receiver::pulse_at(const std::vector<double>& p, double t) const {
 
 namespace {
 
-Timing timing(double phase, double ui, const std::array<double, 2>& delay, double reference) {
-    Timing t;
+BitTiming timing(double phase, double ui, const std::array<double, 2>& delay, double reference) {
+    BitTiming t;
     double even = phase + delay[0];
     double cycles = std::floor((even - (reference - ui / 2)) / ui);
     t.tau[0] = even - cycles * ui;
@@ -519,6 +521,21 @@ Cursors make_cursors(const std::vector<double>& p, double dt, double ui, double 
 
 std::array<double, 2> Receiver::sample_times(double phase) const {
     return timing(phase, char_.ui, char_.clock_delay, reference_time_).tau;
+}
+
+BitTiming Receiver::bit_timing(double phase) const {
+    return timing(phase, char_.ui, char_.clock_delay, reference_time_);
+}
+
+BitTiming Receiver::bit_timing(double phase, double held) const {
+    if (!(std::fabs(phase - held) <= char_.ui * (1 + 1e-9))) {
+        std::ostringstream message;
+        message << "phase " << phase * 1e12 << " ps lies more than one ui from the held phase " << held * 1e12 << " ps";
+        throw std::out_of_range(message.str());
+    }
+    BitTiming t = bit_timing(held);
+    for (auto& tau : t.tau) tau += phase - held;
+    return t;
 }
 
 void Receiver::set_clock_phase(double seconds) {
@@ -764,19 +781,18 @@ std::vector<uint8_t> settled_prbs(const std::array<Cursors, 2>& cursors, long& f
 }  // namespace
 
 struct Receiver::Run {
-    Timing timing;
+    BitTiming timing;
     Samples samples;
 };
 
 // the bits through the path at the given codes and phase, with the decisions fed back
-Receiver::Run Receiver::run(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
+Receiver::Run Receiver::run(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& t, long first,
                             long count, const char* caller) {
     check_codes(codes);
     if (first < 0 || count <= 0 || first + count > long(bits.size()))
         throw std::out_of_range(std::string(caller) + ": bits " + std::to_string(first) + " to " +
                                 std::to_string(first + count) + " lie outside the " +
                                 std::to_string(bits.size()) + " bits given");
-    Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
     const auto& p = summer_pulse(codes.boost, codes.gain);
     std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]), make_cursors(p, dt_, char_.ui, t.tau[1])};
     Feedback feedback;
@@ -793,7 +809,12 @@ Receiver::Run Receiver::run(const std::vector<uint8_t>& bits, const Codes& codes
 
 std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
                                       long count) {
-    Run result = run(bits, codes, phase, first, count, "samples");
+    return samples(bits, codes, bit_timing(phase), first, count);
+}
+
+std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& timing,
+                                      long first, long count) {
+    Run result = run(bits, codes, timing, first, count, "samples");
     std::vector<Sample> out;
     std::array<size_t, 2> next{};
     for (long n = first; n < first + count; ++n) {
@@ -808,24 +829,32 @@ std::vector<Sample> Receiver::samples(const std::vector<uint8_t>& bits, const Co
 }
 
 Eye Receiver::eye(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first, long count) {
-    return eye_of(run(bits, codes, phase, first, count, "eye").samples);
+    return eye(bits, codes, bit_timing(phase), first, count);
 }
 
-Eye Receiver::eye(const Codes& codes, double phase) {
-    Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
+Eye Receiver::eye(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& timing, long first,
+                  long count) {
+    return eye_of(run(bits, codes, timing, first, count, "eye").samples);
+}
+
+Eye Receiver::eye(const Codes& codes, double phase) { return eye(codes, bit_timing(phase)); }
+
+Eye Receiver::eye(const Codes& codes, const BitTiming& timing) {
     const auto& p = summer_pulse(codes.boost, codes.gain);
-    std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]), make_cursors(p, dt_, char_.ui, t.tau[1])};
+    std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, timing.tau[0]),
+                                make_cursors(p, dt_, char_.ui, timing.tau[1])};
     long first = 0, count = 0;
     auto bits = settled_prbs(c, first, count);
-    return eye(bits, codes, phase, first, count);
+    return eye(bits, codes, timing, first, count);
 }
 
 double Receiver::best_phase(double step) {
     if (!(step > 0)) throw std::invalid_argument("best_phase: step must be positive");
     const double period = 2 * char_.ui;
     double best = 0, best_score = -INFINITY;
+    // no bits are held here: each phase is scored on the bits that it decides when the receiver runs at it
     for (double phase = 0; phase < period; phase += step) {
-        Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
+        BitTiming t = bit_timing(phase);
         for (int boost = 0; boost < boost_codes; ++boost) {
             const auto& p = summer_pulse(boost, gain_codes - 1);
             std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]),
@@ -864,9 +893,13 @@ double Receiver::best_phase(const Codes& codes, double step) {
 }
 
 StatisticalEye Receiver::statistical_eye(const Codes& codes, double phase, double error_rate, double jitter_rms) {
+    return statistical_eye(codes, bit_timing(phase), error_rate, jitter_rms);
+}
+
+StatisticalEye Receiver::statistical_eye(const Codes& codes, const BitTiming& t, double error_rate,
+                                         double jitter_rms) {
     check_codes(codes);
     if (!(error_rate > 0 && error_rate < 0.5)) throw std::out_of_range("statistical_eye: error rate outside (0, 0.5)");
-    Timing t = timing(phase, char_.ui, char_.clock_delay, reference_time_);
     const auto& p = summer_pulse(codes.boost, codes.gain);
     std::array<Cursors, 2> c = {make_cursors(p, dt_, char_.ui, t.tau[0]), make_cursors(p, dt_, char_.ui, t.tau[1])};
 

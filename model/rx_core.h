@@ -39,7 +39,7 @@ struct Characterisation {
     std::array<double, 2> clock_delay{};    // even, odd
     double compression_1db = 0;
     double noise_rms = 0;
-    int latency_bits = -1;  // -1 when the record is absent
+    int latency_bits = 0;  // from the launch of a word's bit 0 to the wclk edge that takes the word
 
     // optional records, empty when absent, so that the taps fall back to code times tap_step and the path
     // stays linear
@@ -74,6 +74,9 @@ unsigned to_sign_magnitude(int value);
 int from_twos_complement8(unsigned code);
 void check_codes(const Codes& codes);  // throws std::out_of_range naming the code
 
+// whole words between the end of a word and the wclk edge that takes it into the logic
+int latency_words(const Characterisation& characterisation);
+
 struct Word {
     uint32_t data = 0;  // bit 0 earliest, even bits from the even half
     uint32_t err = 0;
@@ -96,6 +99,13 @@ struct Eye {
     double level0_mean = 0;
     double peak = 0;         // largest magnitude of any sample
     long bits = 0;
+};
+
+// the bits that each half decides at a clock phase: bit n is sampled tau[half] after its own driver edge, and
+// the even half decides the bits n for which n - even_parity is even
+struct BitTiming {
+    std::array<double, 2> tau{};
+    int even_parity = 0;
 };
 
 struct Sample {
@@ -157,12 +167,23 @@ public:
     Word next_word();
     const std::array<double, 32>& last_summer() const { return last_summer_; }
 
+    // each half decides the bit whose pulse peak lies within half a ui of its sampling instant
+    BitTiming bit_timing(double phase) const;
+    // the bits that the held phase decides, sampled at a phase within one ui of it. A scan around a chosen
+    // phase uses this, because the bits change hands half a ui from the pulse peak and the scan would then
+    // follow the next bit's eye.
+    BitTiming bit_timing(double phase, double held) const;
+
     // noise-free eye on the given bits (sent from driver time 0, idle before), bits first..first+count-1,
     // with decisions fed back; the halves follow the absolute sampling instants of the clock phase
     Eye eye(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first, long count);
+    Eye eye(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& timing, long first, long count);
     Eye eye(const Codes& codes, double phase);  // prbs7 over four periods after settling
+    Eye eye(const Codes& codes, const BitTiming& timing);
     std::vector<Sample> samples(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first,
                                 long count);
+    std::vector<Sample> samples(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& timing,
+                                long first, long count);
 
     // phase (0..2 ui) of the widest noise-free eye with ideal two-tap feedback at the best boost,
     // step in seconds
@@ -170,6 +191,8 @@ public:
     double best_phase(const Codes& codes, double step = 1e-12);
 
     StatisticalEye statistical_eye(const Codes& codes, double phase, double error_rate = 1e-12,
+                                   double jitter_rms = 0.3e-12);
+    StatisticalEye statistical_eye(const Codes& codes, const BitTiming& timing, double error_rate = 1e-12,
                                    double jitter_rms = 0.3e-12);
 
 private:
@@ -198,7 +221,7 @@ private:
     std::array<double, 32> last_summer_{};
 
     struct Run;
-    Run run(const std::vector<uint8_t>& bits, const Codes& codes, double phase, long first, long count,
+    Run run(const std::vector<uint8_t>& bits, const Codes& codes, const BitTiming& timing, long first, long count,
             const char* caller);
     std::vector<std::complex<double>> response(int boost, int gain, size_t bins, double step) const;
     std::array<double, 2> sample_times(double phase) const;

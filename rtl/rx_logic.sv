@@ -62,6 +62,7 @@ module rx_logic (
   logic [15:0] reset_words;
   logic [19:0] cal_words, sweep_words, coarse_words, eye_words, final_words;
   logic [19:0] timeout_reset, timeout_cal, timeout_sweep, timeout_eye, timeout_final, timeout_lock;
+  logic [15:0] signal_window;
   logic [31:0] status, codes, refs, levels, trims;
   logic [31:0] code_records [8];
 
@@ -89,6 +90,8 @@ module rx_logic (
   logic [5:0]  bit_errors;
   logic        errors_valid;
   logic        checker_locked;
+  logic        checker_was_locked;
+  logic        loss_window, loss, frozen;
 
   rx_regs regs (
     .wclk, .rst_n(reset_sync),
@@ -98,9 +101,11 @@ module rx_logic (
     .level_coarse, .level_fine, .tap_coarse, .tap_fine, .gain_coarse, .gain_fine,
     .target, .dead_band, .gain_interval, .gain_init, .window_words, .blank_words, .reset_words,
     .cal_words, .sweep_words, .coarse_words, .eye_words, .final_words,
-    .timeout_reset, .timeout_cal, .timeout_sweep, .timeout_eye, .timeout_final, .timeout_lock,
+    .timeout_reset, .timeout_cal, .timeout_sweep, .timeout_eye, .timeout_final, .timeout_lock, .signal_window,
     .status, .codes, .refs, .levels, .trims, .code_records,
-    .bit_errors, .count_word(errors_valid && mission)
+    .bit_errors, .count_word(errors_valid && mission), .count_unlocked(mission && !checker_locked),
+    .signal_lost(mission && loss_window && loss), .lock_lost(mission && checker_was_locked && !checker_locked),
+    .frozen, .no_signal(loss)
   );
 
   rx_sequencer sequencer (
@@ -109,9 +114,9 @@ module rx_logic (
     .reset_words, .sweep_words, .coarse_words, .final_words,
     .timeout_reset, .timeout_cal, .timeout_sweep, .timeout_eye, .timeout_final, .timeout_lock,
     .cal_done, .cal_fail_mask, .eye_done, .eye_edge, .level_settled, .locked(checker_locked),
-    .gain(lms_gain), .h1(lms_h1), .h2(lms_h2), .level_one, .level_zero,
+    .gain(lms_gain), .h1(lms_h1), .h2(lms_h2), .level_one, .level_zero, .loss_window, .loss,
     .state, .cause, .failed_slicers, .boost(sequence_boost), .path_live,
-    .cal_start, .cal_run, .lms_init, .lms_restore, .lms_adapt, .lms_coarse, .eye_start, .mission,
+    .cal_start, .cal_run, .lms_init, .lms_restore, .lms_adapt, .lms_coarse, .eye_start, .mission, .frozen,
     .restore_gain, .restore_h1, .restore_h2, .restore_level_one, .restore_level_zero,
     .code_records
   );
@@ -134,6 +139,18 @@ module rx_logic (
     .gain(lms_gain), .h1(lms_h1), .h2(lms_h2), .level_one, .level_zero,
     .data_offset, .error_offset, .level_settled, .eye_done, .eye_edge
   );
+
+  signal_detect detector (
+    .wclk, .rst_n(reset_sync), .enable(mission), .data(data_word), .window_words(signal_window),
+    .window_end(loss_window), .lost(loss)
+  );
+
+  always_ff @(posedge wclk or negedge reset_sync) begin
+    if (!reset_sync)
+      checker_was_locked <= 1'b0;
+    else
+      checker_was_locked <= checker_locked;
+  end
 
   prbs7_checker pattern_checker (
     .wclk, .rst_n(reset_sync), .valid(1'b1), .data(data_word),
@@ -223,7 +240,7 @@ module rx_logic (
   end
 
   // status words
-  assign status = {13'b0, sequence_boost, failed_slicers, 1'b0, cause, 1'b0, level_settled, failed, locked, state};
+  assign status = {13'b0, sequence_boost, failed_slicers, 1'b0, cause, frozen, level_settled, failed, locked, state};
   assign codes  = {2'b0, h2, 2'b0, h1, 2'b0, gain, 5'b0, boost};
   assign refs   = {ref_error_odd, ref_error_even, ref_data_odd, ref_data_even};
   assign levels = {8'(data_offset), 8'(error_offset), 1'b0, level_zero, 1'b0, level_one};

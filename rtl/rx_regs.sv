@@ -44,6 +44,7 @@ module rx_regs (
   output logic [19:0] timeout_eye,
   output logic [19:0] timeout_final,
   output logic [19:0] timeout_lock,
+  output logic [15:0] signal_window,
 
   input  logic [31:0] status,
   input  logic [31:0] codes,
@@ -52,7 +53,12 @@ module rx_regs (
   input  logic [31:0] trims,
   input  logic [31:0] code_records [8],
   input  logic [5:0]  bit_errors,
-  input  logic        count_word
+  input  logic        count_word,
+  input  logic        count_unlocked,
+  input  logic        signal_lost,
+  input  logic        lock_lost,
+  input  logic        frozen,
+  input  logic        no_signal
 );
 
   // register addresses, word aligned
@@ -81,13 +87,17 @@ module rx_regs (
   localparam logic [5:0] LEVELS        = 6'h16;
   localparam logic [5:0] TRIMS         = 6'h17;
   localparam logic [5:0] CODE_RECORD   = 6'h18;
+  localparam logic [5:0] LINK          = 6'h20;
+  localparam logic [5:0] SIGNAL_WINDOW = 6'h21;
+  localparam logic [5:0] UNLOCKED      = 6'h22;
 
   logic [5:0]  address;
   logic        write, setup, known;
   logic [31:0] read_value;
   logic [31:0] steps_reg, gain_loop_reg, window_reg;
   logic [31:0] manual_codes;
-  logic [31:0] error_count, word_count;
+  logic [31:0] error_count, word_count, unlocked_count;
+  logic [1:0]  link_events;
   logic        clear_counts;
   logic        access_error;
 
@@ -142,6 +152,9 @@ module rx_regs (
       WORD_COUNT:    read_value = word_count;
       LEVELS:        read_value = levels;
       TRIMS:         read_value = trims;
+      LINK:          read_value = {22'b0, no_signal, frozen, 6'b0, link_events};
+      SIGNAL_WINDOW: read_value = {16'b0, signal_window};
+      UNLOCKED:      read_value = unlocked_count;
       default: begin
         if (address >= CODE_RECORD && address < CODE_RECORD + 6'd8)
           read_value = code_records[address[2:0]];
@@ -193,6 +206,7 @@ module rx_regs (
       timeout_eye   <= 20'd3072;
       timeout_final <= 20'd65536;
       timeout_lock  <= 20'd4096;
+      signal_window <= 16'd64;
     end else begin
       restart      <= 1'b0;
       clear_counts <= 1'b0;
@@ -221,10 +235,29 @@ module rx_regs (
           TIMEOUT_EYE:   timeout_eye   <= pwdata[19:0];
           TIMEOUT_FINAL: timeout_final <= pwdata[19:0];
           TIMEOUT_LOCK:  timeout_lock  <= pwdata[19:0];
+          SIGNAL_WINDOW: signal_window <= pwdata[15:0];
           default: ;
         endcase
       end
     end
+  end
+
+  // sticky link events, each cleared by writing 1 to its bit
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)
+      link_events <= '0;
+    else
+      link_events <= (link_events & ~((write && address == LINK) ? pwdata[1:0] : 2'b00)) | {lock_lost, signal_lost};
+  end
+
+  // words in mission mode while the checker is out of lock, saturating, so that an outage shows
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)
+      unlocked_count <= '0;
+    else if (clear_counts)
+      unlocked_count <= '0;
+    else if (count_unlocked && unlocked_count != 32'hffff_ffff)
+      unlocked_count <= unlocked_count + 32'd1;
   end
 
   // bit errors and checked words in mission mode, both saturating

@@ -28,6 +28,8 @@ module rx_sequencer (
   input  logic signed [5:0] h2,
   input  logic [6:0]        level_one,
   input  logic [6:0]        level_zero,
+  input  logic              loss_window,
+  input  logic              loss,
 
   output logic [3:0]        state,
   output logic [2:0]        cause,
@@ -42,6 +44,7 @@ module rx_sequencer (
   output logic              lms_coarse,
   output logic              eye_start,
   output logic              mission,
+  output logic              frozen,
   output logic [5:0]        restore_gain,
   output logic signed [5:0] restore_h1,
   output logic signed [5:0] restore_h2,
@@ -81,6 +84,7 @@ module rx_sequencer (
   logic        timed_out;
   logic [19:0] timeout;
   logic        better;
+  logic        failed_live;
 
   logic [5:0]        record_gain [8];
   logic signed [5:0] record_h1 [8];
@@ -95,15 +99,16 @@ module rx_sequencer (
 
   assign state     = current;
   assign first     = (count == 20'd0);
-  assign path_live = current >= SWEEP;
+  // a failure before the sweep leaves the path muted, whatever ran before the restart
+  assign path_live = (current >= SWEEP && current <= MISSION) || (current == FAILED && failed_live);
   assign mission   = current == MISSION;
 
   assign cal_start   = current == CAL && first;
   assign cal_run     = current == CAL;
-  assign lms_init    = current == SWEEP && first && code == 3'd0;
+  assign lms_init    = (current == RESET && first) || (current == SWEEP && first && code == 3'd0);
   assign lms_restore = current == FINAL && first;
   assign eye_start   = current == EYE && first;
-  assign lms_adapt   = current == SWEEP || current == FINAL || current == LOCK || (current == MISSION && mission_lms);
+  assign lms_adapt   = current == SWEEP || current == FINAL || current == LOCK || (current == MISSION && mission_lms && !frozen);
   assign lms_coarse  = current == SWEEP && count < coarse_words;
 
   // the failed state holds the code it failed at
@@ -156,6 +161,7 @@ module rx_sequencer (
       best_edge      <= '0;
       cause          <= CAUSE_NONE;
       failed_slicers <= '0;
+      failed_live    <= 1'b0;
       for (int c = 0; c < 8; c++) begin
         record_gain[c] <= '0;
         record_h1[c]   <= '0;
@@ -175,13 +181,15 @@ module rx_sequencer (
       best_edge      <= '0;
       cause          <= CAUSE_NONE;
       failed_slicers <= '0;
+      failed_live    <= 1'b0;
     end else begin
       if (count != 20'hfffff)
         count <= count + 20'd1;
 
       if (timed_out) begin
-        current <= FAILED;
-        count   <= '0;
+        current     <= FAILED;
+        count       <= '0;
+        failed_live <= current >= SWEEP;
         case (current)
           RESET:   cause <= CAUSE_RESET_TIMEOUT;
           CAL:     cause <= CAUSE_CAL_TIMEOUT;
@@ -205,6 +213,7 @@ module rx_sequencer (
                 current        <= FAILED;
                 cause          <= CAUSE_CAL_RANGE;
                 failed_slicers <= cal_fail_mask;
+                failed_live    <= 1'b0;
               end else begin
                 current <= SWEEP;
                 code    <= '0;
@@ -254,6 +263,18 @@ module rx_sequencer (
         endcase
       end
     end
+  end
+
+  // loss of signal in mission mode: the loops hold their codes until the signal and the lock are back
+  always_ff @(posedge wclk or negedge rst_n) begin
+    if (!rst_n)
+      frozen <= 1'b0;
+    else if (current != MISSION || !start || manual || restart)
+      frozen <= 1'b0;
+    else if (loss_window && loss)
+      frozen <= 1'b1;
+    else if (!loss && locked)
+      frozen <= 1'b0;
   end
 
 endmodule

@@ -25,20 +25,53 @@ using hesvar::Receiver;
 // register addresses
 constexpr unsigned CONTROL = 0x00;
 constexpr unsigned STATUS = 0x04;
+constexpr unsigned CODES = 0x08;
+constexpr unsigned REFS = 0x0c;
+constexpr unsigned MANUAL_CODES = 0x10;
+constexpr unsigned MANUAL_REFS = 0x14;
+constexpr unsigned TIMEOUT_RESET = 0x38;
+constexpr unsigned TIMEOUT_CAL = 0x3c;
 constexpr unsigned TIMEOUT_SWEEP = 0x40;
+constexpr unsigned TIMEOUT_EYE = 0x44;
 constexpr unsigned TRIMS = 0x5c;
 constexpr unsigned ERROR_COUNT = 0x50;
 constexpr unsigned WORD_COUNT = 0x54;
+constexpr unsigned LEVELS = 0x58;
 constexpr unsigned CODE_RECORD = 0x60;
+constexpr unsigned LINK = 0x80;
+constexpr unsigned UNLOCKED_WORDS = 0x88;
+
+// control words: start and mission LMS, then with restart, manual or without mission LMS
+constexpr uint32_t RUN = 0x5;
+constexpr uint32_t RUN_CLEAR = 0x15;
+constexpr uint32_t RESTART = 0xd;
+constexpr uint32_t MANUAL = 0x7;
+constexpr uint32_t RUN_WITHOUT_LMS = 0x1;
 
 // sequencer states and failure causes
+constexpr int IDLE = 0;
+constexpr int RESET = 1;
+constexpr int CAL = 2;
 constexpr int SWEEP = 3;
+constexpr int EYE = 4;
+constexpr int FINAL = 5;
+constexpr int LOCK = 6;
 constexpr int MISSION = 7;
 constexpr int FAILED = 8;
 constexpr int CAUSE_CAL_RANGE = 1;
+constexpr int CAUSE_RESET_TIMEOUT = 2;
+constexpr int CAUSE_CAL_TIMEOUT = 3;
 constexpr int CAUSE_SWEEP_TIMEOUT = 4;
+constexpr int CAUSE_EYE_TIMEOUT = 5;
 constexpr int CAUSE_FINAL_TIMEOUT = 6;
 constexpr int CAUSE_LOCK_TIMEOUT = 7;
+
+// link events and the status bit of frozen loops
+constexpr uint32_t SIGNAL_LOST = 0x1;
+constexpr uint32_t LOCK_LOST = 0x2;
+constexpr uint32_t STATUS_FROZEN = 0x80;
+
+constexpr long OUTAGE_WORDS = 100000;
 
 constexpr long WORD_LIMIT = 200000;
 constexpr long CONVERGENCE_RUN = 250000;
@@ -53,9 +86,7 @@ public:
         top_ = std::make_unique<Vrx_logic>(&context_);
         receiver_.set_clock_phase(receiver_.best_phase());
         receiver_.set_noise(noise_rms, seed);
-        int latency_bits = receiver_.characterisation().latency_bits;
-        // deserialiser latency in words, plus the word register in front of the logic
-        latency_ = latency_bits < 0 ? 2 : 1 + latency_bits / 32;
+        latency_ = hesvar::latency_words(receiver_.characterisation());
 
         top_->wclk = 0;
         top_->rst_n = 0;
@@ -86,14 +117,7 @@ public:
 
     // one word: the codes now on the ports decide the next word, which reaches the logic after the latency
     void word() {
-        hesvar::Codes codes;
-        codes.boost = top_->boost;
-        codes.gain = top_->gain;
-        codes.h1 = hesvar::from_sign_magnitude(top_->h1);
-        codes.h2 = hesvar::from_sign_magnitude(top_->h2);
-        codes.ref = {hesvar::from_twos_complement8(top_->ref_data_even), hesvar::from_twos_complement8(top_->ref_data_odd),
-                     hesvar::from_twos_complement8(top_->ref_error_even),
-                     hesvar::from_twos_complement8(top_->ref_error_odd)};
+        hesvar::Codes codes = this->codes();
         receiver_.set_codes(codes);
         hesvar::Word w = receiver_.next_word();
         if (top_->state == MISSION) {
@@ -128,20 +152,40 @@ public:
     }
 
     uint32_t read(unsigned address) {
+        bool error = false;
+        uint32_t value = access(address, false, 0, error);
+        if (error) throw std::runtime_error("apb read of an unmapped address");
+        return value;
+    }
+
+    // one apb transfer, with pslverr as the slave drives it in the access phase
+    uint32_t access(unsigned address, bool write, uint32_t value, bool& error) {
         top_->psel = 1;
         top_->penable = 0;
-        top_->pwrite = 0;
+        top_->pwrite = write;
         top_->paddr = address;
+        top_->pwdata = value;
         word();
         top_->penable = 1;
         top_->eval();
-        uint32_t value = top_->prdata;
-        bool error = top_->pslverr;
+        uint32_t read_value = top_->prdata;
+        error = top_->pslverr;
         word();
         top_->psel = 0;
         top_->penable = 0;
-        if (error) throw std::runtime_error("apb read of an unmapped address");
-        return value;
+        top_->pwrite = 0;
+        return read_value;
+    }
+
+    hesvar::Codes codes() const {
+        hesvar::Codes c;
+        c.boost = top_->boost;
+        c.gain = top_->gain;
+        c.h1 = hesvar::from_sign_magnitude(top_->h1);
+        c.h2 = hesvar::from_sign_magnitude(top_->h2);
+        c.ref = {hesvar::from_twos_complement8(top_->ref_data_even), hesvar::from_twos_complement8(top_->ref_data_odd),
+                 hesvar::from_twos_complement8(top_->ref_error_even), hesvar::from_twos_complement8(top_->ref_error_odd)};
+        return c;
     }
 
     // runs until the predicate holds or the limit passes, returns whether it held
@@ -162,7 +206,7 @@ private:
     std::unique_ptr<Vrx_logic> top_;
     Receiver receiver_;
     std::deque<hesvar::Word> pipeline_;
-    long latency_ = 2;
+    long latency_ = 0;
     long words_ = 0;
     long bit_errors_ = 0;
     long bits_checked_ = 0;
@@ -374,6 +418,250 @@ Result sweep_timeout(const Characterisation& c, const Pulse& p) {
     return {pass, format("state %d cause %d after %ld words", status_state(status), status_cause(status), h.words())};
 }
 
+bool reach_mission(Harness& h) {
+    return h.run_until([&] { return h.top().state == MISSION || h.top().state == FAILED; }, WORD_LIMIT) &&
+           h.top().state == MISSION;
+}
+
+// the codes that the loops hold; the error thresholds alternate between the levels, so the levels stand for them
+struct Held {
+    hesvar::Codes codes;
+    int level_one = 0;
+    int level_zero = 0;
+};
+
+Held held_codes(Harness& h) {
+    Held x;
+    uint32_t levels = h.read(LEVELS);
+    x.codes = h.codes();
+    x.level_one = int(levels & 0x7f);
+    x.level_zero = int((levels >> 8) & 0x7f);
+    return x;
+}
+
+int largest_move(const Held& a, const Held& b) {
+    int move = std::max({std::abs(a.codes.gain - b.codes.gain), std::abs(a.codes.h1 - b.codes.h1),
+                         std::abs(a.codes.h2 - b.codes.h2), std::abs(a.level_one - b.level_one),
+                         std::abs(a.level_zero - b.level_zero)});
+    for (int s : {hesvar::data_even, hesvar::data_odd})
+        move = std::max(move, std::abs(a.codes.ref[size_t(s)] - b.codes.ref[size_t(s)]));
+    return a.codes.boost == b.codes.boost ? move : 99;
+}
+
+std::string codes_text(const hesvar::Codes& x) {
+    return format("gain %d h1 %d h2 %d refs %d %d %d %d", x.gain, x.h1, x.h2, x.ref[0], x.ref[1], x.ref[2], x.ref[3]);
+}
+
+std::string held_text(const Held& x) {
+    return format("gain %d h1 %d h2 %d data refs %d %d levels %d %d", x.codes.gain, x.codes.h1, x.codes.h2,
+                  x.codes.ref[0], x.codes.ref[1], x.level_one, x.level_zero);
+}
+
+enum class Outage { no_offset, offset_above_h1, lms_off };
+
+// the path dies in mission mode for 100,000 words: the loops must freeze within one window, the event must
+// stick and the outage must show in the counts; once the signal is back the lane relocks on the held codes
+Result outage(const Characterisation& c, const Pulse& p, Outage kind) {
+    Harness h(c, p, c.noise_rms, 67);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    if (kind == Outage::lms_off) h.write(CONTROL, RUN_WITHOUT_LMS);
+    h.write(CONTROL, (kind == Outage::lms_off ? RUN_WITHOUT_LMS : RUN) | 0x10);
+    h.run_for(2000);
+    uint32_t link_before = h.read(LINK);
+    Held before = held_codes(h);
+
+    // an offset beyond the h1 and h2 levels decides every bit of a dead path as 1
+    std::array<double, 2> offset{};
+    if (kind == Outage::offset_above_h1) {
+        double feedback = std::fabs(h.receiver().tap_volts(0, before.codes.h1)) +
+                          std::fabs(h.receiver().tap_volts(1, before.codes.h2));
+        offset = {-(feedback + 0.02), -(feedback + 0.02)};
+    }
+    h.receiver().set_extra_offset(hesvar::data_even, offset[0]);
+    h.receiver().set_extra_offset(hesvar::data_odd, offset[1]);
+    h.receiver().set_dead(true);
+    h.run_for(OUTAGE_WORDS);
+    Held held = held_codes(h);
+    uint32_t status_dead = h.read(STATUS);
+    h.receiver().set_dead(false);
+    h.receiver().set_extra_offset(hesvar::data_even, 0);
+    h.receiver().set_extra_offset(hesvar::data_odd, 0);
+
+    h.run_for(20000);
+    Held after = held_codes(h);
+    uint32_t status = h.read(STATUS);
+    uint32_t link = h.read(LINK);
+    uint32_t unlocked = h.read(UNLOCKED_WORDS);
+    uint32_t checked = h.read(WORD_COUNT);
+
+    // the sticky bits clear one at a time
+    h.write(LINK, SIGNAL_LOST);
+    uint32_t link_cleared = h.read(LINK) & 0x3;
+    h.write(LINK, LOCK_LOST);
+    uint32_t link_none = h.read(LINK) & 0x3;
+
+    int drift = largest_move(before, held);
+    int back = largest_move(before, after);
+    bool pass = (link_before & 0x3) == 0 && (status_dead & STATUS_FROZEN) && drift <= (kind == Outage::lms_off ? 0 : 2) &&
+                back <= 3 && status_state(status) == MISSION && h.top().locked && !(status & STATUS_FROZEN) &&
+                (link & 0x3) == (SIGNAL_LOST | LOCK_LOST) && unlocked >= OUTAGE_WORDS - 200 &&
+                unlocked <= OUTAGE_WORDS + 300 && checked > 0 && link_cleared == LOCK_LOST && link_none == 0;
+    return {pass, format("before %s; end of outage %s (moved %d), frozen %d; 20,000 words later %s (moved %d), "
+                         "state %d locked %d frozen %d; link 0x%x, %u words unlocked, %u checked",
+                         held_text(before).c_str(), held_text(held).c_str(), drift, int(bool(status_dead & STATUS_FROZEN)),
+                         held_text(after).c_str(), back, status_state(status), int(h.top().locked),
+                         int(bool(status & STATUS_FROZEN)), link, unlocked, checked)};
+}
+
+// an ordinary bring-up with noise, and mission mode after it, never raises a link event
+Result bringup_without_events(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 71);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    h.run_for(50000);
+    uint32_t link = h.read(LINK);
+    uint32_t unlocked = h.read(UNLOCKED_WORDS);
+    uint32_t status = h.read(STATUS);
+    bool pass = (link & 0x3) == 0 && unlocked == 0 && !(status & STATUS_FROZEN) && status_state(status) == MISSION;
+    return {pass, format("link 0x%x, %u words unlocked, state %d frozen %d after %ld words", link, unlocked,
+                         status_state(status), int(bool(status & STATUS_FROZEN)), h.words())};
+}
+
+// a restart from any working state runs the whole bring-up again
+Result restart_from(const Characterisation& c, const Pulse& p, int from) {
+    Harness h(c, p, c.noise_rms, 73 + unsigned(from));
+    bool reached = h.run_until([&] { return h.top().state == from || h.top().state == FAILED; }, WORD_LIMIT);
+    if (!reached || h.top().state != from) return {false, format("state %d never reached", from)};
+    if (from != LOCK) h.run_for(from == RESET ? 4 : 100);
+    int was = h.top().state;
+    long at = h.words();
+    h.write(CONTROL, RESTART);
+    h.run_for(1);
+    int next = h.top().state;
+    bool calibrated_again = false;
+    bool done = h.run_until([&] {
+        calibrated_again = calibrated_again || h.top().state == CAL;
+        return h.top().state == MISSION || h.top().state == FAILED;
+    }, at + WORD_LIMIT);
+    bool pass = next == RESET && calibrated_again && done && h.top().state == MISSION && h.top().locked;
+    return {pass, format("restart in state %d at word %ld: state %d after it, calibration %s, state %d %ld words later",
+                         was, at, next, calibrated_again ? "again" : "never", h.top().state, h.words() - at)};
+}
+
+// a restart from mission mode that fails calibration must mute the path, not keep the trained codes
+Result restart_into_calibration_failure(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 83);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    hesvar::Codes trained = h.codes();
+    h.receiver().set_extra_offset(hesvar::data_odd, 128 * c.ref_step + 0.05);
+    h.write(CONTROL, RESTART);
+    h.run_for(1);
+    h.run_until([&] { return h.top().state == FAILED || h.top().state == SWEEP; }, h.words() + 10000);
+    uint32_t status = h.read(STATUS);
+    hesvar::Codes failed = h.codes();
+    bool pass = status_state(status) == FAILED && status_cause(status) == CAUSE_CAL_RANGE && status_slicers(status) == 2 &&
+                failed.gain == 0 && failed.h1 == 0 && failed.h2 == 0 && trained.gain > 0;
+    return {pass, format("trained gain %d h1 %d h2 %d; after the restart state %d cause %d slicers 0x%x, gain %d h1 %d h2 %d",
+                         trained.gain, trained.h1, trained.h2, status_state(status), status_cause(status),
+                         status_slicers(status), failed.gain, failed.h1, failed.h2)};
+}
+
+// manual mode holds the sequencer idle on the manual codes, and leaving it runs the bring-up again
+Result manual_in_sweep(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 89);
+    h.run_until([&] { return h.top().state == SWEEP; }, WORD_LIMIT);
+    h.run_for(1000);
+    const uint32_t manual_codes = 3u | (20u << 8) | (5u << 16) | ((32u | 2u) << 24);
+    const uint32_t manual_refs = 0x28d80a05;
+    h.write(MANUAL_CODES, manual_codes);
+    h.write(MANUAL_REFS, manual_refs);
+    h.write(CONTROL, MANUAL);
+    h.run_for(1000);
+    hesvar::Codes held = h.codes();
+    int state_manual = h.top().state;
+    bool codes_right = held.boost == 3 && held.gain == 20 && held.h1 == 5 && held.h2 == -2 && held.ref[0] == 5 &&
+                       held.ref[1] == 10 && held.ref[2] == -40 && held.ref[3] == 40;
+    long left = h.words();
+    h.write(CONTROL, RUN);
+    bool done = h.run_until([&] { return h.top().state == MISSION || h.top().state == FAILED; }, left + WORD_LIMIT);
+    bool pass = state_manual == IDLE && codes_right && done && h.top().state == MISSION;
+    return {pass, format("manual: state %d, %s boost %d; left at word %ld, state %d %ld words later", state_manual,
+                         codes_text(held).c_str(), held.boost, left, h.top().state, h.words() - left)};
+}
+
+// with mission LMS off the codes hold whatever the error slicers see; switched on, the levels follow
+Result mission_lms_switch(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 97);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    h.write(CONTROL, RUN_WITHOUT_LMS);
+    uint32_t levels_before = h.read(LEVELS);
+    Held before = held_codes(h);
+
+    // six codes of extra threshold on both error slicers pull dLev1 down and dLev0 up by six
+    h.receiver().set_extra_offset(hesvar::error_even, 6 * c.ref_step);
+    h.receiver().set_extra_offset(hesvar::error_odd, 6 * c.ref_step);
+    h.run_for(20000);
+    uint32_t levels_off = h.read(LEVELS);
+    Held off = held_codes(h);
+    h.write(CONTROL, RUN);
+    h.run_for(20000);
+    uint32_t levels_on = h.read(LEVELS);
+    int one_before = int(levels_before & 0x7f), zero_before = int((levels_before >> 8) & 0x7f);
+    int one_on = int(levels_on & 0x7f), zero_on = int((levels_on >> 8) & 0x7f);
+    bool pass = levels_off == levels_before && largest_move(before, off) == 0 && one_before - one_on >= 4 &&
+                one_before - one_on <= 8 && zero_on - zero_before >= 4 && zero_on - zero_before <= 8 &&
+                h.top().state == MISSION;
+    return {pass, format("dLev1 %d dLev0 %d; LMS off %s; LMS on dLev1 %d dLev0 %d", one_before, zero_before,
+                         levels_off == levels_before ? "unchanged" : "moved", one_on, zero_on)};
+}
+
+// each time-out with its own cause
+Result timeout_case(const Characterisation& c, const Pulse& p, unsigned address, uint32_t words, int cause) {
+    Harness h(c, p, c.noise_rms, 101 + address);
+    h.write(address, words);
+    h.write(CONTROL, RESTART);
+    h.run_until([&] { return h.top().state == FAILED || h.top().state == MISSION; }, WORD_LIMIT);
+    uint32_t status = h.read(STATUS);
+    bool pass = status_state(status) == FAILED && status_cause(status) == cause;
+    return {pass, format("time-out of %u words: state %d cause %d (expected %d) after %ld words", words,
+                         status_state(status), status_cause(status), cause, h.words())};
+}
+
+// unmapped or misaligned addresses complete with pslverr and change nothing
+Result apb_unmapped(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 103);
+    bool read_unmapped = false, read_misaligned = false, write_unmapped = false, read_mapped = true;
+    h.access(0x8c, false, 0, read_unmapped);
+    h.access(0x06, false, 0, read_misaligned);
+    h.access(0xf0, true, 0xffffffff, write_unmapped);
+    h.access(0x02, true, 0xffffffff, write_unmapped);
+    uint32_t control = h.access(CONTROL, false, 0, read_mapped);
+    bool pass = read_unmapped && read_misaligned && write_unmapped && !read_mapped && control == RUN;
+    return {pass, format("pslverr: unmapped read %d, misaligned read %d, unmapped writes %d, mapped read %d; "
+                         "CONTROL 0x%x", int(read_unmapped), int(read_misaligned), int(write_unmapped),
+                         int(read_mapped), control)};
+}
+
+// writes to read-only registers are ignored without an error
+Result apb_read_only(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 107);
+    h.write(MANUAL_CODES, 2u | (17u << 8));
+    h.write(CONTROL, MANUAL);
+    h.run_for(100);
+    const std::array<unsigned, 6> read_only = {STATUS, CODES, REFS, ERROR_COUNT, TRIMS, UNLOCKED_WORDS};
+    std::string detail;
+    bool pass = true;
+    for (unsigned address : read_only) {
+        uint32_t before = h.read(address);
+        bool error = true;
+        h.access(address, true, 0xa5a5a5a5, error);
+        uint32_t after = h.read(address);
+        pass = pass && !error && after == before;
+        detail += format("%s0x%02x %s%s", detail.empty() ? "" : ", ", address, after == before ? "held" : "changed",
+                         error ? " with pslverr" : "");
+    }
+    return {pass, detail};
+}
+
 void usage() {
     std::fprintf(stderr, "usage: logic_bench CHARACTERISATION PULSE [--trace FILE]\n");
 }
@@ -423,6 +711,25 @@ int main(int argc, char** argv) {
         {"lock_timeout_prbs9", [&] { return lock_timeout(c, p); }},
         {"final_timeout_weak_path", [&] { return weak_path_timeout(c, p); }},
         {"sweep_timeout", [&] { return sweep_timeout(c, p); }},
+        {"outage_dead_no_offset", [&] { return outage(c, p, Outage::no_offset); }},
+        {"outage_offset_above_h1", [&] { return outage(c, p, Outage::offset_above_h1); }},
+        {"outage_mission_lms_off", [&] { return outage(c, p, Outage::lms_off); }},
+        {"bringup_without_link_events", [&] { return bringup_without_events(c, p); }},
+        {"restart_from_reset", [&] { return restart_from(c, p, RESET); }},
+        {"restart_from_calibration", [&] { return restart_from(c, p, CAL); }},
+        {"restart_from_sweep", [&] { return restart_from(c, p, SWEEP); }},
+        {"restart_from_eye_search", [&] { return restart_from(c, p, EYE); }},
+        {"restart_from_final", [&] { return restart_from(c, p, FINAL); }},
+        {"restart_from_lock_wait", [&] { return restart_from(c, p, LOCK); }},
+        {"restart_from_mission", [&] { return restart_from(c, p, MISSION); }},
+        {"restart_into_calibration_failure", [&] { return restart_into_calibration_failure(c, p); }},
+        {"manual_in_sweep", [&] { return manual_in_sweep(c, p); }},
+        {"mission_lms_off_and_on", [&] { return mission_lms_switch(c, p); }},
+        {"reset_timeout", [&] { return timeout_case(c, p, TIMEOUT_RESET, 8, CAUSE_RESET_TIMEOUT); }},
+        {"calibration_timeout", [&] { return timeout_case(c, p, TIMEOUT_CAL, 1000, CAUSE_CAL_TIMEOUT); }},
+        {"eye_timeout", [&] { return timeout_case(c, p, TIMEOUT_EYE, 500, CAUSE_EYE_TIMEOUT); }},
+        {"apb_unmapped_address", [&] { return apb_unmapped(c, p); }},
+        {"apb_read_only_write", [&] { return apb_read_only(c, p); }},
     };
 
     int failures = 0;

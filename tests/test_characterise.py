@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -225,6 +226,7 @@ def records(count=3):
     out += [("tap_step h1", 1.8e-3), ("tap_step h2", 1.8e-3), ("ref_step", 1.7e-3)]
     out += [(f"slicer_offset {slicer}", -1e-4) for slicer in ch.SLICERS]
     out += [("clock_delay even", 33e-12), ("clock_delay odd", 34e-12), ("compression_1db", 0.09), ("noise_rms", 2e-3)]
+    out += [("latency_bits", 47)]
     return out
 
 
@@ -237,7 +239,7 @@ def test_characterisation_round_trip(tmp_path):
     assert read["vga 63"].size == 6
 
 
-@pytest.mark.parametrize("drop", ["noise_rms", "clock_delay odd", "vga 17", "slicer_offset error_odd"])
+@pytest.mark.parametrize("drop", ["noise_rms", "clock_delay odd", "vga 17", "slicer_offset error_odd", "latency_bits"])
 def test_characterisation_missing_record_fails(tmp_path, drop):
     path = tmp_path / "characterisation"
     path.write_text(ch.format_characterisation([r for r in records() if r[0] != drop]))
@@ -260,6 +262,14 @@ def test_characterisation_garbled_and_swapped_fail(tmp_path):
         ch.read_characterisation(path)
     path.write_text(text.replace("tap_step h2 0.0018", "tap_step h2 -0.0018"))
     with pytest.raises(ch.CharacteriseError, match="positive"):
+        ch.read_characterisation(path)
+
+
+@pytest.mark.parametrize("value", ["46.5", "2", "-47", "x"])
+def test_characterisation_latency_not_whole_bits_fails(tmp_path, value):
+    path = tmp_path / "characterisation"
+    path.write_text(ch.format_characterisation(records()).replace("latency_bits 47", f"latency_bits {value}"))
+    with pytest.raises(ch.CharacteriseError, match="latency_bits"):
         ch.read_characterisation(path)
 
 
@@ -405,3 +415,152 @@ def test_compression_margin():
 def test_parse_figures_skips_text():
     text = "lms_words = 114928\ncorner = tt\nnoise\nclock_delay_ps = 131.0\n"
     assert hb.parse_figures(text) == {"lms_words": 114928.0, "clock_delay_ps": 131.0}
+
+
+# deserialiser latency
+
+VDD = 0.7
+EDGE = 8e-12
+FIRST = 50e-12
+LAUNCH_INDEX = 10
+
+
+def ramps(time, changes, levels, edge=EDGE):
+    """levels[0] until the first change, then levels[k + 1] after change k, each through a linear ramp."""
+    knots, values = [0.0], [levels[0]]
+    for at, before, after in zip(changes, levels[:-1], levels[1:]):
+        knots += [at - edge / 2, at + edge / 2]
+        values += [before, after]
+    return np.interp(time, knots, values)
+
+
+def latency_record(latency_ui=46.7, launch_index=LAUNCH_INDEX, release_after_edge=ch.UI, word_shift=0,
+                   flip_word_bit=None, swap_words=False, flip_driven_bit=None, read=True):
+    """Waves of the latency run: slicer clocks, driven and decided bits, reset and one word read on wclk."""
+    ui = ch.UI
+    launch = FIRST + launch_index * ui
+    read_at = launch + latency_ui * ui
+    time = np.arange(0.0, read_at + 3 * ui, 0.5e-12)
+    count = int(time[-1] / ui) + 2
+    edges = FIRST + ui * np.arange(count)
+    data, error = (np.array(bits) for bits in ch.stream_bits(count))
+    driven_data, driven_error = data.copy(), error.copy()
+    if flip_driven_bit is not None:
+        driven_data[launch_index + flip_driven_bit] ^= 1
+
+    block = {"scale": time}
+    toggles = [VDD if k % 2 == 0 else 0.0 for k in range(count)]
+    block["v(ck0)"] = ramps(time, edges, [0.0] + toggles)
+    block["v(ck180)"] = ramps(time, edges, [VDD] + [VDD - v for v in toggles])
+    block["v(xdes.clock0)"] = ramps(time, edges + 15e-12, [0.0] + toggles)
+    release = FIRST + 2 * ui * (launch_index // 2 + 3) + 15e-12 + release_after_edge
+    block["v(rstn)"] = ramps(time, [release], [0.0, VDD])
+    for half, h in ((0, "e"), (1, "o")):
+        bits = np.arange(half, count, 2)
+        for name, driven, decided in (("d", driven_data, data), ("e", driven_error, error)):
+            levels = [0.05 if bit else -0.05 for bit in driven[bits]]
+            block[f"v(d{name}{h})"] = ramps(time, edges[bits] - 0.5 * ui, [levels[0]] + levels)
+            net = {"d": "q", "e": "e"}[name] + h
+            block[f"v({net})"] = ramps(time, edges[bits] + 40e-12, [0.0] + [VDD * bit for bit in decided[bits]])
+
+    fall = read_at - 16 * ui
+    block["v(wclk)"] = ramps(time, [fall, read_at] if read else [fall], [VDD, 0.0, VDD] if read else [VDD, 0.0])
+    first = launch_index + word_shift
+    words = {"data": data[first:first + 32].copy(), "err": error[first:first + 32].copy()}
+    if flip_word_bit is not None:
+        words["data"][flip_word_bit] ^= 1
+    if swap_words:
+        words = {"data": words["err"], "err": words["data"]}
+    for kind in ("data", "err"):
+        for i, bit in enumerate(words[kind]):
+            block[f"v({kind}{i})"] = ramps(time, [fall + 100e-12], [0.0, VDD * bit])
+    return block
+
+
+@pytest.mark.parametrize("latency_ui, launch_index", [(46.7, 10), (78.7, 10), (46.2, 12), (47.4, 8)])
+def test_latency_known_answer(latency_ui, launch_index):
+    found = ch.read_latency(latency_record(latency_ui, launch_index), VDD)
+    assert found["latency_ui"] == pytest.approx(latency_ui, abs=0.02)
+    assert found["launch"] == pytest.approx(FIRST + launch_index * ch.UI, abs=0.5e-12)
+    assert list(found["data"][:8]) == list(ch.stream_bits(64)[0][launch_index:launch_index + 8])
+
+
+def test_latency_word_one_clock_late_reads_two_ui_less():
+    found = ch.read_latency(latency_record(46.7, word_shift=2), VDD)
+    assert found["latency_ui"] == pytest.approx(44.7, abs=0.02)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"flip_word_bit": 5}, "holds no 32 bits"),
+    ({"swap_words": True}, "holds no 32 bits"),
+    ({"word_shift": 1}, "ck180"),
+    ({"flip_driven_bit": 7}, "bit 7 of the word against its input"),
+    ({"read": False}, "no rising edge of wclk"),
+    ({"release_after_edge": 10e-12}, "within"),
+])
+def test_latency_wrong_or_missing_word_fails(change, message):
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.read_latency(latency_record(**change), VDD)
+
+
+@pytest.mark.parametrize("column", ["v(wclk)", "v(data17)", "v(err0)", "v(ddo)", "v(xdes.clock0)"])
+def test_latency_missing_column_fails(column):
+    block = latency_record()
+    del block[column]
+    with pytest.raises(ch.CharacteriseError, match=f"no column {re.escape(column)}"):
+        ch.read_latency(block, VDD)
+
+
+def test_latency_value_not_finite_fails():
+    block = latency_record()
+    block["v(qe)"][100] = np.nan
+    with pytest.raises(ch.CharacteriseError, match="not finite"):
+        ch.read_latency(block, VDD)
+
+
+def write_record(path, block, every=4):
+    names = ["scale"] + ch.latency_columns()
+    rows = np.column_stack([block[name] for name in names])[::every]
+    lines = [" time " + " ".join(names[1:])] + [" ".join(f"{v:.9e}" for v in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def latency_run(monkeypatch, block, garble=None):
+    """measure_latency on a written record in place of the ngspice runs."""
+    def fake(run_dir, name, deck):
+        if name == "latency_levels":
+            return "level nodes 0.337 0.338 0.35 0.337 0.337 0.337 0.337\n"
+        write_record(run_dir / "latency.dat", block)
+        if garble:
+            lines = (run_dir / "latency.dat").read_text().splitlines()
+            line, change = garble
+            lines[line] = change(lines[line])
+            (run_dir / "latency.dat").write_text("\n".join(lines) + "\n")
+        return ""
+    monkeypatch.setattr(ch, "run_ngspice", fake)
+
+
+@pytest.mark.parametrize("latency_ui, bits", [(46.52, 47), (46.97, 47), (47.16, 48), (78.6, 79)])
+def test_latency_bits_round_up(tmp_path, monkeypatch, latency_ui, bits):
+    latency_run(monkeypatch, latency_record(latency_ui))
+    found_ui, found_bits = ch.measure_latency(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", VDD, 0.5)
+    assert found_ui == pytest.approx(latency_ui, abs=0.02)
+    assert found_bits == bits
+
+
+@pytest.mark.parametrize("garble, message", [
+    ((5, lambda line: line.replace("e", "x", 1)), r"no column v\(ck0\)"),
+    ((800, lambda line: line.rsplit(" ", 1)[0]), "line 801 is garbled"),
+    ((0, lambda line: line.replace("v(wclk)", "v(wclx)")), r"no column v\(wclk\)"),
+])
+def test_latency_garbled_record_fails(tmp_path, monkeypatch, garble, message):
+    latency_run(monkeypatch, latency_record(), garble=garble)
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.measure_latency(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", VDD, 0.5)
+
+
+def test_latency_levels_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(ch, "run_ngspice", lambda run_dir, name, deck: "")
+    with pytest.raises(ch.CharacteriseError, match="no clock buffer levels"):
+        ch.measure_latency(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", VDD, 0.5)
+

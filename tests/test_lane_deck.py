@@ -1,4 +1,6 @@
+import json
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -6,6 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import hesvar_bench as hb  # noqa: E402
 import lane  # noqa: E402
 import lane_measure as lm  # noqa: E402
 
@@ -51,3 +54,76 @@ def test_default_deck_has_no_offset(tmp_path):
 def test_offset_before_the_run_starts_fails(tmp_path):
     with pytest.raises(SystemExit):
         deck_text(tmp_path, -lane.T_START)
+
+
+def test_sampling_delays_from_the_characterisation(tmp_path):
+    char = Path(__file__).resolve().parent / "cases/model/synthetic.char"
+    assert lane.sampling_delays(char) == {"even": pytest.approx(52e-12), "odd": pytest.approx(53e-12)}
+
+    lines = [line for line in char.read_text().splitlines() if not line.startswith("clock_delay odd")]
+    (tmp_path / "short.char").write_text("\n".join(lines) + "\n")
+    with pytest.raises(SystemExit):
+        lane.sampling_delays(tmp_path / "short.char")
+    with pytest.raises(SystemExit):
+        lane.sampling_delays(tmp_path / "absent.char")
+
+
+# the model compared on the lane's bits
+
+CASES = Path(__file__).resolve().parent / "cases/model"
+FLAT_KNOTS = [(8, 0.0), (9, 0.02), (10, 0.16), (11, 0.07), (12, 0.03), (13, -0.01), (14, 0.0)]
+
+
+def flat_eye_mv(tau):
+    """Eye of the flat case's straight-line pulse sampled tau after the driver edge, every pattern present."""
+    pulse = [float(np.interp(tau / lane.UI + k, *zip(*FLAT_KNOTS))) for k in range(-6, 7)]
+    return 2 * (pulse[6] - sum(abs(value) for k, value in enumerate(pulse) if k != 6)) * 1e3
+
+
+@pytest.fixture(scope="session")
+def eye_tool():
+    built = subprocess.run(["make", "-C", str(Path(__file__).resolve().parents[1] / "model")],
+                           capture_output=True, text=True)
+    assert built.returncode == 0, built.stdout + built.stderr
+
+
+def test_model_compared_on_the_lane_bits_holds_them(tmp_path, eye_tool, capsys):
+    # the flat case samples its main cursor 10 ui after the driver edge at phase + 30 ps; here the clock phase
+    # puts the model's instant 30 ps before the peak, and the lane's slicer clocks cross 10 ps before that,
+    # past the model's window edge half a ui before the peak
+    phase = (10 * lane.UI - 60e-12) % (2 * lane.UI)
+    codes = {**CODES, "boost": 0, "gain": 63, "h1": 0, "h2": 0, "ref_data_even": 0, "ref_data_odd": 0,
+             "ref_error_even": 0, "ref_error_odd": 0, "clock_delay_ps": phase * 1e12}
+    (tmp_path / "codes.json").write_text(json.dumps(codes))
+    sent = lm.prbs7(458)
+    start, valid = 0.1e-9, 3e-9
+    time = np.arange(0, 6e-9, 0.5e-12)
+    edges = {"v(xlane.ck0)": start + phase + 20e-12, "v(xlane.ck180)": start + phase + lane.UI + 20e-12}
+    columns = {name: 0.35 * (1 + np.sin(2 * np.pi * (time - edge) / (2 * lane.UI))) for name, edge in edges.items()}
+    lane_dir = tmp_path / "lane"
+    lane_dir.mkdir()
+    rows = np.column_stack([time, *columns.values()])
+    (lane_dir / "lane.dat").write_text("\n".join([" ".join(["time", *columns])]
+                                                  + [" ".join(f"{v:.9e}" for v in row) for row in rows]) + "\n")
+    facts = {"sent": "".join(map(str, sent)), "ui": lane.UI, "vdd": 0.7, "t_prbs_start": start,
+             "t_words_valid": valid, "columns": {"ck_even": "v(xlane.ck0)", "ck_odd": "v(xlane.ck180)"}}
+    (lane_dir / "facts.json").write_text(json.dumps(facts))
+    files = {"characterisation": CASES / "flat.char", "pulse": CASES / "flat.pulse"}
+    figures = {"bits_compared": 352, "alignment_offset_bits": 20, "eye_height_mv": 100.0,
+               "eye_height_instant_mv": 50.0}
+
+    hb.compare_model(tmp_path, lane_dir, files, tmp_path / "codes.json", figures)
+    printed = hb.parse_figures(capsys.readouterr().out)
+    assert printed["model_sampling_shift_ps"] == pytest.approx(-10.0, abs=0.05)
+    edge, instant = flat_eye_mv(10 * lane.UI - 40e-12), flat_eye_mv(10 * lane.UI - 30e-12)
+    assert printed["model_eye_on_lane_bits_mv"] == pytest.approx(edge, abs=0.5)
+    assert printed["model_eye_at_sampling_instant_mv"] == pytest.approx(instant, abs=0.01)
+    assert printed["model_error_pct"] == pytest.approx(abs(edge - 100) / 100 * 100, abs=0.5)
+    assert printed["model_error_at_instant_pct"] == pytest.approx(abs(instant - 50) / 50 * 100, abs=0.05)
+
+    # the next bit, which the model's phase alone would take 40 ps early, has another eye
+    assert abs(flat_eye_mv(11 * lane.UI - 40e-12) - edge) > 50
+
+    del figures["eye_height_instant_mv"]
+    with pytest.raises(hb.BenchError, match="eye_height_instant_mv"):
+        hb.compare_model(tmp_path, lane_dir, files, tmp_path / "codes.json", figures)

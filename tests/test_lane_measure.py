@@ -577,10 +577,18 @@ def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12,
     return t_prbs, first_edge - 0.5 * period
 
 
-def lane_facts(sent, t_prbs, t_valid):
+# the bench clock edges of build_lane_file's clocks come 25 ps before their crossings
+BENCH_PHASE = UI - 25e-12
+BENCH_TO_CROSSING = 25e-12
+
+
+def lane_facts(sent, t_prbs, t_valid, lead=(0.0, 0.0)):
+    """Facts of build_lane_file, with each half's characterised instant `lead` after its clock crossing."""
     return {
         "ui": UI, "vdd": VDD, "bit_rate": 14e9, "t_prbs_start": t_prbs,
         "sent": "".join(map(str, sent)), "t_words_valid": t_valid,
+        "clock_phase": BENCH_PHASE,
+        "sampling_delay": {"even": BENCH_TO_CROSSING + lead[0], "odd": BENCH_TO_CROSSING + lead[1]},
         "min_delay_bits": 25, "max_delay_bits": 50,
         "min_word_delay_bits": 40, "max_word_delay_bits": 120,
         "t_pad_end": t_prbs + 300 * UI,
@@ -626,6 +634,10 @@ def test_cli_end_to_end(tmp_path, capsys):
     assert figures["eye_height_mv"] == pytest.approx(80.0, abs=1e-3)
     assert figures["eye_centre_even_ps"] == pytest.approx(5.5, abs=0.01)
     assert figures["eye_centre_odd_ps"] == pytest.approx(-3.5, abs=0.01)
+    assert figures["eye_height_instant_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["eye_centre_even_instant_ps"] == pytest.approx(5.5, abs=0.01)
+    assert figures["eye_centre_odd_instant_ps"] == pytest.approx(-3.5, abs=0.01)
+    assert figures["instant_after_clock_edge_even_ps"] == pytest.approx(0.0, abs=1e-6)
     assert figures["energy_pj_per_bit"] == pytest.approx(10.02e-3 * VDD / 14e9 * 1e12, rel=1e-6)
     assert figures["pad_mean_mv"] == pytest.approx(2.0, abs=1e-6)
     assert png.stat().st_size > 0
@@ -641,6 +653,64 @@ def test_cli_end_to_end(tmp_path, capsys):
     assert table[:, 0].tolist() == list(range(-36, 37))
     assert table[36, 1:] == pytest.approx([120.0, 80.0], abs=1e-2)
     assert table[36 + 24, 1:] == pytest.approx([2 * 60 * (20 - 18.5) / 10, 2 * 40 * (18 - 27.5) / 10], abs=1e-2)
+
+
+# the even eye is centred 5.5 ps after its crossing, flat for 10 ps each side and shut at 20 ps; the odd one
+# 3.5 ps before, flat for 8 ps and shut at 18 ps. Each instant lies on a straight flank, clear of the knees by
+# more than the record's step, so its distance from the centre sets its height exactly.
+@pytest.mark.parametrize("lead, heights, centres", [
+    ((-8.5e-12, 9.5e-12), (2 * 60 * 0.6, 2 * 40 * 0.5), (14.0, -13.0)),
+    ((-11.5e-12, 8.5e-12), (2 * 60 * 0.3, 2 * 40 * 0.6), (17.0, -12.0)),
+])
+def test_cli_eye_at_the_characterised_instants(tmp_path, capsys, lead, heights, centres):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid, lead)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code == 0, error
+    assert figures["eye_height_instant_even_mv"] == pytest.approx(heights[0], abs=1e-3)
+    assert figures["eye_height_instant_odd_mv"] == pytest.approx(heights[1], abs=1e-3)
+    assert figures["eye_height_instant_mv"] == pytest.approx(min(heights), abs=1e-3)
+    assert figures["eye_centre_even_instant_ps"] == pytest.approx(centres[0], abs=0.01)
+    assert figures["eye_centre_odd_instant_ps"] == pytest.approx(centres[1], abs=0.01)
+    assert figures["instant_after_clock_edge_even_ps"] == pytest.approx(lead[0] * 1e12, abs=1e-6)
+    assert figures["instant_after_clock_edge_odd_ps"] == pytest.approx(lead[1] * 1e12, abs=1e-6)
+
+    # the readings at the crossings keep their meaning
+    assert figures["eye_height_mv"] == pytest.approx(80.0, abs=1e-3)
+    assert figures["eye_centre_even_ps"] == pytest.approx(5.5, abs=0.01)
+    assert figures["eye_centre_odd_ps"] == pytest.approx(-3.5, abs=0.01)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda facts: facts.pop("sampling_delay"), "sampling_delay"),
+    (lambda facts: facts.pop("clock_phase"), "clock_phase"),
+    (lambda facts: facts["sampling_delay"].pop("odd"), "sampling_delay"),
+    (lambda facts: facts["sampling_delay"].update(even="late"), "sampling_delay"),
+    (lambda facts: facts["sampling_delay"].update(odd=BENCH_TO_CROSSING + 40e-12), "half a UI"),
+])
+def test_cli_without_usable_instants_fails(tmp_path, capsys, change, message):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = lane_facts(sent, t_prbs, t_valid)
+    change(facts)
+    (tmp_path / "facts.json").write_text(json.dumps(facts))
+    code, figures, error = run_cli([wrdata, tmp_path / "facts.json"], capsys)
+    assert code != 0
+    assert figures == {}
+    assert message in error
+
+
+def test_characterised_instants_take_the_nearest_bench_edge():
+    # bench edges every 2 UI from 10 ps, delay 30 ps: crossings 20 ps or 50 ps after their edges
+    crossings = 10e-12 + np.array([0, 2, 4]) * UI + np.array([20e-12, 50e-12, 30e-12])
+    instants = lm.characterised_instants(crossings, 10e-12 + 6 * UI, 30e-12, 2 * UI)
+    assert instants == pytest.approx(10e-12 + np.array([0, 2, 4]) * UI + 30e-12, abs=1e-18)
+    with pytest.raises(lm.MeasureError, match="half a UI"):
+        lm.characterised_instants(crossings, 10e-12, 30e-12 + UI / 2, 2 * UI)
 
 
 # data crossings 36.5 ps after the slicer edge, error crossings 30 ps (even) and 40 ps (odd)

@@ -15,18 +15,25 @@ VDD = 0.7
 OFFSETS = np.arange(-36, 37, 1.0)
 SHORT = np.arange(-20, 21, 1.0)
 
-# stands in for hesvar_eye: a noise-free eye peaking at PEAK ps of phase, 8 mV per ps each side, with its
-# phase window starting at WRAP ps
-FAKE_EYE = """import sys
-phase = float(sys.argv[sys.argv.index("--phase-ps") + 1])
-if "--summer" in sys.argv:
-    print(f"summer 0 {'even' if phase >= WRAP else 'odd'} 0 -0.08")
-eye = 100 - 8 * abs(phase - PEAK)
+# stands in for hesvar_eye's scan: each half's noise-free eye peaks at 100 mV at its own phase (ps) and falls by
+# 8 mV a ps before it and by LATE mV a ps after it; the statistical eye is 30 mV below the worse half
+FAKE_EYE = """import math, sys
+def value(name):
+    return float(sys.argv[sys.argv.index(name) + 1])
+phase, span, step = value("--phase-ps"), value("--scan-ps"), value("--scan-step-ps")
+def half(at, peak):
+    return 100 - (8 * (peak - at) if at < peak else LATE * (at - peak))
+for k in range(-math.floor(span / step + 1e-9), math.floor(span / step + 1e-9) + 1):
+    even, odd = half(phase + k * step, EVEN), half(phase + k * step, ODD)
+    print(f"scan {k * step:.3f} {min(even, odd):.3f} {even:.3f} {odd:.3f} {min(even, odd) - 30:.3f}")
+eye = min(half(phase, EVEN), half(phase, ODD))
 print(f"eye_height_mv = {eye:.3f}")
 print(f"stat_eye_estimate_mv = {eye - 30:.3f}")
 print("stat_noise_rms_mv = 0.800")
 print("stat_jitter_rms_ps = 0.30")
 """
+LANE_LOG = {"eye_centre_even_ps": 10.5, "eye_centre_odd_ps": 10.75, "eye_centre_even_instant_ps": 14.0,
+            "eye_centre_odd_instant_ps": 13.5}
 
 
 def write_scan(path, rows, header="offset_ps,eye_even_mv,eye_odd_mv"):
@@ -46,18 +53,20 @@ def write_run(run_dir, scan_rows):
     lines += [f"vga {code} 1 0 1 0" for code in range(64)]
     lines += ["tap_step h1 0.001", "tap_step h2 0.001", "ref_step 0.002"]
     lines += [f"slicer_offset {s} 0" for s in ("data_even", "error_even", "data_odd", "error_odd")]
-    lines += ["clock_delay even 2.5e-11", "clock_delay odd 2.7e-11", "compression_1db 0.2", "noise_rms 0.0008"]
+    lines += ["clock_delay even 2.5e-11", "clock_delay odd 2.7e-11", "compression_1db 0.2", "noise_rms 0.0008",
+              "latency_bits 40"]
     (characterise_dir / "characterisation").write_text("\n".join(lines) + "\n")
     (characterise_dir / "pulse").write_text("dt 1e-12\nv 0\nv 1\n")
     (run_dir / "codes.json").write_text(json.dumps({"clock_delay_ps": 120.0}))
+    (run_dir / "lane.log").write_text("".join(f"{name} = {value}\n" for name, value in LANE_LOG.items()))
     write_scan(run_dir / "lane/scan.csv", scan_rows)
 
 
 @pytest.fixture
 def fake_eye(tmp_path, monkeypatch):
-    def place(peak_ps, wrap_ps=-1e3):
-        text = FAKE_EYE.replace("PEAK", repr(peak_ps)).replace("WRAP", repr(wrap_ps))
-        script.write_text(f"#!{sys.executable} -S\n" + text)
+    def place(peak_ps, odd_ps=None, late=8.0):
+        text = FAKE_EYE.replace("EVEN", repr(peak_ps)).replace("ODD", repr(peak_ps if odd_ps is None else odd_ps))
+        script.write_text(f"#!{sys.executable} -S\n" + text.replace("LATE", repr(late)))
     script = tmp_path / "fake_eye"
     place(130.0)
     script.chmod(script.stat().st_mode | stat.S_IXUSR)
@@ -186,7 +195,7 @@ def test_run_places_the_model_on_the_lane_axis(tmp_path, fake_eye, capsys):
     assert figures["model_eye_width_ps"] == pytest.approx(25, abs=1e-6)
     assert figures["lane_eye_width_ps"] == pytest.approx(30, abs=1e-6)
     assert figures["model_noise_rms_mv"] == 0.8 and figures["model_jitter_rms_ps"] == 0.3
-    assert figures["lane_width_at_scan_end"] == 0 and figures["model_width_at_window_end"] == 0
+    assert figures["lane_width_at_scan_end"] == 0 and figures["model_width_at_scan_end"] == 0
     assert png.stat().st_size > 5000
 
 
@@ -204,27 +213,62 @@ def test_run_aligns_on_the_lane_clock_edges(tmp_path, fake_eye):
     assert result["model"]["offset"][np.argmax(result["model"]["eye"])] == 3
 
 
-def test_model_width_stops_at_its_phase_window(tmp_path, fake_eye):
+def test_model_scan_holds_the_bit_across_the_lane_scan(tmp_path, fake_eye):
+    # one scan a UI each way about the phase at offset 0, so the model covers every offset of the lane's scan
     run_dir = tmp_path / "tt"
     write_run(run_dir, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
-    fake_eye(128.0, wrap_ps=120.0)
     result = ms.scan_run(run_dir, 1, 1e-12, None, 5)
-
-    figures = result["figures"]
-    assert figures["model_window_first_ps"] == -5 and figures["model_window_last_ps"] == 20
-    assert figures["model_stat_width_ps"] == pytest.approx(16.75, abs=1e-6)
-    assert figures["model_eye_width_ps"] == pytest.approx(20.5, abs=1e-6)
-    assert figures["model_width_at_window_end"] == 1 and figures["lane_width_at_scan_end"] == 0
-    assert not result["model"]["same_bit"][:15].any() and result["model"]["same_bit"][15:].all()
+    assert result["model"]["offset"].tolist() == SHORT.tolist()
+    log = (run_dir / "lane/margin_scan.log").read_text()
+    assert log.count("$ ") == 1 and "--scan-ps 71 " in log and "--phase-ps 125.000 " in log
 
 
-@pytest.mark.parametrize("halves, span", [
-    (["odd", "odd", "even", "even", "even"], (2, 4)),
-    (["even", "even", "even", "odd", "odd"], (0, 2)),
-    (["odd", "even", "even", "even", "odd"], (1, 3)),
+@pytest.mark.parametrize("even, odd, late, centres", [
+    # a triangle is centred on its peak; a lopsided one falls to half at -6.25 and +12.5 ps from it
+    (130.0, 128.0, 8.0, (5.0, 3.0)),
+    (128.0, 131.0, 4.0, (3.0 + 3.125, 6.0 + 3.125)),
 ])
-def test_same_bit_span(halves, span):
-    assert ms.same_bit_span(halves, 2) == span
+def test_model_eye_centre_against_the_edge_and_the_instant(tmp_path, fake_eye, even, odd, late, centres):
+    run_dir = tmp_path / "tt"
+    write_run(run_dir, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
+    fake_eye(even, odd, late)
+    figures = ms.scan_run(run_dir, 0.5, 1e-12, None, 5)["figures"]
+
+    # the model's phase at offset 0 is 125 ps, and its characterised instant (phase 120 ps) lies at -5 ps
+    for half, centre in zip(("even", "odd"), centres):
+        assert figures[f"model_eye_centre_{half}_ps"] == pytest.approx(centre, abs=1e-6)
+        assert figures[f"model_eye_centre_{half}_instant_ps"] == pytest.approx(centre + 5, abs=1e-6)
+        lane = LANE_LOG[f"eye_centre_{half}_instant_ps"]
+        assert figures[f"lane_eye_centre_{half}_instant_ps"] == lane
+        assert figures[f"lane_centre_after_model_{half}_ps"] == pytest.approx(lane - centre - 5, abs=1e-6)
+
+
+@pytest.mark.parametrize("drop", ["eye_centre_odd_instant_ps", "eye_centre_even_ps"])
+def test_run_without_the_lane_centres_fails(tmp_path, fake_eye, drop):
+    run_dir = tmp_path / "tt"
+    write_run(run_dir, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
+    (run_dir / "lane.log").write_text("".join(f"{name} = {value}\n" for name, value in LANE_LOG.items()
+                                              if name != drop))
+    with pytest.raises(ms.MarginError, match=drop):
+        ms.scan_run(run_dir, 1, 1e-12, None, 5)
+    (run_dir / "lane.log").unlink()
+    with pytest.raises(ms.MarginError, match="cannot read"):
+        ms.scan_run(run_dir, 1, 1e-12, None, 5)
+
+
+def test_signoff_run_gives_the_three_corners(tmp_path, fake_eye, capsys):
+    for corner in ("tt", "ss", "ff"):
+        write_run(tmp_path / "spec/lane" / corner, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
+    assert ms.signoff_runs(tmp_path) == [tmp_path / "spec/lane" / corner for corner in ("tt", "ss", "ff")]
+    png = tmp_path / "scan.png"
+    assert ms.main(["--signoff-run", str(tmp_path), "--shift-ps", "5", "--png", str(png)]) == 0
+    assert capsys.readouterr().out.count("model_eye_width_ps = 25.00") == 3
+    assert png.stat().st_size > 5000
+
+    (tmp_path / "spec/lane/ss/lane/scan.csv").unlink()
+    with pytest.raises(ms.MarginError, match="ss"):
+        ms.signoff_runs(tmp_path)
+    assert ms.main(["--signoff-run", str(tmp_path), "--png", str(png)]) == 1
 
 
 def test_run_with_a_garbled_scan_fails(tmp_path, fake_eye):
@@ -240,3 +284,16 @@ def test_run_with_a_garbled_model_answer_fails(tmp_path, fake_eye):
     write_run(run_dir, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
     with pytest.raises(ms.MarginError, match="stat_eye_estimate_mv"):
         ms.scan_run(run_dir, 2, 1e-12, None, 0)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("print(f\"scan", "if k: print(f\"scan"), "scan lines"),
+    (lambda text: text.replace("{min(even, odd) - 30:.3f}\")", "nan\")"), "garbled scan line"),
+    (lambda text: text.replace("{even:.3f} {odd:.3f}", "{even:.3f}"), "garbled scan line"),
+])
+def test_run_with_a_garbled_model_scan_fails(tmp_path, fake_eye, edit, message):
+    ms.EYE.write_text(edit(ms.EYE.read_text()))
+    run_dir = tmp_path / "tt"
+    write_run(run_dir, [(o, *triangle([o, o], 0, 60, 4)) for o in SHORT])
+    with pytest.raises(ms.MarginError, match=message):
+        ms.scan_run(run_dir, 1, 1e-12, None, 0)

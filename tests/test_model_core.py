@@ -385,3 +385,92 @@ def test_failed_bring_up_never_converges(tools):
     printed = figures(result.stdout)
     assert printed["final_state"] != 7
     assert printed["lms_words"] == words
+
+
+# held bits in phase scans
+
+FLAT_KNOTS = [(8, 0.0), *((10 + k, value) for k, value in sorted(FLAT_CURSORS.items())), (14, 0.0)]
+
+
+def flat_pulse(tau):
+    """The flat case's pulse at tau seconds after its bit's driver edge."""
+    return float(np.interp(tau / UI, *zip(*FLAT_KNOTS)))
+
+
+def flat_eye_mv(tau):
+    # prbs7 holds every pattern of the few cursors, so the eye is twice the main cursor less every other one
+    others = sum(abs(flat_pulse(tau + k * UI)) for k in range(-6, 7) if k)
+    return 2 * (flat_pulse(tau) - others) * 1e3
+
+
+def scan_rows(text):
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("scan ")]
+    return np.array(rows, dtype=float)
+
+
+def test_scan_holds_the_bit_across_its_window_edge(tools, tmp_path):
+    # the even half samples the main cursor at offset 0, and the bit used to change hands half a ui earlier
+    # (-35.7 ps); the held bit's eye follows the straight-line pulse through that point and past +-1 ui
+    out = eye_tool(tools, "--codes", codes_file(tmp_path / "c.json"), "--scan-ps", 71, "--scan-step-ps", 0.5).stdout
+    rows = scan_rows(out)
+    assert rows[:, 0].tolist() == pytest.approx(np.arange(-71, 71.5, 0.5).tolist(), abs=1e-9)
+    want = [flat_eye_mv(10 * UI + offset * 1e-12) for offset in rows[:, 0]]
+    assert rows[:, 1] == pytest.approx(want, abs=1e-3)
+    assert rows[:, 2] == pytest.approx(want, abs=1e-3) and rows[:, 3] == pytest.approx(want, abs=1e-3)
+    assert np.abs(np.diff(rows[:, 1])).max() < 5.0
+    assert figures(out)["eye_height_mv"] == pytest.approx(60.0, abs=1e-6)
+
+    # 40 ps early, the phase on its own gives the next bit, sampled 31.4 ps after its own peak
+    early = FLAT_PHASE_PS - 40
+    alone = figures(eye_tool(tools, "--codes", codes_file(tmp_path / "c.json"), "--phase-ps", early).stdout)
+    assert alone["eye_height_mv"] == pytest.approx(flat_eye_mv(11 * UI - 40e-12), abs=1e-3)
+    held = figures(eye_tool(tools, "--codes", codes_file(tmp_path / "c.json"), "--phase-ps", early,
+                            "--hold-phase-ps", FLAT_PHASE_PS).stdout)
+    assert held["eye_height_mv"] == pytest.approx(flat_eye_mv(10 * UI - 40e-12), abs=1e-3)
+    assert abs(held["eye_height_mv"] - alone["eye_height_mv"]) > 50
+
+
+def test_held_bit_keeps_its_summer_samples(tools, tmp_path):
+    # three quarters of a ui early the held bit sees its pulse at 9.25 ui: 0.055 of its own, 0.1375 of the
+    # bit before and 0.005 of the bit after
+    bits = [0] * 40
+    bits[12] = bits[25] = 1
+    (tmp_path / "bits").write_text("".join(map(str, bits)))
+    early = FLAT_PHASE_PS - 0.75 * UI * 1e12
+    rows = summer_lines(eye_tool(tools, "--codes", codes_file(tmp_path / "c.json"), "--bits", tmp_path / "bits",
+                                 "--summer", "--phase-ps", early, "--hold-phase-ps", FLAT_PHASE_PS).stdout)
+    lone = dict((r[0], r[3]) for r in rows)
+    assert [r[1] for r in rows[:2]] == ["even", "odd"]
+    all_zero = -(0.005 + 0.055 + 0.1375 + 0.06 + 0.02 - 0.0075)
+    assert lone[12] == pytest.approx(all_zero + 2 * 0.055, abs=1e-9)
+    assert lone[13] == pytest.approx(all_zero + 2 * 0.1375, abs=1e-9)
+    assert lone[11] == pytest.approx(all_zero + 2 * 0.005, abs=1e-9)
+    assert lone[30] == pytest.approx(all_zero, abs=1e-9)
+
+
+def test_synthetic_scan_is_continuous(tools, tmp_path):
+    # a lossy pulse through a peaking front end with both taps: the held scan has no jump, while the phase on
+    # its own hands the bit over where the eye is still open
+    codes = codes_file(tmp_path / "c.json", boost=4, gain=30, h1=10, h2=2, clock_delay_ps=38.0)
+    synthetic = {"char": CASES / "synthetic.char", "pulse": CASES / "synthetic.pulse"}
+    rows = scan_rows(eye_tool(tools, "--codes", codes, "--scan-ps", 71, **synthetic).stdout)
+    assert rows.shape == (143, 4)
+    assert np.abs(np.diff(rows[:, 1])).max() < 60
+    assert rows[71, 1] > 0 and rows[0, 1] < 0 and rows[-1, 1] < 0
+
+    alone = [figures(eye_tool(tools, "--codes", codes, "--phase-ps", 38 + offset, **synthetic).stdout)["eye_height_mv"]
+             for offset in (-14, -15, -16)]
+    assert alone[0] == pytest.approx(rows[71 - 14, 1], abs=1e-3)
+    assert abs(alone[2] - rows[71 - 16, 1]) > 200
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--phase-ps", FLAT_PHASE_PS - 72, "--hold-phase-ps", FLAT_PHASE_PS], "more than one ui"),
+    (["--scan-ps", 72], "--scan-ps"),
+    (["--scan-ps", 10, "--scan-step-ps", 0], "--scan-ps"),
+    (["--words", 1, "--hold-phase-ps", FLAT_PHASE_PS], "--words"),
+])
+def test_held_bit_out_of_reach_fails(tools, tmp_path, arguments, message):
+    result = eye_tool(tools, "--codes", codes_file(tmp_path / "c.json"), *arguments, check=False)
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -150,6 +150,7 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | deserialiser power (uW) | 335 | 306 | 377 | `deserializer_tb.sp` |
 | deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
 | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
+| deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 46.65, 47 | 46.93, 47 | 46.49, 47 | the characterisation (`benches/characterise.py --corner`, run alone) |
 
 The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts.
 
@@ -221,6 +222,10 @@ Neither the lane nor the model was run at the crossings, so the trained codes an
 
 After reset the bring-up starts without any register access. Offset calibration mutes the path (gain code 0, taps 0) and searches each slicer's threshold for an even split of ones and zeros. A slicer whose code ends at either end of its range with a split outside 40 to 60 % fails calibration, and STATUS names it. The CTLE sweep then runs LMS at each code, coarse steps first and fine steps after, starting from the previous code's values. After LMS at a code the loops freeze and the error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives the inner eye edge. The gain, taps and levels reached at each code are stored with its edge, and the code with the highest edge is chosen. The final phase starts from that code's stored values and ends once the level is within the dead band, and the sequencer enters mission mode when the PRBS7 checker locks. LMS keeps running in mission mode.
 
+A restart, or leaving manual mode, runs the whole bring-up again from the reset state, and entering the reset state re-initialises the loops (levels at the target, gain at its start code, taps at 0). A failure in the reset state or in offset calibration leaves the path muted (gain 0, taps 0, thresholds 0) whatever ran before. A failure in a later state holds the codes that it failed at.
+
+In mission mode the logic watches the decisions themselves for a loss of signal. A dead path either decides every bit alike (an offset beyond the h1 level) or lets h1 sustain a 1010 pattern, and both repeat the bit two before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW words (64 by default) the logic counts the data bits equal to the bit two before, and a window in which more than 90 % are equal freezes every loop with its codes held and sets the sticky `signal_lost` bit in LINK. The loops resume once a window shows the signal again and the PRBS7 checker has relocked. A level test on the loops could not serve here, because an offset beyond h1 leaves dLev0 at its old value and a sustained 1010 pattern lets the taps climb to meet the levels. The test runs in mission mode only, so the muted path of offset calibration, the start of each CTLE code and the gain ramp never reach it. A clock-like 1010 pattern at the pads is taken for a dead path. Words that arrive in mission mode while the checker is out of lock are counted in UNLOCKED_WORDS, so that an outage shows beside ERROR_COUNT, which counts errors only while the checker is locked.
+
 Each word gives one vote per loop, the majority of sign(error) times sign(regressor) over the bits that the current level applies to. The error slicers' threshold alternates every 64 words between trim + dLev1 (data-1 bits) and trim - dLev0 (data-0 bits), and the first 8 words after every threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at trim + (dLev1 - dLev0)/2, which removes the offset that the mute hid. The gain loop compares (dLev1 + dLev0)/2 with its target every 16 words and moves only outside a dead band of 2 LSB. The target (40 codes) holds the trained data level inside the path's 1 dB compression at every corner.
 
 | phase | words |
@@ -237,8 +242,8 @@ The register port is APB3 on `wclk`, with no wait states. Addresses are byte add
 
 | address | name | access | reset value | meaning |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | 0x0000_0005 | [0] start: 1 runs the bring-up, 0 holds the sequencer idle. [1] manual: codes come from MANUAL_CODES and MANUAL_REFS, and the sequencer is held idle. [2] mission_lms: the loops keep running in mission mode. [3] restart: writing 1 starts the bring-up again from the reset state (reads 0). [4] writing 1 clears ERROR_COUNT and WORD_COUNT (reads 0) |
-| 0x04 | STATUS | RO | 0x0000_0000 | [3:0] sequencer state. [4] PRBS7 lock. [5] failed. [6] (dLev1 + dLev0)/2 within the dead band of the target. [10:8] failure cause. [15:12] slicers that failed calibration (bit 0 data even, 1 data odd, 2 error even, 3 error odd). [18:16] CTLE code set by the sequencer |
+| 0x00 | CONTROL | RW | 0x0000_0005 | [0] start: 1 runs the bring-up, 0 holds the sequencer idle. [1] manual: codes come from MANUAL_CODES and MANUAL_REFS, and the sequencer is held idle. [2] mission_lms: the loops keep running in mission mode. [3] restart: writing 1 starts the bring-up again from the reset state (reads 0). [4] writing 1 clears ERROR_COUNT, WORD_COUNT and UNLOCKED_WORDS (reads 0) |
+| 0x04 | STATUS | RO | 0x0000_0000 | [3:0] sequencer state. [4] PRBS7 lock. [5] failed. [6] (dLev1 + dLev0)/2 within the dead band of the target. [7] loops frozen by a loss of signal. [10:8] failure cause. [15:12] slicers that failed calibration (bit 0 data even, 1 data odd, 2 error even, 3 error odd). [18:16] CTLE code set by the sequencer |
 | 0x08 | CODES | RO | 0x0000_0000 | codes on the ports: [2:0] boost, [13:8] gain, [21:16] h1, [29:24] h2 |
 | 0x0C | REFS | RO | 0x0000_0000 | thresholds on the ports: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
 | 0x10 | MANUAL_CODES | RW | 0x0000_0000 | codes used when CONTROL[1] is set, laid out as CODES |
@@ -258,10 +263,13 @@ The register port is APB3 on `wclk`, with no wait states. Addresses are byte add
 | 0x48 | TIMEOUT_FINAL | RW | 65,536 | time-out of the final LMS, which ends only once the level is within the dead band |
 | 0x4C | TIMEOUT_LOCK | RW | 4,096 | time-out of the wait for PRBS7 lock |
 | 0x50 | ERROR_COUNT | RO | 0 | bit errors counted by the PRBS7 checker in mission mode, saturating |
-| 0x54 | WORD_COUNT | RO | 0 | words checked in mission mode, saturating |
+| 0x54 | WORD_COUNT | RO | 0 | words checked in mission mode while the checker is locked, saturating |
 | 0x58 | LEVELS | RO | 0x0000_0000 | [6:0] dLev1, [14:8] dLev0, [23:16] error slicers' offset from their trim, [31:24] data slicers' offset from their trim, (dLev1 - dLev0)/2 |
 | 0x5C | TRIMS | RO | 0x0000_0000 | calibrated trims: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
 | 0x60 to 0x7C | CODE_RECORD0 to 7 | RO | 0x0000_0000 | one register for each CTLE code, written during the sweep: [7:0] inner eye edge (two's complement), [13:8] gain, [21:16] h1, [29:24] h2 reached at that code |
+| 0x80 | LINK | RW1C | 0x0000_0000 | [0] signal_lost: a window in mission mode showed no signal (sticky, writing 1 clears it). [1] lock_lost: the PRBS7 checker lost lock in mission mode (sticky, writing 1 clears it). [8] loops frozen now (read only). [9] the last window showed no signal (read only) |
+| 0x84 | SIGNAL_WINDOW | RW | 64 | [15:0] words in each window of the loss-of-signal test (0 disables the test) |
+| 0x88 | UNLOCKED_WORDS | RO | 0 | words in mission mode while the checker is out of lock, saturating |
 
 The sequencer's states, as read in STATUS[3:0] and on the `state` port:
 
@@ -275,7 +283,7 @@ The sequencer's states, as read in STATUS[3:0] and on the `state` port:
 | 5 | final LMS at the chosen code | from the loops |
 | 6 | wait for PRBS7 lock | from the loops |
 | 7 | mission mode | from the loops, which keep running while CONTROL[2] is set |
-| 8 | failed | held, with the path muted after a calibration failure |
+| 8 | failed | held, with the path muted after a failure in the reset state or in offset calibration |
 
 The failure causes in STATUS[10:8]:
 
@@ -290,7 +298,7 @@ The failure causes in STATUS[10:8]:
 | 6 | time-out in the final LMS (the level did not reach the target's dead band) |
 | 7 | time-out waiting for PRBS7 lock |
 
-`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (9,506 cells, 1,290 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is not built yet.
+`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (10,318 cells, 1,381 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is not built yet.
 
 The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic` bench) closes the loops around the model's C++ core on a synthetic characterisation (`tests/cases/model/`) and runs these cases:
 
@@ -307,6 +315,19 @@ The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic`
 | lock_timeout_prbs9 | a PRBS9 source: the loops train, no lock, failed on the lock time-out |
 | final_timeout_weak_path | VGA gain divided by 10: the gain reaches code 63 and the final phase times out |
 | sweep_timeout | sweep time-out set below the sweep's length: failed on the sweep time-out |
+| outage_dead_no_offset | a dead path for 100,000 words in mission mode, h1 sustaining 1010: loops frozen during the outage with every code within 2 LSB of its earlier value, `signal_lost` and `lock_lost` set, the outage in UNLOCKED_WORDS (100,000 words, within a few hundred), relock on the held codes, every code within 3 LSB of its earlier value 20,000 words after the signal returns, each sticky bit cleared by writing 1 to it |
+| outage_offset_above_h1 | the same, with an offset beyond the h1 and h2 levels on both data slicers, so the dead path decides every bit as 1 |
+| outage_mission_lms_off | the same with mission LMS off: no code moves at all |
+| bringup_without_link_events | an ordinary bring-up with noise and 50,000 words of mission mode: no link event, no unlocked word, loops never frozen |
+| restart_from_reset, restart_from_calibration, restart_from_sweep, restart_from_eye_search, restart_from_final, restart_from_lock_wait, restart_from_mission | a restart written in each working state: the reset state on the next word, offset calibration again, mission mode within 200,000 words |
+| restart_into_calibration_failure | a restart from mission mode with one slicer 50 mV beyond its trim range: failed on calibration, that slicer named, gain, h1 and h2 at 0 |
+| manual_in_sweep | manual mode entered during the sweep: the sequencer idle and every port on its manual code; leaving it runs the bring-up to mission mode |
+| mission_lms_off_and_on | with mission LMS off, six codes of extra threshold on both error slicers move no code and no level in 20,000 words; with it on, dLev1 falls and dLev0 rises by 4 to 8 codes |
+| reset_timeout, calibration_timeout, eye_timeout | each time-out set below its state's length: failed, each with its own cause (2, 3 and 5) |
+| apb_unmapped_address | reads and writes of unmapped and misaligned addresses complete with `pslverr`, and a mapped read without it; CONTROL keeps its value |
+| apb_read_only_write | writes to STATUS, CODES, REFS, ERROR_COUNT, TRIMS and UNLOCKED_WORDS complete without `pslverr` and change nothing |
+
+`tests/test_logic_bench_checks.py` applies three deliberate slips from `tests/bench_checks/` to copies of the logic and the model core and runs the logic bench on each. A sequencer that ignores a restart misses every `restart_from_*` case but the one from the reset state, and `restart_into_calibration_failure`. Calibration and eye-search time-outs that report each other's cause miss `calibration_timeout` and `eye_timeout`. A model core that packs each error decision one stream position late against its data decision fails offset calibration, because each error bit then comes from the other half's slicer, and 26 of the 31 cases miss.
 
 `tb/reset_test.sv` runs in Icarus (`iverilog -g2012`) and counts the outputs of `rx_logic` that hold an unknown bit during or after reset.
 
@@ -323,17 +344,23 @@ The receiver then runs bit by bit. Each half samples at the bench's clock phase 
 | clock phase | time of a `ckp` rising edge after the start of a driver bit, modulo 2 UI (`clock_delay_ps` in the codes file) |
 | h1, h2 | a positive code subtracts its level times the previous decision (+1 or -1) |
 
+Each half decides the bit whose pulse peak, taken from the pulse at boost 0 and gain 63, lies within half a UI of its sampling instant. A phase scan holds the bits of its middle phase for up to one UI each way (`hesvar_eye --scan-ps`, or `--hold-phase-ps` for one phase), so that the scanned eye stays on one bit. The phase search does not hold bits, because it scores each phase on the bits that the receiver decides when it runs there, which is how training, GetWave and the lane then run it. At tt the trained phase lies 15 ps inside the edge of its window, and the held bit's eye falls on past that edge (67 mV at -16 ps against 145 mV at the trained phase, on the characterisation of a tt lane bench run of the schematics), so no held bit beyond it would score higher.
+
 The noise-free eye is the least data-1 sample less the greatest data-0 sample at the summer output in the worse half, with the decisions fed back through the taps. It is the eye that is compared with the transistor lane. The statistical eye is an estimate. It takes the characterised `noise_rms` as Gaussian noise at the summer output and an assumed 0.3 ps rms clock jitter, converted to voltage by the slope of the signal at each sample, over four periods of PRBS7 with correct decisions, and finds the levels at which a data-1 sample falls below (or a data-0 sample rises above) them at an error rate of 1e-12.
 
 | file | does |
 |---|---|
 | `build/model/hesvar_train` | runs the Verilated `rx_logic` on the model from reset, one word a clock, with its codes fed back, and prints `lms_words`, the trained codes, the clock phase and the eyes |
-| `build/model/hesvar_eye` | the noise-free eye for a bit file, codes and clock phase, and the statistical eye with `--stat` |
+| `build/model/hesvar_eye` | the noise-free eye for a bit file, codes and clock phase, the statistical eye with `--stat`, the eye on another phase's bits with `--hold-phase-ps`, and a scan of up to one UI each way on held bits with `--scan-ps` |
 | `build/model/hesvar_rx.so` | the IBIS-AMI model, with `model/hesvar_rx.ami` and `model/hesvar_rx.ibs` |
 
 `lms_words` is the first word after which the CTLE code equals its final value and every other code's 2,048-word moving average stays within 2 LSB of its final moving average, on a 250,000-word run. A run that ends outside mission mode counts as never converged, because frozen codes would otherwise look settled.
 
-`AMI_Init` integrates the host's channel impulse over one UI, scales it by `tx_level_mv` and builds the model on that pulse. With `adapt` set it trains the logic on the model for `train_words` words and uses the trained codes, otherwise the fixed codes. It returns the impulse through the CTLE and VGA (the DFE acts on decisions and is not in the impulse) and reports the noise-free eye and the statistical estimate in its output parameters and message. `AMI_GetWave` filters the waveform through the front end at the codes in force, samples it at each half's instant, subtracts the taps, slices and clocks the Verilated logic once a word, so that the codes change as the logic adapts. Each handle has its own `VerilatedContext` and logic, and a registry of live handles makes a second `AMI_Close` of a handle harmless.
+`AMI_Init` integrates the host's channel impulse over one UI, scales it by `tx_level_mv` and builds the model on that pulse. With `adapt` set it trains the logic on the model for `train_words` words and keeps that logic, with its codes, for GetWave; otherwise it uses the fixed codes. It returns the impulse through the CTLE and VGA (the DFE acts on decisions and is not in the impulse) and reports the noise-free eye and the statistical estimate in its output parameters and message. The status is `converged` where training ends in mission mode with the PRBS7 checker locked and no failure, and `not_converged` where it does not, in which case the message names the sequencer's state and the failure cause in STATUS[10:8]. With `adapt` clear the status is `fixed`. `lms_words` is given only in mission mode.
+
+`AMI_GetWave` goes on from the logic that Init trained. The codes at its first sample are Init's, and in mission mode the loops keep running under mission LMS. It filters the waveform through the front end at the codes in force, samples it at each half's instant, subtracts the taps, slices, and clocks the logic once a word through the deserialiser's latency. The words that were still inside that latency when training stopped reach the logic first, so the logic sees the model's own stream up to the host's first word. The PRBS7 checker then sees the host's pattern as a break, reseeds once and relocks, which sets `lock_lost` in LINK. A decision's feedback appears in the output from the sample after its instant, so that a host which interpolates at the instant reads the value that the slicers compared. GetWave's status is `converged` while the logic is in mission mode and has not failed, and the lock is reported on its own because the host's pattern need not be PRBS7. Its `lms_words` counts from reset, Init's training included. Each handle has its own `VerilatedContext` and logic, and a registry of live handles makes a second `AMI_Close` of a handle harmless.
+
+`Ignore_Bits` is 64. With the codes already trained, only the start of GetWave settles. Both DFE decisions start at -1, which costs two bits, and the front end's history starts from zero. The second matters only for a waveform that does not start from an idle line, and it lasts as long as the front end's response, which the model cuts at 1e-8 of its energy: at most 30 UI at any code of the synthetic characterisation in `tests/cases/model/`, and 29.5 UI at the codes trained there on the reference channel. 64 bits cover both about twice over. Init's message warns where the front end's response at the trained codes is longer than 62 UI. The channel's flight time is not part of `Ignore_Bits`.
 
 | parameter | kind | range | default |
 |---|---|---|---|
@@ -346,11 +373,16 @@ The noise-free eye is the least data-1 sample less the greatest data-0 sample at
 | `auto_phase`, `clock_phase_ps` | In | True, False; 0 to 142.86 | True, 66 |
 | `tx_level_mv` | In | 1 to 2000 | 400 |
 | `train_words`, `seed` | In | 1,000 to 1,000,000; positive | 250,000, 1 |
-| `status`, `boost`, `gain`, `h1`, `h2`, `lms_words`, `eye_height_mv`, `stat_eye_estimate_mv` | Out | | |
+| `status` | Out | converged, not_converged, fixed, error | |
+| `lms_words` | Out | words from reset to convergence, Init's training included, given only in mission mode | |
+| `state`, `locked`, `failed` | Out | sequencer state (7 mission, 8 failed), PRBS7 lock, failure | |
+| `words` | Out | words decided in GetWave | |
+| `boost`, `gain`, `h1`, `h2`, `eye_height_mv`, `stat_eye_estimate_mv` | Out | | |
+| `Ignore_Bits` | Info (reserved) | 64 | |
 
 A garbled, out-of-range or repeated parameter makes `AMI_Init` return 0 with a message that names it, and GetWave then leaves the waveform unchanged. A missing parameter takes its default and is named in the message. The board teams' kit (`make ami`, its channel example and user's guide) is not built yet.
 
-`tests/test_model_core.py` checks the core against known answers on `tests/cases/model/flat.*`, where every response is exactly 1 and the pulse is straight lines between known cursors, and on small tap and transfer tables. `tests/test_ami.py` loads the shared object through pyibis-ami on the reference channel (its impulse from `channel/hesvar_channel.s4p` with scikit-rf), checks the equalised impulse against the characterised responses at DC and 7 GHz, runs 16,384 words of GetWave against the same words of training on the bit-level model, and feeds garbled, missing and out-of-range parameters.
+`tests/test_model_core.py` checks the core against known answers on `tests/cases/model/flat.*`, where every response is exactly 1 and the pulse is straight lines between known cursors, and on small tap and transfer tables. `tests/test_ami.py` loads the shared object through pyibis-ami on the reference channel (its impulse from `channel/hesvar_channel.s4p` with scikit-rf), checks the equalised impulse against the characterised responses at DC and 7 GHz, trains Init to mission mode on the reference channel (160,000 words) and checks that 4,096 bits of GetWave start from Init's codes, give every bit sent its sign from `Ignore_Bits` after the flight time on, show Init's eye within 10 % and relock, trains on a channel 1.6 times as long, and stops training in the sweep and after a final-LMS time-out to check the status and the message, and feeds garbled, missing and out-of-range parameters.
 
 ### Characterisation
 
@@ -366,10 +398,15 @@ The `model` and `lane` benches characterise every block at their own corner befo
 | compression_1db | the summer output amplitude at which the odd part of the DC transfer falls 1 dB below its small-signal line, lowest over gain codes 7 to 63 in steps of 8, and again at the trained gain code |
 | noise_rms | `.noise` at the summer output from 1 MHz to 100 GHz at boost 7 and gain 63 |
 | pulse | the channel's Touchstone file in scikit-rf, driven by ±0.4 V a side behind 50 ohm with 20 ps edges and a 200 fF pad, into the receiver's input impedance from the same AC run |
+| latency_bits | a transient of the deserialiser on the clock buffer's dck0 and dck180, fed by the four slicers on ck0 and ck180, each with its ref_dac at code 0, from a reset released midway between two clock0 edges to its first word. The record is the time from the ck0 edge that launches bit 0 of that word to the rising edge of wclk that takes it, rounded up to whole bits. The word must hold exactly one run of the bits that the slicers launched, bit 0 from ck0, and every slicer must have decided its bit as driven |
 
-The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays).
+The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays). Synthetic latency waves with a known launch and read at 46.2 to 78.7 UI are read to within 0.02 UI, and a flipped, swapped or shifted word, a word that starts on a ck180 bit, a slicer decision against its input, no wclk edge after reset, a release near a clock0 edge and a missing, garbled or non-finite column each fail.
 
-`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The rest is the dynamics of the h1 feedback, which is still settling at the sampling instant at ss, and the slicers' loading, neither of which the model carries.
+Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the seventh rising edge of `ckp`, which is 59 to 84 ps from either clock0 edge at every corner, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient costs 68 to 85 CPU seconds a corner, of which the deserialiser takes about 80 %.
+
+The model delays the words into the logic by the whole words between the end of a word and the wclk edge that takes it. From 33 to 64 bits that edge falls inside the next word, which the model rounds up to one word, so 47 and 48 bits both give one word. The model already applies the codes set at one word's edge to the whole next word, and the logic's input register is part of the verilated logic, so neither adds to it.
+
+`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The model applies h1 at once, and at the compared instant the tap has settled to within 0.4 % of its step at every corner (`dfe_loop`, under Margins), so the settling moves the compared eye by less than 0.5 mV, even with h1 at full scale. The slicers' loading is not carried. `model_error_at_instant_pct` compares the model with the lane at the characterised sampling instants, where both sample.
 
 ## Channel
 
@@ -403,7 +440,7 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, 
 | bench | kind | prints |
 |---|---|---|
 | model | command (`benches/hesvar_bench.py model`), every block | the characterisation figures, `lms_words`, `model_eye_height_mv`, the trained codes, `clock_delay_ps`, `stat_eye_estimate_mv`, `trained_level_mv`, `compression_at_gain_mv`, `compression_margin_db`, `gain_end_margin_codes`, `cpu_seconds` |
-| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct` |
+| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct`, and at each slicer's characterised sampling instant `eye_height_instant_mv` and each half's, `eye_centre_even_instant_ps`, `eye_centre_odd_instant_ps`, `instant_after_clock_edge_even_ps`, `instant_after_clock_edge_odd_ps`, `model_eye_at_sampling_instant_mv` and `model_error_at_instant_pct` |
 | slicer_offset | command (`benches/slicer_offset.py`), the pads to one DFE half with every transistor's threshold drawn | `offset_max_mv`, `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `calibration_failures`, `gain_code`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `cpu_seconds` |
 | dfe_loop | deck and `deck_measure.py`, both DFE halves on the clock buffer with the VGA in front, at the ripple trough | `clk_to_q_ps`, `h1_settle_ps`, `h1_slack_ps`, `h1_margin_ps` |
 | logic | command (`tb/logic_bench.sh`), no corners | `failures`, `cases`, `reset_unknown_outputs` |
@@ -411,7 +448,7 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, 
 | return_loss | deck and `deck_measure.py`, front end at the pads | `rl_min_db`, `rl_7g_db` |
 | ctle_headroom | deck and `deck_measure.py`, long run of ones at the ripple trough | `tail_vds_min_mv` |
 
-The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
+The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The eye height and centre are read again at each slicer's characterised sampling instant, the bench clock edge (`ckp` rising for the even half, falling for the odd half) plus that half's `clock_delay`, which `lane.py` takes from the characterisation beside the codes (or `--char`) and writes into the facts file. A facts file without the instants, or an instant more than half a UI from its clock crossing, ends the measurement with an error. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
 ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). The nodes behind the coupling capacitors, the termination's common mode and the clock buffer's inputs start at levels that a separate operating point of those blocks gives at the same corner, and every other node, the CTLE's bank plates among them, settles in the 2.4 ns before the first bit arrives.
 

@@ -57,7 +57,7 @@ schematics or from the model. None comes from a layout.
      - ``lane`` bench: ``model_error_pct`` compares the model's noise-free eye, sampled at the lane's own
        slicer clock crossings on the lane's own bits and codes, with the lane's eye. The statistical eye is
        printed apart as an estimate (``stat_eye_estimate_mv``, 0.3 ps rms jitter assumed). In the sign-off
-       run of commit ead5827 the model's error was 6.3 % at tt, 7.9 % at ss and 4.9 % at ff (schematic lane,
+       run of commit 29778dc the model's error was 6.5 % at tt, 7.8 % at ss and 4.9 % at ff (schematic lane,
        model).
    * - R6
      - 350 UI left as few as 224 compared bits for half of the word phases.
@@ -153,8 +153,8 @@ schematics or from the model. None comes from a layout.
      - CI time left out characterisation and mismatch runs.
      - minor
      - Lanes run first and the real time of every bench is recorded.
-     - CI time is recorded in the README: 2,320 s and 11,192 CPU seconds on 8 cores for the sign-off run of
-       commit ead5827.
+     - CI time is recorded in the README: 2,010 s and 7,975 CPU seconds on 8 cores for the sign-off run of
+       commit 29778dc.
    * - R17
      - With the CTLE's gates on the pads, a run of seven ones at ss and the ripple trough swings each source
        by about 0.16 V, and the falling one pulls its tail out of saturation. No common mode fits the stack.
@@ -220,15 +220,15 @@ schematics or from the model. None comes from a layout.
      - Under a fixed reference current the VGA's control step follows the resistor spread.
      - moderate
      - The trained gain code is held at least 4 codes from either end of its range at every corner.
-     - ``lane`` and ``model`` benches in the sign-off run of commit ead5827: the trained gain code sits 23
-       codes from the nearer end at tt, 25 at ss and 29 at ff (model, on a characterisation of the schematics).
+     - ``lane`` and ``model`` benches in the sign-off run of commit 29778dc: the trained gain code sits 23
+       codes from the nearer end at tt, 26 at ss and 29 at ff (model, on a characterisation of the schematics).
    * - R25
      - The model is linear, and nothing shows that the path is linear where it is trained.
      - moderate
      - The characterisation measures the path's 1 dB compression at each corner and at the trained gain code,
        and the gain loop's target holds the data level inside it.
-     - ``lane`` and ``model`` benches in the sign-off run of commit ead5827: trained level 80.7, 76.7 and
-       74.5 mV against compression at 104.0, 96.8 and 104.8 mV at tt, ss and ff (model level, schematic
+     - ``lane`` and ``model`` benches in the sign-off run of commit 29778dc: trained level 80.7, 79.3 and
+       74.5 mV against compression at 104.0, 97.9 and 104.8 mV at tt, ss and ff (model level, schematic
        compression). The
        model also carries the path's DC transfer, which it measures at every gain code.
    * - R26
@@ -323,7 +323,9 @@ yet, and no row of this table covers them.
        word, because the model already applies each word's codes to the whole next word.
      - ``benches/characterise.py`` at tt, ss and ff: 46.65, 46.93 and 46.49 UI, 47 bits at every corner
        (schematic), and in every ``model`` and ``lane`` bench of the sign-off run. ``tests/test_characterise.py``
-       on synthetic waves with known latencies. LATENCY_RUN
+       on synthetic waves with known latencies. In the sign-off run of commit 29778dc every ``model`` and ``lane`` bench wrote 47 bits,
+       and 48 at ss with doubled wires, and training moved h1 by one code at tt and the gain and h1 by one code at
+       ss against the run of commit ead5827 (README, Results).
    * - R40
      - The model's phase scans re-assigned the bit under test 15 ps before the chosen instant, so its window
        ended 9 to 16 ps before the clock edge, and the h1 feedback's settling was not carried.
@@ -335,7 +337,9 @@ yet, and no row of this table covers them.
        slicer's characterised sampling instant as well as at its clock crossing.
      - ``tests/test_model_core.py``: a scan of the flat case across the old re-assignment point follows the
        held bit's straight-line pulse. ``tests/test_lane_measure.py`` and ``tests/test_margin_scan.py`` on
-       known eyes. PHASE_RUN
+       known eyes. Sign-off run of commit 29778dc: read at the same
+       instant, the lane's eye centre lies 0.13 to 0.65 ps after the model's at tt, ss and ff, and the margin
+       scan reaches past the clock edge (schematic lane, model; README, Results and Margins).
    * - R43
      - A loss-of-signal test on the loops' own level cannot fire: an offset beyond h1 leaves dLev0 at its old
        value, a sustained 1010 pattern lets the taps climb to meet the levels, and with mission LMS off the
@@ -356,4 +360,5 @@ yet, and no row of this table covers them.
      - moderate
      - The budget is 13,000 CPU seconds, the doubled-wire lane runs in sign-off at ss only, and the lanes at
        tt and ff with doubled wires run in ``make margins``.
-     - CPU_COVER
+     - The sign-off run of commit 29778dc on a clean clone: 2,010 s and 7,975 CPU seconds on 8 cores, of which
+       the four lanes took 5,620 (README, Documents).

@@ -357,3 +357,34 @@ Characterised ref step with the twenty-fin cells
    the codes held from the operating point: 1.92 mV a code at ss and 1.80 at ff, and the model trains the ss
    gain to code 25 (sign-off run of commit ead5827). In the product the logic leaves 8 words (18 ns) out of
    its counts after every threshold change.
+
+Logic and model
+---------------
+
+Deserialiser latency one word too long in the model
+   Training delayed the words into the logic by ``ceil(latency_bits / 32)`` words, two words for the 47 bits
+   that the characterisation measures. The model already applies the codes set at one word's edge to the
+   whole next word, so a pipeline of N words gives a round trip of N + 1 edges, where the slice takes 2 for
+   a latency between 33 and 64 bits. The pipeline now holds the whole words between the end of a word and the
+   wclk edge that takes it, one word for 47 bits. The model bench at tt then trained boost 4, gain 23, h1 11
+   and h2 0 (``signoff sim`` of the ``model`` bench on the working tree, model on a characterisation of the
+   schematics).
+
+Latency transient without an operating point
+   The characterisation's latency deck, with the deserialiser on the clock buffer and four slicers, found no
+   plain operating point after 480 CPU seconds, and with KLU from initial conditions it stopped on a time step
+   too small at the first clock edge. It now starts from initial conditions with the clock buffer's inputs
+   and the bias at their own operating point, and a 1 Tohm shunt on every node lets KLU through (runs of
+   ``benches/characterise.py`` at tt, ss and ff, schematic).
+
+GetWave feedback read at its own instant
+   GetWave subtracted each decision's tap feedback from the sample at which the decision fell, so a host
+   that interpolated the output at the sampling instant blended in the feedback of the decision being read.
+   On the synthetic characterisation the eye at the instants read 117.9 mV against Init's 143.6 mV. The
+   feedback now shows from the next sample on, and the same eye reads 144.2 mV (``tests/test_ami.py``, model).
+
+Outage case reading the error thresholds
+   The first outage case compared every threshold before and after a 100,000-word outage and read moves of
+   81 codes on a lane that had recovered, because the error slicers' threshold alternates between +dLev1 and
+   -dLev0 every 64 words. The case now compares the levels in LEVELS, the gain, the taps and the data
+   thresholds.

@@ -16,81 +16,100 @@ The specification gives the VGA's gain-control quad bandwidth-compensating resis
 
 ## Results
 
-Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit ead5827, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
+Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 29778dc, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 4, 23, 12, 0 | 4, 25, 14, 0 | 7, 29, 7, -1 | |
-| trained thresholds, data even and odd, error even and odd | model | 0, 0, -41, -41 | -1, 0, -40, -39 | 0, 0, -41, -41 | |
+| trained boost, gain, h1, h2 | model | 4, 23, 11, 0 | 4, 26, 15, 0 | 7, 29, 7, -1 | |
+| trained thresholds, data even and odd, error even and odd | model | 0, 0, -41, -41 | 0, 1, -42, -41 | 0, 0, -41, -41 | |
 | clock phase, bench clock edge after a driver bit (ps) | model | 59 | 54 | 65 | |
-| `lms_words` | model | 114,925 | 114,925 | 114,922 | at most 200,000 |
-| gain code from the nearer end of its range | model | 23 | 25 | 29 | |
-| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 80.7, 104.0 | 76.7, 96.8 | 74.5, 104.8 | |
-| noise-free eye at the trained codes (mV) | model | 144.7 | 142.3 | 133.7 | at least 40 at ss (project row) |
-| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 116.3 | 115.7 | 109.3 | |
+| deserialiser latency, characterised (UI, bits) | schematic | 46.65, 47 | 46.93, 47 | 46.49, 47 | |
+| `lms_words` | model | 114,925 | 114,926 | 114,927 | at most 200,000 |
+| gain code from the nearer end of its range | model | 23 | 26 | 29 | |
+| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 80.7, 104.0 | 79.3, 97.9 | 74.5, 104.8 | |
+| noise-free eye at the trained codes (mV) | model | 142.0 | 148.4 | 133.7 | at least 40 at ss (project row) |
+| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 113.3 | 122.2 | 109.3 | |
 | noise at the summer output (mV rms) | schematic | 2.15 | 1.96 | 1.85 | |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | bits compared | schematic | 352 | 352 | 352 | at least 254 |
-| eye height at the slicer input, worse half (mV) | schematic | 123.5 | 111.3 | 121.1 | at least 40 at ss |
-| the model's eye on the lane's bits, at the lane's sampling instants (mV) | model | 131.3 | 120.1 | 127.0 | |
-| model error on the eye height | | 6.3 % | 7.9 % | 4.9 % | at most 20 % |
-| eye centre after the slicer clock edge, even and odd (ps) | schematic | +10.5, +10.6 | +13.8, +13.7 | +6.6, +6.8 | |
-| energy (pJ/bit) | schematic | 0.394 | 0.336 | 0.463 | at most 0.9 at tt |
+| eye height at the slicer input, worse half, at each slicer's clock crossing (mV) | schematic | 119.9 | 117.0 | 121.1 | at least 40 at ss |
+| the model's eye on the lane's bits, at the lane's clock crossings (mV) | model | 127.6 | 126.1 | 127.0 | |
+| model error on the eye height | | 6.5 % | 7.8 % | 4.9 % | at most 20 % |
+| characterised sampling instant after the slicer clock crossing, even and odd (ps) | schematic | +3.2, +3.2 | +4.8, +4.5 | +2.2, +2.2 | |
+| eye height at the characterised sampling instants, worse half (mV) | schematic | 133.2 | 138.5 | 125.0 | |
+| the model's eye on the lane's bits at those instants (mV), and its error | model | 140.2, 5.3 % | 147.7, 6.6 % | 132.8, 6.3 % | |
+| eye centre after the slicer clock crossing, even and odd (ps) | schematic | +11.1, +11.3 | +13.5, +13.5 | +6.6, +6.8 | |
+| eye centre after the characterised sampling instant, even and odd (ps) | schematic | +7.3, +7.3 | +8.5, +8.5 | +3.9, +4.0 | |
+| the model's eye centre after its sampling instant, even and odd (ps) | model | +7.2, +7.2 | +8.1, +8.4 | +3.3, +3.3 | |
+| energy (pJ/bit) | schematic | 0.393 | 0.336 | 0.463 | at most 0.9 at tt |
 | mean pad voltage over a PRBS7 period (mV) | schematic | 2.9 | 3.2 | 2.6 | within 5 |
-| CPU seconds of the `lane` bench, characterisation and training included | | 1,678 | 1,641 | 1,681 | |
-| CPU seconds of the lane's ngspice run (a bit) | | 1,469 (3.26) | 1,440 (3.20) | 1,463 (3.25) | |
-| CPU seconds of the `model` bench | | 209 | 198 | 209 | |
+| CPU seconds of the `lane` bench, characterisation and training included | | 1,421 | 1,375 | 1,449 | |
+| CPU seconds of the lane's ngspice run (a bit) | | 1,225 (2.72) | 1,188 (2.64) | 1,236 (2.75) | |
+| CPU seconds of the `model` bench | | 195 | 195 | 224 | |
 
-With every wire load doubled (the stretch rows, same run):
+With every wire load doubled (the stretch rows, ss from the same run, tt from `make margins` on the same commit's circuits and code):
 
 | figure | from | tt | ss | limit |
 |---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 4, 23, 12, 1 | 4, 26, 15, 1 | |
+| trained boost, gain, h1, h2 | model | 4, 23, 12, 0 | 4, 26, 16, 0 | |
+| deserialiser latency written (bits) | schematic | 47 | 48 | |
 | bit errors in 352 bits | schematic | 0 | 0 | 0 (stretch) |
-| eye height, worse half (mV) | schematic | 121.7 | 114.6 | at least 30 (stretch) |
-| energy (pJ/bit) | schematic | 0.409 | 0.350 | at most 0.9 at tt (stretch) |
-| model error on the eye height | | 6.4 % | 6.6 % | |
+| eye height, worse half (mV) | schematic | 119.5 | 113.4 | at least 30 (stretch) |
+| energy (pJ/bit) | schematic | 0.407 | 0.350 | |
+| model error on the eye height | | 8.0 % | 8.0 % | |
 | VGA least bandwidth (GHz) | schematic | | 14.2 | at least 9 at ss (stretch) |
 | return loss (dB) | schematic | 13.3 | 10.7 | at least 10 (stretch) |
 
 Every row that sign-off judges was met in that run except the rows of the logic's flow, which is not built yet and stands in `signoff/pending` with every other part still to come. The faults were caught (below).
 
-The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer's clock edge. Its half-height centre lies 7 to 14 ps later, and because the eye is flat-topped and lopsided that centre is not where the eye is highest. The sampling-margin scan below shows how far the clock edge sits from the best point. The trained codes sit well inside their ranges at every corner, and the trained data level sits 2.0 dB or more inside the path's 1 dB compression.
+Against the sign-off run of commit ead5827, whose training took the deserialiser's latency as zero, training with the characterised latency (one word in the model) moved h1 from 12 to 11 at tt, and the gain from 25 to 26, h1 from 14 to 15 and the data and error thresholds by one code at ss. At ff every code stayed. The lane's eye moved from 123.5 to 119.9 mV at tt and from 111.3 to 117.0 mV at ss and stayed at 121.1 mV at ff, and the model's error moved from 6.3 to 6.5 % at tt and from 7.9 to 7.8 % at ss. With doubled wires at ss h1 moved from 15 to 16 and h2 from 1 to 0, and the eye from 114.6 to 113.4 mV. The energy moved by less than 0.001 pJ/bit. A two-word pipeline, the conversion that the model used before, had moved the boost at tt from 4 to 6 in an earlier run outside the committed benches.
 
-The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye` on commit ead5827; the dashed line is the half-height centre):
+The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer clock's crossing of vdd/2, and again at each slicer's characterised sampling instant, which is where the model samples. That instant lies 2.2 to 4.8 ps after the crossing. The lane's half-height eye centre lies 6.6 to 13.5 ps after the crossing and 3.9 to 8.5 ps after the characterised instant. The model, scanned about its own sampling instant on held bits, puts its centre 3.3 to 8.4 ps after that instant, so once both are read at the same instant the lane's centre lies 0.13 to 0.65 ps later than the model's (0.19 and 0.13 ps at tt, 0.40 and 0.15 ps at ss, 0.62 and 0.65 ps at ff, even and odd). The late centre is therefore the crossing's lead on the slicer's decision and the shape of the eye, which opens steeply on the early side and closes slowly on the late side, so its half-height centre lies after its highest point, where the model's phase search puts the sampling instant. The trained codes sit well inside their ranges at every corner, and the trained data level sits 1.8 dB or more inside the path's 1 dB compression.
+
+The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye` on commit ead5827, before the latency was characterised; the dashed line is the half-height centre):
 
 ![tt eye](doc/eye_tt.png)
 
 ## Margins
 
-ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The 1x columns and the lanes at tt and ss at 2x are from the sign-off run of commit ead5827 above. The ff lane at 2x, the mismatch bench at 2x and every deck at 2x are from `make margins` on the same circuits, and the VGA's bandwidth at 1x at tt and ff from `signoff sim` runs of `vga_ac` on the same VGA, CTLE and summers. All figures are from the schematics.
+ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The 1x columns and the lane at ss at 2x are from the sign-off run of commit 29778dc above, and the lanes at tt and ff at 2x from `make margins` on the same code. The mismatch bench at 2x and every deck at 2x are from `make margins` on the circuits of commit ead5827, which this commit leaves unchanged, and the VGA's bandwidth at 1x at tt and ff from `signoff sim` runs of `vga_ac` on the same VGA, CTLE and summers. All figures are from the schematics.
 
 | margin | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | run |
 |---|---|---|---|---|---|---|---|
 | bit errors in 352 bits | 0 | 0 | 0 | 0 | 0 | 0 | lane |
-| eye height at the slicer input, worse half (mV) | 123.5 | 121.7 | 111.3 | 114.6 | 121.1 | 121.7 | lane |
-| eye width at the slicer input, at least (ps) | 58.1 | 58.2 | 54.8 | 53.8 | 62.8 | 63.1 | lane |
-| deserialiser setup window (ps) | 21.5 | 16.5 | 15.8 | 31.1 | 25.3 | 30.3 | lane |
-| deserialiser hold window (ps) | 78.0 | 77.0 | 80.5 | 78.8 | 76.3 | 76.0 | lane |
+| eye height at the slicer input, worse half (mV) | 119.9 | 119.5 | 117.0 | 113.4 | 121.1 | 123.2 | lane |
+| eye width at the slicer input, at least (ps) | 57.5 | 57.4 | 55.0 | 53.5 | 62.8 | 63.9 | lane |
+| deserialiser setup window (ps) | 7.9 | 26.6 | 29.5 | 10.6 | 25.3 | 33.9 | lane |
+| deserialiser hold window (ps) | 77.9 | 77.1 | 80.7 | 79.1 | 76.3 | 75.8 | lane |
 | h1 margin (ps) | 22.0 | 17.4 | 6.0 | -2.3 | 31.9 | 29.3 | `dfe_loop` |
 | VGA least bandwidth over a 12 dB span (GHz) | 19.1 | 17.8 | 15.4 | 14.2 | 24.1 | 22.8 | `vga_ac` |
 | return loss (dB) | 13.3 | 13.3 | 10.7 | 10.7 | 14.4 | 14.4 | `return_loss` |
 | CTLE tail headroom (mV) | 155 | 155 | 188 | 188 | 128 | 128 | `ctle_headroom` |
 | slicer offset after trim, worst of 30 seeds (mV) | 6.4 | 6.8 | 4.9 | 6.8 | 7.6 | 7.6 | `slicer_offset` |
-| energy (pJ/bit) | 0.394 | 0.409 | 0.336 | 0.350 | 0.463 | 0.472 | lane |
-| trained boost, gain, h1, h2 | 4, 23, 12, 0 | 4, 23, 12, 1 | 4, 25, 14, 0 | 4, 26, 15, 1 | 7, 29, 7, -1 | 7, 29, 7, -1 | model, in the lane bench |
+| energy (pJ/bit) | 0.393 | 0.407 | 0.336 | 0.350 | 0.463 | 0.474 | lane |
+| trained boost, gain, h1, h2 | 4, 23, 11, 0 | 4, 23, 12, 0 | 4, 26, 15, 0 | 4, 26, 16, 0 | 7, 29, 7, -1 | 7, 29, 7, 0 | model, in the lane bench |
 
-The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. The error slicers' nets set the setup window at every corner and load, while the data nets give 52.9 to 62.7 ps. A slicer resolves later the nearer its input lies to its threshold, and the error slicer's input sits near its level by design. This was not analysed further.
+The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. The error slicers' nets set the setup window at every corner and load. A slicer resolves later the nearer its input lies to its threshold, and the error slicer's input sits near its level by design, so the setup window depends on how close one error decision falls to its threshold: it is 7.9 ps at tt in this run against 21.5 ps in the run of commit ead5827, whose h1 code was one higher. The retiming of the error decisions that would remove this is not built yet.
 
-With every wire load doubled the h1 margin at ss falls to -2.3 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 15 at that corner. The `h1_margin` rows judge the schematic's wire loads (6.0 ps at ss), and no sizing was tried for the doubled wires.
+With every wire load doubled the h1 margin at ss falls to -2.3 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 16 at that corner. The `h1_margin` rows judge the schematic's wire loads (6.0 ps at ss), and no sizing was tried for the doubled wires.
 
-The sampling-margin scan at each corner, from the lane's summer outputs in the sign-off run above and from the model on the same codes, with the model's statistical eye at an estimated error rate of 1e-12 (the characterised noise, 2.15, 1.96 and 1.85 mV rms, and an assumed 0.3 ps rms of clock jitter; `benches/margin_scan.py` on the three lane runs):
+The sampling-margin scan at each corner, from the lane's summer outputs in the sign-off run above and from the model on the same codes and held bits, with the model's statistical eye at an estimated error rate of 1e-12 (the characterised noise, 2.15, 1.96 and 1.85 mV rms, and an assumed 0.3 ps rms of clock jitter). The dotted line marks the characterised sampling instant. The plot is drawn from a finished sign-off run by `.venv/bin/python benches/margin_scan.py --png doc/margin_scan.png`, which reads the lane runs that `signoff run` leaves in `build/signoff/hesvar/spec/lane/{tt,ss,ff}` (`--signoff-run` names another run's folder).
 
 ![margin scan](doc/margin_scan.png)
 
-The lane's eye opens 18 to 26 ps before the clock edge and is still 18 to 65 mV open 36 ps after it, so the model's phase puts the sampling instant early in the eye. The model's window for one bit ends 9 to 16 ps before the clock edge, so its curves start there.
+The model's curves follow one bit across the whole scan. Each half of the model decides the bit whose pulse peak lies within half a UI of its sampling instant, and at tt that boundary lies 15 ps before the trained instant, so the earlier scan, which let each phase choose its own bit, followed the neighbouring bit from there and ended 9 to 16 ps before the clock edge. A scan now holds the bits of its middle phase for up to one UI each way. Where the model's eye closes, its own decisions go wrong and the fed-back taps pull it down in a step. The lane's scan reads the summer with the decisions that the slicers took at their own instants, so it shows no such step.
 
-`make phase-sweep` ran the transistor lane at ss on the codes that the model bench trains there (boost 4, gain 25, h1 14, h2 0, thresholds -1, 0, -40, -39, clock phase 54 ps), with the clock moved from -35 to +35 ps in 5 ps steps (commit ead5827's circuits, schematic, 1,455 to 1,504 CPU seconds a run):
+The model applies h1 at once, while the tap settles after the other half's decision. `dfe_loop` runs (h1 at full scale, a 20 mV input, the ripple trough; `benches/run_deck.py benches/dfe_loop.sp --corner` on the working tree of commit 29778dc, schematic) give the part of the h1 step still unsettled at each offset from the receiving slicer's clock edge:
+
+| h1 settling, from the `dfe_loop` waveform | tt | ss | ff |
+|---|---|---|---|
+| within 10 % of its step from (ps) | -32 | -16 | -42 |
+| within 50 % of its step from (ps) | -37 | -24 | -46 |
+| unsettled at the clock edge | 0.4 % | 0.3 % | 0.4 % |
+
+The model's eye is optimistic by the unsettled part of twice the h1 level. From the 10 % offsets on that is at most a tenth of twice the h1 level, 4.5 mV at tt's h1 of 22.6 mV (code 12), and at the clock edge, where the model is compared with the lane, at most 0.2 mV. The model's scan is not to be read earlier than those offsets, and the h1 margin (the 10 % offset less 10 ps) stands in for the settling there. At ss, h1 is still 16 % unsettled 18 ps before the clock edge and 65 % at 26 ps, the span in which the lanes' eyes open, so there the lane's early side can lie later than the model's. The bench's decision is slower than the lane's (20 mV at the slicer against the lane's data level), so these offsets are bounds.
+
+`make phase-sweep` ran the transistor lane at ss on the codes that the model bench trained there before the deserialiser's latency was characterised (boost 4, gain 25, h1 14, h2 0, thresholds -1, 0, -40, -39, clock phase 54 ps), with the clock moved from -35 to +35 ps in 5 ps steps (commit ead5827's circuits, schematic, 1,455 to 1,504 CPU seconds a run):
 
 | clock offset (ps) | -35 | -30 | -25 | -20 | -15 | -10 | -5 | 0 | +5 | +10 | +15 | +20 | +25 | +30 | +35 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -150,7 +169,7 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | deserialiser power (uW) | 335 | 306 | 377 | `deserializer_tb.sp` |
 | deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
 | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
-| deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 46.65, 47 | 46.93, 47 | 46.49, 47 | the characterisation (`benches/characterise.py --corner`, run alone) |
+| deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 46.65, 47 | 46.93, 47 | 46.49, 47 | the characterisation in the `lane` bench |
 
 The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts.
 
@@ -382,7 +401,7 @@ The noise-free eye is the least data-1 sample less the greatest data-0 sample at
 
 A garbled, out-of-range or repeated parameter makes `AMI_Init` return 0 with a message that names it, and GetWave then leaves the waveform unchanged. A missing parameter takes its default and is named in the message. The board teams' kit (`make ami`, its channel example and user's guide) is not built yet.
 
-`tests/test_model_core.py` checks the core against known answers on `tests/cases/model/flat.*`, where every response is exactly 1 and the pulse is straight lines between known cursors, and on small tap and transfer tables. `tests/test_ami.py` loads the shared object through pyibis-ami on the reference channel (its impulse from `channel/hesvar_channel.s4p` with scikit-rf), checks the equalised impulse against the characterised responses at DC and 7 GHz, trains Init to mission mode on the reference channel (160,000 words) and checks that 4,096 bits of GetWave start from Init's codes, give every bit sent its sign from `Ignore_Bits` after the flight time on, show Init's eye within 10 % and relock, trains on a channel 1.6 times as long, and stops training in the sweep and after a final-LMS time-out to check the status and the message, and feeds garbled, missing and out-of-range parameters.
+`tests/test_model_core.py` checks the core against known answers on `tests/cases/model/flat.*`, where every response is exactly 1 and the pulse is straight lines between known cursors, and on small tap and transfer tables. `tests/test_ami.py` loads the shared object through pyibis-ami on the reference channel (its impulse from `channel/hesvar_channel.s4p` with scikit-rf), checks the equalised impulse against the characterised responses at DC and 7 GHz, trains Init to mission mode on the reference channel (160,000 words) and checks that 4,096 bits of GetWave start from Init's codes, give every bit sent its sign from `Ignore_Bits` after the flight time on, show Init's eye within 10 % and relock, trains on a channel 1.6 times as long, and stops training in the sweep and after a final-LMS time-out to check the status and the message, and feeds garbled, missing and out-of-range parameters. On the longer channel the synthetic characterisation trains to mission mode with boost 7, gain 15, h1 20 and h2 6 and a noise-free eye of 108.0 mV (model).
 
 ### Characterisation
 
@@ -462,26 +481,26 @@ The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_t
 
 | fault | slip | caught by |
 |---|---|---|
-| `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom` |
-| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 131.9 to -121.9 mV and training fails (model, schematic characterisation) |
-| `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 4 of 12 cases fail |
+| `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom`: the least CTLE tail voltage falls to 39.7 to 58.6 mV against 100 (schematic) |
+| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 148.4 to -135.6 mV (model, schematic characterisation) |
+| `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 18 of 31 cases fail, the normal bring-up on its lock time-out |
 
-Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The layout fault is not written yet.
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and the figures are from the fault runs of the sign-off run of commit 29778dc. The layout fault is not written yet.
 
 ## Documents
 
 `doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,320 s on 8 cores (39 minutes) and 11,192 CPU seconds in all (11,102 user and 90 system), against a budget of 14,000:
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,010 s on 8 cores (34 minutes) and 7,975 CPU seconds in all (7,901 user and 74 system), against a budget of 13,000. Two lanes of `make margins` (tt and ff with doubled wires) ran on the same machine for the first 25 minutes of it.
 
 | part | runs | CPU seconds |
 |---|---|---|
-| `lane`, characterisation, training and the transistor lane | 5 (tt, ss, ff; tt and ss with doubled wires) | 8,164 (1,560 to 1,681 each) |
-| `slicer_offset` | 3 | 1,315 (401 to 479 each) |
-| `model` | 3 | 616 |
-| unit tests, builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 1,097 |
-| total | | 11,192 |
+| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 5,620 (1,375 to 1,449 each) |
+| `slicer_offset` | 3 | 751 (228 to 277 each) |
+| `model` | 3 | 614 |
+| unit tests (the logic bench on three planted slips among them), builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 990 |
+| total | | 7,975 |
 
-A second whole run, of commit 5dc0271, which adds documents and tests, gave the same 32 figures in 2,392 s and 11,786 CPU seconds. On two cores the same work needs at least 93 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. The lane's ngspice run costs 3.0 to 3.3 CPU seconds a simulated bit. A run's CPU time moves by about a tenth with the load on the machine: runs of commit 994a482 and 4608b19, which did the same work, took 9,212 and 8,322 CPU seconds. The budget leaves about 2,800 CPU seconds for the logic's flow and the layout fault. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
+The characterisation's latency transient, new in this run, costs 59 to 85 CPU seconds in each of the seven `model` and `lane` benches. The lane's ngspice run cost 2.6 to 2.75 CPU seconds a simulated bit in this run, against 3.2 to 3.3 in the run of commit ead5827 on another machine with the same circuits, so the CPU time of the same work differs by about a fifth between machines. On two cores this run needs at least 67 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
 
 The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

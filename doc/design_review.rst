@@ -361,4 +361,5 @@ yet, and no row of this table covers them.
      - The budget is 13,000 CPU seconds, the doubled-wire lane runs in sign-off at ss only, and the lanes at
        tt and ff with doubled wires run in ``make margins``.
      - The sign-off run of commit 29778dc on a clean clone: 2,010 s and 7,975 CPU seconds on 8 cores, of which
-       the four lanes took 5,620 (README, Documents).
+       the four lanes took 5,620, with two other lanes on the machine for part of it; a second clean-clone run,
+       of commit 5b78759, alone on the machine: 1,779 s and 7,151 CPU seconds (README, Documents).

@@ -421,7 +421,7 @@ The `model` and `lane` benches characterise every block at their own corner befo
 
 The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays). Synthetic latency waves with a known launch and read at 46.2 to 78.7 UI are read to within 0.02 UI, and a flipped, swapped or shifted word, a word that starts on a ck180 bit, a slicer decision against its input, no wclk edge after reset, a release near a clock0 edge and a missing, garbled or non-finite column each fail.
 
-Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the seventh rising edge of `ckp`, which is 59 to 84 ps from either clock0 edge at every corner, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient costs 68 to 85 CPU seconds a corner, of which the deserialiser takes about 80 %.
+Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the seventh rising edge of `ckp`, which is 59 to 84 ps from either clock0 edge at every corner, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient cost 66 to 89 CPU seconds a run in the two sign-off runs quoted under Documents, and the deserialiser takes about 80 % of it (the latency deck run with and without the deserialiser, outside the committed benches).
 
 The model delays the words into the logic by the whole words between the end of a word and the wclk edge that takes it. From 33 to 64 bits that edge falls inside the next word, which the model rounds up to one word, so 47 and 48 bits both give one word. The model already applies the codes set at one word's edge to the whole next word, and the logic's input register is part of the verilated logic, so neither adds to it.
 
@@ -491,16 +491,16 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the p
 
 `doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above took 2,010 s on 8 cores (34 minutes) and 7,975 CPU seconds in all (7,901 user and 74 system), against a budget of 13,000. Two lanes of `make margins` (tt and ff with doubled wires) ran on the same machine for the first 25 minutes of it.
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above, of commit 29778dc, took 2,010 s on 8 cores (34 minutes) and 7,975 CPU seconds in all (7,901 user and 74 system), against a budget of 13,000, while two lanes of `make margins` (tt and ff with doubled wires) ran on the same machine for its first 25 minutes. A second clean-clone run, of commit 5b78759, which changes only documents, the margin-scan plot and that plot's title, ran alone on the machine and gave the same 31 figures in 1,779 s and 7,151 CPU seconds (7,085 user and 66 system):
 
-| part | runs | CPU seconds |
-|---|---|---|
-| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 5,620 (1,375 to 1,449 each) |
-| `slicer_offset` | 3 | 751 (228 to 277 each) |
-| `model` | 3 | 614 |
-| unit tests (the logic bench on three planted slips among them), builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 990 |
-| total | | 7,975 |
+| part | runs | CPU seconds, 29778dc | CPU seconds, 5b78759 |
+|---|---|---|---|
+| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 5,620 (1,375 to 1,449 each) | 4,931 (1,192 to 1,306 each) |
+| `slicer_offset` | 3 | 751 (228 to 277 each) | 696 (211 to 257 each) |
+| `model` | 3 | 614 | 567 |
+| unit tests (the logic bench on three planted slips among them), builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 990 | 957 |
+| total | | 7,975 | 7,151 |
 
-The characterisation's latency transient, new in this run, costs 59 to 85 CPU seconds in each of the seven `model` and `lane` benches. The lane's ngspice run cost 2.6 to 2.75 CPU seconds a simulated bit in this run, against 3.2 to 3.3 in the run of commit ead5827 on another machine with the same circuits, so the CPU time of the same work differs by about a fifth between machines. On two cores this run needs at least 67 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
+The characterisation's latency transient, new in these runs, cost 66 to 89 CPU seconds in each of the seven `model` and `lane` benches. The lane's ngspice run cost 2.6 to 2.75 CPU seconds a simulated bit in the run of commit 29778dc, against 3.2 to 3.3 in the run of commit ead5827 on another machine with the same circuits, so the CPU time of the same work differs by about a fifth between machines. On two cores the run of commit 5b78759 needs at least 60 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
 
 The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

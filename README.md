@@ -233,17 +233,14 @@ Neither the lane nor the model was run at the crossings, so the trained codes an
 | module | function |
 |---|---|
 | rx_logic | top level, input word registers, reset synchroniser, code formats (sign-magnitude taps, two's-complement thresholds) |
-| rx_regs | control, manual codes, LMS steps, phase lengths, time-outs, status and error counts |
-| rx_sequencer | reset, offset calibration, CTLE sweep with eye search, final LMS, wait for lock, mission mode, failed state with its cause |
+| rx_regs | control, manual codes, LMS steps, phase lengths, time-outs, status, link events, error and unlocked-word counts |
+| rx_sequencer | reset, offset calibration, CTLE sweep with eye search, final LMS, wait for lock, mission mode with its loss-of-signal freeze, failed state with its cause |
 | offset_cal | VGA muted, successive approximation of all four thresholds at once, 8 steps and a check of 256 words |
 | lms | sign-sign LMS on gain, h1, h2, dLev1 and dLev0, and the eye search |
 | prbs7_checker | PRBS7 (x^7 + x^6 + 1) on 32 bits a word, self-seeding, free-running after lock |
+| signal_detect | loss-of-signal test in mission mode: the share of data bits equal to the bit two before, over each window |
 
 After reset the bring-up starts without any register access. Offset calibration mutes the path (gain code 0, taps 0) and searches each slicer's threshold for an even split of ones and zeros. A slicer whose code ends at either end of its range with a split outside 40 to 60 % fails calibration, and STATUS names it. The CTLE sweep then runs LMS at each code, coarse steps first and fine steps after, starting from the previous code's values. After LMS at a code the loops freeze and the error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives the inner eye edge. The gain, taps and levels reached at each code are stored with its edge, and the code with the highest edge is chosen. The final phase starts from that code's stored values and ends once the level is within the dead band, and the sequencer enters mission mode when the PRBS7 checker locks. LMS keeps running in mission mode.
-
-A restart, or leaving manual mode, runs the whole bring-up again from the reset state, and entering the reset state re-initialises the loops (levels at the target, gain at its start code, taps at 0). A failure in the reset state or in offset calibration leaves the path muted (gain 0, taps 0, thresholds 0) whatever ran before. A failure in a later state holds the codes that it failed at.
-
-In mission mode the logic watches the decisions themselves for a loss of signal. A dead path either decides every bit alike (an offset beyond the h1 level) or lets h1 sustain a 1010 pattern, and both repeat the bit two before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW words (64 by default) the logic counts the data bits equal to the bit two before, and a window in which more than 90 % are equal freezes every loop with its codes held and sets the sticky `signal_lost` bit in LINK. The loops resume once a window shows the signal again and the PRBS7 checker has relocked. A level test on the loops could not serve here, because an offset beyond h1 leaves dLev0 at its old value and a sustained 1010 pattern lets the taps climb to meet the levels. The test runs in mission mode only, so the muted path of offset calibration, the start of each CTLE code and the gain ramp never reach it. A clock-like 1010 pattern at the pads is taken for a dead path. Words that arrive in mission mode while the checker is out of lock are counted in UNLOCKED_WORDS, so that an outage shows beside ERROR_COUNT, which counts errors only while the checker is locked.
 
 Each word gives one vote per loop, the majority of sign(error) times sign(regressor) over the bits that the current level applies to. The error slicers' threshold alternates every 64 words between trim + dLev1 (data-1 bits) and trim - dLev0 (data-0 bits), and the first 8 words after every threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at trim + (dLev1 - dLev0)/2, which removes the offset that the mute hid. The gain loop compares (dLev1 + dLev0)/2 with its target every 16 words and moves only outside a dead band of 2 LSB. The target (40 codes) holds the trained data level inside the path's 1 dB compression at every corner.
 
@@ -254,6 +251,10 @@ Each word gives one vote per loop, the majority of sign(error) times sign(regres
 | CTLE sweep, 8 codes of 12,288 LMS words and 1,536 eye-search words | 110,592 |
 | final LMS at the chosen code | 32,768 |
 | mission mode reached on the model (limit 200,000) | 145,701 |
+
+A restart, or leaving manual mode, runs the whole bring-up again from the reset state, and entering the reset state re-initialises the loops (levels at the target, gain at its start code, taps at 0). A failure in the reset state or in offset calibration leaves the path muted (gain 0, taps 0, thresholds 0) whatever ran before. A failure in a later state holds the codes that it failed at.
+
+In mission mode the logic watches the decisions themselves for a loss of signal. A dead path either decides every bit alike (an offset beyond the h1 level) or lets h1 sustain a 1010 pattern, and both repeat the bit two before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW words (64 by default) the logic counts the data bits equal to the bit two before, and a window in which more than 90 % are equal freezes every loop with its codes held and sets the sticky `signal_lost` bit in LINK. The loops resume once a window shows the signal again and the PRBS7 checker has relocked. A level test on the loops could not serve here, because an offset beyond h1 leaves dLev0 at its old value and a sustained 1010 pattern lets the taps climb to meet the levels. The test runs in mission mode only, so the muted path of offset calibration, the start of each CTLE code and the gain ramp never reach it. A clock-like 1010 pattern at the pads is taken for a dead path. Words that arrive in mission mode while the checker is out of lock are counted in UNLOCKED_WORDS, so that an outage shows beside ERROR_COUNT, which counts errors only while the checker is locked.
 
 ### Registers
 
@@ -354,7 +355,7 @@ The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic`
 
 The receiver model is written in C++17 in `model/` and built by `make model` into `build/model/`. Its core reads a characterisation file and a channel pulse. For each CTLE and VGA code it multiplies the pulse's spectrum by the two sampled responses and transforms back, which gives the pulse at the summer output with the taps idle. The responses are interpolated in magnitude and unwrapped phase, rolled off over the top fifth of the characterised grid and taken as zero above it.
 
-The receiver then runs bit by bit. Each half samples at the bench's clock phase plus its own characterised clock delay, the odd half one UI after the even half. The summer takes the linear level of the transmitted bits through the path's DC transfer at the gain code in force, subtracts the h1 feedback of the other half's last decision and the h2 feedback of its own, each taken from the tap DAC's measured level at its code, and four slicers compare the result with their thresholds. A slicer decides 1 when the summer output is above its ref code times `ref_step` plus its characterised offset. The decisions are packed into 32-bit `data` and `err` words with bit 0 the earliest and the even bits from the even half, and the words reach the Verilated `rx_logic` after the deserialiser's latency, rounded up to whole words.
+The receiver then runs bit by bit. Each half samples at the bench's clock phase plus its own characterised clock delay, the odd half one UI after the even half. The summer takes the linear level of the transmitted bits through the path's DC transfer at the gain code in force, subtracts the h1 feedback of the other half's last decision and the h2 feedback of its own, each taken from the tap DAC's measured level at its code, and four slicers compare the result with their thresholds. A slicer decides 1 when the summer output is above its ref code times `ref_step` plus its characterised offset. The decisions are packed into 32-bit `data` and `err` words with bit 0 the earliest and the even bits from the even half, and the words reach the Verilated `rx_logic` after the characterised `latency_bits`, as whole words between the end of a word and the wclk edge that takes it (one word for 33 to 64 bits, under Characterisation).
 
 | convention | value |
 |---|---|

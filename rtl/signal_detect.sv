@@ -19,16 +19,8 @@ module signal_detect (
   logic [21:0] window_bits;
   logic        running;
 
-  function automatic logic [5:0] count_ones(input logic [31:0] word);
-    logic [5:0] sum;
-    sum = '0;
-    for (int i = 0; i < 32; i++)
-      sum = sum + 6'(word[i]);
-    return sum;
-  endfunction
-
   assign two_before     = {data[29:0], previous_31, previous_30};
-  assign word_repeats   = count_ones(~(data ^ two_before));
+  assign word_repeats   = 6'($countones(~(data ^ two_before)));
   assign window_repeats = repeats + 22'(word_repeats);
   assign window_bits    = {1'b0, window_words, 5'b0};
   assign running        = enable && window_words != 16'd0;

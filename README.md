@@ -318,7 +318,7 @@ The failure causes in STATUS[10:8]:
 | 6 | time-out in the final LMS (the level did not reach the target's dead band) |
 | 7 | time-out waiting for PRBS7 lock |
 
-`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (10,318 cells, 1,381 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is not built yet.
+`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (10,325 cells, 1,381 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is not built yet.
 
 The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic` bench) closes the loops around the model's C++ core on a synthetic characterisation (`tests/cases/model/`) and runs these cases:
 

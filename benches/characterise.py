@@ -25,6 +25,15 @@ UI = 1.0 / 14e9
 REFERENCE_CURRENT = 50e-6
 SLICERS = ["data_even", "error_even", "data_odd", "error_odd"]
 SHORT = {"data_even": "de", "error_even": "ee", "data_odd": "do", "error_odd": "eo"}
+# the error slicers' output latch, as dfe_half calls it
+ERROR_SLICER_PARAMS = {"clear_qb_fins": 24}
+
+
+def slicer_call(slicer):
+    """The slicer cell with the parameters that dfe_half gives this slicer."""
+    if slicer.startswith("error"):
+        return "slicer " + " ".join(f"{key}={value}" for key, value in ERROR_SLICER_PARAMS.items())
+    return "slicer"
 
 FREQ_POINTS = 1001
 FREQ_STOP = 50e9
@@ -64,7 +73,8 @@ PHASE_END = 150e-12
 WORD_BITS = 32
 STREAM_LEVEL = 0.05
 ERROR_STREAM_SHIFT = 64
-RESET_CYCLE = 6
+# the first word reaches back to the second bit the slicers launch, since the retiming adds a clock cycle
+RESET_CYCLE = 7
 RESET_AFTER_EDGE = 110e-12
 RESET_RAMP = 20e-12
 RESET_CLEARANCE = 0.3 * UI
@@ -472,7 +482,7 @@ Bi{s} d{s} 0 V = v(x{s}) + v(ctr{s}) + v(amp) * tanh((v(saw{h}) - v(tau{s})) / {
 B{s}p i{s}p 0 V = {common:.6g} + v(d{s}) / 2
 B{s}n i{s}n 0 V = {common:.6g} - v(d{s}) / 2
 Xref{s} {' '.join(f'r{s}{bit}' for bit in range(8))} rf{s}p rf{s}n ib_ref{s} vdd 0 ref_dac
-X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if h == 'e' else 'ck180'} q{s} qb{s} vdd 0 slicer"""]
+X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if h == 'e' else 'ck180'} q{s} qb{s} vdd 0 {slicer_call(slicer)}"""]
     measures = []
     for slicer in SLICERS:
         s = SHORT[slicer]
@@ -573,7 +583,7 @@ def latency_deck(header, netlist, vdd, common, levels):
 B{s}p i{s}p 0 V = {common:.6g} + v(d{s}) / 2
 B{s}n i{s}n 0 V = {common:.6g} - v(d{s}) / 2
 Xref{s} 0 0 0 0 0 0 0 0 rf{s}p rf{s}n ib_ref{s} vdd 0 ref_dac
-X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if half == 'even' else 'ck180'} {q} {qb} vdd 0 slicer""")
+X{s} i{s}p i{s}n rf{s}p rf{s}n {'ck0' if half == 'even' else 'ck180'} {q} {qb} vdd 0 {slicer_call(slicer)}""")
     words = [f"data{i}" for i in range(WORD_BITS)] + [f"err{i}" for i in range(WORD_BITS)]
     loaded = [f"data{i}" for i in range(WORD_BITS)] + ["wclk"]
     loads = "\n".join(f"Cload_{net} {net} 0 {OUTPUT_LOAD:g}" for net in loaded)

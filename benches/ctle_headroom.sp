@@ -1,7 +1,7 @@
 hesvar ctle tail headroom on a long run at the ripple trough
 Vsup vdd 0 {vdd-0.015}
-Iterm vdd ibt 20u
-Ictle vdd ibc 20u
+Iref vdd iref 50u
+Xbias iref ibt ibc ibv ibd ibse ibso ibh1 ibh2 ibrde ibree ibrdo ibreo vdd 0 bias
 * a long run of ones at the lane's level: its driver's 0.4 V a side from 50 ohm, through the channel's 2.75 ohm a
 * side at dc (0.24 dB), into the termination, 0.39 V differential at the pads at tt
 Vsp sp 0 pwl(0 0 100p 0 120p 0.4 1.2n 0.4)

@@ -285,7 +285,20 @@ def h1_loop(time, supply, halves):
     return lines, figures
 
 
+def loop_gain_code(folder):
+    levels = read_levels(folder / 'dfe_loop_code.txt', {'gain_code': 1, 'overcome': 1})
+    code, overcome = levels['gain_code'][0], levels['overcome'][0]
+    if code != int(code) or not 0 <= code <= TOP_CODE:
+        raise MeasureError(f'gain code {code:g} is not a code from 0 to {TOP_CODE}')
+    if overcome not in (0, 1):
+        raise MeasureError(f'overcome is {overcome:g}, not 0 or 1')
+    if not overcome:
+        raise MeasureError(f'at gain code {int(code)} the first level does not overcome full-scale h1')
+    return int(code)
+
+
 def measure_dfe_loop(folder):
+    code = loop_gain_code(folder)
     names = ['v(vdd)', 'v(ck0)', 'v(ck180)', 'v(qe)', 'v(qo)', 'v(sumep)', 'v(sumen)', 'v(sumop)', 'v(sumon)']
     time, waves = read_waves(folder / 'dfe_loop.txt', names)
     halves = {}
@@ -293,7 +306,7 @@ def measure_dfe_loop(folder):
         difference = [p - n for p, n in zip(waves[f'v({summer}p)'], waves[f'v({summer}n)'])]
         halves[half] = {'clock': waves[f'v({clock})'], 'decision': waves[f'v({decision})'], 'summer': difference}
     lines, figures = h1_loop(time, waves['v(vdd)'][0], halves)
-    return lines + [f'{name} = {value:.6g}' for name, value in figures.items()]
+    return lines + [f'gain_code = {code}'] + [f'{name} = {value:.6g}' for name, value in figures.items()]
 
 
 MEASURES = {'return_loss': measure_return_loss, 'ctle_headroom': measure_ctle_headroom, 'vga_ac': measure_vga_ac,

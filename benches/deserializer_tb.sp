@@ -1,4 +1,4 @@
-deserializer testbench: prbs7 and word-toggle streams, reset released at three phases against ck0
+deserializer testbench: prbs7 and word-toggle streams, reset released at three phases against ck0, retiming probe
 
 .include ../circuits/deserializer.sp
 
@@ -108,6 +108,34 @@ Cl_err31 err31 vss 1f
 Cl_wclk wclk vss 1f
 .ends bench_dut
 
+* retiming probe: two retiming latches and their first shift stages on a copy of the deserializer's clock
+* drivers, one decision edge a cycle, 1.5 ps later each cycle
+* 9 fF of route and 4 fF for the gates of the streams, so that clock0 keeps the deserializer's edge
+.subckt bench_probe rise_in fall_in ck0_in ck180_in vdd vss
+Xrise rise_in d_rise vdd vss bench_stream
+Xfall fall_in d_fall vdd vss bench_stream
+Xck0 ck0_in ck0 vdd vss bench_clock
+Xck180 ck180_in ck180 vdd vss bench_clock
+Nck0ap clock0_mid ck0 vdd vdd pmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
+Nck0an clock0_mid ck0 vss vss nmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
+Nck0bp clock0 clock0_mid vdd vdd pmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Nck0bn clock0 clock0_mid vss vss nmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Nck180ap clock180_mid ck180 vdd vdd pmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
+Nck180an clock180_mid ck180 vss vss nmos_lvt l=20n nfin=10 asej={10*jarea} adej={10*jarea} psej={10*jper} pdej={10*jper}
+Nck180bp clock180 clock180_mid vdd vdd pmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Nck180bn clock180 clock180_mid vss vss nmos_lvt l=20n nfin=40 asej={40*jarea} adej={40*jarea} psej={40*jper} pdej={40*jper}
+Cw_clock0_mid clock0_mid vss {wire_ff*1f*wire_scale*cap_scale}
+Cw_clock180_mid clock180_mid vss {wire_ff*1f*wire_scale*cap_scale}
+Clong_clock0 clock0 vss {9*1f*wire_scale*cap_scale}
+Clong_clock180 clock180 vss {9*1f*wire_scale*cap_scale}
+Cgates_clock0 clock0 vss 4f
+Cgates_clock180 clock180 vss 4f
+Xretime_rise d_rise retimed_rise clock0 clock180 vdd vss des_retime
+Xretime_fall d_fall retimed_fall clock0 clock180 vdd vss des_retime
+Xshift_rise retimed_rise shift_rise clock180 clock0 vdd vss des_flop
+Xshift_fall retimed_fall shift_fall clock180 clock0 vdd vss des_flop
+.ends bench_probe
+
 * supplies, one for each deserializer
 Vdrive vdrive 0 {vdd}
 Vdd_a vdd_a 0 {vdd}
@@ -124,86 +152,133 @@ Vrstn_a rstn_a 0 PWL(0 0 726.79p 0 746.79p {vdd})
 Vrstn_b rstn_b 0 PWL(0 0 746.79p 0 766.79p {vdd})
 Vrstn_c rstn_c 0 PWL(0 0 816.79p 0 836.79p {vdd})
 
-* streams, each edge 30 ps after its clock source edge
-* prbs: prbs7 (x^7 + x^6 + 1) from all ones, bit n on the even stream when n is even
-* toggle: a 32-bit block and its complement in turn, so every word output toggles on every word
+* streams
+* prbs: prbs7 (x^7 + x^6 + 1) from all ones, bit n on the even stream when n is even, each edge 15 ps after
+* its clock source edge like the fastest slicer decision (ff, 50 mV), which sets the hold window
+* toggle: a 32-bit block and its complement in turn, so every word output toggles on every word, each edge
+* 120 ps after its clock source edge like an error slicer close to its threshold (ss), which sets the setup window
 Vprbs_even prbs_even_ideal 0 PWL(
-+ 0.00p 0 458.57p 0 473.57p {vdd} 601.43p {vdd} 616.43p 0 887.14p 0
-+ 902.14p {vdd} 1030.00p {vdd} 1045.00p 0 1315.71p 0 1330.71p {vdd} 1601.43p {vdd}
-+ 1616.43p 0 1744.29p 0 1759.29p {vdd} 2030.00p {vdd} 2045.00p 0 2172.86p 0
-+ 2187.86p {vdd} 2315.71p {vdd} 2330.71p 0 2458.57p 0 2473.57p {vdd} 2744.29p {vdd}
-+ 2759.29p 0 2887.14p 0 2902.14p {vdd} 3458.57p {vdd} 3473.57p 0 3601.43p 0
-+ 3616.43p {vdd} 3887.14p {vdd} 3902.14p 0 4315.71p 0 4330.71p {vdd} 4601.43p {vdd}
-+ 4616.43p 0 4744.29p 0 4759.29p {vdd} 4887.14p {vdd} 4902.14p 0 5172.86p 0
-+ 5187.86p {vdd} 5315.71p {vdd} 5330.71p 0 5458.57p 0 5473.57p {vdd} 5887.14p {vdd}
-+ 5902.14p 0 6030.00p 0 6045.00p {vdd} 6458.57p {vdd} 6473.57p 0 6744.29p 0
-+ 6759.29p {vdd} 7030.00p {vdd} 7045.00p 0 7315.71p 0 7330.71p {vdd} 7458.57p {vdd}
-+ 7473.57p 0 7601.43p 0 7616.43p {vdd} 7744.29p {vdd} 7759.29p 0 7887.14p 0
-+ 7902.14p {vdd} 8030.00p {vdd} 8045.00p 0 8172.86p 0 8187.86p {vdd} 9172.86p {vdd}
-+ 9187.86p 0 10030.00p 0 10045.00p {vdd} 10172.86p {vdd} 10187.86p 0 10887.14p 0
-+ 10902.14p {vdd} 11172.86p {vdd} 11187.86p 0 11744.29p 0 11759.29p {vdd} 11887.14p {vdd}
-+ 11902.14p 0 12030.00p 0 12045.00p {vdd} 12172.86p {vdd} 12187.86p 0 12601.43p 0
-+ 12616.43p {vdd})
++ 0.00p 0 443.57p 0 458.57p {vdd} 586.43p {vdd} 601.43p 0 872.14p 0
++ 887.14p {vdd} 1015.00p {vdd} 1030.00p 0 1300.71p 0 1315.71p {vdd} 1586.43p {vdd}
++ 1601.43p 0 1729.29p 0 1744.29p {vdd} 2015.00p {vdd} 2030.00p 0 2157.86p 0
++ 2172.86p {vdd} 2300.71p {vdd} 2315.71p 0 2443.57p 0 2458.57p {vdd} 2729.29p {vdd}
++ 2744.29p 0 2872.14p 0 2887.14p {vdd} 3443.57p {vdd} 3458.57p 0 3586.43p 0
++ 3601.43p {vdd} 3872.14p {vdd} 3887.14p 0 4300.71p 0 4315.71p {vdd} 4586.43p {vdd}
++ 4601.43p 0 4729.29p 0 4744.29p {vdd} 4872.14p {vdd} 4887.14p 0 5157.86p 0
++ 5172.86p {vdd} 5300.71p {vdd} 5315.71p 0 5443.57p 0 5458.57p {vdd} 5872.14p {vdd}
++ 5887.14p 0 6015.00p 0 6030.00p {vdd} 6443.57p {vdd} 6458.57p 0 6729.29p 0
++ 6744.29p {vdd} 7015.00p {vdd} 7030.00p 0 7300.71p 0 7315.71p {vdd} 7443.57p {vdd}
++ 7458.57p 0 7586.43p 0 7601.43p {vdd} 7729.29p {vdd} 7744.29p 0 7872.14p 0
++ 7887.14p {vdd} 8015.00p {vdd} 8030.00p 0 8157.86p 0 8172.86p {vdd} 9157.86p {vdd}
++ 9172.86p 0 10015.00p 0 10030.00p {vdd} 10157.86p {vdd} 10172.86p 0 10872.14p 0
++ 10887.14p {vdd} 11157.86p {vdd} 11172.86p 0 11729.29p 0 11744.29p {vdd} 11872.14p {vdd}
++ 11887.14p 0 12015.00p 0 12030.00p {vdd} 12157.86p {vdd} 12172.86p 0 12586.43p 0
++ 12601.43p {vdd})
 
 Vprbs_odd prbs_odd_ideal 0 PWL(
-+ 0.00p 0 958.57p 0 973.57p {vdd} 1101.43p {vdd} 1116.43p 0 1815.71p 0
-+ 1830.71p {vdd} 2101.43p {vdd} 2116.43p 0 2672.86p 0 2687.86p {vdd} 2815.71p {vdd}
-+ 2830.71p 0 2958.57p 0 2973.57p {vdd} 3101.43p {vdd} 3116.43p 0 3530.00p 0
-+ 3545.00p {vdd} 4101.43p {vdd} 4116.43p 0 4387.14p 0 4402.14p {vdd} 4530.00p {vdd}
-+ 4545.00p 0 4958.57p 0 4973.57p {vdd} 5101.43p {vdd} 5116.43p 0 5244.29p 0
-+ 5259.29p {vdd} 5530.00p {vdd} 5545.00p 0 5815.71p 0 5830.71p {vdd} 6244.29p {vdd}
-+ 6259.29p 0 6387.14p 0 6402.14p {vdd} 6530.00p {vdd} 6545.00p 0 6672.86p 0
-+ 6687.86p {vdd} 6815.71p {vdd} 6830.71p 0 7101.43p 0 7116.43p {vdd} 7815.71p {vdd}
-+ 7830.71p 0 7958.57p 0 7973.57p {vdd} 8101.43p {vdd} 8116.43p 0 8672.86p 0
-+ 8687.86p {vdd} 9101.43p {vdd} 9116.43p 0 9530.00p 0 9545.00p {vdd} 9672.86p {vdd}
-+ 9687.86p 0 9958.57p 0 9973.57p {vdd} 10101.43p {vdd} 10116.43p 0 10387.14p 0
-+ 10402.14p {vdd} 10672.86p {vdd} 10687.86p 0 10815.71p 0 10830.71p {vdd} 11101.43p {vdd}
-+ 11116.43p 0 11244.29p 0 11259.29p {vdd} 11387.14p {vdd} 11402.14p 0 11530.00p 0
-+ 11545.00p {vdd} 11815.71p {vdd} 11830.71p 0 11958.57p 0 11973.57p {vdd} 12530.00p {vdd}
-+ 12545.00p 0 12672.86p 0 12687.86p {vdd} 12958.57p {vdd} 12973.57p 0)
++ 0.00p 0 943.57p 0 958.57p {vdd} 1086.43p {vdd} 1101.43p 0 1800.71p 0
++ 1815.71p {vdd} 2086.43p {vdd} 2101.43p 0 2657.86p 0 2672.86p {vdd} 2800.71p {vdd}
++ 2815.71p 0 2943.57p 0 2958.57p {vdd} 3086.43p {vdd} 3101.43p 0 3515.00p 0
++ 3530.00p {vdd} 4086.43p {vdd} 4101.43p 0 4372.14p 0 4387.14p {vdd} 4515.00p {vdd}
++ 4530.00p 0 4943.57p 0 4958.57p {vdd} 5086.43p {vdd} 5101.43p 0 5229.29p 0
++ 5244.29p {vdd} 5515.00p {vdd} 5530.00p 0 5800.71p 0 5815.71p {vdd} 6229.29p {vdd}
++ 6244.29p 0 6372.14p 0 6387.14p {vdd} 6515.00p {vdd} 6530.00p 0 6657.86p 0
++ 6672.86p {vdd} 6800.71p {vdd} 6815.71p 0 7086.43p 0 7101.43p {vdd} 7800.71p {vdd}
++ 7815.71p 0 7943.57p 0 7958.57p {vdd} 8086.43p {vdd} 8101.43p 0 8657.86p 0
++ 8672.86p {vdd} 9086.43p {vdd} 9101.43p 0 9515.00p 0 9530.00p {vdd} 9657.86p {vdd}
++ 9672.86p 0 9943.57p 0 9958.57p {vdd} 10086.43p {vdd} 10101.43p 0 10372.14p 0
++ 10387.14p {vdd} 10657.86p {vdd} 10672.86p 0 10800.71p 0 10815.71p {vdd} 11086.43p {vdd}
++ 11101.43p 0 11229.29p 0 11244.29p {vdd} 11372.14p {vdd} 11387.14p 0 11515.00p 0
++ 11530.00p {vdd} 11800.71p {vdd} 11815.71p 0 11943.57p 0 11958.57p {vdd} 12515.00p {vdd}
++ 12530.00p 0 12657.86p 0 12672.86p {vdd} 12943.57p {vdd} 12958.57p 0)
 
 Vtoggle_even toggle_even_ideal 0 PWL(
-+ 0.00p {vdd} 458.57p {vdd} 473.57p 0 601.43p 0 616.43p {vdd} 744.29p {vdd}
-+ 759.29p 0 887.14p 0 902.14p {vdd} 1030.00p {vdd} 1045.00p 0 1315.71p 0
-+ 1330.71p {vdd} 2030.00p {vdd} 2045.00p 0 2172.86p 0 2187.86p {vdd} 2315.71p {vdd}
-+ 2330.71p 0 2744.29p 0 2759.29p {vdd} 2887.14p {vdd} 2902.14p 0 3030.00p 0
-+ 3045.00p {vdd} 3172.86p {vdd} 3187.86p 0 3315.71p 0 3330.71p {vdd} 3601.43p {vdd}
-+ 3616.43p 0 4315.71p 0 4330.71p {vdd} 4458.57p {vdd} 4473.57p 0 4601.43p 0
-+ 4616.43p {vdd} 5030.00p {vdd} 5045.00p 0 5172.86p 0 5187.86p {vdd} 5315.71p {vdd}
-+ 5330.71p 0 5458.57p 0 5473.57p {vdd} 5601.43p {vdd} 5616.43p 0 5887.14p 0
-+ 5902.14p {vdd} 6601.43p {vdd} 6616.43p 0 6744.29p 0 6759.29p {vdd} 6887.14p {vdd}
-+ 6902.14p 0 7315.71p 0 7330.71p {vdd} 7458.57p {vdd} 7473.57p 0 7601.43p 0
-+ 7616.43p {vdd} 7744.29p {vdd} 7759.29p 0 7887.14p 0 7902.14p {vdd} 8172.86p {vdd}
-+ 8187.86p 0 8887.14p 0 8902.14p {vdd} 9030.00p {vdd} 9045.00p 0 9172.86p 0
-+ 9187.86p {vdd} 9601.43p {vdd} 9616.43p 0 9744.29p 0 9759.29p {vdd} 9887.14p {vdd}
-+ 9902.14p 0 10030.00p 0 10045.00p {vdd} 10172.86p {vdd} 10187.86p 0 10458.57p 0
-+ 10473.57p {vdd} 11172.86p {vdd} 11187.86p 0 11315.71p 0 11330.71p {vdd} 11458.57p {vdd}
-+ 11473.57p 0 11887.14p 0 11902.14p {vdd} 12030.00p {vdd} 12045.00p 0 12172.86p 0
-+ 12187.86p {vdd} 12315.71p {vdd} 12330.71p 0 12458.57p 0 12473.57p {vdd} 12744.29p {vdd}
-+ 12759.29p 0)
++ 0.00p {vdd} 548.57p {vdd} 563.57p 0 691.43p 0 706.43p {vdd} 834.29p {vdd}
++ 849.29p 0 977.14p 0 992.14p {vdd} 1120.00p {vdd} 1135.00p 0 1405.71p 0
++ 1420.71p {vdd} 2120.00p {vdd} 2135.00p 0 2262.86p 0 2277.86p {vdd} 2405.71p {vdd}
++ 2420.71p 0 2834.29p 0 2849.29p {vdd} 2977.14p {vdd} 2992.14p 0 3120.00p 0
++ 3135.00p {vdd} 3262.86p {vdd} 3277.86p 0 3405.71p 0 3420.71p {vdd} 3691.43p {vdd}
++ 3706.43p 0 4405.71p 0 4420.71p {vdd} 4548.57p {vdd} 4563.57p 0 4691.43p 0
++ 4706.43p {vdd} 5120.00p {vdd} 5135.00p 0 5262.86p 0 5277.86p {vdd} 5405.71p {vdd}
++ 5420.71p 0 5548.57p 0 5563.57p {vdd} 5691.43p {vdd} 5706.43p 0 5977.14p 0
++ 5992.14p {vdd} 6691.43p {vdd} 6706.43p 0 6834.29p 0 6849.29p {vdd} 6977.14p {vdd}
++ 6992.14p 0 7405.71p 0 7420.71p {vdd} 7548.57p {vdd} 7563.57p 0 7691.43p 0
++ 7706.43p {vdd} 7834.29p {vdd} 7849.29p 0 7977.14p 0 7992.14p {vdd} 8262.86p {vdd}
++ 8277.86p 0 8977.14p 0 8992.14p {vdd} 9120.00p {vdd} 9135.00p 0 9262.86p 0
++ 9277.86p {vdd} 9691.43p {vdd} 9706.43p 0 9834.29p 0 9849.29p {vdd} 9977.14p {vdd}
++ 9992.14p 0 10120.00p 0 10135.00p {vdd} 10262.86p {vdd} 10277.86p 0 10548.57p 0
++ 10563.57p {vdd} 11262.86p {vdd} 11277.86p 0 11405.71p 0 11420.71p {vdd} 11548.57p {vdd}
++ 11563.57p 0 11977.14p 0 11992.14p {vdd} 12120.00p {vdd} 12135.00p 0 12262.86p 0
++ 12277.86p {vdd} 12405.71p {vdd} 12420.71p 0 12548.57p 0 12563.57p {vdd} 12834.29p {vdd}
++ 12849.29p 0)
 
 Vtoggle_odd toggle_odd_ideal 0 PWL(
-+ 0.00p 0 244.29p 0 259.29p {vdd} 672.86p {vdd} 687.86p 0 958.57p 0
-+ 973.57p {vdd} 1244.29p {vdd} 1259.29p 0 1530.00p 0 1545.00p {vdd} 1672.86p {vdd}
-+ 1687.86p 0 1815.71p 0 1830.71p {vdd} 1958.57p {vdd} 1973.57p 0 2101.43p 0
-+ 2116.43p {vdd} 2244.29p {vdd} 2259.29p 0 2387.14p 0 2402.14p {vdd} 2530.00p {vdd}
-+ 2545.00p 0 2958.57p 0 2973.57p {vdd} 3244.29p {vdd} 3259.29p 0 3530.00p 0
-+ 3545.00p {vdd} 3815.71p {vdd} 3830.71p 0 3958.57p 0 3973.57p {vdd} 4101.43p {vdd}
-+ 4116.43p 0 4244.29p 0 4259.29p {vdd} 4387.14p {vdd} 4402.14p 0 4530.00p 0
-+ 4545.00p {vdd} 4672.86p {vdd} 4687.86p 0 4815.71p 0 4830.71p {vdd} 5244.29p {vdd}
-+ 5259.29p 0 5530.00p 0 5545.00p {vdd} 5815.71p {vdd} 5830.71p 0 6101.43p 0
-+ 6116.43p {vdd} 6244.29p {vdd} 6259.29p 0 6387.14p 0 6402.14p {vdd} 6530.00p {vdd}
-+ 6545.00p 0 6672.86p 0 6687.86p {vdd} 6815.71p {vdd} 6830.71p 0 6958.57p 0
-+ 6973.57p {vdd} 7101.43p {vdd} 7116.43p 0 7530.00p 0 7545.00p {vdd} 7815.71p {vdd}
-+ 7830.71p 0 8101.43p 0 8116.43p {vdd} 8387.14p {vdd} 8402.14p 0 8530.00p 0
-+ 8545.00p {vdd} 8672.86p {vdd} 8687.86p 0 8815.71p 0 8830.71p {vdd} 8958.57p {vdd}
-+ 8973.57p 0 9101.43p 0 9116.43p {vdd} 9244.29p {vdd} 9259.29p 0 9387.14p 0
-+ 9402.14p {vdd} 9815.71p {vdd} 9830.71p 0 10101.43p 0 10116.43p {vdd} 10387.14p {vdd}
-+ 10402.14p 0 10672.86p 0 10687.86p {vdd} 10815.71p {vdd} 10830.71p 0 10958.57p 0
-+ 10973.57p {vdd} 11101.43p {vdd} 11116.43p 0 11244.29p 0 11259.29p {vdd} 11387.14p {vdd}
-+ 11402.14p 0 11530.00p 0 11545.00p {vdd} 11672.86p {vdd} 11687.86p 0 12101.43p 0
-+ 12116.43p {vdd} 12387.14p {vdd} 12402.14p 0 12672.86p 0 12687.86p {vdd} 12958.57p {vdd}
-+ 12973.57p 0)
++ 0.00p 0 334.29p 0 349.29p {vdd} 762.86p {vdd} 777.86p 0 1048.57p 0
++ 1063.57p {vdd} 1334.29p {vdd} 1349.29p 0 1620.00p 0 1635.00p {vdd} 1762.86p {vdd}
++ 1777.86p 0 1905.71p 0 1920.71p {vdd} 2048.57p {vdd} 2063.57p 0 2191.43p 0
++ 2206.43p {vdd} 2334.29p {vdd} 2349.29p 0 2477.14p 0 2492.14p {vdd} 2620.00p {vdd}
++ 2635.00p 0 3048.57p 0 3063.57p {vdd} 3334.29p {vdd} 3349.29p 0 3620.00p 0
++ 3635.00p {vdd} 3905.71p {vdd} 3920.71p 0 4048.57p 0 4063.57p {vdd} 4191.43p {vdd}
++ 4206.43p 0 4334.29p 0 4349.29p {vdd} 4477.14p {vdd} 4492.14p 0 4620.00p 0
++ 4635.00p {vdd} 4762.86p {vdd} 4777.86p 0 4905.71p 0 4920.71p {vdd} 5334.29p {vdd}
++ 5349.29p 0 5620.00p 0 5635.00p {vdd} 5905.71p {vdd} 5920.71p 0 6191.43p 0
++ 6206.43p {vdd} 6334.29p {vdd} 6349.29p 0 6477.14p 0 6492.14p {vdd} 6620.00p {vdd}
++ 6635.00p 0 6762.86p 0 6777.86p {vdd} 6905.71p {vdd} 6920.71p 0 7048.57p 0
++ 7063.57p {vdd} 7191.43p {vdd} 7206.43p 0 7620.00p 0 7635.00p {vdd} 7905.71p {vdd}
++ 7920.71p 0 8191.43p 0 8206.43p {vdd} 8477.14p {vdd} 8492.14p 0 8620.00p 0
++ 8635.00p {vdd} 8762.86p {vdd} 8777.86p 0 8905.71p 0 8920.71p {vdd} 9048.57p {vdd}
++ 9063.57p 0 9191.43p 0 9206.43p {vdd} 9334.29p {vdd} 9349.29p 0 9477.14p 0
++ 9492.14p {vdd} 9905.71p {vdd} 9920.71p 0 10191.43p 0 10206.43p {vdd} 10477.14p {vdd}
++ 10492.14p 0 10762.86p 0 10777.86p {vdd} 10905.71p {vdd} 10920.71p 0 11048.57p 0
++ 11063.57p {vdd} 11191.43p {vdd} 11206.43p 0 11334.29p 0 11349.29p {vdd} 11477.14p {vdd}
++ 11492.14p 0 11620.00p 0 11635.00p {vdd} 11762.86p {vdd} 11777.86p 0 12191.43p 0
++ 12206.43p {vdd} 12477.14p {vdd} 12492.14p 0 12762.86p 0 12777.86p {vdd} 13048.57p {vdd}
++ 13063.57p 0)
+
+* probe decisions, from 40 ps before to 39.5 ps after the clock source edge, both ways
+Vprobe_rise probe_rise_ideal 0 PWL(
++ 0.00p 0 388.57p 0 403.57p {vdd} 532.93p {vdd} 547.93p 0 677.29p 0
++ 692.29p {vdd} 821.64p {vdd} 836.64p 0 966.00p 0 981.00p {vdd} 1110.36p {vdd}
++ 1125.36p 0 1254.71p 0 1269.71p {vdd} 1399.07p {vdd} 1414.07p 0 1543.43p 0
++ 1558.43p {vdd} 1687.79p {vdd} 1702.79p 0 1832.14p 0 1847.14p {vdd} 1976.50p {vdd}
++ 1991.50p 0 2120.86p 0 2135.86p {vdd} 2265.21p {vdd} 2280.21p 0 2409.57p 0
++ 2424.57p {vdd} 2553.93p {vdd} 2568.93p 0 2698.29p 0 2713.29p {vdd} 2842.64p {vdd}
++ 2857.64p 0 2987.00p 0 3002.00p {vdd} 3131.36p {vdd} 3146.36p 0 3275.71p 0
++ 3290.71p {vdd} 3420.07p {vdd} 3435.07p 0 3564.43p 0 3579.43p {vdd} 3708.79p {vdd}
++ 3723.79p 0 3853.14p 0 3868.14p {vdd} 3997.50p {vdd} 4012.50p 0 4141.86p 0
++ 4156.86p {vdd} 4286.21p {vdd} 4301.21p 0 4430.57p 0 4445.57p {vdd} 4574.93p {vdd}
++ 4589.93p 0 4719.29p 0 4734.29p {vdd} 4863.64p {vdd} 4878.64p 0 5008.00p 0
++ 5023.00p {vdd} 5152.36p {vdd} 5167.36p 0 5296.71p 0 5311.71p {vdd} 5441.07p {vdd}
++ 5456.07p 0 5585.43p 0 5600.43p {vdd} 5729.79p {vdd} 5744.79p 0 5874.14p 0
++ 5889.14p {vdd} 6018.50p {vdd} 6033.50p 0 6162.86p 0 6177.86p {vdd} 6307.21p {vdd}
++ 6322.21p 0 6451.57p 0 6466.57p {vdd} 6595.93p {vdd} 6610.93p 0 6740.29p 0
++ 6755.29p {vdd} 6884.64p {vdd} 6899.64p 0 7029.00p 0 7044.00p {vdd} 7173.36p {vdd}
++ 7188.36p 0 7317.71p 0 7332.71p {vdd} 7462.07p {vdd} 7477.07p 0 7606.43p 0
++ 7621.43p {vdd} 7750.79p {vdd} 7765.79p 0 7895.14p 0 7910.14p {vdd} 8039.50p {vdd}
++ 8054.50p 0)
+
+Vprobe_fall probe_fall_ideal 0 PWL(
++ 0.00p {vdd} 388.57p {vdd} 403.57p 0 532.93p 0 547.93p {vdd} 677.29p {vdd}
++ 692.29p 0 821.64p 0 836.64p {vdd} 966.00p {vdd} 981.00p 0 1110.36p 0
++ 1125.36p {vdd} 1254.71p {vdd} 1269.71p 0 1399.07p 0 1414.07p {vdd} 1543.43p {vdd}
++ 1558.43p 0 1687.79p 0 1702.79p {vdd} 1832.14p {vdd} 1847.14p 0 1976.50p 0
++ 1991.50p {vdd} 2120.86p {vdd} 2135.86p 0 2265.21p 0 2280.21p {vdd} 2409.57p {vdd}
++ 2424.57p 0 2553.93p 0 2568.93p {vdd} 2698.29p {vdd} 2713.29p 0 2842.64p 0
++ 2857.64p {vdd} 2987.00p {vdd} 3002.00p 0 3131.36p 0 3146.36p {vdd} 3275.71p {vdd}
++ 3290.71p 0 3420.07p 0 3435.07p {vdd} 3564.43p {vdd} 3579.43p 0 3708.79p 0
++ 3723.79p {vdd} 3853.14p {vdd} 3868.14p 0 3997.50p 0 4012.50p {vdd} 4141.86p {vdd}
++ 4156.86p 0 4286.21p 0 4301.21p {vdd} 4430.57p {vdd} 4445.57p 0 4574.93p 0
++ 4589.93p {vdd} 4719.29p {vdd} 4734.29p 0 4863.64p 0 4878.64p {vdd} 5008.00p {vdd}
++ 5023.00p 0 5152.36p 0 5167.36p {vdd} 5296.71p {vdd} 5311.71p 0 5441.07p 0
++ 5456.07p {vdd} 5585.43p {vdd} 5600.43p 0 5729.79p 0 5744.79p {vdd} 5874.14p {vdd}
++ 5889.14p 0 6018.50p 0 6033.50p {vdd} 6162.86p {vdd} 6177.86p 0 6307.21p 0
++ 6322.21p {vdd} 6451.57p {vdd} 6466.57p 0 6595.93p 0 6610.93p {vdd} 6740.29p {vdd}
++ 6755.29p 0 6884.64p 0 6899.64p {vdd} 7029.00p {vdd} 7044.00p 0 7173.36p 0
++ 7188.36p {vdd} 7317.71p {vdd} 7332.71p 0 7462.07p 0 7477.07p {vdd} 7606.43p {vdd}
++ 7621.43p 0 7750.79p 0 7765.79p {vdd} 7895.14p {vdd} 7910.14p 0 8039.50p 0
++ 8054.50p {vdd})
+
+Xprobe probe_rise_ideal probe_fall_ideal ck0_ideal ck180_ideal vdrive 0 bench_probe
 
 * a and c get the prbs as data and b gets it as errors
 Xa prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal ck180_ideal rstn_a
@@ -228,7 +303,9 @@ Xc prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal c
 + err15_c err16_c err17_c err18_c err19_c err20_c err21_c err22_c err23_c err24_c err25_c err26_c
 + err27_c err28_c err29_c err30_c err31_c wclk_c vdd_c vdrive 0 bench_dut
 
-.save v(xa.de) v(xa.do) v(xa.ee) v(xa.eo) v(xa.ck0) v(xa.ck180) v(rstn_a) v(vdd_a) i(vdd_a)
+.save v(xprobe.d_rise) v(xprobe.d_fall) v(xprobe.clock0) v(xprobe.ck0) v(xprobe.retimed_rise)
++ v(xprobe.retimed_fall) v(xprobe.shift_rise) v(xprobe.shift_fall)
++ v(xa.de) v(xa.do) v(xa.ee) v(xa.eo) v(xa.ck0) v(xa.ck180) v(xa.xd.clock0) v(xa.xd.clock180) v(rstn_a) v(vdd_a) i(vdd_a)
 + v(data0_a) v(data1_a) v(data2_a) v(data3_a) v(data4_a) v(data5_a) v(data6_a) v(data7_a) v(data8_a)
 + v(data9_a) v(data10_a) v(data11_a) v(data12_a) v(data13_a) v(data14_a) v(data15_a) v(data16_a)
 + v(data17_a) v(data18_a) v(data19_a) v(data20_a) v(data21_a) v(data22_a) v(data23_a) v(data24_a)
@@ -237,7 +314,7 @@ Xc prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal c
 + v(err10_a) v(err11_a) v(err12_a) v(err13_a) v(err14_a) v(err15_a) v(err16_a) v(err17_a) v(err18_a)
 + v(err19_a) v(err20_a) v(err21_a) v(err22_a) v(err23_a) v(err24_a) v(err25_a) v(err26_a) v(err27_a)
 + v(err28_a) v(err29_a) v(err30_a) v(err31_a) v(wclk_a) v(xb.de) v(xb.do) v(xb.ee) v(xb.eo)
-+ v(xb.ck0) v(xb.ck180) v(rstn_b) v(vdd_b) i(vdd_b) v(data0_b) v(data1_b) v(data2_b) v(data3_b)
++ v(xb.ck0) v(xb.ck180) v(xb.xd.clock0) v(xb.xd.clock180) v(rstn_b) v(vdd_b) i(vdd_b) v(data0_b) v(data1_b) v(data2_b) v(data3_b)
 + v(data4_b) v(data5_b) v(data6_b) v(data7_b) v(data8_b) v(data9_b) v(data10_b) v(data11_b)
 + v(data12_b) v(data13_b) v(data14_b) v(data15_b) v(data16_b) v(data17_b) v(data18_b) v(data19_b)
 + v(data20_b) v(data21_b) v(data22_b) v(data23_b) v(data24_b) v(data25_b) v(data26_b) v(data27_b)
@@ -245,7 +322,7 @@ Xc prbs_even_ideal prbs_odd_ideal toggle_even_ideal toggle_odd_ideal ck0_ideal c
 + v(err5_b) v(err6_b) v(err7_b) v(err8_b) v(err9_b) v(err10_b) v(err11_b) v(err12_b) v(err13_b)
 + v(err14_b) v(err15_b) v(err16_b) v(err17_b) v(err18_b) v(err19_b) v(err20_b) v(err21_b) v(err22_b)
 + v(err23_b) v(err24_b) v(err25_b) v(err26_b) v(err27_b) v(err28_b) v(err29_b) v(err30_b) v(err31_b)
-+ v(wclk_b) v(xc.de) v(xc.do) v(xc.ee) v(xc.eo) v(xc.ck0) v(xc.ck180) v(rstn_c) v(vdd_c) i(vdd_c)
++ v(wclk_b) v(xc.de) v(xc.do) v(xc.ee) v(xc.eo) v(xc.ck0) v(xc.ck180) v(xc.xd.clock0) v(xc.xd.clock180) v(rstn_c) v(vdd_c) i(vdd_c)
 + v(data0_c) v(data1_c) v(data2_c) v(data3_c) v(data4_c) v(data5_c) v(data6_c) v(data7_c) v(data8_c)
 + v(data9_c) v(data10_c) v(data11_c) v(data12_c) v(data13_c) v(data14_c) v(data15_c) v(data16_c)
 + v(data17_c) v(data18_c) v(data19_c) v(data20_c) v(data21_c) v(data22_c) v(data23_c) v(data24_c)

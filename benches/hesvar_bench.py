@@ -23,7 +23,9 @@ EYE = ROOT / "build/model/hesvar_eye"
 TRAIN_WORDS = 250000
 GAIN_CODES = 64
 CODE_KEYS = ["boost", "gain", "h1", "h2", "ref_data_even", "ref_data_odd", "ref_error_even", "ref_error_odd"]
-LANE_KEYS = ["bit_errors", "bits_compared", "eye_height_mv", "energy_pj_per_bit"]
+LANE_KEYS = ["bit_errors", "bits_compared", "eye_height_mv", "energy_pj_per_bit", "err_mismatches",
+             "err_bits_compared", "ref_drift_lsb", "des_setup_window_ps", "des_hold_window_ps",
+             "des_stream_setup_window_ps", "des_stream_hold_window_ps"]
 WORD_BITS = 32
 
 

@@ -5,6 +5,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import resource
 import subprocess
 import sys
@@ -39,6 +40,9 @@ REFERENCE_CURRENT = 50e-6
 RIPPLE_AMPLITUDE = 0.015
 RIPPLE_FREQUENCY = 100e6
 OUTPUT_LOAD = 1e-15
+# start-up hold of the operating-point nodes, 1 S each, then let go linearly
+HOLD_TIME = 0.1e-9
+RELEASE_TIME = 0.1e-9
 
 
 def fail(message):
@@ -114,55 +118,182 @@ def pwl_text(points):
     return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
 
 
-def settled_levels(run_dir, header, netlist, vdd):
-    """Operating point of the blocks whose capacitors settle slowly, solved on their own.
+# the lane's blocks without its slicers and deserializer, under the instance names of rx_lane, so that an
+# operating point of this wrapper names every node as the lane does
+LEVELS_CELLS = """.subckt levels_half inp inn d1p d1n ih1p ih1n ih2p ih2n refd0 refd1 refd2 refd3 refd4 refd5 refd6 refd7 refe0 refe1 refe2 refe3 refe4 refe5 refe6 refe7 ib_sum ib_refd ib_refe q qb vdd vss
+Xsum inp inn d1p d1n q qb ih1p ih1n ih2p ih2n sump sumn ib_sum vdd vss dfe_summer
+Xrefd refd0 refd1 refd2 refd3 refd4 refd5 refd6 refd7 rdp rdn ib_refd vdd vss ref_dac
+Xrefe refe0 refe1 refe2 refe3 refe4 refe5 refe6 refe7 rep ren ib_refe vdd vss ref_dac
+.ends levels_half
 
-    The whole lane has no operating point that ngspice can find: the AC-coupled clock buffer holds every
-    slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from
-    initial conditions, and the nodes behind large capacitors take the levels solved here.
-    """
-    deck = f"""hesvar lane settling levels
+.subckt levels_lane padp padn ckp ckn iref boost0 boost1 boost2 gain0 gain1 gain2 gain3 gain4 gain5 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 h2_0 h2_1 h2_2 h2_3 h2_4 h2_5 refde0 refde1 refde2 refde3 refde4 refde5 refde6 refde7 refee0 refee1 refee2 refee3 refee4 refee5 refee6 refee7 refdo0 refdo1 refdo2 refdo3 refdo4 refdo5 refdo6 refdo7 refeo0 refeo1 refeo2 refeo3 refeo4 refeo5 refeo6 refeo7 vdd vss
+Xbias iref ib_term ib_ctle ib_vga ib_vgadac ib_sume ib_sumo ib_tap1 ib_tap2 ib_refde ib_refee ib_refdo ib_refeo vdd vss bias
+Xfe padp padn vp vn boost0 boost1 boost2 gain0 gain1 gain2 gain3 gain4 gain5 ib_term ib_ctle ib_vga ib_vgadac vdd vss rx_frontend
+Xclk ckp ckn ck0 ck180 dck0 dck180 vdd vss clock_buffer
+Xtap1 h1_0 h1_1 h1_2 h1_3 h1_4 h1_5 ih1pe ih1ne ih1po ih1no ib_tap1 vdd vss tap_dac
+Xtap2 h2_0 h2_1 h2_2 h2_3 h2_4 h2_5 ih2pe ih2ne ih2po ih2no ib_tap2 vdd vss tap_dac
+* every decision held at 0
+Xeven vp vn vss vdd ih1pe ih1ne ih2pe ih2ne refde0 refde1 refde2 refde3 refde4 refde5 refde6 refde7 refee0 refee1 refee2 refee3 refee4 refee5 refee6 refee7 ib_sume ib_refde ib_refee vss vdd vdd vss levels_half
+Xodd vp vn vss vdd ih1po ih1no ih2po ih2no refdo0 refdo1 refdo2 refdo3 refdo4 refdo5 refdo6 refdo7 refeo0 refeo1 refeo2 refeo3 refeo4 refeo5 refeo6 refeo7 ib_sumo ib_refdo ib_refeo vss vdd vdd vss levels_half
+.ends levels_lane
+
+.subckt levels_refs iref refde0 refde1 refde2 refde3 refde4 refde5 refde6 refde7 refee0 refee1 refee2 refee3 refee4 refee5 refee6 refee7 refdo0 refdo1 refdo2 refdo3 refdo4 refdo5 refdo6 refdo7 refeo0 refeo1 refeo2 refeo3 refeo4 refeo5 refeo6 refeo7 vdd vss
+Xbias iref ib_term ib_ctle ib_vga ib_vgadac ib_sume ib_sumo ib_tap1 ib_tap2 ib_refde ib_refee ib_refdo ib_refeo vdd vss bias
+Xde refde0 refde1 refde2 refde3 refde4 refde5 refde6 refde7 data_even_p data_even_n ib_refde vdd vss ref_dac
+Xee refee0 refee1 refee2 refee3 refee4 refee5 refee6 refee7 error_even_p error_even_n ib_refee vdd vss ref_dac
+Xdo refdo0 refdo1 refdo2 refdo3 refdo4 refdo5 refdo6 refdo7 data_odd_p data_odd_n ib_refdo vdd vss ref_dac
+Xeo refeo0 refeo1 refeo2 refeo3 refeo4 refeo5 refeo6 refeo7 error_odd_p error_odd_n ib_refeo vdd vss ref_dac
+.ends levels_refs
+"""
+
+# each threshold: its ref_dac's outputs in the lane and its code
+THRESHOLDS = {
+    "data_even": ("xlane.xeven.rdp", "xlane.xeven.rdn", "ref_data_even"),
+    "error_even": ("xlane.xeven.rep", "xlane.xeven.ren", "ref_error_even"),
+    "data_odd": ("xlane.xodd.rdp", "xlane.xodd.rdn", "ref_data_odd"),
+    "error_odd": ("xlane.xodd.rep", "xlane.xodd.ren", "ref_error_odd"),
+}
+
+# the deserializer's retimed decisions
+RETIMED = ["retimed_de", "retimed_ee", "retimed_do", "retimed_eo"]
+
+
+def check_retiming(netlist):
+    """The lane reads its capture windows at the retiming stage, so a deserializer without it cannot be measured."""
+    text = "\n".join(line for line in pathlib.Path(netlist).read_text().splitlines() if not line.startswith("*"))
+    missing = [net for net in RETIMED if not re.search(rf"\b{net}\b", text)]
+    if missing:
+        fail(f"the deserializer in {netlist} has no {', '.join(missing)}; the lane measures each decision's "
+             f"window at its retiming stage and cannot run without them")
+
+
+# the clock buffer swings from mid rail under the clock, so only its inputs start from the operating point
+CLOCK_NODES = ["xlane.xclk.mid", "xlane.xclk.ap", "xlane.xclk.an", "xlane.xclk.bp", "xlane.xclk.bn"]
+CLOCK_OUTPUTS = ["xlane.ck0", "xlane.ck180", "xlane.dck0", "xlane.dck180"]
+TOP_NODES = ["padp", "padn", "ckp", "ckn", "iref"]
+
+
+def step_codes(codes):
+    """Every ref_dac one code up, or one down from the top of its range."""
+    stepped = dict(codes)
+    for _, _, key in THRESHOLDS.values():
+        stepped[key] = codes[key] + 1 if codes[key] < 127 else codes[key] - 1
+    return stepped
+
+
+def lane_pin_list(pins):
+    return ([pins[f"boost{i}"] for i in range(3)] + [pins[f"gain{i}"] for i in range(6)]
+            + [pins[f"h1_{i}"] for i in range(6)] + [pins[f"h2_{i}"] for i in range(6)]
+            + ref_pin_list(pins))
+
+
+def ref_pin_list(pins):
+    return [pins[f"{name}{i}"] for name in ["refde", "refee", "refdo", "refeo"] for i in range(8)]
+
+
+def levels_deck(header, netlist, vdd, codes):
+    levels = "".join(f'.include {ROOT / "circuits" / level}.sp\n' for level in LEVELS if level != "rx_lane")
+    return f"""hesvar lane settling levels
 .include {header}
 .include {netlist}
+{levels}{LEVELS_CELLS}
 Vsup vdd 0 dc {vdd}
 Vrsup vrs 0 dc {vdd}
 Iref vrs iref {REFERENCE_CURRENT:g}
-Xbias iref ib_term ib_ctle ib_vga ib_vgadac ib_sume ib_sumo ib_tap1 ib_tap2 ib_refde ib_refee ib_refdo ib_refeo vdd 0 bias
-Xterm padp padn tp tn ib_term vdd 0 rx_term
-Xctle tp tn cp cn 0 0 0 ib_ctle vdd 0 ctle
 Vcks cks 0 dc {CLOCK_COMMON}
 Rckp cks ckp 50
 Rckn cks ckn 50
-Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer
+Xlane padp padn ckp ckn iref {' '.join(lane_pin_list(code_pins(codes)))} vdd 0 levels_lane
+
+* every ref_dac one code away, from a bias block of its own, for the step per code
+Irefstep vrs irefstep {REFERENCE_CURRENT:g}
+Xstep irefstep {' '.join(ref_pin_list(code_pins(step_codes(codes))))} vdd 0 levels_refs
 .control
 op
-print v(padp) v(xclk.ap) v(xclk.an) v(xclk.bp) v(xclk.bn) v(xclk.mid)
+print all
 .endc
 .end
 """
-    (run_dir / "levels.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=run_dir, capture_output=True, text=True)
-    (run_dir / "levels.log").write_text(result.stdout + result.stderr)
-    levels = {}
-    for line in result.stdout.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().startswith("v("):
-            levels[parts[0].strip()[2:-1]] = float(parts[1])
-    wanted = ["padp", "xclk.ap", "xclk.an", "xclk.bp", "xclk.bn", "xclk.mid"]
-    missing = [name for name in wanted if name not in levels]
-    if result.returncode != 0 or missing:
-        fail(f"settling levels not solved ({', '.join(missing) or 'ngspice exit'}), see {run_dir / 'levels.log'}")
+
+
+def parse_op(text):
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        name = name.strip()
+        if not equals or not name or " " in name or "#" in name:
+            continue
+        try:
+            values[name.lower()] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def threshold_steps(values, codes):
+    """Each ref_dac's differential output step per code at the lane's codes (V)."""
+    stepped = step_codes(codes)
+    steps = {}
+    for name, (positive, negative, key) in THRESHOLDS.items():
+        at_code = values[positive] - values[negative]
+        at_step = values[f"xstep.{name}_p"] - values[f"xstep.{name}_n"]
+        steps[name] = abs(at_step - at_code) / abs(stepped[key] - codes[key])
+    return steps
+
+
+def start_levels(values):
+    """The lane's initial node levels: every node of the operating point except the clock buffer's swing."""
+    levels = {name: value for name, value in values.items()
+              if name.startswith("xlane.") and not name.startswith("xlane.xclk.") and name not in CLOCK_OUTPUTS}
+    levels.update({name: values[name] for name in CLOCK_NODES + TOP_NODES})
     return levels
 
 
-def initial_conditions(levels):
-    common = levels["padp"]
-    values = {"chp": 0.0, "chn": 0.0, "padp": common, "padn": common, "xlane.ib_term": common,
-              "xlane.xfe.tp": common, "xlane.xfe.tn": common,
-              "ckp": CLOCK_COMMON, "ckn": CLOCK_COMMON, "xlane.xclk.mid": levels["xclk.mid"]}
-    for node in ["ap", "an", "bp", "bn"]:
-        values[f"xlane.xclk.{node}"] = levels[f"xclk.{node}"]
-    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in values.items())
+def settled_levels(run_dir, header, netlist, vdd, codes):
+    """Operating point of the lane's blocks with its codes, and each ref_dac's step per code.
+
+    The whole lane has no operating point that ngspice can find: the AC-coupled clock buffer holds every
+    slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from
+    initial conditions taken from this operating point of every block but the slicers and the deserializer.
+    """
+    (run_dir / "levels.sp").write_text(levels_deck(header, netlist, vdd, codes))
+    result = subprocess.run(["ngspice", "-b", "levels.sp"], cwd=run_dir, capture_output=True, text=True)
+    (run_dir / "levels.log").write_text(result.stdout + result.stderr)
+    values = parse_op(result.stdout)
+    wanted = CLOCK_NODES + TOP_NODES + [net for nets in THRESHOLDS.values() for net in nets[:2]]
+    wanted += [f"xstep.{name}_{side}" for name in THRESHOLDS for side in "pn"]
+    missing = [name for name in wanted if name not in values]
+    if result.returncode != 0 or missing:
+        fail(f"settling levels not solved ({', '.join(missing) or 'ngspice exit'}), see {run_dir / 'levels.log'}")
+    steps = threshold_steps(values, codes)
+    if not all(step > 0 for step in steps.values()):
+        fail(f"a ref_dac does not step with its code ({steps}), see {run_dir / 'levels.log'}")
+    return start_levels(values), steps
+
+
+def held_nodes(levels):
+    """Every started node but the clock's and the summers'.
+
+    The summers' outputs also drive the slicers, which start unresolved, and holding them stops ngspice at its
+    first time point; they settle within picoseconds of their own.
+    """
+    return [node for node in levels if node not in CLOCK_NODES + ["ckp", "ckn"]
+            and not node.endswith((".sump", ".sumn")) and ".xsum." not in node]
+
+
+def hold_sources(levels):
+    release = HOLD_TIME + RELEASE_TIME
+    lines = [f"Vhold hold 0 pwl(0 1 {HOLD_TIME:.6e} 1 {release:.6e} 0)"]
+    lines += [f"Bhold{index} {node} 0 i=(v({node})-{levels[node]:.6g})*v(hold)"
+              for index, node in enumerate(held_nodes(levels))]
+    return "\n".join(lines)
+
+
+def initial_conditions(levels, per_line=6):
+    values = {"chp": 0.0, "chn": 0.0, **levels}
+    entries = [f"v({node})={value:.6g}" for node, value in values.items()]
+    return "\n".join(".ic " + " ".join(entries[first:first + per_line])
+                     for first in range(0, len(entries), per_line))
 
 
 def sampling_delays(path):
@@ -188,19 +319,16 @@ def write_deck(run_dir, header, netlist, vdd, codes, sent, levels, phase_offset=
     clock_p = clock_pwl(t_stop, delay, CLOCK_COMMON + CLOCK_SWING, CLOCK_COMMON - CLOCK_SWING, T_START)
     clock_n = [(t, 2 * CLOCK_COMMON - v) for t, v in clock_p]
 
-    lane_ports = (["padp", "padn", "ckp", "ckn", "iref", "rstn"]
-                  + [pins[f"boost{i}"] for i in range(3)]
-                  + [pins[f"gain{i}"] for i in range(6)]
-                  + [pins[f"h1_{i}"] for i in range(6)]
-                  + [pins[f"h2_{i}"] for i in range(6)]
-                  + [pins[f"{n}{i}"] for n in ["refde", "refee", "refdo", "refeo"] for i in range(8)]
+    lane_ports = (["padp", "padn", "ckp", "ckn", "iref", "rstn"] + lane_pin_list(pins)
                   + [f"data{i}" for i in range(32)] + ["wclk", "vdd", "0"])
     loads = "\n".join(f"Cload_{n} {n} 0 {OUTPUT_LOAD:g}"
                       for n in [f"data{i}" for i in range(32)] + ["wclk"])
     probes = (["v(padp)", "v(padn)", "v(xlane.sumep)", "v(xlane.sumen)", "v(xlane.sumop)",
                "v(xlane.sumon)", "v(xlane.ck0)", "v(xlane.ck180)", "v(xlane.qe)", "v(xlane.qo)",
                "v(xlane.ee)", "v(xlane.eo)", "v(xlane.xdes.clock0)", "v(xlane.xdes.clock180)",
-               "v(wclk)"] + [f"v(data{i})" for i in range(32)] + ["i_vdd", "i_ref"])
+               "v(wclk)"] + [f"v(data{i})" for i in range(32)] + [f"v(xlane.err{i})" for i in range(32)]
+              + [f"v({net})" for nets in THRESHOLDS.values() for net in nets[:2]]
+              + [f"v(xlane.xdes.{net})" for net in RETIMED] + ["i_vdd", "i_ref"])
     deck = f"""hesvar lane
 .include {header}
 .include {netlist}
@@ -232,8 +360,14 @@ Vrstn rstn 0 pwl(0 0 {t_reset:.6e} 0 {t_reset + 20e-12:.6e} {vdd})
 Xlane {' '.join(lane_ports)} rx_lane
 {loads}
 
-* start from initial conditions; the coupling capacitors and the clock buffer's inputs start settled
+* start from initial conditions: every node but the slicers', the deserializer's and the clock buffer's swing
+* starts at its operating point
 {initial_conditions(levels)}
+
+* the kit's devices start their internal drain and thermal nodes at 0 V under uic, whatever the .ic says, and the
+* charge they take on the first step throws the ref_dacs' weak-inversion nodes off for tens of nanoseconds;
+* each node is therefore held at its level at first and let go well before the first bit reaches the pads
+{hold_sources(levels)}
 
 * keep only the probed nets: every node of the lane would take close to a gigabyte
 .save {' '.join(p for p in probes if p.startswith("v("))} i(vsup) i(vrsup)
@@ -282,7 +416,8 @@ def main():
     char_path = pathlib.Path(args.codes).parent / "characterise/characterisation"
     delays = sampling_delays(pathlib.Path(args.char) if args.char else char_path)
     sent = measure.prbs7(RUN_UI + 8)
-    levels = settled_levels(run_dir, header, netlist, vdd)
+    check_retiming(netlist)
+    levels, steps = settled_levels(run_dir, header, netlist, vdd, codes)
     t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels, args.phase_offset_ps * 1e-12)
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -309,8 +444,14 @@ def main():
             "ck_even": "v(xlane.ck0)", "ck_odd": "v(xlane.ck180)",
             "q_even": "v(xlane.qe)", "q_odd": "v(xlane.qo)", "e_even": "v(xlane.ee)", "e_odd": "v(xlane.eo)",
             "des_ck_even": "v(xlane.xdes.clock180)", "des_ck_odd": "v(xlane.xdes.clock0)",
-            "wclk": "v(wclk)", "data_prefix": "v(data", "i_vdd": "i_vdd", "i_ref": "i_ref",
+            "wclk": "v(wclk)", "data_prefix": "v(data", "err_prefix": "v(xlane.err",
+            "retime_ck_even": "v(xlane.xdes.clock0)", "retime_ck_odd": "v(xlane.xdes.clock180)",
+            **{net: f"v(xlane.xdes.{net})" for net in RETIMED},
+            **{f"ref_{name}_{side}": f"v({net})" for name, nets in THRESHOLDS.items()
+               for side, net in zip("pn", nets[:2])},
+            "i_vdd": "i_vdd", "i_ref": "i_ref",
         },
+        "ref_step": steps, "ripple_frequency": RIPPLE_FREQUENCY,
     }
     (run_dir / "facts.json").write_text(json.dumps(facts, indent=1))
     command = [sys.executable, str(ROOT / "benches/lane_measure.py"), str(data), str(run_dir / "facts.json"),

@@ -455,39 +455,40 @@ def write_scan(path, offsets, even, odd):
 
 # deserializer timing windows
 
-def capture_windows(time, net, clock, instants, vdd, ui):
-    """Least setup and hold windows of a decision net over the given slicer instants.
+def capture_windows(time, net, clock, instants, vdd, ui, after=0.0):
+    """Least setup and hold windows of a decision net over the given instants.
 
-    A bit is captured on the first rising crossing of the deserializer clock after its slicer instant.
+    A bit is captured on the first rising crossing of the clock later than `after` past its instant.
     The setup window runs from the net's last crossing of vdd / 2 to that edge, the hold window from
     the edge to the net's next crossing. A net that holds one level through every capture, as an error
     slicer can whose threshold lies outside the data, has no window and gives None.
+    Returns the windows and the capture edges.
     """
     instants = np.asarray(instants, dtype=float)
     if instants.size == 0:
         raise MeasureError("no slicer instant to time the deserializer against")
     edges = crossings(time, clock, vdd / 2, "rising")
-    position = np.searchsorted(edges, instants, side="right")
+    position = np.searchsorted(edges, instants + after, side="right")
     if np.any(position >= len(edges)):
-        raise MeasureError(f"no deserializer clock edge after the slicer instant at "
+        raise MeasureError(f"no clock edge {after * 1e12:.1f} ps or more after the instant at "
                            f"{instants[np.argmax(position >= len(edges))]:.6g} s")
     captures = edges[position]
-    late = captures - instants
+    late = captures - instants - after
     if late.max() > 2 * ui or np.unique(position).size != position.size:
-        raise MeasureError(f"deserializer clock edges follow the slicer instants by {late.min() * 1e12:.1f} to "
-                           f"{late.max() * 1e12:.1f} ps; an edge is missing")
+        raise MeasureError(f"clock edges follow the instants by {(late.min() + after) * 1e12:.1f} to "
+                           f"{(late.max() + after) * 1e12:.1f} ps; an edge is missing")
 
     changes = np.sort(np.concatenate([crossings(time, net, vdd / 2, "rising"),
                                       crossings(time, net, vdd / 2, "falling")]))
     if changes.size == 0:
-        return None
+        return None, captures
     before = np.searchsorted(changes, captures, side="right") - 1
-    after = before + 1
+    following = before + 1
     setup = np.where(before >= 0, captures - changes[np.maximum(before, 0)], np.inf)
-    hold = np.where(after < changes.size, changes[np.minimum(after, changes.size - 1)] - captures, np.inf)
+    hold = np.where(following < changes.size, changes[np.minimum(following, changes.size - 1)] - captures, np.inf)
     if np.all(np.isinf(setup)) or np.all(np.isinf(hold)):
-        return None
-    return float(np.min(setup)), float(np.min(hold))
+        return None, captures
+    return (float(np.min(setup)), float(np.min(hold))), captures
 
 
 def least_windows(windows):
@@ -496,6 +497,74 @@ def least_windows(windows):
     if not timed:
         raise MeasureError("no decision net toggles at the deserializer")
     return min(setup for setup, _ in timed), min(hold for _, hold in timed)
+
+
+# err words
+
+def err_mismatches(err_stream, words, error_decisions, slicer_offset):
+    """err bits that differ from the error slicer's own decision for the bit that data holds at their position.
+
+    err_stream is the received err bits in the order of the data stream, words the data stream's alignment,
+    error_decisions the merged error decisions whose sample k decided sent bit k + slicer_offset. The pairing
+    follows the data words only, so an err stream one position late shows as mismatches.
+    """
+    err_stream = np.asarray(err_stream)
+    positions = words.sent_index - slicer_offset
+    if positions.size == 0:
+        raise MeasureError("no compared bit to check err against")
+    if positions.min() < 0 or positions.max() >= len(error_decisions):
+        raise MeasureError(f"error slicer decisions cover sent bits {slicer_offset} to "
+                           f"{slicer_offset + len(error_decisions) - 1}, not every compared bit")
+    if words.received_index.max() >= err_stream.size:
+        raise MeasureError(f"err stream of {err_stream.size} bits is shorter than the data stream")
+    wrong = err_stream[words.received_index] != np.asarray(error_decisions)[positions]
+    return int(np.count_nonzero(wrong)), int(positions.size)
+
+
+# thresholds
+
+def drift_lsb(values, step):
+    """Span of a threshold's samples in steps of its ref_dac."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError(f"threshold has {values.size} samples or a value that is not finite")
+    if not (math.isfinite(step) and step > 0):
+        raise MeasureError(f"ref_dac step {step!r} V is not a positive number")
+    return float(values.max() - values.min()) / step
+
+
+def ripple_split(instants, values, frequency):
+    """Span of the part of the samples that follows a sine at the ripple frequency, and of the rest.
+
+    The samples are fitted with an offset, a straight line, and sines and cosines at the ripple frequency and
+    twice it, because a threshold answers the two halves of the ripple unevenly. The first span is that of the
+    fitted ripple alone, the second that of the samples with it taken out.
+    """
+    instants = np.asarray(instants, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if instants.size < 7 or instants.shape != values.shape:
+        raise MeasureError(f"{instants.size} instants and {values.size} samples cannot be fitted")
+    if not (math.isfinite(frequency) and frequency > 0):
+        raise MeasureError(f"ripple frequency {frequency!r} Hz is not a positive number")
+    phase = 2 * np.pi * frequency * instants
+    span = np.ptp(instants)
+    if not span > 0:
+        raise MeasureError("the instants to fit span no time")
+    line = (instants - instants.mean()) / span
+    basis = np.column_stack([np.ones_like(instants), line, np.sin(phase), np.cos(phase),
+                             np.sin(2 * phase), np.cos(2 * phase)])
+    fit, _, _, _ = np.linalg.lstsq(basis, values, rcond=None)
+    ripple = basis[:, 2:] @ fit[2:]
+    rest = values - ripple
+    return float(ripple.max() - ripple.min()), float(rest.max() - rest.min())
+
+
+def worst(figures):
+    """Name and value of the largest figure."""
+    if not figures:
+        raise MeasureError("no threshold to judge")
+    name = max(figures, key=lambda key: figures[key])
+    return name, figures[name]
 
 
 # power and pad
@@ -514,10 +583,17 @@ def pad_mean(time, padp, padn, ui, t_end, periods=1):
 COLUMN_KEYS = ("padp", "padn", "sum_even_p", "sum_even_n", "sum_odd_p", "sum_odd_n",
                "ck_even", "ck_odd", "q_even", "q_odd", "e_even", "e_odd", "des_ck_even", "des_ck_odd",
                "wclk", "i_vdd", "i_ref")
+RETIMING_KEYS = ("retime_ck_even", "retime_ck_odd", "retimed_de", "retimed_ee", "retimed_do", "retimed_eo")
+THRESHOLD_NAMES = ("data_even", "error_even", "data_odd", "error_odd")
+THRESHOLD_KEYS = tuple(f"ref_{name}_{side}" for name in THRESHOLD_NAMES for side in "pn")
 
-# decision nets by the half that decides them, with the deserializer clock that captures them
-CAPTURED = {"qe": (0, "q_even", "des_ck_even"), "ee": (0, "e_even", "des_ck_even"),
-            "qo": (1, "q_odd", "des_ck_odd"), "eo": (1, "e_odd", "des_ck_odd")}
+# decision nets by the half that decides them, with their retimed net in the deserializer
+CAPTURED = {"qe": (0, "q_even", "retimed_de"), "ee": (0, "e_even", "retimed_ee"),
+            "qo": (1, "q_odd", "retimed_do"), "eo": (1, "e_odd", "retimed_eo")}
+
+# the retiming latch's own setup time, taken from every window at the retiming stage: the largest that
+# deserializer_tb gives (14.1, 22.8 and 10.8 ps at tt, ss and ff, 30.5 ps at ss with doubled wires)
+RETIME_SETUP = 30.5e-12
 
 
 def _fact(facts, key):
@@ -540,11 +616,21 @@ def delay_window(facts, stream):
     return low, high
 
 
-def data_columns(columns):
-    """Names of data0..data31; a prefix such as 'v(data' is closed after the index."""
-    prefix = _fact(columns, "data_prefix")
+def data_columns(columns, key="data_prefix"):
+    """Names of data0..data31 (or err0..err31); a prefix such as 'v(data' is closed after the index."""
+    prefix = _fact(columns, key)
     close = ")" if prefix.count("(") > prefix.count(")") else ""
     return [f"{prefix}{position}{close}" for position in range(WORD_BITS)]
+
+
+def lane_columns(columns):
+    """Every column that the lane's figures read, failing on the first that the facts do not name."""
+    missing = [key for key in RETIMING_KEYS if key not in columns]
+    if missing:
+        raise MeasureError(f"facts name no {', '.join(missing)}: the capture windows are read at the "
+                           f"deserializer's retiming stage, which this record does not hold")
+    keys = COLUMN_KEYS + RETIMING_KEYS + THRESHOLD_KEYS
+    return [_fact(columns, key) for key in keys] + data_columns(columns) + data_columns(columns, "err_prefix")
 
 
 def measure_lane(waves, facts):
@@ -560,7 +646,8 @@ def measure_lane(waves, facts):
     word_window = delay_window(facts, "word")
     slicer_window = delay_window(facts, "slicer")
     columns = _fact(facts, "columns")
-    name = {key: _fact(columns, key) for key in COLUMN_KEYS}
+    lane_columns(columns)
+    name = {key: _fact(columns, key) for key in COLUMN_KEYS + RETIMING_KEYS + THRESHOLD_KEYS}
     time = waves["time"]
 
     # words against sent bits
@@ -589,6 +676,16 @@ def measure_lane(waves, facts):
     check_spacing(merged.instants[chosen], ui)
     chosen_sent = sent[sample_sent_index[chosen]]
     slicer_errors = int(np.count_nonzero(merged.decisions[chosen] != chosen_sent))
+
+    # err words against the error slicers, each read at its next own clock edge, the last instant before
+    # it can change for the following bit
+    errors = merge_halves(
+        slicer_samples(time, waves[name["ck_even"]], waves[name["sum_even_p"]], waves[name["sum_even_n"]],
+                       waves[name["e_even"]], vdd, half=0, hold=0.0),
+        slicer_samples(time, waves[name["ck_odd"]], waves[name["sum_odd_p"]], waves[name["sum_odd_n"]],
+                       waves[name["e_odd"]], vdd, half=1, hold=0.0))
+    _, err_bits = decode_words(waves, name["wclk"], data_columns(columns, "err_prefix"), vdd, t_valid)
+    err_wrong, err_compared = err_mismatches(err_bits.ravel(), words, errors.decisions, slicers.offset)
 
     # the characterised instants: bench clock edge (ckp rising for even, falling for odd) plus each half's delay
     delays = _fact(facts, "sampling_delay")
@@ -627,15 +724,40 @@ def measure_lane(waves, facts):
         widths[label], at_end = eye_width(SCAN_OFFSETS, curve)
         cut = cut or at_end
 
-    # deserializer windows
-    windows = {}
-    for net, (half, key, clock) in CAPTURED.items():
+    # windows at the retiming stage, which takes each decision on its own clock's edge one cycle after the
+    # slicer's, then at the streams, which take the retimed nets on the next edge of their shift clock
+    windows, stream_windows = {}, {}
+    for net, (half, key, retimed) in CAPTURED.items():
+        clock = "retime_ck_even" if half == 0 else "retime_ck_odd"
+        shift = "des_ck_even" if half == 0 else "des_ck_odd"
+        instants = merged.instants[chosen & (merged.half == half)]
         try:
-            windows[net] = capture_windows(time, waves[name[key]], waves[name[clock]],
-                                           merged.instants[chosen & (merged.half == half)], vdd, ui)
+            windows[net], retimes = capture_windows(time, waves[name[key]], waves[name[clock]], instants, vdd, ui,
+                                                    after=ui)
+            stream_windows[net], _ = capture_windows(time, waves[name[retimed]], waves[name[shift]], retimes, vdd, ui)
         except MeasureError as error:
             raise MeasureError(f"{net} at the deserializer: {error}") from None
+        if windows[net] is not None:
+            windows[net] = (windows[net][0] - RETIME_SETUP, windows[net][1])
     setup, hold = least_windows(windows)
+    stream_setup, stream_hold = least_windows(stream_windows)
+
+    # thresholds at their slicers' clock edges over the compared bits, in steps of their own ref_dac
+    steps = _fact(facts, "ref_step")
+    ripple_frequency = float(_fact(facts, "ripple_frequency"))
+    drifts, ripples, rests = {}, {}, {}
+    for label in THRESHOLD_NAMES:
+        half = 0 if label.endswith("even") else 1
+        instants = merged.instants[chosen & (merged.half == half)]
+        threshold = sample(time, waves[name[f"ref_{label}_p"]] - waves[name[f"ref_{label}_n"]], instants)
+        try:
+            step = float(steps[label])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"facts file needs a number for ref_step {label}") from None
+        drifts[label] = drift_lsb(threshold, step)
+        ripple, rest = ripple_split(instants, threshold, ripple_frequency)
+        ripples[label], rests[label] = ripple / step, rest / step
+    _, drift = worst(drifts)
 
     # energy and pad
     window = merged.instants[chosen]
@@ -682,11 +804,26 @@ def measure_lane(waves, facts):
         "des_setup_window_ps": setup * 1e12,
         "des_hold_window_ps": hold * 1e12,
         "des_nets_without_toggle": sum(window is None for window in windows.values()),
+        "des_stream_setup_window_ps": stream_setup * 1e12,
+        "des_stream_hold_window_ps": stream_hold * 1e12,
+        "retime_setup_ps": RETIME_SETUP * 1e12,
+        "err_mismatches": err_wrong,
+        "err_bits_compared": err_compared,
+        "ref_drift_lsb": drift,
+        "ref_drift_ripple_lsb": worst(ripples)[1],
+        "ref_drift_without_ripple_lsb": worst(rests)[1],
     }
     for net, window in windows.items():
         if window is not None:
             figures[f"des_setup_window_{net}_ps"] = window[0] * 1e12
             figures[f"des_hold_window_{net}_ps"] = window[1] * 1e12
+        if stream_windows[net] is not None:
+            figures[f"des_stream_setup_window_{net}_ps"] = stream_windows[net][0] * 1e12
+            figures[f"des_stream_hold_window_{net}_ps"] = stream_windows[net][1] * 1e12
+    for label in THRESHOLD_NAMES:
+        figures[f"ref_drift_{label}_lsb"] = drifts[label]
+        figures[f"ref_drift_{label}_ripple_lsb"] = ripples[label]
+        figures[f"ref_step_{label}_mv"] = float(steps[label]) * 1e3
     return figures, {"time": time, "ui": ui, "sweeps": sweeps,
                      "scan": (SCAN_OFFSETS, scans["even"], scans["odd"])}
 
@@ -736,9 +873,16 @@ FACTS_HELP = """facts file keys:
   sampling_delay             {"even": s, "odd": s}, characterised time from the bench clock edge (ckp
                              rising for even, falling for odd) to each half's slicer decision
   current_sign               optional, -1 for source branch currents
+  ref_step                   {"data_even": V, "error_even": V, "data_odd": V, "error_odd": V}, each
+                             ref_dac's differential output step per code at the lane's codes
+  ripple_frequency           supply ripple (Hz)
   columns                    padp padn sum_even_p sum_even_n sum_odd_p sum_odd_n
-                             ck_even ck_odd q_even q_odd e_even e_odd des_ck_even des_ck_odd
-                             wclk data_prefix i_vdd i_ref
+                             ck_even ck_odd q_even q_odd e_even e_odd
+                             retime_ck_even retime_ck_odd (the retiming stage's clocks)
+                             retimed_de retimed_ee retimed_do retimed_eo
+                             des_ck_even des_ck_odd (the streams' shift clocks)
+                             ref_<threshold>_p ref_<threshold>_n for data_even error_even data_odd error_odd
+                             wclk data_prefix err_prefix i_vdd i_ref
 """
 
 
@@ -760,10 +904,7 @@ def main(argv=None):
             raise MeasureError(f"cannot read facts file {arguments.facts}: {error.strerror}") from None
         except json.JSONDecodeError as error:
             raise MeasureError(f"facts file {arguments.facts} is not valid JSON: {error}") from None
-        columns = _fact(facts, "columns")
-        names = [_fact(columns, key) for key in COLUMN_KEYS]
-        names += data_columns(columns)
-        waves = read_wrdata(arguments.wrdata, names)
+        waves = read_wrdata(arguments.wrdata, lane_columns(_fact(facts, "columns")))
         figures, details = measure_lane(waves, facts)
         if arguments.eye_png:
             write_eye_png(arguments.eye_png, details)

@@ -1,18 +1,19 @@
 ref_dac testbench: slicer threshold against code
 .include ../circuits/slicer.sp
 .include ../circuits/ref_dac.sp
+.include ../circuits/bias.sp
 
 * input common mode set as the summer's, which follows the supply and the resistor spread as the ref_dac's does
 .param cm={vdd-0.15*res_scale} vd=0 vpre=0 rsrc=500
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=0 b7=0
-.param per=142.857p
+.param per=142.857p clk_on=1
 
 * supplies, bias and clock
 Vdd vdd 0 {vdd}
 Vdac vdac 0 {vdd}
 Vss vss 0 0
 Ibias vdac ibias 20u
-Vclk clk 0 PULSE(0 {vdd} 50p 15p 15p {per/2-15p} {per})
+Vclk clk 0 PULSE(0 {clk_on*vdd} 50p 15p 15p {per/2-15p} {per})
 
 * code
 Vc0 code0 0 {b0*vdd}
@@ -37,6 +38,20 @@ Xdac code0 code1 code2 code3 code4 code5 code6 code7 refp refn ibias vdac vss re
 X1 inp inn refp refn clk q qb vdd vss slicer
 Cq q 0 4f
 Cqb qb 0 4f
+
+* supply rejection: the bias block from the reference on its own clean supply, as in the lane, and ref_dacs
+* at -41, +41 and 0 on a supply with 30 mVpp of ripple at 100 MHz; the codes come from the rippled rail
+* as the logic drives them, and the bias block's other outputs are left open
+Vrip vddr 0 dc {vdd} sin({vdd} 15m 100meg 0 0 0)
+Vrsup vrs 0 dc {vdd}
+Iref vrs iref 50u
+Xbias iref open_term open_ctle open_vga open_vgadac open_sume open_sumo open_tap1 open_tap2 ibneg ibpos ibzero
++ open_refeo vddr vss bias
+Vineg ibneg ibnegdac 0
+* -41 is 11010111, +41 is 00101001
+Xneg vddr vddr vddr 0 vddr 0 vddr vddr negp negn ibnegdac vddr vss ref_dac
+Xpos vddr 0 0 vddr 0 vddr 0 0 posp posn ibpos vddr vss ref_dac
+Xzero 0 0 0 0 0 0 0 0 zerop zeron ibzero vddr vss ref_dac
 
 .control
 set noaskquit
@@ -66,6 +81,10 @@ let ref_cm_mv = 0
 let mc = 0
 let mt = 0
 let slope = 0
+let ref_bias_ua = 0
+let ripple_step_mv = 0
+let ripple_drift_lsb = 0
+let ripple_ok = 0
 compose codes values (-100) (-50) 0 50 100
 let thresholds = codes*0
 let fit = codes*0
@@ -77,6 +96,7 @@ let supply = v(vdd)
 let midrail = supply/2
 let ref_dac_current_ua = -i(vdac)*1e6
 let ref_cm_mv = (v(refp) + v(refn))/2*1e3
+let ref_bias_ua = i(vineg)*1e6
 setplot const
 
 * threshold by bisection for each code, approached from below and from above
@@ -153,6 +173,56 @@ print ref_dac_current_ua
 print ref_cm_mv
 print edge_hits
 print codes threshold_mv
+
+* supply rejection, with the slicer's clock held low
+* the first 20 ns let the ripple's start settle through the ref_dacs' bias filters; the next 30 ns are
+* three ripple periods
+alterparam clk_on = 0
+reset
+tran 20p 50n
+let thneg = v(negp) - v(negn)
+let thpos = v(posp) - v(posn)
+let thzero = v(zerop) - v(zeron)
+let neg_mean = 1
+let pos_mean = -1
+let neg_pp = -1
+let pos_pp = -1
+let zero_pp = -1
+meas tran neg_mean avg thneg from=20n to=50n
+meas tran pos_mean avg thpos from=20n to=50n
+meas tran neg_pp pp thneg from=20n to=50n
+meas tran pos_pp pp thpos from=20n to=50n
+meas tran zero_pp pp thzero from=20n to=50n
+let rstep = (pos_mean - neg_mean)/82
+let worst = neg_pp
+if pos_pp > worst
+  let worst = pos_pp
+end
+if zero_pp > worst
+  let worst = zero_pp
+end
+let ripple_ok = 1
+if rstep <= 0
+  let ripple_ok = 0
+end
+if neg_pp < 0
+  let ripple_ok = 0
+end
+if pos_pp < 0
+  let ripple_ok = 0
+end
+if zero_pp < 0
+  let ripple_ok = 0
+end
+if ripple_ok = 0
+  echo "error: the supply rejection case gave no threshold step or no ripple figure"
+  quit 1
+end
+let ripple_step_mv = rstep*1e3
+let ripple_drift_lsb = worst/rstep
+print ref_bias_ua
+print ripple_step_mv
+print ripple_drift_lsb
 .endc
 
 .end

@@ -1,8 +1,8 @@
 hesvar return loss at the pads
 * sdd11 from the pad voltage under a matched 100 ohm differential source
 Vsup vdd 0 {vdd}
-Iterm vdd ibt 20u
-Ictle vdd ibc 20u
+Iref vdd iref 50u
+Xbias iref ibt ibc ibv ibd ibse ibso ibh1 ibh2 ibrde ibree ibrdo ibreo vdd 0 bias
 Vsp sp 0 dc 0 ac 0.5
 Vsn sn 0 dc 0 ac -0.5
 Rsp sp sp2 50

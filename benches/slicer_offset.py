@@ -3,7 +3,9 @@
 
 import argparse
 import concurrent.futures
+import contextlib
 import dataclasses
+import json
 import math
 import os
 import pathlib
@@ -17,29 +19,43 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
+import characterise  # noqa: E402
+import hesvar_bench  # noqa: E402
 import lane  # noqa: E402
 
 SEEDS = list(range(1, 31))
 SIGMA_ONE_FIN = 20e-3
 WORKERS = 2
+TOUCHSTONE = ROOT / "channel/hesvar_channel.s4p"
+TRAINED_RANGES = {"boost": (0, 7), "gain": (0, 63), "h1": (-31, 31), "h2": (-31, 31)}
 
-# boost and gain trained on the model in the sign-off run of commit 994a482; boost does not reach DC
-TRAINED = {"tt": {"boost": 7, "gain": 18}, "ss": {"boost": 4, "gain": 22}, "ff": {"boost": 7, "gain": 27}}
-
-# every instance gets its own renamed copy of its cell, so its draws are its own
+# every instance gets its own renamed copy of its cell, so its draws are its own; the clock buffer comes last
+# so that the other blocks keep the draws that they had without it
 INSTANCES = [("bias", "bias"), ("term", "rx_term"), ("ctle", "ctle"), ("gdac", "vga_dac"), ("vga", "vga"),
              ("tap1", "tap_dac"), ("tap2", "tap_dac"), ("sum", "dfe_summer"), ("refd", "ref_dac"),
-             ("refe", "ref_dac"), ("data", "slicer"), ("err", "slicer")]
+             ("refe", "ref_dac"), ("data", "slicer"), ("err", "slicer"), ("clk", "clock_buffer")]
 LOAD_FILES = ["rx_lane", "rx_frontend", "dfe_half"]
-LOAD_NETS = ["tp", "tn", "vp", "vn", "sump", "sumn", "ck0", "qe", "qbe", "ee"]
+LOAD_NETS = ["tp", "tn", "vp", "vn", "sump", "sumn", "ck0", "ck180", "dck0", "dck180", "qe", "qbe", "ee"]
 
 UI = lane.UI
 REFERENCE_CURRENT = 50e-6
 SOURCE_OHMS = 50
+
+# clock source as in the lane: 50 ohm a side, 400 mVppd open-circuit, 20 ps edges
 CLOCK_OHMS = 50
-CLOCK_EDGE = 20e-12
-CLOCK_DELAY = 2e-12
-READ_BEFORE_FALL = 1.5e-12
+CLOCK_COMMON = lane.CLOCK_COMMON
+CLOCK_SWING = lane.CLOCK_SWING
+CLOCK_EDGE = lane.CLOCK_EDGE
+CLOCK_FIRST = 15e-12
+CLOCK_TERMINATION = 50
+HOLD_RELEASE = 1e-12
+HOLD_RAMP = 2e-12
+
+# a decision is read once the watched slicers have resolved, or else as ck0 falls through 90 % of vdd, about
+# 35 ps after the bench clock's fall at ss. A run that reaches neither within 80 ps fails.
+FALL_LEVEL = 0.9
+FALL_LIMIT = 80e-12
+DECISION_SWEEP_STEPS = 4
 
 # against a 1 ps maximum step the flip moved by 0.25 mV at 5 ps and by 7 mV at 20 ps
 MAX_STEP = 2e-12
@@ -58,12 +74,16 @@ LEAST_PATH_GAIN = 0.02
 SPLIT_LOW = 0.4
 SPLIT_HIGH = 0.6
 
+# the slicer whose decision a run needs; the other one may sit at its threshold by design and resolve late
+BOTH = ("data", "error")
+SLICER_NODES = {"data": ("xdata", "qe"), "error": ("xerr", "ee")}
+
 # output latches, started at their midpoint: held at either rail they moved the flip by 0.5 mV (seed 1, ss)
 LATCHES = ["qe", "qbe", "ee", "eeb"]
-LATCH_SPLIT = 0.2
 
 # nodes that sources set, left out of the node sets
-DRIVEN = re.compile(r"^(vdd|vrs|cks|sp|sn|resolved|boost\d|gain\d|refd\d|refe\d)$")
+DRIVEN = re.compile(r"^(vdd|vrs|cksp|cksn|hold|sp|sn|decp|decn|resolved|fell"
+                    r"|boost\d|gain\d|h1_\d|h2_\d|refd\d|refe\d)$")
 
 
 class BenchError(Exception):
@@ -89,6 +109,13 @@ def unsigned_bits(value, width):
     if not 0 <= value < 1 << width:
         raise BenchError(f"code {value} does not fit {width} bits")
     return [(value >> bit) & 1 for bit in range(width)]
+
+
+def tap_bits(code):
+    """Sign-magnitude bits of a tap code, bit 0 first, sign in bit 5."""
+    if not -31 <= code <= 31:
+        raise BenchError(f"tap code {code} is out of range")
+    return unsigned_bits(abs(code) | (32 if code < 0 else 0), 6)
 
 
 def saturate(value):
@@ -267,10 +294,24 @@ def copies(cells, cell, path, params=None):
     return nested + [(path, lines)]
 
 
+def half_calls():
+    """The parameters that dfe_half gives its data and error slicers, by this bench's instance names."""
+    calls = {}
+    for line in (ROOT / "circuits" / "dfe_half.sp").read_text().splitlines():
+        if line[:1].lower() == "x":
+            instance, cell, _, params = call_parts(line)
+            if cell == "slicer":
+                calls[{"xdata": "data", "xerr": "err"}.get(instance, instance)] = params
+    if set(calls) != {"data", "err"}:
+        raise BenchError("dfe_half does not call exactly a data and an error slicer")
+    return calls
+
+
 def all_copies(cells):
     result = []
+    calls = half_calls()
     for instance, cell in INSTANCES:
-        result += copies(cells, cell, instance)
+        result += copies(cells, cell, instance, calls.get(instance))
     if not any(transistors(lines) for _, lines in result):
         raise BenchError("the bench circuit has no transistors")
     return result
@@ -298,12 +339,57 @@ def drawn_cells(cells, values):
     return "\n".join(text) + "\n"
 
 
+# trained state
+
+def read_trained_codes(path):
+    """Boost, gain and both taps from a codes.json that the model's training wrote."""
+    try:
+        codes = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"no trained codes in {path} ({error})") from None
+    if not isinstance(codes, dict):
+        raise BenchError(f"{path} holds no table of codes")
+    trained = {}
+    for key, (low, high) in TRAINED_RANGES.items():
+        value = codes.get(key)
+        if isinstance(value, bool) or not isinstance(value, int):
+            raise BenchError(f"{path} gives no whole {key} code")
+        if not low <= value <= high:
+            raise BenchError(f"{path} gives {key} code {value}, outside {low} to {high}")
+        trained[key] = value
+    return trained
+
+
+def check_cells(cells):
+    """The characterisation runs every block, the clock buffer and deserialiser among them."""
+    missing = [cell for cell in lane.LEAVES if cell not in cells]
+    if missing:
+        raise BenchError(f"the netlist has no subcircuit {', '.join(missing)}, which the training needs")
+
+
+def train(run_dir, corner, touchstone=TOUCHSTONE):
+    """The model bench's characterisation and training at this corner, in a folder of the run."""
+    folder = run_dir / "training"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "codes.json").unlink(missing_ok=True)
+    with open(folder / "figures.log", "w") as log:
+        try:
+            with contextlib.redirect_stdout(log):
+                files = characterise.characterise(folder / "characterise", corner, pathlib.Path(touchstone))
+                hesvar_bench.train(folder, files)
+        except (characterise.CharacteriseError, hesvar_bench.BenchError) as error:
+            raise BenchError(f"training failed: {error}") from None
+    return read_trained_codes(folder / "codes.json")
+
+
 # bench circuit
 
 @dataclasses.dataclass(frozen=True)
 class Codes:
     boost: int
     gain: int
+    h1: int
+    h2: int
     data: int
     error: int
 
@@ -328,14 +414,64 @@ def resolved(slicer, output, vdd):
             f"(abs(v({output}) - {vdd:g} * ({split} > 0)) < {0.1 * vdd:g})")
 
 
-def read_time():
-    return CLOCK_DELAY + UI - READ_BEFORE_FALL
+def run_end():
+    return CLOCK_FIRST + UI + FALL_LIMIT
 
 
-def circuit(vdd, codes, drive):
+def clock_points():
+    """ckp from its low level, up at CLOCK_FIRST and down one UI later."""
+    high, low = CLOCK_COMMON + CLOCK_SWING, CLOCK_COMMON - CLOCK_SWING
+    return [(0.0, low), (CLOCK_FIRST - CLOCK_EDGE / 2, low), (CLOCK_FIRST + CLOCK_EDGE / 2, high),
+            (CLOCK_FIRST + UI - CLOCK_EDGE / 2, high), (CLOCK_FIRST + UI + CLOCK_EDGE / 2, low)]
+
+
+def clock_sources():
+    ckp = clock_points()
+    ckn = [(t, 2 * CLOCK_COMMON - v) for t, v in ckp]
+    return "\n".join([f"Vckp cksp 0 pwl({lane.pwl_text(ckp)})", f"Vckn cksn 0 pwl({lane.pwl_text(ckn)})",
+                      f"Rckp cksp ckp {CLOCK_OHMS}", f"Rckn cksn ckn {CLOCK_OHMS}"])
+
+
+def pin_swing(res_scale):
+    """Half the clock swing at each buffer pin: the source's 50 ohm against the buffer's termination."""
+    termination = CLOCK_TERMINATION * res_scale
+    return CLOCK_SWING * termination / (termination + CLOCK_OHMS)
+
+
+def header_param(header_text, name):
+    found = re.findall(rf"^\s*\.param\s+{name}\s*=\s*(\S+)\s*$", header_text, re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1:
+        raise BenchError(f"the deck header sets {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"the deck header sets {name} to {found[0]}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise BenchError(f"the deck header sets {name} to {found[0]}")
+    return value
+
+
+def buffer_hold(trip, swing):
+    """Sources that hold the clock buffer's inputs at the low half of the clock until just before its first edge.
+
+    The ac-coupled buffer sits at its trip point at an operating point, which leaves ck0 at mid rail, where the
+    slicers half decide and Newton needs gmin stepping. Held below and above the trip point by the swing at
+    the pins (through 1 ohm), the buffer has its clocks low and the slicers precharged at the operating point,
+    the coupling capacitors charged as in steady clocking, and its first rising edge is the one that it gives
+    in use.
+    """
+    hold = [(0.0, 1.0), (HOLD_RELEASE, 1.0), (HOLD_RELEASE + HOLD_RAMP, 0.0)]
+    return "\n".join([f"Vhold hold 0 pwl({lane.pwl_text(hold)})",
+                      f"Bholdp xclk.ap 0 I = (v(xclk.ap) - {trip[0] - swing:.6g}) * v(hold)",
+                      f"Bholdn xclk.an 0 I = (v(xclk.an) - {trip[1] + swing:.6g}) * v(hold)"])
+
+
+def circuit(vdd, codes, drive, hold="", watch=BOTH):
     pins = {}
     pins.update({f"boost{bit}": level for bit, level in enumerate(unsigned_bits(codes.boost, 3))})
     pins.update({f"gain{bit}": level for bit, level in enumerate(unsigned_bits(codes.gain, 6))})
+    pins.update({f"h1_{bit}": level for bit, level in enumerate(tap_bits(codes.h1))})
+    pins.update({f"h2_{bit}": level for bit, level in enumerate(tap_bits(codes.h2))})
     pins.update({f"refd{bit}": level for bit, level in enumerate(code_bits(codes.data))})
     pins.update({f"refe{bit}": level for bit, level in enumerate(code_bits(codes.error))})
     sources = "\n".join(f"V{name} {name} 0 dc {vdd * level:g}" for name, level in pins.items())
@@ -355,10 +491,12 @@ Xctle tp tn cp cn boost0 boost1 boost2 ib_ctle vdd 0 ctle_ctle
 Xgdac gain0 gain1 gain2 gain3 gain4 gain5 vcp vcn ib_vgadac vdd 0 vga_dac_gdac
 Xvga cp cn vp vn vcp vcn ib_vga vdd 0 vga_vga
 
-* taps at code 0 carry no current, and the summer's decision inputs sit at the rails
-Xtap1 0 0 0 0 0 0 ih1pe ih1ne ih1po ih1no ib_tap1 vdd 0 tap_dac_tap1
-Xtap2 0 0 0 0 0 0 ih2pe ih2ne ih2po ih2no ib_tap2 vdd 0 tap_dac_tap2
-Xsum vp vn vdd 0 vdd 0 ih1pe ih1ne ih2pe ih2ne sump sumn ib_sume vdd 0 dfe_summer_sum
+* both previous decisions held at +1, swept to -1 in the gain probe
+Vdecp decp 0 dc {vdd}
+Bdecn decn 0 V = {vdd:g} - v(decp)
+Xtap1 {' '.join(f"h1_{bit}" for bit in range(6))} ih1pe ih1ne ih1po ih1no ib_tap1 vdd 0 tap_dac_tap1
+Xtap2 {' '.join(f"h2_{bit}" for bit in range(6))} ih2pe ih2ne ih2po ih2no ib_tap2 vdd 0 tap_dac_tap2
+Xsum vp vn decp decn decp decn ih1pe ih1ne ih2pe ih2ne sump sumn ib_sume vdd 0 dfe_summer_sum
 Xrefd {refs['refd']} rdp rdn ib_refde vdd 0 ref_dac_refd
 Xrefe {refs['refe']} rep ren ib_refee vdd 0 ref_dac_refe
 Xdata sump sumn rdp rdn ck0 qe qbe vdd 0 slicer_data
@@ -366,14 +504,14 @@ Xerr sump sumn rep ren ck0 ee eeb vdd 0 slicer_err
 
 {long_net_loads()}
 
-* stop once each strongarm has regenerated and its output has followed to within 10 % of vdd, which nothing
-* later in the clock phase can undo. q alone will not do, because it can start at either rail.
-Bresolved resolved 0 V = {resolved('xdata', 'qe', vdd)} * {resolved('xerr', 'ee', vdd)}
+* stop once each watched strongarm has regenerated and its output has followed to within 10 % of vdd, which
+* nothing later in the clock phase can undo. q alone will not do, because it can start at either rail.
+Bresolved resolved 0 V = {' * '.join(resolved(*SLICER_NODES[slicer], vdd) for slicer in watch)}
+Bfell fell 0 V = (time > {CLOCK_FIRST + UI:.6e}) * (v(ck0) < {FALL_LEVEL * vdd:g})
 
-* bench clock from 50 ohm in place of the clock_buffer, whose 20 devices would cost every decision and whose
-* ac coupling finds no operating point
-Vclk cks 0 pulse(0 {vdd} {CLOCK_DELAY:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {UI - CLOCK_EDGE:.6e} {2 * UI:.6e})
-Rclk cks ck0 {CLOCK_OHMS}
+{clock_sources()}
+Xclk ckp ckn ck0 ck180 dck0 dck180 vdd 0 clock_buffer_clk
+{hold}
 
 {sources}
 """
@@ -394,16 +532,23 @@ def node_sets(nodes, codes, vdd):
         values[f"xrefe.codeb{bit}"] = vdd * (1 - level)
     for bit, level in enumerate(unsigned_bits(codes.gain, 6)):
         values[f"xgdac.gainb{bit}"] = vdd * (1 - level)
+    for tap, code in [("xtap1", codes.h1), ("xtap2", codes.h2)]:
+        values[f"{tap}.sgnb"] = vdd * (1 - tap_bits(code)[5])
     items = [f"v({name})={value:.7g}" for name, value in sorted(values.items())]
     return "\n".join(".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)) + "\n"
 
 
-def start_deck(title, header, cells_path, vdd, codes):
-    """An operating point alone, to seed the node sets of the first decision."""
+def start_deck(title, header, cells_path, vdd, codes, nodes=None, hold=""):
+    """An operating point alone: the node sets of the first decision and the clock buffer's trip point, or new
+    node sets once the path's codes have changed.
+
+    Every analysis starts from the node sets, and stale ones cost gmin stepping in each of a run's four.
+    """
     return f"""{title}
 .include {header}
 .include {cells_path}
-{circuit(vdd, codes, 0.0)}
+{circuit(vdd, codes, 0.0, hold)}
+{node_sets(nodes, codes, vdd) if nodes else ''}
 .control
 option noinit
 op
@@ -414,22 +559,31 @@ echo finished
 """
 
 
-def step_deck(title, header, cells_path, vdd, codes, drive, nodes, gain_probe):
+def step_deck(title, header, cells_path, vdd, codes, drive, nodes, gain_probe, hold, watch=BOTH):
+    """One decision from the last operating point; the gain probe sweeps from it, because a fresh operating
+    point at the moved input or the reversed decisions starts from node sets that no longer fit."""
     probe = ""
     if gain_probe:
-        probe = f"""alter vstim dc = {drive + GAIN_PROBE:.9e}
-op
+        probe = f"""dc vstim {drive:.9e} {drive + GAIN_PROBE:.9e} {GAIN_PROBE:.9e}
 let centre = v(sump) - v(sumn)
-echo moved $&centre
+let last = length(centre) - 1
+let moved = centre[last]
+echo moved $&moved
 destroy all
-alter vstim dc = {drive:.9e}
+dc vdecp {vdd:g} 0 {-vdd / DECISION_SWEEP_STEPS:.6g}
+let centre = v(sump) - v(sumn)
+let last = length(centre) - 1
+let reversed = centre[last]
+echo reversed $&reversed
+destroy all
 """
-    at = read_time()
+    at = run_end()
     return f"""{title}
 .include {header}
 .include {cells_path}
-{circuit(vdd, codes, drive)}
-{node_sets(nodes, codes, vdd) if nodes else ''}
+{circuit(vdd, codes, drive, hold, watch)}
+{node_sets(nodes, codes, vdd)}
+.ic {' '.join(f"v({latch})={vdd / 2:g}" for latch in LATCHES)}
 .control
 option noinit
 op
@@ -440,12 +594,14 @@ let ref_error = v(rep) - v(ren)
 echo state $&centre $&ref_data $&ref_error
 destroy all
 {probe}stop when v(resolved) > 0.5
+stop when v(fell) > 0.5
 tran 1p {at:.6e} 0 {MAX_STEP:g}
 let last = length(time) - 1
 let q_data = v(qe)[last]
 let q_error = v(ee)[last]
 let ended = time[last]
-echo decision $&q_data $&q_error $&ended
+let done = v(resolved)[last]
+echo decision $&q_data $&q_error $&ended $&done
 echo finished
 .endc
 .end
@@ -461,7 +617,9 @@ class Decision:
     ref_error: float
     one_data: bool
     one_error: bool
+    resolved: bool = True
     moved: float = float("nan")
+    reversed: float = float("nan")
 
 
 def values_after(log, key, width):
@@ -495,7 +653,7 @@ def read_nodes(text):
         if not math.isfinite(value):
             raise BenchError(f"node {match.group(1)} is not finite at the operating point")
         nodes[match.group(1).lower()] = value
-    for name in ["sump", "sumn"] + LATCHES:
+    for name in ["sump", "sumn", "xclk.ap", "xclk.an"] + LATCHES:
         if name not in nodes:
             raise BenchError(f"the operating point lists no node {name}")
     return nodes
@@ -503,15 +661,16 @@ def read_nodes(text):
 
 def read_decision(log, vdd, gain_probe):
     centre, ref_data, ref_error = values_after(log, "state", 3)
-    q_data, q_error, ended = values_after(log, "decision", 3)
-    if not 0 < ended <= read_time() * (1 + 1e-6):
-        raise BenchError(f"the decision transient ended at {ended:.4g} s")
+    q_data, q_error, ended, done = values_after(log, "decision", 4)
+    if not 0 < ended < run_end() * (1 - 1e-6):
+        raise BenchError(f"the decision transient ended at {ended:.4g} s, neither resolved nor at the fall of ck0")
     for q in (q_data, q_error):
         if not -0.05 * vdd < q < 1.05 * vdd:
             raise BenchError(f"a slicer output of {q:.4g} V is off the rails")
-    decision = Decision(centre, ref_data, ref_error, q_data > vdd / 2, q_error > vdd / 2)
+    decision = Decision(centre, ref_data, ref_error, q_data > vdd / 2, q_error > vdd / 2, done > 0.5)
     if gain_probe:
         decision.moved = values_after(log, "moved", 1)[0]
+        decision.reversed = values_after(log, "reversed", 1)[0]
     return decision
 
 
@@ -556,8 +715,11 @@ class Seed:
             values[key] = value
         self.cells_path = folder / "drawn_cells.spice"
         self.cells_path.write_text(drawn_cells(cells, values))
+        self.swing = pin_swing(header_param(pathlib.Path(header).read_text(), "res_scale"))
+        self.trip = self.path = None
         self.nodes = None
         self.runs = 0
+        self.unresolved = 0
 
     def run(self, name, text):
         nodes_file = self.folder / "nodes.txt"
@@ -571,35 +733,62 @@ class Seed:
             raise BenchError(f"ngspice stopped before the end of {self.folder / name}.sp")
         return log
 
-    def decide(self, codes, drive=0.0, gain_probe=False):
+    def decide(self, codes, drive=0.0, gain_probe=False, watch=BOTH):
+        path = (codes.boost, codes.gain, codes.h1, codes.h2)
         if self.nodes is None:
             self.run("start", start_deck(f"slicer_offset seed {self.seed} start", self.header, self.cells_path,
                                          self.vdd, codes))
+            self.trip = (self.nodes["xclk.ap"], self.nodes["xclk.an"])
+        elif path != self.path:
+            name = f"settle{self.runs:02d}"
+            self.run(name, start_deck(f"slicer_offset seed {self.seed} {name}", self.header, self.cells_path,
+                                      self.vdd, codes, self.nodes, buffer_hold(self.trip, self.swing)))
+        self.path = path
         name = f"step{self.runs:02d}"
         self.runs += 1
         log = self.run(name, step_deck(f"slicer_offset seed {self.seed} {name}", self.header, self.cells_path,
-                                       self.vdd, codes, drive, self.nodes, gain_probe))
-        for output, complement in zip(LATCHES[::2], LATCHES[1::2]):
-            if abs(self.nodes[output] - self.nodes[complement]) > LATCH_SPLIT * self.vdd:
-                raise BenchError(f"the {output} latch left its midpoint at the operating point, see "
-                                 f"{self.folder / name}.log")
+                                       self.vdd, codes, drive, self.nodes, gain_probe,
+                                       buffer_hold(self.trip, self.swing), watch))
         try:
-            return read_decision(log, self.vdd, gain_probe)
+            decision = read_decision(log, self.vdd, gain_probe)
         except BenchError as error:
             raise BenchError(f"{error}, see {self.folder / name}.log") from None
+        self.unresolved += not decision.resolved
+        return decision
 
 
 # searches
 
-def calibrate(decide, trained):
-    """offset_cal's search of both slicers with the path muted, then the error slicer's at the trained gain.
+def loaded_codes(trained, data, error):
+    return Codes(trained["boost"], trained["gain"], trained["h1"], trained["h2"], data, error)
 
-    decide(codes) returns one Decision. The transient has no noise, so one decision stands for a step's split.
+
+def path_probe(decide, codes):
+    """Path gain and centre at these codes, and the pad drive that puts the summer output at the centre.
+
+    The tap pairs switch fully, so over both previous decisions each load carries half of a tap's current, and
+    the level loops settle on the mean of the summer outputs for the two decisions. That mean is the centre.
+    """
+    zero = decide(codes, 0.0, gain_probe=True, watch=("data",))
+    path_gain = (zero.moved - zero.centre) / GAIN_PROBE
+    if not math.isfinite(path_gain) or abs(path_gain) < LEAST_PATH_GAIN:
+        raise BenchError(f"pad to summer gain {path_gain:.4g} is too small to search on")
+    centre = (zero.centre + zero.reversed) / 2
+    drive = 0.0 if codes.h1 == codes.h2 == 0 else (centre - zero.centre) / path_gain
+    return {"zero": zero, "path_gain": path_gain, "centre": centre, "drive": drive,
+            "tap_level": (zero.reversed - zero.centre) / 2}
+
+
+def calibrate(decide, trained):
+    """offset_cal's search of both slicers with the path muted, then the error slicer's at the trained codes.
+
+    decide(codes, drive, gain_probe, watch) returns one Decision. The transient has no noise, so one decision stands
+    for a step's split. The logic holds the gain and both taps at zero while it calibrates.
     """
     search_data = search_error = 0x80
     muted = []
     for step in range(CODE_STEPS):
-        codes = Codes(trained["boost"], 0, signed_code(search_data), signed_code(search_error))
+        codes = Codes(trained["boost"], 0, 0, 0, signed_code(search_data), signed_code(search_error))
         decision = decide(codes)
         muted.append((codes, decision))
         search_data = search_step(search_data, step, decision.one_data)
@@ -608,16 +797,17 @@ def calibrate(decide, trained):
 
     failures = []
     if trim_data in (-128, 127) or trim_error in (-128, 127):
-        check = decide(Codes(trained["boost"], 0, trim_data, trim_error))
+        check = decide(Codes(trained["boost"], 0, 0, 0, trim_data, trim_error))
         for slicer, code, one in [("data", trim_data, check.one_data), ("error", trim_error, check.one_error)]:
             if calibration_failed(code, int(one), 1):
                 failures.append(slicer)
 
     # the level loops converge where the error slicer sits at the path's centre
+    probe = path_probe(decide, loaded_codes(trained, trim_data, trim_error))
     loaded = []
 
     def one_at(code):
-        decision = decide(Codes(trained["boost"], trained["gain"], trim_data, code))
+        decision = decide(loaded_codes(trained, trim_data, code), probe["drive"], watch=("error",))
         loaded.append(decision)
         return decision.one_error
 
@@ -633,27 +823,27 @@ def calibrate(decide, trained):
         below = [decision for codes, decision in muted if codes.data == trim_data + 1][0]
         before = first[1].ref_data - (below.ref_data - ref_step / 2)
     return {"trim_data": trim_data, "trim_error": trim_error, "centred_error": centred,
-            "failures": failures, "before": before, "ref_step": ref_step,
+            "failures": failures, "before": before, "ref_step": ref_step, "probe": probe,
             "muted_centre": first[1].centre, "loaded_centre": loaded[0].centre}
 
 
-def threshold_search(probe, first, path_gain):
-    """The slicer input at which the data decision flips, bracketed from zero drive and then halved.
+def threshold_search(probe, first, path_gain, centre):
+    """The slicer input at which the data decision flips, less the centre, bracketed from a first drive and halved.
 
-    probe(drive) returns (slicer input, one); first is the result at zero drive.
+    probe(drive) returns (slicer input, one); first is (drive, slicer input, one) at the first drive.
     """
     if not math.isfinite(path_gain) or abs(path_gain) < LEAST_PATH_GAIN:
         raise BenchError(f"pad to summer gain {path_gain:.4g} is too small to search on")
-    centre, one_at_centre = first
-    points = [(0.0, centre, one_at_centre)]
-    side = -1 if one_at_centre else 1
+    start_drive, _, start_one = first
+    points = [tuple(first)]
+    side = -1 if start_one else 1
     width = BRACKET_START
     far = None
     while width <= BRACKET_LIMIT * (1 + 1e-9):
-        drive = side * width / path_gain
+        drive = start_drive + side * width / path_gain
         level, one = probe(drive)
         points.append((drive, level, one))
-        if one != one_at_centre:
+        if one != start_one:
             far = (drive, level, one)
             break
         width *= 4
@@ -662,7 +852,7 @@ def threshold_search(probe, first, path_gain):
         return {"offset": level - centre, "resolution": float("inf"), "bracketed": False, "probes": len(points)}
 
     near = (points[-2][0], points[-2][1])
-    low, high = ((far[0], far[1]), near) if one_at_centre else (near, (far[0], far[1]))
+    low, high = ((far[0], far[1]), near) if start_one else (near, (far[0], far[1]))
     for _ in range(HALVINGS):
         if abs(high[1] - low[1]) <= BRACKET_WIDTH:
             break
@@ -679,17 +869,22 @@ def threshold_search(probe, first, path_gain):
             "probes": len(points)}
 
 
-def pad_threshold(circuit_seed, codes):
-    """The data slicer's flip at the pads with these codes in place, and the centre it is taken against."""
-    zero = circuit_seed.decide(codes, 0.0, gain_probe=True)
-    path_gain = (zero.moved - zero.centre) / GAIN_PROBE
+def pad_threshold(circuit_seed, codes, found=None):
+    """The data slicer's flip at the pads with these codes in place, against the path's centre.
+
+    found is a path_probe at the same boost, gain and taps, which the ref codes do not move.
+    """
+    found = found or path_probe(circuit_seed.decide, codes)
+    decisions = []
 
     def probe(drive):
-        decision = circuit_seed.decide(codes, drive)
-        return decision.centre, decision.one_data
+        decisions.append(circuit_seed.decide(codes, drive, watch=("data",)))
+        return decisions[-1].centre, decisions[-1].one_data
 
-    result = threshold_search(probe, (zero.centre, zero.one_data), path_gain)
-    result.update({"path_gain": path_gain, "centre": zero.centre, "ref_data": zero.ref_data})
+    first = (found["drive"], *probe(found["drive"]))
+    result = threshold_search(probe, first, found["path_gain"], found["centre"])
+    result.update({"path_gain": found["path_gain"], "centre": found["centre"], "ref_data": decisions[0].ref_data,
+                   "tap_level": found["tap_level"]})
     return result
 
 
@@ -710,7 +905,7 @@ def input_ratio(low, high):
 def nominal_ratio(folder, header, cells, vdd, trained, codes=(-8, 8)):
     """input_ratio on the undrawn circuit: the ref pair sits lower than the input pair and has less gm."""
     circuit_seed = Seed(folder, header, cells, vdd, 0, sigma_one_fin=0.0)
-    low, high = (pad_threshold(circuit_seed, Codes(trained["boost"], trained["gain"], code, 0)) for code in codes)
+    low, high = (pad_threshold(circuit_seed, loaded_codes(trained, code, 0)) for code in codes)
     return input_ratio(low, high)
 
 
@@ -718,9 +913,9 @@ def run_seed(folder, header, cells, vdd, trained, seed, sigma_one_fin=SIGMA_ONE_
     circuit_seed = Seed(folder, header, cells, vdd, seed, sigma_one_fin, planted)
     result = calibrate(circuit_seed.decide, trained)
     result["final_data"] = final_data_code(result["trim_data"], result["trim_error"], result["centred_error"])
-    codes = Codes(trained["boost"], trained["gain"], result["final_data"], result["centred_error"])
-    result.update(pad_threshold(circuit_seed, codes))
-    result.update({"seed": seed, "runs": circuit_seed.runs})
+    codes = loaded_codes(trained, result["final_data"], result["centred_error"])
+    result.update(pad_threshold(circuit_seed, codes, result.pop("probe")))
+    result.update({"seed": seed, "runs": circuit_seed.runs, "unresolved": circuit_seed.unresolved})
     return result
 
 
@@ -733,11 +928,11 @@ def child_seconds():
 
 def table(results, ratio):
     lines = ["seed trim_data trim_error centred_error final_data offset_mv before_trim_mv resolution_mv "
-             "path_gain runs failed"]
+             "path_gain runs unresolved failed"]
     for r in results:
         lines.append(f"{r['seed']} {r['trim_data']} {r['trim_error']} {r['centred_error']} {r['final_data']} "
                      f"{r['offset'] * 1e3:.3f} {r['before'] * ratio * 1e3:.2f} {r['resolution'] * 1e3:.3f} "
-                     f"{r['path_gain']:.4f} {r['runs']} {','.join(r['failures']) or '-'}")
+                     f"{r['path_gain']:.4f} {r['runs']} {r['unresolved']} {','.join(r['failures']) or '-'}")
     return "\n".join(lines) + "\n"
 
 
@@ -751,6 +946,7 @@ def summary(results, ratio):
             "offset_mean_mv": float(np.mean(offsets)), "offset_sigma_mv": float(np.std(offsets, ddof=1)),
             "offset_before_trim_sigma_mv": float(np.std(before, ddof=1)),
             "seeds": len(results), "calibration_failures": failures,
+            "unresolved_decisions": sum(r["unresolved"] for r in results),
             "resolution_mv": max([r["resolution"] for r in results if r["bracketed"]] or [BRACKET_LIMIT]) * 1e3,
             "ref_to_input_ratio": ratio}
 
@@ -770,14 +966,17 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header, netlist, vdd = lane.own_header(run_dir, args.corner, float(os.environ.get("WIRE_SCALE", "1")))
-    trained = TRAINED[args.corner]
     print(f"seed list: {' '.join(str(seed) for seed in SEEDS)}")
     print(f"sigma_vth_one_fin_mv = {SIGMA_ONE_FIN * 1e3:g}")
-    print(f"gain_code = {trained['gain']}")
 
     started = child_seconds()
     try:
         cells = subcircuits(netlist.read_text())
+        check_cells(cells)
+        trained = train(run_dir, args.corner)
+        print(f"training_cpu_seconds = {child_seconds() - started:.0f}")
+        for key in TRAINED_RANGES:
+            print(f"{key}_code = {trained[key]}")
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
             ratio = pool.submit(nominal_ratio, run_dir / "undrawn", header, cells, vdd, trained)
             jobs = [pool.submit(run_seed, run_dir / f"seed{seed:02d}", header, cells, vdd, trained, seed)

@@ -3,10 +3,11 @@ vga_ac: gain and bandwidth of the vga at every gain code
 .include ../circuits/vga_dac.sp
 .include ../circuits/dfe_summer.sp
 .include ../circuits/ctle.sp
+.include ../circuits/bias.sp
 
 vsup vdd 0 {vdd}
-ivga vdd ibv 20u
-idac vdd ibd 20u
+iref vdd iref 50u
+xbias iref ibt ibc ibv ibd ibse ibso ibh1 ibh2 ibrde ibree ibrdo ibreo vdd 0 bias
 
 vg0 gain0 0 0
 vg1 gain1 0 0
@@ -17,15 +18,12 @@ vg5 gain5 0 0
 xdac gain0 gain1 gain2 gain3 gain4 gain5 vcp vcn ibd vdd 0 vga_dac
 
 * driven by the ctle at its lowest boost; gain is taken from the vga's own inputs
-ictle vdd ibc 20u
 vtp tp 0 dc 0.55 ac 0.5
 vtn tn 0 dc 0.55 ac -0.5
 xctle tp tn inp inn 0 0 0 ibc vdd 0 ctle
 xvga inp inn outp outn vcp vcn ibv vdd 0 vga
 
 * both summers load the vga, their taps idle
-isume vdd ibse 20u
-isumo vdd ibso 20u
 xsume outp outn 0 vdd 0 vdd tap0 tap0 tap0 tap0 sep sen ibse vdd 0 dfe_summer
 xsumo outp outn 0 vdd 0 vdd tap0 tap0 tap0 tap0 sop son ibso vdd 0 dfe_summer
 * vga outputs to both summers, the lane's long-net estimate of 17 um at 0.2 fF/um

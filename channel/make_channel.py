@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,10 +15,11 @@ from skrf.vectorFitting import VectorFitting
 
 CHANNEL_DIR = Path(__file__).resolve().parent
 ROOT = CHANNEL_DIR.parent
-TOUCHSTONE = CHANNEL_DIR / "hesvar_channel.s4p"
-NETLIST = CHANNEL_DIR / "channel.sp"
-LADDER_NETLIST = CHANNEL_DIR / "channel_ladder.sp"
-PLOT = ROOT / "doc" / "channel_loss.png"
+# the committed channel/ files and doc/channel_loss.png are copies of what this writes into build/channel
+TOUCHSTONE = "hesvar_channel.s4p"
+NETLIST = "channel.sp"
+LADDER_NETLIST = "channel_ladder.sp"
+PLOT = "channel_loss.png"
 
 # stripline
 LENGTH = 0.35
@@ -319,7 +321,12 @@ def fit_netlist(fit, skin, loss_tangent):
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the reference channel's Touchstone file, spice models and loss plot")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "channel")
+    out = parser.parse_args(argv).out
+    out.mkdir(parents=True, exist_ok=True)
+
     pair, skin, loss_tangent = build_network()
     sdd21 = differential_s21(pair)
     design = ladder_design(skin, loss_tangent)
@@ -334,12 +341,12 @@ def main():
         ]
     )
     pair.write_touchstone(
-        TOUCHSTONE, skrf_comment=False, form="ri", format_spec_A="{:.6g}", format_spec_B="{:.6g}",
+        str(out / TOUCHSTONE), skrf_comment=False, form="ri", format_spec_A="{:.6g}", format_spec_B="{:.6g}",
         format_spec_freq="{:.6g}",
     )
-    LADDER_NETLIST.write_text(netlist(design, skin, loss_tangent))
+    (out / LADDER_NETLIST).write_text(netlist(design, skin, loss_tangent))
     fit = fit_design(skin, loss_tangent)
-    NETLIST.write_text(fit_netlist(fit, skin, loss_tangent))
+    (out / NETLIST).write_text(fit_netlist(fit, skin, loss_tangent))
 
     loss = -20 * np.log10(np.abs(sdd21))
     ladder = -20 * np.log10(np.abs(ladder_network(design).s[:, 1, 0]))
@@ -359,8 +366,7 @@ def main():
     ax.invert_yaxis()
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    PLOT.parent.mkdir(exist_ok=True)
-    fig.savefig(PLOT)
+    fig.savefig(out / PLOT)
 
     neper = 20 * np.log10(np.e) * LENGTH
     w = 2 * np.pi * F_NYQUIST

@@ -45,9 +45,10 @@ Ncl1n b1n boost1 vss vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} pse
 Ncl2p b2p boost2 vss vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
 Ncl2n b2n boost2 vss vss nmos_lvt l=20n nfin=8 asej={8*jarea} adej={8*jarea} psej={8*jper} pdej={8*jper}
 
-* loads: 275 ohm puts the output common mode near 0.49 V
-Rlp vdd outp {275*res_scale}
-Rln vdd outn {275*res_scale}
+* loads: 260 ohm, output common mode 0.50 V at tt and 0.43 V at ss and 0.650 V
+* at 275 ohm the vga's tail sat only 2 to 12 mV above its saturation voltage there with the input peak
+Rlp vdd outp {260*res_scale}
+Rln vdd outn {260*res_scale}
 
 Cw_outp outp vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_outn outn vss {wire_ff*1f*wire_scale*cap_scale}

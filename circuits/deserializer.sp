@@ -52,6 +52,18 @@ Cw_y y vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_w w vss {wire_ff*1f*wire_scale*cap_scale}
 .ends des_word_latch
 
+* retiming latch, inverting, open while clk is low
+* it takes the place of a retiming flop, whose slave would be open in the same phase as the first shift
+* stage, and of the stream's input inverter
+* 1 fin: two fins moved its setup by less than 0.5 ps, the clock edge sets it
+.subckt des_retime d q clk clkb vdd vss
+Nrp1 rp d vdd vdd pmos_lvt l=20n nfin=1 asej={jarea} adej={jarea_shared} psej={jper} pdej={jper_shared}
+Nrp2 q clk rp vdd pmos_lvt l=20n nfin=1 asej={jarea_shared} adej={jarea} psej={jper_shared} pdej={jper}
+Nrn2 q clkb rn vss nmos_lvt l=20n nfin=1 asej={jarea_shared} adej={jarea} psej={jper_shared} pdej={jper}
+Nrn1 rn d vss vss nmos_lvt l=20n nfin=1 asej={jarea} adej={jarea_shared} psej={jper} pdej={jper_shared}
+Cw_q q vss {wire_ff*1f*wire_scale*cap_scale}
+.ends des_retime
+
 * bit slice
 .subckt des_slice d q w clk clkb load loadb vdd vss
 Xshift d q clk clkb vdd vss des_flop
@@ -59,12 +71,9 @@ Xword q w load loadb vdd vss des_word_latch
 .ends des_slice
 
 * one stream, w0 the earliest bit
-* the shift register holds inverted bits and the word latches restore them
+* it takes the retimed complement, so the shift register holds inverted bits and the word latches restore them
 .subckt des_stream in w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 clk clkb load loadb vdd vss
-Nip s in vdd vdd pmos_lvt l=20n nfin=1 asej={jarea} adej={jarea} psej={jper} pdej={jper}
-Nin s in vss vss nmos_lvt l=20n nfin=1 asej={jarea} adej={jarea} psej={jper} pdej={jper}
-Cw_s s vss {wire_ff*1f*wire_scale*cap_scale}
-X0 s s0 w15 clk clkb load loadb vdd vss des_slice
+X0 in s0 w15 clk clkb load loadb vdd vss des_slice
 X1 s0 s1 w14 clk clkb load loadb vdd vss des_slice
 X2 s1 s2 w13 clk clkb load loadb vdd vss des_slice
 X3 s2 s3 w12 clk clkb load loadb vdd vss des_slice
@@ -188,11 +197,20 @@ Nwbn wclk wclk_mid vss vss nmos_lvt l=20n nfin=4 asej={4*jarea} adej={4*jarea} p
 Cw_wclk_mid wclk_mid vss {wire_ff*1f*wire_scale*cap_scale}
 Cw_wclk wclk vss {wire_ff*1f*wire_scale*cap_scale}
 
+* retiming on each half's own clock
+* a decision is taken a full cycle after its slicer's clock edge because an error slicer near its threshold
+* resolves late, and the data pass the same stage so that data[i] and err[i] stay one bit
+* the retimed nets carry the complement
+Xretime_de de retimed_de clock0 clock180 vdd vss des_retime
+Xretime_ee ee retimed_ee clock0 clock180 vdd vss des_retime
+Xretime_do do retimed_do clock180 clock0 vdd vss des_retime
+Xretime_eo eo retimed_eo clock180 clock0 vdd vss des_retime
+
 * streams
-* each half shifts on the other half's clock, in the middle of its slicer's bit
-Xde de data0 data2 data4 data6 data8 data10 data12 data14 data16 data18 data20 data22 data24 data26 data28 data30 clock180 clock0 load_even load_even_b vdd vss des_stream
-Xee ee err0 err2 err4 err6 err8 err10 err12 err14 err16 err18 err20 err22 err24 err26 err28 err30 clock180 clock0 load_even load_even_b vdd vss des_stream
-Xdo do data1 data3 data5 data7 data9 data11 data13 data15 data17 data19 data21 data23 data25 data27 data29 data31 clock0 clock180 load_odd load_odd_b vdd vss des_stream
-Xeo eo err1 err3 err5 err7 err9 err11 err13 err15 err17 err19 err21 err23 err25 err27 err29 err31 clock0 clock180 load_odd load_odd_b vdd vss des_stream
+* each half shifts on the other half's clock, half a cycle after its retiming latch has shut
+Xde retimed_de data0 data2 data4 data6 data8 data10 data12 data14 data16 data18 data20 data22 data24 data26 data28 data30 clock180 clock0 load_even load_even_b vdd vss des_stream
+Xee retimed_ee err0 err2 err4 err6 err8 err10 err12 err14 err16 err18 err20 err22 err24 err26 err28 err30 clock180 clock0 load_even load_even_b vdd vss des_stream
+Xdo retimed_do data1 data3 data5 data7 data9 data11 data13 data15 data17 data19 data21 data23 data25 data27 data29 data31 clock0 clock180 load_odd load_odd_b vdd vss des_stream
+Xeo retimed_eo err1 err3 err5 err7 err9 err11 err13 err15 err17 err19 err21 err23 err25 err27 err29 err31 clock0 clock180 load_odd load_odd_b vdd vss des_stream
 
 .ends deserializer

@@ -1,4 +1,4 @@
-.subckt slicer inp inn refp refn clk q qb vdd vss
+.subckt slicer inp inn refp refn clk q qb vdd vss params: clear_qb_fins=6
 * junction per fin: fin pitch 27 nm by contacted gate pitch 54 nm with both 54 nm walls, half of it on a
 * diffusion shared in a stack (ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4)
 * the kit's cards set no junction capacitance, so BSIM-CMG's defaults apply, about 0.05 fF a fin
@@ -63,8 +63,10 @@ Nsetq q ond vdd vdd pmos_lvt l=20n nfin=64 asej={64*jarea} adej={64*jarea} psej=
 Nclrq q opb vss vss nmos_lvt l=20n nfin=24 asej={24*jarea} adej={24*jarea} psej={24*jper} pdej={24*jper}
 * 128 fins: qb carries under half of q's load, so a wide driver lets it rise before q has fallen far
 Nsetqb qb opd vdd vdd pmos_lvt l=20n nfin=128 asej={128*jarea} adej={128*jarea} psej={128*jper} pdej={128*jper}
-* 6 fins: holds qb's fall back behind the rise of q
-Nclrqb qb onb vss vss nmos_lvt l=20n nfin=6 asej={6*jarea} adej={6*jarea} psej={6*jper} pdej={6*jper}
+* 6 fins in a data slicer: holds qb's fall back behind the rise of q
+* an error slicer drives no tap and takes 24 fins, as nclrq: near its threshold the strongarm's short pulse
+* must still flip the latch before precharge, or the decision stays the last bit's
+Nclrqb qb onb vss vss nmos_lvt l=20n nfin={clear_qb_fins} asej={clear_qb_fins*jarea} adej={clear_qb_fins*jarea} psej={clear_qb_fins*jper} pdej={clear_qb_fins*jper}
 * 1 fin keepers: hold q and qb through precharge, weak against the drivers
 Nkeepq_n q qb vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 Nkeepq_p q qb vdd vdd pmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}

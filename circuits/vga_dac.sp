@@ -8,11 +8,12 @@
 Nbias ibias ibias vss vss nmos_lvt l=20n nfin=64 asej={64*jarea} adej={64*jarea} psej={64*jper} pdej={64*jper}
 
 * quad replica
-* 10.2k: about 4 uA of replica current at tt, the quad's current a fin when its split is complete
+* 10.2k: 2.9 uA of replica current at ss and 0.650 V, the quad's current a fin there when its split is
+* complete (4.3 uA against 3.3 uA at tt)
 Rrep vdd top {10.2k*res_scale}
 * 1 fin: the fully switched quad device at 1/192 scale
 Nrep top top ra vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
-* 1 fin: about 0.31 V at 4 uA, the drain level the signal pair needs
+* 1 fin: about 0.31 V at 2.9 uA, the drain level the signal pair needs
 Nva ra ra vss vss nmos_lvt l=20n nfin=1 asej={1*jarea} adej={1*jarea} psej={1*jper} pdej={1*jper}
 
 * common mode sinks

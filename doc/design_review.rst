@@ -254,9 +254,8 @@ Review of the trained slice
 The slice with its logic, model, mismatch bench, h1 loop bench and margins was reviewed by reading its
 circuits, benches, logic, model and documents, with short runs of single blocks at ss, the logic bench with
 planted mode changes, the AMI model in pyibis-ami on channels that the project had not used, and one whole
-sign-off run on a clean clone. The findings of the logic and the model are repaired below. The circuit and
-bench findings (R28, R29, R32 to R34, R38, R39, R41, R42 and the circuit's side of R44) are not repaired
-yet, and no row of this table covers them.
+sign-off run on a clean clone. Every finding is repaired below, the logic and the model first, then the
+circuits, the benches and the documents.
 
 .. list-table::
    :header-rows: 1

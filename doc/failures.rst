@@ -35,6 +35,15 @@ OSDI instance names
    Devices named with a ``P`` prefix were not found, because every BSIM-CMG instance loaded through OSDI
    must start with ``N``. Every device is now named ``N...``, pmos included.
 
+VGA tail out of saturation at the ripple trough
+   The tail was mirrored at 10 uA a fin, where its saturation voltage is 0.17 to 0.18 V, while the CTLE's
+   output level left it 0.10 to 0.12 V at ss and 0.650 V with the input peak. It behaved as a 190 ohm
+   resistor, its current followed the CTLE's output level and with it the supply, and the 30 mVpp ripple
+   moved the top code's gain by 0.39 dB peak to peak. The headroom budget had given the tail 0.08 V, below
+   its own saturation voltage. The tail is now mirrored at 1.25 uA a fin (1040 fins), where its saturation
+   voltage is about 0.10 V, and the CTLE's loads fell from 275 to 260 ohm, which lifts its output by about
+   12 mV. A wider signal pair compressed the gain by 1.3 dB at 400 fins.
+
 Slicer and thresholds
 ---------------------
 
@@ -73,6 +82,30 @@ Major carry of the ref_dac under mismatch
    runs of the DAC alone, 30 seeds), against about 1.5 LSB for the stacks. The stacks were replaced by
    twenty-fin units (Mismatch, below).
 
+Error decisions held from the last bit
+   Near its threshold an error slicer's StrongARM gives only a short pulse before precharge. The strong set
+   driver then lifted q, the 6-fin clear driver could not pull qb down in time, and the keepers restored the
+   last decision, so at ss a decision 0.1 to 0.2 mV above the threshold changed only in the next evaluation,
+   183 to 190 ps after its clock edge. The error slicer drives no tap, so its qb clear driver now has 24 fins,
+   as q's, and at ss a decision 0.2 mV above the threshold is valid in 97 ps. At 0.1 mV above it still waits
+   for the next evaluation (``slicer_tb``, ss, on a copy of the slicer with the wider driver). A stronger set
+   and buffer on q as well slowed the decisions below the threshold to 130 to 190 ps and was not kept.
+
+Thresholds following the supply ripple
+   With 30 mVpp of ripple at 100 MHz the error thresholds moved by 6.85 LSB at tt and 5.08 LSB at ss in the
+   lane. Most of it came from the ref_dac. The switches' sources follow the code levels and the loads, and
+   each carried its cell's full drain capacitance, so the ripple's displacement current went to the output
+   that the bit steered to and scaled with the code. The bias mirrors added about 1.2 LSB through the drain
+   voltages of Nmir and the pmos outputs. Each cell now sits under a cascode biased from the ref_dac's input
+   current, the switches are smaller and the input is filtered, and the bias block holds Nmir's drain at the
+   reference diode's voltage with a loop and cascodes every output but the termination's.
+
+Major carry of the cascoded ref_dac
+   The first cascoded ref_dac left its -1 to 0 carry at 0.1 LSB at ss (a DNL of -0.9 LSB). The one-fin
+   cascodes of bits 0 to 2 and the fixed unit ran at 1 to 4 units a fin against 8 for the other bits, so
+   their cells had more drain voltage. Those cascodes are now one-fin stacks 4 to 16 high, which puts every
+   cascode near 8 units a fin, and the carry is within 0.03 LSB at tt, ss and ff.
+
 Deserialiser and lane
 ---------------------
 
@@ -98,6 +131,27 @@ Deserialiser words with doubled wire loads
 Reset against the clock edge
    Releasing rstn 20 ps before a ck0 edge let the counter's start slip by one clock between corners in the
    deserialiser's bench. The bench releases it between ck0 edges.
+
+Error decisions taken from the previous bit
+   Each stream shifted on the other half's clock, about 97 ps after its slicer's clock edge at ss, and an
+   error slicer within about 0.3 mV of its threshold took 80 to 124 ps to decide, so such a decision was
+   captured with the previous bit. The windows that the lane reported left out the capturing stage's own
+   setup time, and the lane is noise-free, so nothing showed it. Every decision now passes a retiming latch
+   on its own half's clock, which shuts one full cycle after the slicer's edge, and the data pass the same
+   latch so that data[i] and err[i] stay one bit. The latency grows by 2 UI, still one word in the model.
+
+Thresholds settling through the compared bits
+   The lane started the ref_dacs and the bias from zero, and the ref_dac's bias settles at 5 nA a fin, so
+   the error threshold at code -41 read -175 mV at 2.4 ns and came within a quarter LSB only after 10 ns. An
+   ``.ic`` of every node of the operating point alone did not help, because the kit's devices have internal
+   nodes that ``.ic`` cannot set, and on the first step they pulled the ref_dac's nodes off again. Every
+   started node except the clock buffer's and the summers' is now held at its level through 1 S for 0.1 ns.
+   Holding the summers as well stopped ngspice on a time step too small.
+
+Latency transient reaching back to the first bits
+   With the retiming the first word after reset held the second bit that the slicers launched, next to the
+   start of the run, and the characterisation read bit 0 as launched by ck180. The reset is now released one
+   clock cycle later.
 
 Clock buffer
 ------------
@@ -165,7 +219,9 @@ Slicer output into the lane's decision load
    tap pairs' gates and the deserialiser's input. Loaded so, clock to output at ss was 45.8 ps. Set and clear
    drivers of 48 and 24 fins and a 16-fin cross-coupled pair bring it to 39.2 ps. Larger drivers reached
    37.3 ps but their state-dependent gate load raised the hysteresis to 4.3 mV, so they were not kept, and
-   the h1 loop's slicer-and-latch allowance of 37 ps at ss is missed by about 2 ps (open, ``dfe_loop``).
+   the h1 loop's slicer-and-latch allowance of 37 ps at ss was missed by about 2 ps. The output drivers of
+   the first-tap entries below recovered the loop, which ``dfe_loop`` now holds at a positive margin at every
+   corner.
 
 Clock buffer edges with junctions and the larger slicers
    The larger slicers' clock pins, the 3.2 fF route and the drivers' own junctions took the slicer clock
@@ -180,10 +236,19 @@ VGA bandwidth with junctions
    the 9 GHz row.
 
 VGA degeneration without compensation
-   At the quad's estimated gate resistance (11 ohm, rg·gm of 0.09 at balance) alpha at balance is
-   gm(rg + RE)/(1 + gm·RE), which RE raises whenever rg·gm is below 1, so the 56 ohm RE lowered the
-   bandwidth at every split (14.5 against 15.4 GHz at ss). The sweep showed compensation only at rg·gm = 4.
-   RE was removed from the quad sources and from the gain DAC's replica of the quad.
+   Transposed from the bipolar reference with rg in place of rb, alpha at balance read gm(rg + RE)/(1 +
+   gm·RE), and the 56 ohm RE lowered the bandwidth at every split. That sweep compared the arms at equal
+   control steps, so at unequal gains, with the RE arm's pair 16 to 37 mV lower. Read at equal gain with the
+   control common mode raised by I·RE, RE still lowers the least bandwidth over the span by 1.7 GHz, and the
+   derivation with the fixed share of the gate capacitance shows why (README, VGA and its degeneration).
+   RE is not in the quad or the gain DAC's replica of it.
+
+RE arm held on the plain pair's drain level
+   Holding the RE arm's pair drain exactly at the plain pair's level at every code did not converge at the
+   upper codes, because even fully split that arm stays below the plain arm's top gain: the degenerated quad
+   presents (1 + gm·RE)/gm at the pair drain, and more of the signal current is lost in the pair's own output
+   conductance. The sweep keeps the I·RE common mode, which leaves the RE pair the more drain voltage, and
+   adds one held point at full split.
 
 CTLE bank plates
    The bank's plates were held to ground by 200 kohm and settled with a 48 ns time constant (69 ns at ss),
@@ -286,14 +351,33 @@ First-tap level search at ff with the passives high
    slope between the two levels of the same run, which both lie in the linear range with the other half's
    decision low. The crossing then reached -19.9 and +20.5 mV and gave an h1 margin of 27.8 ps.
 
-First-tap levels at ss with the passives low, not fixed
+First-tap levels at ss with the passives low
    At ss devices with the passives 20 % low the VGA's gain at code 22 is 0.28, and the first run's -0.1 V
-   level reaches -28 mV at the summer against a full-scale h1 of about 37 mV. The even decision stays high and
-   the odd one low through every run, the two summers 73 mV apart, and the search trims the average of the two
-   halves' levels, so it converges without a single decision changing. The searches before and after the
-   Newton step both fail so (``make crossed`` on commit ead5827's circuits, schematic). The first run's
-   levels would have to scale with the gain and h1 that it has not measured yet; the case stands in
-   ``signoff/pending``.
+   level reached -28 mV at the summer against a full-scale h1 of about 37 mV. The even decision stayed high
+   and the odd one low through every run, and the search trimmed the average of the two halves' levels
+   without a single decision changing. ``dfe_loop`` now chooses its gain code at each corner, the lowest
+   code whose operating point with the taps off puts 80 mV on both summers at the first level, and raises it
+   by 4 while the first run does not decide with the pattern. At this crossing it takes code 63 and gives an
+   h1 margin of 11.8 ps (a one-off run of the deck with the passives at 0.8, schematic).
+
+First-tap level search behind the front end
+   With the VGA driven through the pads, the termination and the CTLE instead of from ideal sources, the
+   summers' steps arrived about 9 ps later, and at ss the launching edge found the summer at about 78 % of
+   its step. The search ended at -21.3 and +17.4 mV, and ``deck_measure.py`` rejected the run. The first run
+   now measures the delay from the driver to the summers (27 ps at ss) and later runs lead by it.
+
+Clock buffer at its trip point in the mismatch bench
+   With the slicers clocked through the clock buffer, every operating point put the AC-coupled buffer at its
+   trip point and ck0 near mid rail, where the StrongARMs half decide, and every analysis after a change of
+   codes needed gmin stepping, so a seed at tt cost 32 CPU seconds. The buffer's inputs are now held where
+   the low half of the clock puts them until 3 ps into the run, and a settling operating point follows any
+   change of boost, gain or taps. A seed at tt then costs about 12 CPU seconds.
+
+Decisions read before the clock buffer's delay
+   The mismatch bench read each decision 1.5 ps before the bench clock's fall, which with the clock buffer in
+   place comes about 35 ps before ck0 falls at ss, so every decision at ss was read before its slicer had
+   resolved and seed 16 showed at least 54 mV. Each run now stops when the slicers that it needs have
+   resolved, or as ck0 falls through 90 % of vdd, and the bench counts the decisions read the second way.
 
 First tap
 ---------

@@ -564,3 +564,15 @@ def test_latency_levels_missing_fails(tmp_path, monkeypatch):
     with pytest.raises(ch.CharacteriseError, match="no clock buffer levels"):
         ch.measure_latency(tmp_path, CASES / "header.sp", CASES / "ideal_blocks.sp", VDD, 0.5)
 
+
+
+def test_error_slicers_called_as_in_the_lane():
+    calls = {}
+    for line in (Path(__file__).resolve().parent.parent / "circuits" / "dfe_half.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() in ("xdata", "xerr"):
+            calls[words[0].lower()] = words[words.index("slicer") + 1:]
+    assert calls["xdata"] == []
+    assert calls["xerr"] == [f"{key}={value}" for key, value in ch.ERROR_SLICER_PARAMS.items()]
+    assert ch.slicer_call("error_odd") == "slicer " + " ".join(calls["xerr"])
+    assert ch.slicer_call("data_even") == "slicer"

@@ -11,9 +11,13 @@ VDD = 0.7
 UI = 70e-12
 FIRST_EDGE = 100e-12
 RELEASE = 800e-12
-FIRST_READ = 3500e-12
+FIRST_READ = 4230e-12
 FIRST_OFFSET = 10
 WORDS = 6
+END = 17000e-12
+RETIME_DELAY = 15e-12
+PROBE_SETUP = 20e-12
+PROBE_HOLD = -8e-12
 
 
 def prbs7(count, seed=0x7F):
@@ -30,7 +34,7 @@ def levels(time, edges, values):
     return np.where(index >= 0, values[np.clip(index, 0, None)], 0) * VDD
 
 
-def add_instance(waves, name, offset=FIRST_OFFSET, data_flip=None, power=70e-6):
+def add_instance(waves, name, offset=FIRST_OFFSET, data_flip=None, power=70e-6, launch_delay=40e-12):
     """One deserializer whose words hold bits offset + 32 k on, read on wclk rising edges."""
     time = waves['time']
     period = 2 * UI
@@ -40,7 +44,10 @@ def add_instance(waves, name, offset=FIRST_OFFSET, data_flip=None, power=70e-6):
     clock = ((time - FIRST_EDGE) % period < UI) & (time >= FIRST_EDGE)
     waves[f'v(x{name}.ck0)'] = clock * VDD
     waves[f'v(x{name}.ck180)'] = (~clock) * VDD
-    launches = FIRST_EDGE + UI * np.arange(count) + 40e-12
+    late = np.interp(time - RETIME_DELAY, time, clock * VDD, left=0)
+    waves[f'v(x{name}.xd.clock0)'] = late
+    waves[f'v(x{name}.xd.clock180)'] = VDD - late
+    launches = FIRST_EDGE + UI * np.arange(count) + launch_delay
     for pin, bits, parity in (('de', data_bits, 0), ('do', data_bits, 1), ('ee', err_bits, 0), ('eo', err_bits, 1)):
         waves[f'v(x{name}.{pin})'] = levels(time, launches[parity::2], bits[parity::2])
 
@@ -65,11 +72,30 @@ def add_instance(waves, name, offset=FIRST_OFFSET, data_flip=None, power=70e-6):
     return waves
 
 
-def synthetic_waves(*instances):
-    time = np.arange(0, 15000e-12, 2e-12)
+def add_probe(waves, setup=PROBE_SETUP, hold=PROBE_HOLD, first=-50e-12, step=1.5e-12):
+    """Probe decisions one a cycle, each step later, through a latch with a known aperture."""
+    time = waves['time']
+    period = 2 * UI
+    clock = ((time - FIRST_EDGE) % period < UI) & (time >= FIRST_EDGE)
+    waves['v(xprobe.ck0)'] = clock * VDD
+    waves['v(xprobe.clock0)'] = np.interp(time - RETIME_DELAY, time, clock * VDD, left=0)
+    edges = FIRST_EDGE + RETIME_DELAY + period * np.arange(int(time[-1] / period))
+    offsets = first + step * np.arange(len(edges))
+    for name, start in (('rise', 0), ('fall', 1)):
+        values = (start + np.arange(len(edges)) + 1) % 2
+        waves[f'v(xprobe.d_{name})'] = levels(time, edges + offsets, values)
+        old = np.concatenate([[start], values[:-1]])
+        taken = np.where(offsets < -setup, values, np.where(offsets > hold, old, 0.5))
+        waves[f'v(xprobe.shift_{name})'] = levels(time, edges + period / 2, 1 - taken)
+    return waves
+
+
+def synthetic_waves(*instances, probe=None):
+    time = np.arange(0, END, 1e-12)
     waves = {'time': time}
     for name, options in instances:
         add_instance(waves, name, **options)
+    add_probe(waves, **(probe or {}))
     return waves
 
 
@@ -88,6 +114,12 @@ def test_correct_stream_aligns():
     assert results['latency_ui_a'] == pytest.approx((read - FIRST_EDGE - offset * UI) / UI, abs=0.05)
     assert results['latency_spread_ui'] == 0
     assert results['power_uw'] == pytest.approx(70.0, rel=1e-3)
+    assert results['retime_setup_ps'] == pytest.approx(PROBE_SETUP * 1e12, abs=2.5)
+    assert results['retime_hold_ps'] == pytest.approx(PROBE_HOLD * 1e12, abs=2.5)
+    # streams change 40 ps after their launch and are taken 2 UI plus 15 ps after it
+    assert results['setup_window_ps'] == pytest.approx(2 * UI * 1e12 + 15 - 40 - PROBE_SETUP * 1e12, abs=2.5)
+    assert results['hold_window_ps'] == pytest.approx(40 - 15 - PROBE_HOLD * 1e12, abs=2.5)
+    assert results['skew_ps_a'] == pytest.approx(15, abs=0.5)
     assert checker.passed(results)
 
 
@@ -192,5 +224,69 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / 'waves.txt'
     path.write_text('time v(wclk_a)\n0 0.1 0.2\n1 0.3 0.4\n')
+    sys.argv = ['deserializer_check.py', str(path)]
+    assert checker.main() == 1
+
+
+@pytest.mark.parametrize('late', ['a', 'b'])
+def test_windows_are_the_worse_instance(late):
+    other = 'b' if late == 'a' else 'a'
+    results = checker.check(synthetic_waves((late, {'launch_delay': 60e-12}), (other, {})))
+    assert results[f'hold_window_ps_{late}'] == pytest.approx(60 - 15 + 8, abs=2.5)
+    assert results['hold_window_ps'] == pytest.approx(40 - 15 + 8, abs=2.5)
+    assert results['setup_window_ps'] == pytest.approx(140 + 15 - 60 - 20, abs=2.5)
+
+
+def test_change_before_the_retiming_edge_is_a_negative_hold():
+    # a change 5 ps before the edge that takes the previous bit, inside a hold of -8 ps
+    results = checker.check(synthetic_waves(('a', {'launch_delay': 10e-12})))
+    assert results['hold_window_ps'] == pytest.approx(10 - 15 + 8, abs=2.5)
+    assert checker.passed(results)
+    results = checker.check(synthetic_waves(('a', {'launch_delay': 10e-12}), probe={'hold': -2e-12}))
+    assert results['hold_window_ps'] == pytest.approx(10 - 15 + 2, abs=2.5)
+    assert not checker.passed(results)
+
+
+def test_wider_aperture_is_read():
+    results = checker.check(synthetic_waves(('a', {}), probe={'setup': 35e-12, 'hold': 3e-12}))
+    assert results['retime_setup_ps'] == pytest.approx(35, abs=2.5)
+    assert results['retime_hold_ps'] == pytest.approx(3, abs=2.5)
+
+
+@pytest.mark.parametrize('probe', [{'first': -10e-12, 'step': 0.2e-12}, {'first': -50e-12, 'step': 0.1e-12}])
+def test_probe_short_of_the_aperture_fails(probe):
+    with pytest.raises(ValueError, match='aperture'):
+        checker.check(synthetic_waves(('a', {}), probe=probe))
+
+
+@pytest.mark.parametrize('moved', [-2, 2])
+def test_latency_outside_its_range_fails(moved):
+    # a missing or an extra retiming cycle moves every word and wclk by 2 UI
+    waves = synthetic_waves(('a', {}))
+    time = waves['time']
+    waves.update({name: np.interp(time - moved * UI, time, values) for name, values in waves.items()
+                  if name.startswith(('v(data', 'v(err', 'v(wclk'))})
+    results = checker.check(waves)
+    assert results['word_errors'] == 0
+    assert results['latency_ui'] == pytest.approx(48.986 + moved, abs=0.05)
+    assert not checker.passed(results)
+
+
+@pytest.mark.parametrize('value', [np.nan, np.inf])
+def test_non_finite_sample_fails(tmp_path, value):
+    waves = synthetic_waves(('a', {}))
+    waves['v(data7_a)'][300] = value
+    path = tmp_path / 'waves.txt'
+    write(path, waves)
+    with pytest.raises(ValueError, match='non-finite'):
+        checker.load(path)
+    sys.argv = ['deserializer_check.py', str(path)]
+    assert checker.main() == 1
+
+
+@pytest.mark.parametrize('dropped', ['v(xa.xd.clock0)', 'v(xprobe.shift_fall)'])
+def test_missing_timing_column_fails(tmp_path, dropped):
+    path = tmp_path / 'waves.txt'
+    write(path, synthetic_waves(('a', {})), drop=dropped)
     sys.argv = ['deserializer_check.py', str(path)]
     assert checker.main() == 1

@@ -118,3 +118,26 @@ def test_missing_column_fails(tmp_path, dropped):
 def test_missing_file_fails(tmp_path):
     sys.argv = ['deserializer_delay.py', str(tmp_path / 'absent.txt')]
     assert delay.main() == 1
+
+
+@pytest.mark.parametrize('value', [np.nan, np.inf, -np.inf])
+def test_non_finite_sample_fails(tmp_path, capsys, value):
+    # a garbled sample inside a late edge must stop the run, never shorten the delay
+    waves = synthetic_waves({'err9': 300e-12})
+    index = int(np.searchsorted(waves['time'], FIRST_FALL + 300e-12))
+    waves['v(err9_a)'][index] = value
+    path = tmp_path / 'waves.txt'
+    write(path, waves)
+    sys.argv = ['deserializer_delay.py', str(path)]
+    assert delay.main() == 1
+    assert 'non-finite' in capsys.readouterr().err
+
+
+def test_known_delay_from_file(tmp_path, capsys):
+    path = tmp_path / 'waves.txt'
+    write(path, synthetic_waves({'err9': 300e-12, 'data0': 75e-12}))
+    sys.argv = ['deserializer_delay.py', str(path)]
+    assert delay.main() == 0
+    output = capsys.readouterr().out
+    assert 'delay_min_ps = 75' in output
+    assert 'delay_max_ps = 300' in output

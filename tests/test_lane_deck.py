@@ -14,7 +14,11 @@ import lane_measure as lm  # noqa: E402
 
 CODES = {"boost": 5, "gain": 20, "h1": 10, "h2": -1, "ref_data_even": 3, "ref_data_odd": -2,
          "ref_error_even": 40, "ref_error_odd": 38, "clock_delay_ps": 12.5}
-LEVELS = {"padp": 0.45, "xclk.ap": 0.3, "xclk.an": 0.3, "xclk.bp": 0.3, "xclk.bn": 0.3, "xclk.mid": 0.35}
+LEVELS = {"padp": 0.45, "padn": 0.45, "ckp": 0.35, "ckn": 0.35, "iref": 0.3, "xlane.xclk.ap": 0.3,
+          "xlane.xclk.an": 0.3, "xlane.xclk.bp": 0.3, "xlane.xclk.bn": 0.3, "xlane.xclk.mid": 0.35,
+          "xlane.ib_refee": 0.131, "xlane.xeven.rep": 0.4707, "xlane.xeven.xrefe.s7": 0.4424,
+          "xlane.xeven.sump": 0.55, "xlane.xodd.xsum.src": 0.2}
+SUMMER = {"xlane.xeven.sump", "xlane.xodd.xsum.src"}
 
 
 def clock_edges(deck):
@@ -127,3 +131,90 @@ def test_model_compared_on_the_lane_bits_holds_them(tmp_path, eye_tool, capsys):
     del figures["eye_height_instant_mv"]
     with pytest.raises(hb.BenchError, match="eye_height_instant_mv"):
         hb.compare_model(tmp_path, lane_dir, files, tmp_path / "codes.json", figures)
+
+
+# operating point and start-up
+
+OP_TEXT = """No. of Data Rows : 1
+xlane.xeven.rdp = 5.200000e-01
+xlane.xeven.rdn = 5.180000e-01
+xlane.xeven.rep = 4.707166e-01
+xlane.xeven.ren = 5.658067e-01
+xlane.xodd.rdp = 5.100000e-01
+xlane.xodd.rdn = 5.200000e-01
+xlane.xodd.rep = 4.700000e-01
+xlane.xodd.ren = 5.700000e-01
+xstep.data_even_p = 5.211000e-01
+xstep.data_even_n = 5.169000e-01
+xstep.error_even_p = 4.718000e-01
+xstep.error_even_n = 5.646000e-01
+xstep.data_odd_p = 5.111000e-01
+xstep.data_odd_n = 5.189000e-01
+xstep.error_odd_p = 4.690000e-01
+xstep.error_odd_n = 5.710000e-01
+xlane.xclk.ap = 3.373809e-01
+xlane.xclk.cp = 3.500000e-01
+xlane.ck0 = 3.500000e-01
+xlane.ib_refee = 1.307508e-01
+n.xlane.xeven.xrefe.nbias#di = 2.209200e-08
+vsup#branch = -3.33333e-04
+"""
+
+
+def test_operating_point_parsed_and_steps_per_code():
+    values = lane.parse_op(OP_TEXT)
+    assert values["xlane.xeven.rep"] == pytest.approx(0.4707166)
+    assert not any("#" in name for name in values)
+    codes = {**CODES, "ref_data_odd": 127, "ref_error_odd": -128}
+    steps = lane.threshold_steps(values, codes)
+    # data_even 2.0 to 4.2 mV, error_even -95.1 to -92.8 mV, data_odd one code down, error_odd up
+    assert steps == pytest.approx({"data_even": 2.2e-3, "error_even": 2.2901e-3, "data_odd": 2.2e-3,
+                                   "error_odd": 2.0e-3}, abs=1e-7)
+    assert lane.step_codes(codes)["ref_data_odd"] == 126
+    assert lane.step_codes(codes)["ref_error_odd"] == -127
+
+
+def test_start_levels_leave_the_clock_swing_out():
+    values = lane.parse_op(OP_TEXT)
+    values.update({"padp": 0.51, "padn": 0.51, "ckp": 0.35, "ckn": 0.35, "iref": 0.3, "xlane.xclk.an": 0.337,
+                   "xlane.xclk.bp": 0.337, "xlane.xclk.bn": 0.337, "xlane.xclk.mid": 0.35})
+    levels = lane.start_levels(values)
+    assert "xlane.xclk.cp" not in levels and "xlane.ck0" not in levels
+    assert levels["xlane.xclk.ap"] == pytest.approx(0.3373809)
+    assert levels["xlane.ib_refee"] == pytest.approx(0.1307508)
+    assert not any(name.startswith("xstep.") for name in levels)
+    held = lane.held_nodes(levels)
+    assert "xlane.ib_refee" in held and "padp" in held
+    assert not set(held) & set(lane.CLOCK_NODES + ["ckp", "ckn"])
+
+
+def test_deck_starts_every_level_and_lets_go_before_the_bits(tmp_path):
+    deck = deck_text(tmp_path, 0.0)
+    conditions = dict(re.findall(r"v\(([^)]+)\)=(\S+)", "\n".join(line for line in deck.splitlines()
+                                                               if line.startswith(".ic"))))
+    assert set(LEVELS) <= set(conditions)
+    assert float(conditions["xlane.xeven.xrefe.s7"]) == pytest.approx(0.4424)
+    holds = re.findall(r"^Bhold\d+ (\S+) 0 i=\(v\(\1\)-(\S+)\)\*v\(hold\)$", deck, re.MULTILINE)
+    assert {node for node, _ in holds} == set(LEVELS) - set(lane.CLOCK_NODES) - {"ckp", "ckn"} - SUMMER
+    assert all(float(level) == pytest.approx(LEVELS[node]) for node, level in holds)
+    release = re.search(r"^Vhold hold 0 pwl\(([^)]*)\)", deck, re.MULTILINE).group(1).split()
+    assert float(release[-1]) == 0 and float(release[-2]) < 0.1 * lane.CHANNEL_DELAY
+
+
+def test_deck_probes_err_thresholds_and_retimed_nets(tmp_path):
+    deck = deck_text(tmp_path, 0.0)
+    written = re.search(r"^wrdata lane.dat (.*)$", deck, re.MULTILINE).group(1).split()
+    saved = re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split()
+    wanted = ([f"v(xlane.err{i})" for i in range(32)] + ["v(xlane.xeven.rdp)", "v(xlane.xodd.ren)",
+              "v(xlane.xdes.retimed_de)", "v(xlane.xdes.retimed_eo)"])
+    assert set(wanted) <= set(written) and set(wanted) <= set(saved)
+
+
+def test_lane_without_retimed_nets_stops_before_ngspice(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* retimed_de retimed_ee retimed_do retimed_eo in a comment only\n"
+                       ".subckt deserializer de do ee eo\nXr de retimed_de retimed_ee retimed_do c f\n.ends\n")
+    with pytest.raises(SystemExit):
+        lane.check_retiming(netlist)
+    netlist.write_text(netlist.read_text().replace("retimed_do c f", "retimed_do retimed_eo f"))
+    lane.check_retiming(netlist)

@@ -424,9 +424,23 @@ def test_capture_windows_least_of_the_bits(worst_first):
     crossings = instants + np.array(late)
     following = instants[-1] + 2 * UI + 35e-12 - (0 if worst_first else 20e-12)
     time, net, clock = capture_case(np.r_[crossings, following], rises)
-    setup, hold = lm.capture_windows(time, net, clock, instants, VDD, UI)
+    (setup, hold), captures = lm.capture_windows(time, net, clock, instants, VDD, UI)
     assert setup == pytest.approx(UI + 15e-12 - 50e-12, abs=1e-16)
     assert hold == pytest.approx(UI + 35e-12 - 15e-12 - (0 if worst_first else 20e-12), abs=1e-16)
+    assert captures == pytest.approx(rises, abs=1e-16)
+
+
+def test_capture_windows_skip_the_edge_before_the_delay():
+    # the clock rises 10 ps after each slicer edge; the retiming takes the edge a cycle later
+    instants = 300e-12 + np.arange(4) * 2 * UI
+    rises = np.r_[instants, instants[-1] + 2 * UI] + 10e-12
+    time, net, clock = capture_case(instants + 40e-12, rises)
+    (setup, hold), captures = lm.capture_windows(time, net, clock, instants[:3], VDD, UI, after=UI)
+    assert captures == pytest.approx(instants[:3] + 2 * UI + 10e-12, abs=1e-16)
+    assert setup == pytest.approx(2 * UI - 30e-12, abs=1e-16)
+    assert hold == pytest.approx(30e-12, abs=1e-16)
+    (setup, hold), captures = lm.capture_windows(time, net, clock, instants[:3], VDD, UI)
+    assert captures == pytest.approx(instants[:3] + 10e-12, abs=1e-16)
 
 
 def test_capture_windows_use_the_last_change_before_the_edge():
@@ -435,7 +449,7 @@ def test_capture_windows_use_the_last_change_before_the_edge():
     rises = instants + UI + 15e-12
     crossings = np.r_[instants[0] + 35e-12, instants[3] + 35e-12]
     time, net, clock = capture_case(crossings, rises)
-    setup, hold = lm.capture_windows(time, net, clock, instants[:3], VDD, UI)
+    (setup, hold), _ = lm.capture_windows(time, net, clock, instants[:3], VDD, UI)
     assert setup == pytest.approx(UI - 20e-12, abs=1e-16)
     assert hold == pytest.approx(UI + 20e-12, abs=1e-16)
 
@@ -443,9 +457,9 @@ def test_capture_windows_use_the_last_change_before_the_edge():
 def test_capture_windows_fail_without_crossings_or_edges():
     instants = 300e-12 + np.arange(3) * 2 * UI
     time, net, clock = capture_case(np.array([]), instants + UI + 15e-12)
-    assert lm.capture_windows(time, net, clock, instants, VDD, UI) is None
+    assert lm.capture_windows(time, net, clock, instants, VDD, UI)[0] is None
     time, net, clock = capture_case(np.array([instants[0] - 60e-12]), instants + UI + 15e-12)
-    assert lm.capture_windows(time, net, clock, instants, VDD, UI) is None
+    assert lm.capture_windows(time, net, clock, instants, VDD, UI)[0] is None
     time, net, clock = capture_case(instants + 35e-12, instants[[0, 2]] + UI + 15e-12)
     with pytest.raises(lm.MeasureError, match="edge is missing"):
         lm.capture_windows(time, net, clock, instants, VDD, UI)
@@ -492,8 +506,19 @@ def test_pad_mean_window_and_sign():
 
 # command line
 
-def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12, 12e-12)):
-    """Synthetic lane record with known slicer and word delays."""
+def flat_thresholds(time):
+    return {"data_even": np.full_like(time, 0.004), "error_even": np.full_like(time, -0.095),
+            "data_odd": np.full_like(time, -0.002), "error_odd": np.full_like(time, -0.090)}
+
+
+def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12, 12e-12), retime_skew=(8e-12, 5e-12),
+                    err_late=0, err_flip=None, thresholds=flat_thresholds):
+    """Synthetic lane record with known slicer and word delays.
+
+    Each half's decisions are retimed on a clock rising retime_skew after its slicer clock, and the streams
+    shift on a clock rising a UI and capture_delay after it. The err words hold the error decisions of the
+    bits that the data words hold, err_late stream positions (2 bits each) late, with err_flip flipped.
+    """
     t_prbs = 200e-12
     slicer_delay = 35
     word_delay = 70
@@ -541,11 +566,22 @@ def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12,
         order = np.argsort(corner_time, kind="stable")
         return np.interp(time, corner_time[order], corner_value[order] * VDD)
 
-    for label, edges, error, crossing in (("ck0", even_edges, "ee", 30e-12), ("ck180", odd_edges, "eo", 40e-12)):
+    # the retiming stage passes each decision on 15 ps after its edge, a slicer cycle and retime_skew on
+    for label, edges, error, crossing, skew in (("ck0", even_edges, "ee", 30e-12, retime_skew[0]),
+                                                ("ck180", odd_edges, "eo", 40e-12, retime_skew[1])):
         index = np.round((edges - t_prbs) / UI).astype(int) - slicer_delay
         levels = np.where((index >= 0) & (index < len(sent)), sent[np.clip(index, 0, len(sent) - 1)], 0)
+        errors = levels ^ (index % 3 == 0)
         columns[f"v(q_{label})"] = decision(edges, levels, 36.5e-12)
-        columns[f"v({error})"] = decision(edges, levels ^ (index % 3 == 0), crossing)
+        columns[f"v({error})"] = decision(edges, errors, crossing)
+        columns[f"v(retimed_d{error[1]})"] = decision(edges, levels, 2 * UI + skew + 15e-12)
+        columns[f"v(retimed_e{error[1]})"] = decision(edges, errors, 2 * UI + skew + 15e-12)
+        rises = edges + skew
+        corner_time = np.concatenate([rises - 5e-12, rises + 5e-12, rises + UI - 5e-12, rises + UI + 5e-12])
+        corner_value = np.concatenate([np.zeros_like(rises), np.full_like(rises, VDD),
+                                       np.full_like(rises, VDD), np.zeros_like(rises)])
+        order = np.argsort(corner_time)
+        columns[f"v(retime_{label})"] = np.interp(time, corner_time[order], corner_value[order])
 
     # deserializer clocks rise a UI and capture_delay after the slicer clock and fall 30 ps later
     for label, edges, delay in (("even", even_edges, capture_delay[0]), ("odd", odd_edges, capture_delay[1])):
@@ -568,6 +604,22 @@ def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12,
     for position in range(32):
         columns[f"v(data{position})"] = stream[word_of_time * 32 + position] * VDD
 
+    # err words: error decision of sent bit n, as decided above
+    first = word_offset - 2 * err_late
+    bits = np.arange(first, first + len(sent) + 400)
+    valid = (bits >= 0) & (bits < len(sent))
+    errors = np.where(valid, sent[np.clip(bits, 0, len(sent) - 1)] ^ (bits % 3 == 0), 0)
+    err_stream = np.concatenate([np.ones(32, dtype=int), errors])
+    if err_flip is not None:
+        err_stream[32 + err_flip] ^= 1
+    for position in range(32):
+        columns[f"v(err{position})"] = err_stream[word_of_time * 32 + position] * VDD
+
+    # thresholds, split evenly about 0.5 V
+    for label, threshold in thresholds(time).items():
+        columns[f"v(ref_{label}_p)"] = 0.5 + threshold / 2
+        columns[f"v(ref_{label}_n)"] = 0.5 - threshold / 2
+
     # supply, reference and pads
     columns["i(vmeas)"] = np.full_like(time, 10e-3)
     columns["i(vref)"] = np.full_like(time, 20e-6)
@@ -576,6 +628,10 @@ def build_lane_file(path, sent, word_offset, flipped_bit, capture_delay=(20e-12,
     write_wrdata(path, time, columns)
     return t_prbs, first_edge - 0.5 * period
 
+
+# unequal steps, so that a threshold judged in another's steps shows
+REF_STEP = {"data_even": 2.0e-3, "error_even": 2.5e-3, "data_odd": 2.2e-3, "error_odd": 1.8e-3}
+RIPPLE_FREQUENCY = 100e6
 
 # the bench clock edges of build_lane_file's clocks come 25 ps before their crossings
 BENCH_PHASE = UI - 25e-12
@@ -592,13 +648,18 @@ def lane_facts(sent, t_prbs, t_valid, lead=(0.0, 0.0)):
         "min_delay_bits": 25, "max_delay_bits": 50,
         "min_word_delay_bits": 40, "max_word_delay_bits": 120,
         "t_pad_end": t_prbs + 300 * UI,
+        "ref_step": dict(REF_STEP), "ripple_frequency": RIPPLE_FREQUENCY,
         "columns": {
             "padp": "padp", "padn": "padn",
             "sum_even_p": "sumep", "sum_even_n": "sumen",
             "sum_odd_p": "v(sumop)", "sum_odd_n": "v(sumon)",
             "ck_even": "ck0", "ck_odd": "ck180", "q_even": "q_ck0", "q_odd": "q_ck180",
             "e_even": "ee", "e_odd": "v(eo)", "des_ck_even": "dck_even", "des_ck_odd": "v(dck_odd)",
-            "wclk": "wclk", "data_prefix": "v(data", "i_vdd": "i(vmeas)", "i_ref": "i(vref)",
+            "retime_ck_even": "v(retime_ck0)", "retime_ck_odd": "retime_ck180",
+            "retimed_de": "v(retimed_de)", "retimed_ee": "retimed_ee",
+            "retimed_do": "v(retimed_do)", "retimed_eo": "v(retimed_eo)",
+            **{f"ref_{name}_{side}": f"v(ref_{name}_{side})" for name in REF_STEP for side in "pn"},
+            "wclk": "wclk", "data_prefix": "v(data", "err_prefix": "v(err", "i_vdd": "i(vmeas)", "i_ref": "i(vref)",
         },
     }
 
@@ -713,26 +774,228 @@ def test_characterised_instants_take_the_nearest_bench_edge():
         lm.characterised_instants(crossings, 10e-12, 30e-12 + UI / 2, 2 * UI)
 
 
-# data crossings 36.5 ps after the slicer edge, error crossings 30 ps (even) and 40 ps (odd)
-@pytest.mark.parametrize("capture_delay, setups, holds", [
-    ((20e-12, 12e-12), {"qe": UI - 16.5e-12, "ee": UI - 10e-12, "qo": UI - 24.5e-12, "eo": UI - 28e-12},
-     {"qe": UI + 16.5e-12, "ee": UI + 10e-12, "qo": UI + 24.5e-12, "eo": UI + 28e-12}),
-    ((12e-12, 20e-12), {"qe": UI - 24.5e-12, "ee": UI - 18e-12, "qo": UI - 16.5e-12, "eo": UI - 20e-12},
-     {"qe": UI + 24.5e-12, "ee": UI + 18e-12, "qo": UI + 16.5e-12, "eo": UI + 20e-12}),
+# data crossings 36.5 ps after the slicer edge, error crossings 30 ps (even) and 40 ps (odd); the retiming stage
+# takes each decision 2 UI and its skew after the slicer edge, and its output moves 15 ps later
+@pytest.mark.parametrize("capture_delay, retime_skew, setups, holds, stream", [
+    ((20e-12, 12e-12), (8e-12, 5e-12),
+     {"qe": 2 * UI - 28.5e-12, "ee": 2 * UI - 22e-12, "qo": 2 * UI - 31.5e-12, "eo": 2 * UI - 35e-12},
+     {"qe": 28.5e-12, "ee": 22e-12, "qo": 31.5e-12, "eo": 35e-12},
+     {"even": (UI - 3e-12, UI + 3e-12), "odd": (UI - 8e-12, UI + 8e-12)}),
+    ((12e-12, 20e-12), (2e-12, 20e-12),
+     {"qe": 2 * UI - 34.5e-12, "ee": 2 * UI - 28e-12, "qo": 2 * UI - 16.5e-12, "eo": 2 * UI - 20e-12},
+     {"qe": 34.5e-12, "ee": 28e-12, "qo": 16.5e-12, "eo": 20e-12},
+     {"even": (UI - 5e-12, UI + 5e-12), "odd": (UI - 15e-12, UI + 15e-12)}),
 ])
-def test_cli_deserializer_windows(tmp_path, capsys, capture_delay, setups, holds):
+def test_cli_retiming_windows(tmp_path, capsys, capture_delay, retime_skew, setups, holds, stream):
     sent = np.array(lm.prbs7(300))
     wrdata = tmp_path / "lane.txt"
-    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100, capture_delay=capture_delay)
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100, capture_delay=capture_delay,
+                                      retime_skew=retime_skew)
     facts = tmp_path / "facts.json"
     facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
     code, figures, error = run_cli([wrdata, facts], capsys)
     assert code == 0, error
+    assert lm.RETIME_SETUP == 30.5e-12
+    assert figures["retime_setup_ps"] == pytest.approx(30.5)
     for net in setups:
-        assert figures[f"des_setup_window_{net}_ps"] == pytest.approx(setups[net] * 1e12, abs=0.01)
+        assert figures[f"des_setup_window_{net}_ps"] == pytest.approx((setups[net] - lm.RETIME_SETUP) * 1e12, abs=0.01)
         assert figures[f"des_hold_window_{net}_ps"] == pytest.approx(holds[net] * 1e12, abs=0.01)
-    assert figures["des_setup_window_ps"] == pytest.approx(min(setups.values()) * 1e12, abs=0.01)
+        half = "even" if net.endswith("e") else "odd"
+        assert figures[f"des_stream_setup_window_{net}_ps"] == pytest.approx(stream[half][0] * 1e12, abs=0.01)
+        assert figures[f"des_stream_hold_window_{net}_ps"] == pytest.approx(stream[half][1] * 1e12, abs=0.01)
+    assert figures["des_setup_window_ps"] == pytest.approx((min(setups.values()) - lm.RETIME_SETUP) * 1e12, abs=0.01)
     assert figures["des_hold_window_ps"] == pytest.approx(min(holds.values()) * 1e12, abs=0.01)
+    assert figures["des_stream_setup_window_ps"] == pytest.approx(min(w[0] for w in stream.values()) * 1e12, abs=0.01)
+    assert figures["des_stream_hold_window_ps"] == pytest.approx(min(w[1] for w in stream.values()) * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("key", ["retimed_de", "retime_ck_odd"])
+def test_cli_without_retiming_fails(tmp_path, capsys, key):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = lane_facts(sent, t_prbs, t_valid)
+    del facts["columns"][key]
+    (tmp_path / "facts.json").write_text(json.dumps(facts))
+    code, figures, error = run_cli([wrdata, tmp_path / "facts.json"], capsys)
+    assert code != 0
+    assert figures == {}
+    assert key in error and "retiming stage" in error
+
+
+# err words
+
+def error_decision(sent, bit):
+    return sent[bit] ^ (bit % 3 == 0) if 0 <= bit < len(sent) else 0
+
+
+@pytest.mark.parametrize("err_late, err_flip, expected", [
+    (0, None, 0),
+    (0, 77, 1),
+    (0, 270, 0),
+    (1, None, "late"),
+])
+def test_cli_err_against_the_error_slicers(tmp_path, capsys, err_late, err_flip, expected):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100, err_late=err_late,
+                                      err_flip=err_flip)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code == 0, error
+    # bit 270 lies in the ninth word, which is decoded but not compared
+    assert figures["err_bits_compared"] == 256
+    if expected == "late":
+        bits = range(13, 13 + 256)
+        expected = sum(error_decision(sent, bit) != error_decision(sent, bit - 2) for bit in bits)
+        assert expected > 50
+    assert figures["err_mismatches"] == expected
+    # the data words keep their own flipped bit whatever err holds
+    assert figures["bit_errors"] == 1
+
+
+def test_err_mismatches_pair_by_the_data_alignment():
+    sent = np.array(lm.prbs7(200))
+    decisions = sent[10:150] ^ 1
+    words = lm.align(sent[40:40 + 64], sent, range(35, 45))
+    err = decisions[30:30 + 64]
+    assert lm.err_mismatches(err, words, decisions, 10) == (0, 64)
+    assert lm.err_mismatches(decisions[28:28 + 64], words, decisions, 10)[0] > 0
+    with pytest.raises(lm.MeasureError, match="not every compared bit"):
+        lm.err_mismatches(err, words, decisions[:60], 10)
+    with pytest.raises(lm.MeasureError, match="shorter"):
+        lm.err_mismatches(err[:40], words, decisions, 10)
+
+
+@pytest.mark.parametrize("column", ["v(err0)", "v(err31)"])
+def test_cli_missing_err_column_fails(tmp_path, capsys, column):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    drop_column(wrdata, column)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "missing column" in error and column.strip("v()") in error
+
+
+# thresholds
+
+def test_drift_of_a_ramp_and_of_a_flat_threshold():
+    assert lm.drift_lsb(np.linspace(-0.100, -0.097, 50), 2e-3) == pytest.approx(1.5)
+    assert lm.drift_lsb(np.linspace(-0.097, -0.100, 50), 2e-3) == pytest.approx(1.5)
+    assert lm.drift_lsb(np.full(50, -0.1), 2e-3) == 0.0
+    with pytest.raises(lm.MeasureError):
+        lm.drift_lsb(np.r_[np.full(5, -0.1), np.nan], 2e-3)
+    with pytest.raises(lm.MeasureError):
+        lm.drift_lsb(np.full(5, -0.1), 0.0)
+
+
+def test_worst_in_both_orders():
+    assert lm.worst({"data_even": 0.1, "error_odd": 0.4}) == ("error_odd", 0.4)
+    assert lm.worst({"error_odd": 0.4, "data_even": 0.1}) == ("error_odd", 0.4)
+    with pytest.raises(lm.MeasureError):
+        lm.worst({})
+
+
+def test_ripple_split_of_a_ramp_under_a_sine():
+    instants = 7e-9 + np.arange(130) * 2 * UI
+    ramp = 1e-3 * (instants - instants[0]) / (instants[-1] - instants[0])
+    sine = 2e-3 * np.sin(2 * np.pi * 100e6 * instants + 0.3)
+    ripple, rest = lm.ripple_split(instants, ramp + sine, 100e6)
+    assert ripple == pytest.approx(4e-3, rel=2e-3)
+    assert rest == pytest.approx(1e-3, rel=1e-6)
+    ripple, rest = lm.ripple_split(instants, ramp, 100e6)
+    assert ripple == pytest.approx(0.0, abs=1e-12)
+
+    # an uneven answer to the ripple, with a second harmonic, is ripple too
+    uneven = sine + 0.6e-3 * np.cos(4 * np.pi * 100e6 * instants)
+    ripple, rest = lm.ripple_split(instants, ramp + uneven, 100e6)
+    assert ripple == pytest.approx(np.ptp(uneven), rel=1e-6)
+    assert rest == pytest.approx(1e-3, rel=1e-6)
+    with pytest.raises(lm.MeasureError):
+        lm.ripple_split(instants[:6], ramp[:6], 100e6)
+
+
+def drifting(slopes, sine=0.0):
+    """Thresholds ramping at the given rates (V/s), one of them also under the ripple."""
+    def thresholds(time):
+        levels = flat_thresholds(time)
+        for label, slope in slopes.items():
+            levels[label] = levels[label] + slope * time
+        levels["error_odd"] = levels["error_odd"] + sine * np.sin(2 * np.pi * RIPPLE_FREQUENCY * time)
+        return levels
+    return thresholds
+
+
+# the compared bits are sent bits 13 to 268, each half's 128 edges 254 UI apart
+SPAN = 254 * UI
+
+
+@pytest.mark.parametrize("slopes, worst", [
+    ({"error_even": 0.5 * 2.5e-3 / SPAN, "data_odd": 0.3 * 2.2e-3 / SPAN}, 0.5),
+    ({"error_even": 0.3 * 2.5e-3 / SPAN, "data_odd": 0.5 * 2.2e-3 / SPAN}, 0.5),
+])
+def test_cli_threshold_drift(tmp_path, capsys, slopes, worst):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100, thresholds=drifting(slopes))
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code == 0, error
+    assert figures["ref_drift_lsb"] == pytest.approx(worst, abs=1e-4)
+    assert figures["ref_drift_data_even_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["ref_drift_error_odd_lsb"] == pytest.approx(0.0, abs=1e-6)
+    for label in slopes:
+        assert figures[f"ref_drift_{label}_lsb"] == pytest.approx(slopes[label] * SPAN / REF_STEP[label], abs=1e-4)
+    assert figures["ref_drift_ripple_lsb"] == pytest.approx(0.0, abs=1e-4)
+    assert figures["ref_drift_without_ripple_lsb"] == pytest.approx(worst, abs=1e-4)
+
+
+def test_cli_threshold_under_ripple(tmp_path, capsys):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100,
+                                      thresholds=drifting({"error_even": 0.1 * 2.5e-3 / SPAN}, sine=0.9e-3))
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code == 0, error
+    # 1.8 mV peak to peak in 1.8 mV steps; the compared edges span 1.8 ripple periods
+    assert figures["ref_drift_error_odd_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ref_drift_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ref_drift_error_odd_ripple_lsb"] == pytest.approx(1.0, abs=0.01)
+    assert figures["ref_drift_without_ripple_lsb"] == pytest.approx(0.1, abs=1e-3)
+
+
+@pytest.mark.parametrize("column", ["v(ref_error_even_n)", "v(ref_data_odd_p)"])
+def test_cli_missing_threshold_column_fails(tmp_path, capsys, column):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    drop_column(wrdata, column)
+    facts = tmp_path / "facts.json"
+    facts.write_text(json.dumps(lane_facts(sent, t_prbs, t_valid)))
+    code, figures, error = run_cli([wrdata, facts], capsys)
+    assert code != 0
+    assert figures == {}
+    assert "missing column" in error and column.strip("v()") in error
+
+
+def test_cli_without_ref_steps_fails(tmp_path, capsys):
+    sent = np.array(lm.prbs7(300))
+    wrdata = tmp_path / "lane.txt"
+    t_prbs, t_valid = build_lane_file(wrdata, sent, word_offset=13, flipped_bit=100)
+    facts = lane_facts(sent, t_prbs, t_valid)
+    del facts["ref_step"]["error_odd"]
+    (tmp_path / "facts.json").write_text(json.dumps(facts))
+    code, figures, error = run_cli([wrdata, tmp_path / "facts.json"], capsys)
+    assert code != 0
+    assert "ref_step error_odd" in error
 
 
 def test_cli_window_of_a_prbs_period_fails(tmp_path, capsys):
@@ -768,7 +1031,7 @@ def drop_column(path, name):
     path.write_text("\n".join(kept) + "\n")
 
 
-@pytest.mark.parametrize("column", ["v(sumon)", "v(ck0)", "v(eo)", "v(dck_even)"])
+@pytest.mark.parametrize("column", ["v(sumon)", "v(ck0)", "v(eo)", "v(dck_even)", "v(retimed_do)"])
 def test_cli_missing_eye_column_fails(tmp_path, capsys, column):
     sent = np.array(lm.prbs7(300))
     wrdata = tmp_path / "lane.txt"

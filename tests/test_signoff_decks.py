@@ -53,6 +53,7 @@ def write_waves(path, header, rows):
     ('return_loss', ['return_loss_25ohm.sp', 'return_loss_pad.sp']),
     ('ctle_headroom', ['ctle_headroom_tails.sp']),
     ('vga_ac', ['vga_ac_poles.sp']),
+    ('dfe_loop', ['dfe_loop_flops.sp']),
 ])
 def test_cases_run_the_decks_own_control_code(bench, cases):
     for case in cases:
@@ -360,7 +361,8 @@ def test_h1_loop_that_cannot_be_read_fails(options, message):
         loop_figures([20e-12] * 4, **options)
 
 
-def write_loop(folder, drop=None):
+def write_loop(folder, drop=None, code='gain_code 40\novercome 1\n'):
+    (folder / 'dfe_loop_code.txt').write_text(code)
     time, halves = loop_waves([40e-12, 40e-12, 30e-12, 30e-12])
     columns = {'v(vdd)': [VDD] * len(time), 'v(ck0)': halves['even']['clock'], 'v(ck180)': halves['odd']['clock'],
                'v(qe)': halves['even']['decision'], 'v(qo)': halves['odd']['decision'],
@@ -379,6 +381,42 @@ def test_h1_figures_from_the_decks_file(tmp_path, capsys):
     output = capsys.readouterr().out
     assert re.search(r'(?m)^h1_margin_ps = -4\.5\d*$', output)
     assert re.search(r'(?m)^clk_to_q_ps = 30(\.0*)?$', output)
+    assert re.search(r'(?m)^gain_code = 40$', output)
+
+
+@pytest.mark.parametrize('code', [7, 63])
+def test_h1_gain_code_is_the_one_the_deck_chose(tmp_path, code):
+    write_loop(tmp_path, code=f'overcome 1\ngain_code {code}\n')
+    assert measure('dfe_loop', tmp_path)['gain_code'] == code
+
+
+def test_h1_first_level_short_of_h1_fails(tmp_path, capsys):
+    write_loop(tmp_path, code='gain_code 63\novercome 0\n')
+    assert deck_measure.main(['dfe_loop', '--dir', str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert 'at gain code 63 the first level does not overcome full-scale h1' in captured.err
+    assert ' = ' not in captured.out
+
+
+@pytest.mark.parametrize('code, message', [
+    (None, 'No such file'),
+    ('', 'no line gain_code'),
+    ('gain_code 40\n', 'no line overcome'),
+    ('gain_code 40 41\novercome 1\n', 'gain_code has 2 values'),
+    ('gain_code 40.5\novercome 1\n', 'gain code 40.5 is not a code'),
+    ('gain_code 64\novercome 1\n', 'gain code 64 is not a code'),
+    ('gain_code -1\novercome 1\n', 'gain code -1 is not a code'),
+    ('gain_code 40\novercome 0.5\n', 'overcome is 0.5'),
+    ('gain_code x\novercome 1\n', 'not a number'),
+])
+def test_h1_gain_code_missing_or_garbled_fails(tmp_path, code, message):
+    write_loop(tmp_path)
+    if code is None:
+        (tmp_path / 'dfe_loop_code.txt').unlink()
+    else:
+        (tmp_path / 'dfe_loop_code.txt').write_text(code)
+    with pytest.raises(MeasureError, match=message):
+        deck_measure.measure_dfe_loop(tmp_path)
 
 
 def test_h1_file_without_a_summer_fails(tmp_path):
@@ -395,6 +433,32 @@ def test_h1_file_garbled_or_missing_fails(tmp_path, capsys):
     (tmp_path / 'dfe_loop.txt').write_text('\n'.join(text) + '\n')
     with pytest.raises(MeasureError, match='not a number'):
         deck_measure.measure_dfe_loop(tmp_path)
+
+
+def test_h1_deck_takes_the_lowest_code_that_reaches_80_mv(tmp_path):
+    # the first level's -0.8 V puts about 7.8 mV a code on the summers, so the search passes 4 and 8 and stops at 12
+    simulate('dfe_loop_flops.sp', tmp_path)
+    figures = measure('dfe_loop', tmp_path)
+    assert figures['gain_code'] == 12
+    assert figures['h1_step_min_mv'] == pytest.approx(100, abs=2)
+    # the h1 term passes an 8 ps pole, so it settles within 10 % 8 ln 10 ps after the decision
+    assert figures['h1_settle_ps'] == pytest.approx(8 * math.log(10), abs=1)
+    # the flop's 30 ps, the bridge's 1 ps and half of the 5 ps output ramp
+    assert figures['clk_to_q_ps'] == pytest.approx(33.5, abs=2.5)
+
+
+def test_h1_deck_raises_the_code_until_the_first_level_overcomes_h1(tmp_path):
+    # at code 12 the falling summers sit at -94 + 90 mV, short of -20 mV, and at code 16 at -35 mV
+    simulate('dfe_loop_flops.sp', tmp_path, [('h1=0.05', 'h1=0.09')])
+    assert measure('dfe_loop', tmp_path)['gain_code'] == 16
+    assert (tmp_path / 'dfe_loop_code.txt').read_text().split() == ['gain_code', '16', 'overcome', '1']
+
+
+def test_h1_deck_that_no_code_can_serve_fails(tmp_path, capsys):
+    simulate('dfe_loop_flops.sp', tmp_path, [('h1=0.05', 'h1=0.6')])
+    assert (tmp_path / 'dfe_loop_code.txt').read_text().split() == ['gain_code', '63', 'overcome', '0']
+    assert deck_measure.main(['dfe_loop', '--dir', str(tmp_path)]) == 1
+    assert 'at gain code 63 the first level does not overcome full-scale h1' in capsys.readouterr().err
 
 
 # files and the command line

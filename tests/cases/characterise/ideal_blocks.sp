@@ -25,7 +25,7 @@ Bn refn vss V = 0.4 - 1m * v(val)
 .ends ref_dac
 
 * master-slave sampler: the master holds from the clock's rise through vdd/2, the slave passes it on while the clock is high
-.subckt slicer inp inn refp refn clk q qb vdd vss
+.subckt slicer inp inn refp refn clk q qb vdd vss params: clear_qb_fins=6
 Bd d vss V = v(inp) - v(inn) - (v(refp) - v(refn)) - 3m
 Bclkb clkb vss V = v(vdd) - v(clk)
 Smaster d m clkb vss sample

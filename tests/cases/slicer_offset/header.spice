@@ -1,0 +1,9 @@
+* ss
+.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+.option seed=1
+.temp 100
+.param vdd=0.665
+.param res_scale=1.2
+.param cap_scale=1.2
+.param wire_ff=0.15
+.param wire_scale=1

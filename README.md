@@ -12,7 +12,7 @@ Hesvar is a 14 Gb/s NRZ receiver slice for the SerDes ports of a network-switch 
    tap_dac x2 (h1, h2), ref_dac x4, vga_dac
 ```
 
-The specification gives the VGA's gain-control quad bandwidth-compensating resistors in its sources. At the gate resistance of the quad's finger plan these resistors only lower the bandwidth, so the quad carries none. The sweep that shows this is under "VGA and its degeneration" below, and the departure stands in `signoff/pending`.
+The specification gives the VGA's gain-control quad bandwidth-compensating resistors in its sources. In the FinFET quad most of the gate's charging capacitance does not follow the current, so the finger plan's gate resistance leaves no mid-gain dip to compensate, and at equal gain the resistors lower the least bandwidth over the gain span (13.7 against 15.4 GHz at ss). The quad therefore carries none. The derivation and the sweep are under "VGA and its degeneration" below, and the departure stands in `signoff/pending`.
 
 ## Results
 
@@ -173,33 +173,55 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 
 The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts.
 
+### VGA and its degeneration"; also the datasheet's section)
+
 ### VGA and its degeneration
 
-Each quad device (192 fins) is drawn as 16 fingers of 12 fins with the gate contacted at one end. BSIM-CMG's gate resistance relation, (RGEXT/NGCON + RGFIN·NFIN/3)/NF, with an assumed 30 ohm a fin and 60 ohm a contact, gives (60 + 30·12/3)/16 = 11 ohm, which is placed at each quad gate as `{rg*res_scale}`. At balance a quad device has gm of 8.4 mS at tt and 5.6 mS at ss, so rg·gm is 0.09 and 0.07.
+Each quad device (192 fins) is drawn as 16 fingers of 12 fins with the gate contacted at one end. BSIM-CMG's gate resistance relation, (RGEXT/NGCON + RGFIN·NFIN/3)/NF, with an assumed 30 ohm a fin and 60 ohm a contact, gives (60 + 30·12/3)/16 = 11 ohm, which is placed at each quad gate as `{rg*res_scale}`. At balance a quad device has gm of 7.1 mS at tt and 5.4 mS at ss, so rg·gm is 0.08 and 0.07.
 
-`benches/vga_split.py` sweeps the quad's current split with the VGA driven by the CTLE and loaded by both summers, at the plan's rg and at rg·gm of about 0.25, 1 and 4, each with and without a resistor RE in the quad sources (schematic, `benches/vga_split.py --corner tt --corner ss`). The control step is the difference of the quad's control voltages, 0.22 V at the top code at tt and 0.26 V at ss.
+The specification gives each quad source a degeneration resistor RE, so that the bandwidth holds at mid gain (K. Ohhata et al., "40-Gb/s Analog IC Chipset for Optical Receivers — AGC Amplifier, Full-Wave Rectifier and Decision Circuit — Implemented Using Self-Aligned SiGe HBTs", Section II.A, equations (1) to (4)). The quad carries none, because in the FinFET quad the gate resistance does not produce the mid-gain dip that RE corrects.
 
-| corner | rg (ohm) | rg·gm | RE (ohm) | bandwidth at a 0.01 V step, near balance (GHz) | at 0.10 V | at the top code |
-|---|---|---|---|---|---|---|
-| tt | 11 | 0.09 | 56 / 0 | 21.72 / 21.87 | 21.07 / 20.60 | 18.54 / 19.17 |
-| tt | 30 | 0.25 | 56 / 0 | 21.53 / 21.57 | 20.94 / 20.53 | 18.58 / 19.28 |
-| tt | 120 | 1 | 56 / 0 | 20.55 / 20.04 | 20.26 / 20.11 | 18.75 / 19.79 |
-| tt | 479 | 4 | 56 / 0 | 16.59 / 14.55 | 17.16 / 17.54 | 18.85 / 21.20 |
-| ss | 13 | 0.07 | 67 / 0 | 17.59 / 17.72 | 16.98 / 16.83 | 14.58 / 15.47 |
-| ss | 45 | 0.25 | 67 / 0 | 17.45 / 17.50 | 16.90 / 16.78 | 14.64 / 15.59 |
-| ss | 179 | 1 | 67 / 0 | 16.78 / 16.45 | 16.47 / 16.45 | 14.91 / 16.08 |
-| ss | 717 | 4 | 67 / 0 | 13.81 / 12.31 | 14.27 / 14.34 | 15.45 / 17.35 |
+#### Alpha of the FinFET quad
 
-At the plan's gate resistance the bandwidth shows no dip at mid gain. It is highest near balance and falls as the split goes to one side, and RE lowers it at every split and at every gain (at one control step RE also lowers the gain, so the middle column sets unequal gains side by side; the plot compares them at equal split and gain). At rg·gm = 1 the quad without RE is already flat. Only at rg·gm = 4 does RE flatten the bandwidth across gain, from a spread of 6.7 to 2.3 GHz at tt and 5.0 to 1.6 GHz at ss, and even there its least bandwidth is below that of the quad at the plan's rg without RE. This is the behaviour of K. Ohhata et al., "40-Gb/s Analog IC Chipset for Optical Receivers", Section II.A, Fig. 3, but it needs a gate resistance 40 to 55 times that of the finger plan.
+The signal pair's drain current i enters the pair drain, which carries a fixed capacitance Ca (the pair's drain junction and gate-drain overlap). It divides between the quad devices Q3 and Q4, with transconductances gm3 and gm4. Each has its gate resistance rg to its control line, which is an AC ground for the differential signal, its source junction Cj, and, in the specification's circuit, a resistor RE between the pair drain and its source. The gate-source capacitance of each device is split into a part that follows its current and a part that does not:
 
-With the quad's gate resistance rg in place of the base resistance and Cgs/gm in place of the transit time, the reference's equations (2) and (3) become, for quad transconductances gm3 and gm4,
+    Cgs = τ·gm + Cf
+
+In the bipolar reference all of the charging capacitance is of the first kind (the diffusion capacitance gm·τF), and Cf, Cj and Ca are taken as zero. In the FinFET the overlap and fringe capacitance and much of the channel charge do not follow the current. A straight-line fit of the model's cgs against gm, over both devices at every gain code, gives the values in the table below. About 55 % of Cgs at balance is fixed, and the junctions on the pair drain are several times larger than Cgs.
+
+The current gain of the stage, Gi = (i3 - i4)/i, keeps the reference's DC value (its equation (2)):
 
     Gi0 = (gm3 - gm4) / (gm3 + gm4 + 2·RE·gm3·gm4)
-    alpha = 2(rg + RE)·gm3·gm4 / (gm3 + gm4 + 2·RE·gm3·gm4)
 
-At balance alpha = gm(rg + RE)/(1 + gm·RE), so RE lowers alpha only where gm·rg > 1. The quad therefore carries no RE, and the gain DAC's replica of the quad carries none either. The plot shows the sweep:
+Its first-order time constant T, with Gi(s) ≈ Gi0/(1 + s·T), is written as T = τ(1 + α), so that α becomes the reference's equation (3) when Cf, Cj and Ca are zero. With u = 1 + gm·RE, the time constant at balance (gm3 = gm4 = gm) is
 
-![vga split](doc/vga_split.png)
+    T_bal = [τ(1 + gm(rg + 2RE)) + u²·Ca/(2gm) + Cf(1/gm + RE - RE(rg + RE)·gm) + Cj(1/gm + RE - RE²·gm)] / u
+
+and with Q4 off (gm4 = 0, gm3 = gm_e) it is
+
+    T_end = τ + (Ca + 2Cj + 2Cf)/gm_e + RE(Ca + Cj + Cf)
+
+In the reference, alpha is gm(rb + RE)/(1 + gm·RE) at balance and zero at the ends, which is the mid-gain dip. Here the fixed capacitance makes alpha large at both, and larger at the ends (table below), so the bandwidth is highest near balance and falls towards the top code.
+
+Without RE the two time constants are
+
+    T_bal = τ(1 + gm·rg) + (Ca + 2Cj + 2Cf)/(2gm)
+    T_end = τ + (Ca + 2Cj + 2Cf)/gm_e
+
+The gate resistance appears only in τ·gm·rg. The fixed part Cf puts the same rg·Cf on both branches, which divides them alike and drops out of the split. The fixed capacitance is charged by gm3 + gm4, which is largest at balance whenever gm grows more slowly than the current (gm_e is 1.51 gm here, against 2 gm for a device whose gm follows its current). Balance becomes the slow point only where
+
+    gm·rg > (2gm/gm_e - 1)·(Ca + 2Cj + 2Cf)/(2τ·gm)
+
+At balance RE changes T_bal at the rate Ca/2 + τ·gm(1 - gm·rg) - Cf·gm·rg (at RE = 0), so RE shortens it only where
+
+    gm·rg > (τ·gm + Ca/2)/(τ·gm + Cf)
+
+which is the reference's gm·rb > 1 when Cf and Ca are zero. At the ends RE always lengthens T, by RE(Ca + Cj + Cf). RE can therefore flatten the bandwidth across gain only where the gate resistance has already made balance the slowest point, and even there it partly does so by slowing the ends. At the finger plan's rg·gm of 0.08 neither condition holds.
+
+The formulas are first order in frequency and use the fitted capacitances. `benches/vga_split.py` prints T_bal - T_end beside the change in 1/(2π·f3dB) of the whole chain from code 1 to the top code. The two agree in sign and size at the plan's rg, with and without RE. At rg·gm = 4 the estimate gives 0.2 ps against 3.7 ps in the chain, because the gate's own pole, rg times the whole gate capacitance, then comes close to the band. The chain's own crossover, where code 1 and the top code have equal bandwidth, lies near rg·gm = 1, below the first-order threshold.
+
+| quantity | tt | ss |
+|
 
 ## Crossed corners
 
@@ -422,7 +444,7 @@ The `model` and `lane` benches characterise every block at their own corner befo
 
 The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays). Synthetic latency waves with a known launch and read at 46.2 to 78.7 UI are read to within 0.02 UI, and a flipped, swapped or shifted word, a word that starts on a ck180 bit, a slicer decision against its input, no wclk edge after reset, a release near a clock0 edge and a missing, garbled or non-finite column each fail.
 
-Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the seventh rising edge of `ckp`, which is 59 to 84 ps from either clock0 edge at every corner, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient cost 66 to 89 CPU seconds a run in the two sign-off runs quoted under Documents, and the deserialiser takes about 80 % of it (the latency deck run with and without the deserialiser, outside the committed benches).
+Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the eighth rising edge of `ckp`, late enough that the first word holds no bit launched before the clocks run evenly, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient cost 66 to 89 CPU seconds a run in the two sign-off runs quoted under Documents, and the deserialiser takes about 80 % of it (the latency deck run with and without the deserialiser, outside the committed benches).
 
 The model delays the words into the logic by the whole words between the end of a word and the wclk edge that takes it. From 33 to 64 bits that edge falls inside the next word, which the model rounds up to one word, so 47 and 48 bits both give one word. The model already applies the codes set at one word's edge to the whole next word, and the logic's input register is part of the verilated logic, so neither adds to it.
 
@@ -432,7 +454,7 @@ The model delays the words into the logic by the whole words between the end of 
 
 The reference channel is a scikit-rf model of 35 cm of differential board stripline, made as two uncoupled 50 ohm lines in an FR4-class dielectric (Dk 3.9, loss tangent 0.019 at 7 GHz). Conductor loss follows Rdc + Rs·√f with its internal inductance, and dielectric loss a wideband Djordjevic–Sarkar model. The differential insertion loss is 14.0 dB at 7 GHz, about 40 % from the conductor and 60 % from the dielectric, and 0.24 dB at DC, with 2.33 ns of flight time. Its 1-UI pulse response peaks at 0.420 of the pulse amplitude, with a pre-cursor of 0.040 and post-cursors of 0.185, 0.081 and 0.045 (`channel/check_pulse.py`).
 
-`channel/make_channel.py` writes the Touchstone file for board teams (`channel/hesvar_channel.s4p`, ports 1 inp, 2 inn, 3 outp, 4 outn, DC to 30 GHz) and two ngspice models of the pair. The lane uses `channel/channel.sp`, in which each line is a vector fit of its S21 (scikit-rf, 11 poles) with the bulk delay of 2.265 ns taken out, built from linear controlled sources and followed by an ideal 50 ohm line for that delay. The line's own reflection, below -23 dB, is left out of the fit. `channel/channel_ladder.sp`, 150 lossless line segments a side with skin and dielectric lumps, is kept as a check on the fit. Against an FFT of Sdd21 (`channel/check_pulse.py`), the fit's pulse response agrees within 0.02 % at the peak and 0.06 % of the peak over 40 UI, and the ladder's within 0.09 % and 0.42 %. The channel is the project's own model, and no compliance with a standard is claimed.
+`channel/make_channel.py` (`make channel`) writes the Touchstone file for board teams (`hesvar_channel.s4p`, ports 1 inp, 2 inn, 3 outp, 4 outn, DC to 30 GHz), two ngspice models of the pair and the loss plot into `build/channel/`. The copies in `channel/` and `doc/channel_loss.png` are committed, the benches and checks read only those, and `tests/test_channel.py` holds them to the generator: the Touchstone file within 1e-5 of the network that the generator builds, and the fitted netlist's pulse within 3 % at its peak of an FFT of Sdd21. With the pinned packages the Touchstone file and the ladder are rebuilt bit for bit, while the committed fit, made in an earlier environment, differs from a fresh one in its fifth digit. The lane uses `channel/channel.sp`, in which each line is a vector fit of its S21 (scikit-rf, 11 poles) with the bulk delay of 2.265 ns taken out, built from linear controlled sources and followed by an ideal 50 ohm line for that delay. The line's own reflection, below -23 dB, is left out of the fit. `channel/channel_ladder.sp`, 150 lossless line segments a side with skin and dielectric lumps, is kept as a check on the fit. Against an FFT of Sdd21 (`channel/check_pulse.py`), the fit's pulse response agrees within 0.02 % at the peak and 0.06 % of the peak over 40 UI, and the ladder's within 0.09 % and 0.42 %. The channel is the project's own model, and no compliance with a standard is claimed.
 
 ![channel loss](doc/channel_loss.png)
 
@@ -441,13 +463,14 @@ The reference channel is a scikit-rf model of 35 cm of differential board stripl
 | command | does |
 |---|---|
 | `make setup` | installs the missing apt packages when run as root (g++, Verilator, Icarus Verilog and python3-venv, each only if it is not already on PATH) and makes the project's Python environment |
-| `make` | the Python environment, the channel models and the C++ model with the Verilated logic |
+| `make` | the Python environment (the packages pinned in `requirements.txt` and `constraints.txt`) and the C++ model with the Verilated logic |
+| `make channel` | the reference channel's Touchstone file, netlists and loss plot into `build/channel/`, to be copied into `channel/` and `doc/` by hand |
 | `make lane` | characterises the blocks at tt, trains the logic on the model and runs the transistor lane with the trained codes, printing its results |
 | `make eye` | the same, drawing the eye at the slicer input into `doc/eye_tt.png` |
 | `make logic` | lint, synthesis smoke test, Icarus reset test and logic bench |
-| `make blocks` | every design deck in `benches/` at tt, ss and ff into `build/blocks/<deck>/<corner>/`, printing each run's figures |
-| `make crossed` | every design and sign-off deck at the four crossed corners into `build/crossed/` |
-| `make margins` | the lane, every deck and the mismatch bench at tt, ss and ff with every wire load doubled, into `build/margins/`, with a summary |
+| `make blocks` | the design decks at tt, ss and ff through `signoff sim`, into `build/blocks/` |
+| `make crossed` | every design and sign-off deck through `signoff sim` at ss and 0 C, and at ff, 0.665 V and 100 C, into `build/crossed/` |
+| `make margins` | through `signoff sim` with every wire load doubled: the lane at tt and ff, and the mismatch bench and the sign-off decks at tt, ss and ff, into `build/margins/` |
 | `make phase-sweep` | the transistor lane at ss on the codes that the model bench trains at ss, with the clock phase moved from -35 to +35 ps in 5 ps steps, into `build/phase_sweep/`, with a summary of bit errors and eye heights |
 | `make check` | the unit tests, then `signoff run` on every configuration in `signoff/` |
 
@@ -476,7 +499,7 @@ A 2 ps step against 1 ps moved the lane's eye height by 0.5 mV at tt and 1.1 mV 
 
 The three sign-off decks write their waves with `wrdata`, and `benches/deck_measure.py` turns them into figures after each run. Return loss is taken from the pad voltage under the 100 ohm differential source, Gamma = 2 Vpad/Vsource - 1, over 10 MHz to 7 GHz. The CTLE headroom is the lower of the two tail nodes' minima from 0.2 ns to the end of a long run of ones at the lane's DC pad level (0.39 V at tt) and the ripple trough. The VGA span starts at the top code and goes down to the first code whose gain is 12 dB or more below it, and `bw_min_ghz` is the least -3 dB bandwidth over those codes. A missing or garbled wave file, a sweep that does not cover its band, a missing gain code or a code in the span without a -3 dB point ends the script with an error, so the row fails instead of losing a figure. Known-answer decks in `tests/cases/signoff_decks/` run the decks' own control blocks: 25 ohm a side gives 9.54 dB, 50 ohm with 200 fF a side 13.36 dB at 7 GHz, two tail minima of 120 and 150 mV give 120 mV in either order, and two span codes with 30 and 35 GHz poles give 29.93 GHz in either order.
 
-The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`, `junction_tb.sp`) are not part of sign-off. They name no model file and set no corner of their own. `benches/run_deck.py DECK --corner tt|ss|ff [--wire-scale 2] [--temp T] --run-dir DIR` runs one the way sign-off runs a deck, with the corner from `signoff/hesvar.limits.toml`, the models from `$PDK_ROOT` and the cells from `circuits/`. `deserializer_tb.sp` drives three copies of the deserialiser from slicer-sized stream drivers, releases each copy's reset at a different phase of ck0 (15, 35 and 105 ps after a source edge), and `benches/deserializer_check.py` requires every word right and the same latency in all three. At ss the copies leave reset on different clock edges; at tt and ff all three leave on the same edge, so the synchroniser's case is exercised at ss only. Each copy checks two words. `benches/deserializer_delay.py` gives the least and greatest delay from the falling edge of wclk to any data or err output, which the logic's flow will take as its input delays.
+The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`, `junction_tb.sp`) are not part of sign-off. They name no model file and set no corner of their own. Each is listed as a bench in `signoff/hesvar.toml` that no row reads, so `signoff run` leaves it out, and `signoff sim signoff/hesvar.toml DECK --corner tt,ss,ff [--at wire_scale=2] [--at temp=0] [--at vdd=0.65] --out DIR` runs it with the corner's models and parameters and the cells from `circuits/` (`make blocks`). `deserializer_tb.sp` drives three copies of the deserialiser from slicer-sized stream drivers, releases each copy's reset at a different phase of ck0 (15, 35 and 105 ps after a source edge), and `benches/deserializer_check.py` requires every word right and the same latency in all three. At ss the copies leave reset on different clock edges; at tt and ff all three leave on the same edge, so the synchroniser's case is exercised at ss only. Each copy checks two words. `benches/deserializer_delay.py` gives the least and greatest delay from the falling edge of wclk to any data or err output, which the logic's flow will take as its input delays.
 
 ## Faults
 

@@ -73,12 +73,15 @@ PHASE_RUNS := $(foreach offset,$(PHASE_OFFSETS),build/phase_sweep/$(offset)/figu
 PHASE_COLUMNS := bit_errors bits_compared slicer_bit_errors eye_height_mv eye_height_even_mv eye_height_odd_mv
 
 .PHONY: margins phase-sweep
-# the lane at ss with doubled wires is a stretch row of the sign-off run, so it is not repeated here
+# the lane at ss with doubled wires is a stretch row of the sign-off run, so it is not repeated here; a row
+# missed in the first part still lets the second run, and make fails at the end
 margins: all
 	mkdir -p build/margins
-	$(SIM) lane --corner tt,ff --at wire_scale=2 -j 2 --out build/margins/lane | tee build/margins/lane.txt
+	status=0; \
+	$(SIM) lane --corner tt,ff --at wire_scale=2 -j 2 --out build/margins/lane | tee build/margins/lane.txt || status=1; \
 	$(SIM) slicer_offset $(SIGNOFF_DECKS) --corner tt,ss,ff --at wire_scale=2 -j 3 --out build/margins/benches \
-	  | tee build/margins/benches.txt
+	  | tee build/margins/benches.txt || status=1; \
+	exit $$status
 
 # the codes come from the model bench at ss, which characterises and trains as the lane bench does
 build/phase_sweep/codes/codes.json: | all

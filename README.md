@@ -89,7 +89,7 @@ ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubli
 | energy (pJ/bit) | 0.393 | 0.407 | 0.336 | 0.350 | 0.463 | 0.474 | lane |
 | trained boost, gain, h1, h2 | 4, 23, 11, 0 | 4, 23, 12, 0 | 4, 26, 15, 0 | 4, 26, 16, 0 | 7, 29, 7, -1 | 7, 29, 7, 0 | model, in the lane bench |
 
-The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. The deserialiser's windows run from a decision's last crossing of vdd/2 to the capturing clock edge (setup) and from that edge to its next crossing (hold), over the compared bits and the nets that toggle. The capturing flop's own setup and hold times are not subtracted. The error slicers' nets set the setup window at every corner and load. A slicer resolves later the nearer its input lies to its threshold, and the error slicer's input sits near its level by design, so the setup window depends on how close one error decision falls to its threshold: it is 7.9 ps at tt in this run against 21.5 ps in the run of commit ead5827, whose h1 code was one higher. The retiming of the error decisions that would remove this is not built yet.
+The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. Each decision is retimed on its own half's clock one cycle after its slicer's edge. The deserialiser's setup window runs from a decision's last crossing of vdd/2 to the rising edge of clock0 (even) or clock180 (odd) that retimes it, less the retiming latch's own setup time, and the hold window from that edge to the decision's next crossing, over the compared bits and the nets that toggle. The latch's setup time is taken as 30.5 ps at every corner, the largest that `deserializer_tb` gives (14.1, 22.8 and 10.8 ps at tt, ss and ff, 30.5 ps at ss with doubled wires), and its hold time, -7.9 to -16.7 ps, is not subtracted. The stream windows run from the retimed net's last crossing to the first shift stage's clock edge and from there to its next crossing. The error slicers set the setup window, and the hold windows are the shortest margins of the block: at the latch the slicer's clock to output less clock0's lag behind ck0, and at the first shift stage the race between the latch opening and the shift stage shutting on the same clock edge. An error decision that the StrongARM has not resolved by precharge is not seen in these windows, which the noise-free lane reads only on its own bits; `slicer_tb` measures it (Blocks).
 
 With every wire load doubled the h1 margin at ss falls to -2.3 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 16 at that corner. The `h1_margin` rows judge the schematic's wire loads (6.0 ps at ss), and no sizing was tried for the doubled wires.
 
@@ -125,16 +125,16 @@ Each leaf block is one subcircuit in `circuits/`, with the reason for each devic
 | block | function | ports |
 |---|---|---|
 | rx_term | 200 fF pad per side, 30 + 20 ohm per side to a common mode set by a replica of the CTLE's input device; the CTLE input is the 40 % tap | padp padn outp outn ibias vdd vss |
-| ctle | pair with split tails, 700 ohm between the sources, 3-bit switched capacitor bank whose plates are clamped to ground while a bit is on, 275 ohm loads | inp inn outp outn boost[2:0] ibias vdd vss |
-| vga | Gilbert cell, quad of 192 fins a device with its estimated gate resistance at each gate, 190 ohm loads | inp inn outp outn vcp vcn ibias vdd vss |
-| vga_dac | 6-bit gain code to the quad's control voltages, common mode from a replica of the quad; code 0 balances the quad | gain[5:0] vcp vcn ibias vdd vss |
+| ctle | pair with split tails, 700 ohm between the sources, 3-bit switched capacitor bank whose plates are clamped to ground while a bit is on, 260 ohm loads | inp inn outp outn boost[2:0] ibias vdd vss |
+| vga | Gilbert cell, 200-fin signal pair on a 1040-fin tail mirrored at 1.25 uA a fin, quad of 192 fins a device with its estimated gate resistance at each gate, 190 ohm loads | inp inn outp outn vcp vcn ibias vdd vss |
+| vga_dac | 6-bit gain code to the quad's control voltages, common mode from a replica of the quad; code 0 sets the quad near balance (a split of 0.545 at tt, `signoff/pending`) | gain[5:0] vcp vcn ibias vdd vss |
 | dfe_summer | main pair, h1 and h2 signed tap pairs, 200 ohm loads | inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss |
 | tap_dac | sign-magnitude current DAC, 10 uA step, one set of cells for each half | code[5:0] ip_even in_even ip_odd in_odd ibias vdd vss |
-| slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers; each output rises before the other falls, so that the other half's h1 pair never has both gates low | inp inn refp refn clk q qb vdd vss |
-| ref_dac | 8-bit two's-complement threshold, about 1.8 to 1.9 mV a code at the slicer input; two-high current cells with twenty fins a unit, for the matching of the major carry | code[7:0] refp refn ibias vdd vss |
+| slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers; in a data slicer each output rises before the other falls, so that the other half's h1 pair never has both gates low, while an error slicer (`clear_qb_fins=24`) clears qb as fast as q | inp inn refp refn clk q qb vdd vss |
+| ref_dac | 8-bit two's-complement threshold, about 1.9 mV a code at the slicer input; two-high current cells with twenty fins a unit, for the matching of the major carry, each under a cascode biased from the input current, so that the supply's ripple reaches neither the cells nor the switches' sources | code[7:0] refp refn ibias vdd vss |
 | clock_buffer | 100 ohm input, AC-coupled self-biased inverters, drivers for the slicers and the deserialiser | ckp ckn ck0 ck180 dck0 dck180 vdd vss |
-| deserializer | C2MOS shift registers on each half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
-| bias | the 50 uA reference mirrored into 20 uA for each block | iref ibias_* vdd vss |
+| deserializer | a retiming latch per decision on its own half's clock, which shuts one 7 GHz cycle after the slicer's edge, then C2MOS shift registers on the other half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
+| bias | the 50 uA reference mirrored into 20 uA for each block; a loop holds the nmos mirror's drain at the reference diode's voltage, and every output but the termination's is cascoded, so the currents do not follow the supply | iref ibias_* vdd vss |
 
 The kit's cards carry no junction capacitance and no gate resistance. Every device carries source and drain junction geometry of one fin pitch (27 nm) by one contacted gate pitch (54 nm) a fin, with both 54 nm walls, and half of that on a diffusion shared by two stacked devices (the fin and gate pitches of the ASAP7 PDK Design Rule Manual, Sections 3.3 and 3.4). With BSIM-CMG's default junction capacitances this adds 0.050 fF a fin to the 0.011 fF of overlap (`benches/junction_tb.sp` at tt). Every net carries 0.15 fF of local wire, and the nets that cross the slice carry estimates from a floorplan sketch at 0.2 fF/um, written beside them in `rx_lane.sp`, `dfe_half.sp` and `rx_frontend.sp`:
 
@@ -171,7 +171,17 @@ The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `retu
 | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
 | deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 46.65, 47 | 46.93, 47 | 46.49, 47 | the characterisation in the `lane` bench |
 
-The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts.
+The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts. An error slicer drives only the deserialiser, so it takes the same cell with a 24-fin qb clear driver in place of 6. Near its threshold a StrongARM gives only a short pulse before precharge, and with the weak driver the keepers restored the last decision, so at ss a decision 0.1 to 0.2 mV above the threshold changed only in the next evaluation.
+
+### Front-end headroom
+
+The front end's stack is worked at ss with the supply at its ripple trough (0.650 V, 100 C, resistors +20 %), the top gain code and 50 mV at the VGA input. The CTLE's 260 ohm loads drop 0.22 V and put its output at 0.43 V. The side of the VGA's signal pair that carries the peak (3.8 uA a fin) needs 0.33 V of gate-source voltage, so the tail has 0.12 V of drain. The tail is therefore mirrored at 1.25 uA a fin (a 16-fin diode and a 1040-fin tail, 1.3 mA from the bias block's 20 uA), where its saturation voltage is about 0.10 V. A wider signal pair would leave the tail more room, but at 400 fins the input peak compressed the gain by 1.3 dB. Above the pair the quad's gates sit at the gain DAC's replica level, 0.61 V at the top code, which leaves the pair 0.155 V of drain against its 0.131 V saturation voltage, and the loads drop 0.13 V at balance (`vga_ac` operating points at ss and 0.650 V on the working tree above commit dbf82dc, before the bias block's change, schematic).
+
+Every tail holds its drain voltage at or above its own saturation voltage there, and `vga_ac` prints each tail's margin, which three project rows hold at zero or more:
+
+HEADROOM_TABLE
+
+A saturated tail carries its mirror ratio at every corner, so the VGA runs at 1.28 mA at tt and 1.42 mA at ff, where the earlier tail, in its linear region at ss, drew 1.60 and 1.75 mA. The CTLE's output common mode is set by its loads, not by a replica of the VGA's signal pair. The termination's output of the bias block is not cascoded, because the termination's replica node sits at about 0.55 V: it delivers about 16.5 uA at ss and 0.650 V and 22 uA at ff (operating points of the bias block loaded by each block's input device, in decks outside the committed benches), so the termination's common mode sits below its 0.55 V aim at ss.
 
 ### VGA and its degeneration"; also the datasheet's section)
 
@@ -483,23 +493,27 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, 
 | bench | kind | prints |
 |---|---|---|
 | model | command (`benches/hesvar_bench.py model`), every block | the characterisation figures, `lms_words`, `model_eye_height_mv`, the trained codes, `clock_delay_ps`, `stat_eye_estimate_mv`, `trained_level_mv`, `compression_at_gain_mv`, `compression_margin_db`, `gain_end_margin_codes`, `cpu_seconds` |
-| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct`, and at each slicer's characterised sampling instant `eye_height_instant_mv` and each half's, `eye_centre_even_instant_ps`, `eye_centre_odd_instant_ps`, `instant_after_clock_edge_even_ps`, `instant_after_clock_edge_odd_ps`, `model_eye_at_sampling_instant_mv` and `model_error_at_instant_pct` |
-| slicer_offset | command (`benches/slicer_offset.py`), the pads to one DFE half with every transistor's threshold drawn | `offset_max_mv`, `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `calibration_failures`, `gain_code`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `cpu_seconds` |
-| dfe_loop | deck and `deck_measure.py`, both DFE halves on the clock buffer with the VGA in front, at the ripple trough | `clk_to_q_ps`, `h1_settle_ps`, `h1_slack_ps`, `h1_margin_ps` |
+| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct`, and at each slicer's characterised sampling instant `eye_height_instant_mv` and each half's, `eye_centre_even_instant_ps`, `eye_centre_odd_instant_ps`, `instant_after_clock_edge_even_ps`, `instant_after_clock_edge_odd_ps`, `model_eye_at_sampling_instant_mv` and `model_error_at_instant_pct`, `err_mismatches`, `err_bits_compared`, `ref_drift_lsb` and each threshold's with its ripple part (`ref_drift_ripple_lsb`, `ref_drift_without_ripple_lsb`), `des_stream_setup_window_ps`, `des_stream_hold_window_ps`, `retime_setup_ps` |
+| slicer_offset | command (`benches/slicer_offset.py`), trains at its corner as `model` does, then the pads, CTLE, VGA, bias, clock buffer and one DFE half with every transistor's threshold drawn | `offset_max_mv`, `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `calibration_failures`, `unresolved_decisions`, `boost_code`, `gain_code`, `h1_code`, `h2_code`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `training_cpu_seconds`, `cpu_seconds` |
+| dfe_loop | deck and `deck_measure.py`, both DFE halves on the clock buffer behind the termination, CTLE and VGA, at a gain code chosen at each corner, at the ripple trough | `gain_code`, `clk_to_q_ps`, `h1_settle_ps`, `h1_slack_ps`, `h1_margin_ps` |
 | logic | command (`tb/logic_bench.sh`), no corners | `failures`, `cases`, `reset_unknown_outputs` |
-| vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every gain code, then the top code at a 50 mV input | `bw_min_ghz`, `gain_span_db`, `gain_top_db`, `top_compression_db`, `ctle_tail_vds_mv`, `vga_tail_vds_mv`, `summer_tail_vds_mv` and each tail's margin to its saturation voltage |
+| vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every block on the bias block, every gain code, then the top code at a 50 mV input | `bw_min_ghz`, `gain_span_db`, `gain_top_db`, `top_compression_db`, `ctle_tail_vds_mv`, `vga_tail_vds_mv`, `summer_tail_vds_mv` and each tail's margin to its saturation voltage, `ctle_tail_sat_margin_mv`, `vga_tail_sat_margin_mv`, `summer_tail_sat_margin_mv` |
 | return_loss | deck and `deck_measure.py`, front end at the pads | `rl_min_db`, `rl_7g_db` |
 | ctle_headroom | deck and `deck_measure.py`, long run of ones at the ripple trough | `tail_vds_min_mv` |
 
-The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The eye height and centre are read again at each slicer's characterised sampling instant, the bench clock edge (`ckp` rising for the even half, falling for the odd half) plus that half's `clock_delay`, which `lane.py` takes from the characterisation beside the codes (or `--char`) and writes into the facts file. A facts file without the instants, or an instant more than half a UI from its clock crossing, ends the measurement with an error. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
+The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. The `err[31:0]` words stay inside `rx_lane`, so the lane probes them there and decodes them at the same wclk edges as the data words. Each compared `err[i]` is paired, through the alignment of the data words, with the error slicer's own decision for the bit that `data[i]` holds, read against vdd/2 at that slicer's next clock edge, the last instant before it can change. `err_mismatches` counts the pairs that differ. Because the pairing follows the data words and not the err words' own best alignment, an err stream one position late shows as mismatches (72 of 352 at tt and 10 at ss on recorded lane waves shifted in a script outside the committed benches, where the error slicers decided 1 at 347 of 352 bits at ss). Each threshold is its ref_dac's differential output, sampled at each of its slicer's clock edges over the compared bits. `ref_drift_lsb` is the largest span of any of the four, in steps of its own ref_dac, which the separate operating point gives at the lane's code and one code away. `ref_drift_ripple_lsb` is the span of the part that a fit of the supply ripple and its second harmonic explains, and `ref_drift_without_ripple_lsb` the span of the rest. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The eye height and centre are read again at each slicer's characterised sampling instant, the bench clock edge (`ckp` rising for the even half, falling for the odd half) plus that half's `clock_delay`, which `lane.py` takes from the characterisation beside the codes (or `--char`) and writes into the facts file. A facts file without the instants, or an instant more than half a UI from its clock crossing, ends the measurement with an error. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
-ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). The nodes behind the coupling capacitors, the termination's common mode and the clock buffer's inputs start at levels that a separate operating point of those blocks gives at the same corner, and every other node, the CTLE's bank plates among them, settles in the 2.4 ns before the first bit arrives.
+ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). A separate operating point of every block except the slicers and the deserialiser, with the lane's codes, the driver at 0 V differential and the clock at mid swing, is solved in wrapper subcircuits that carry the lane's instance names, and every node of it starts at its level, except the clock buffer's, of which only the inputs do. The kit's devices also carry internal drain and thermal nodes, which `.ic` cannot set and which start at 0 V, and the charge that they took on the first step threw the ref_dacs' weak-inversion nodes far off: the error threshold at code -41 read -175 mV at 2.4 ns and came within a quarter LSB of its -95.1 mV only after 10 ns (tt, without ripple, on those blocks alone, in a deck outside the committed benches). Every started node except the clock buffer's and the summers' is therefore held at its level through 1 S for the first 0.1 ns and let go linearly by 0.2 ns, more than 2 ns before the first bit reaches the pads. Holding the summers as well stopped ngspice on a time step too small.
+
+The mismatch bench first characterises the blocks and trains the logic on the model at its own corner, with the functions of the `model` bench, in the folder `training/` of its run, and it holds the trained boost, gain and tap codes. Each of 30 fixed seeds draws the threshold of every transistor in the termination, CTLE, VGA and its DAC, bias, both tap DACs, the even summer, both ref_dacs, the data and error slicers and the clock buffer, with a sigma of 20 mV for one fin over the square root of the fins. `offset_cal`'s search then runs with the path muted (gain and taps at 0), one decision a step. With the trained gain and taps in place the error slicer is searched to the path's centre, and the data threshold is moved from its trim by the error slicer's move from its own trim, which is where the level loops settle. The offset is the summer output at which the data slicer then flips, less the path's centre. The previous decisions are held at +1, and the centre is the mean of the summer outputs with them at +1 and at -1, because the tap pairs switch fully. The model's trained thresholds and clock phase are not used. The slicers are clocked by the clock buffer from the lane's clock source, with the lane's route loads on the buffer's four outputs. Each decision is one transient from an operating point that follows the last one, and at an operating point the AC-coupled buffer sits at its trip point, so its inputs are held where the low half of the clock puts them and released within the first 3 ps of the run. A decision is read once its slicer has resolved, or as ck0 falls through 90 % of vdd, and `unresolved_decisions` counts the second kind. The runs carry no kickback history on the ref_dacs: three clock cycles before the deciding edge moved the worst seed's offset by +0.4 mV at tt and +1.1 mV at ss (runs on the circuits of commit dbf82dc, outside the committed benches).
+
+`dfe_loop` drives the pads from an ideal differential source of 50 ohm a side whose common mode the termination sets, through the termination, the CTLE at its lowest boost and the VGA, into both DFE halves. The gain and tap codes are ideal logic levels at the supply. The deck chooses the gain code at each corner: the lowest code, in steps of 4, whose operating point with the taps off puts 80 mV on both summers at the first level (-0.8 V, the lane driver's full swing), or else the top code. The first run must then show every launching slicer deciding with the pattern, the falling ones at least 20 mV below zero against full-scale h1, or it is repeated 4 codes higher. It also measures the delay from the driver to the summers, so that later runs place each summer step half a bit before its launching edge. The code used is printed as `gain_code`.
 
 A 2 ps step against 1 ps moved the lane's eye height by 0.5 mV at tt and 1.1 mV at ff, the eye centre by 0.1 ps and the energy by 0.0002 pJ/bit, and changed no decision (lane at tt and ff, schematic, hand-chosen codes). The vector-fitted channel in place of the ladder saved about a quarter of the lane's CPU time, the 2 ps step about a third and KLU 8 %.
 
 The three sign-off decks write their waves with `wrdata`, and `benches/deck_measure.py` turns them into figures after each run. Return loss is taken from the pad voltage under the 100 ohm differential source, Gamma = 2 Vpad/Vsource - 1, over 10 MHz to 7 GHz. The CTLE headroom is the lower of the two tail nodes' minima from 0.2 ns to the end of a long run of ones at the lane's DC pad level (0.39 V at tt) and the ripple trough. The VGA span starts at the top code and goes down to the first code whose gain is 12 dB or more below it, and `bw_min_ghz` is the least -3 dB bandwidth over those codes. A missing or garbled wave file, a sweep that does not cover its band, a missing gain code or a code in the span without a -3 dB point ends the script with an error, so the row fails instead of losing a figure. Known-answer decks in `tests/cases/signoff_decks/` run the decks' own control blocks: 25 ohm a side gives 9.54 dB, 50 ohm with 200 fF a side 13.36 dB at 7 GHz, two tail minima of 120 and 150 mV give 120 mV in either order, and two span codes with 30 and 35 GHz poles give 29.93 GHz in either order.
 
-The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`, `junction_tb.sp`) are not part of sign-off. They name no model file and set no corner of their own. Each is listed as a bench in `signoff/hesvar.toml` that no row reads, so `signoff run` leaves it out, and `signoff sim signoff/hesvar.toml DECK --corner tt,ss,ff [--at wire_scale=2] [--at temp=0] [--at vdd=0.65] --out DIR` runs it with the corner's models and parameters and the cells from `circuits/` (`make blocks`). `deserializer_tb.sp` drives three copies of the deserialiser from slicer-sized stream drivers, releases each copy's reset at a different phase of ck0 (15, 35 and 105 ps after a source edge), and `benches/deserializer_check.py` requires every word right and the same latency in all three. At ss the copies leave reset on different clock edges; at tt and ff all three leave on the same edge, so the synchroniser's case is exercised at ss only. Each copy checks two words. `benches/deserializer_delay.py` gives the least and greatest delay from the falling edge of wclk to any data or err output, which the logic's flow will take as its input delays.
+The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_tb.sp`, `deserializer_tb.sp`, `vga_split.sp`, `junction_tb.sp`) are not part of sign-off. They name no model file and set no corner of their own. Each is listed as a bench in `signoff/hesvar.toml` that no row reads, so `signoff run` leaves it out, and `signoff sim signoff/hesvar.toml DECK --corner tt,ss,ff [--at wire_scale=2] [--at temp=0] [--at vdd=0.65] --out DIR` runs it with the corner's models and parameters and the cells from `circuits/` (`make blocks`). Each decision is retimed on its own half's buffered clock one 7 GHz cycle after its slicer's clock edge, because an error slicer close to its threshold resolves late, and the data pass the same latch so that `data[i]` and `err[i]` belong to one bit. The latch is open while that clock is low and feeds the first shift stage, which is open in the other phase, so it takes the place of both a retiming flop and the stream's input inverter, and the retiming adds 2 UI to the latency. `deserializer_tb.sp` drives three copies of the deserialiser from slicer-sized stream drivers, the prbs streams changing 15 ps after their clock source edge, like the fastest slicer decision, and the toggle streams 120 ps after it, like an error slicer close to its threshold at ss. It releases each copy's reset at a different phase of ck0 (15, 35 and 105 ps after a source edge). A probe of two retiming latches on a copy of the clock drivers moves one decision 1.5 ps a cycle across the clock edge and gives the latch's setup and hold time, and `benches/deserializer_check.py` requires every word right, one latency within 48 to 50 UI in all three copies, and setup and hold windows of at least zero after the latch's own setup and hold times are subtracted. A non-finite sample in its input fails it. At ss the copies leave reset on different clock edges; at tt and ff all three leave on the same edge, so the synchroniser's case is exercised at ss only. Each copy checks two words. `benches/deserializer_delay.py` gives the least and greatest delay from the falling edge of wclk to any data or err output, which the logic's flow will take as its input delays.
 
 ## Faults
 

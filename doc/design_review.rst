@@ -96,7 +96,8 @@ schematics or from the model. None comes from a layout.
        at the VGA input, and tail rows for the CTLE (176 mV), the VGA (97 mV) and the summer (182 mV)
        (schematic, sign-off run of commit ead5827). The VGA's tail sits 83 mV below its saturation
        voltage there, so its current follows the CTLE's output level: the CTLE's common mode is set by its
-       275 ohm loads, not by a replica of the VGA's pair as the fix intended. The quad carries no RE (R23).
+       275 ohm loads, not by a replica of the VGA's pair as the fix intended. The quad carries no RE (R23). The
+       tail was brought into saturation later (R29).
    * - R10
      - The operating point at the driver's first bit leaves 400 mV on the coupling capacitors for 10 us.
      - serious
@@ -161,17 +162,18 @@ schematics or from the model. None comes from a layout.
      - serious
      - The CTLE takes its input from a tap at 40 % of each termination resistor, and a replica of the CTLE's
        input device over its tail headroom sets the common mode near 0.55 V.
-     - ``ctle_headroom`` bench, a project row at every corner: least tail voltage 160 mV at tt, 192 mV at ss,
-       131 mV at ff. The same run with the plan's connection gave 38 mV at ss.
+     - ``ctle_headroom`` bench, a project row at every corner, with every block on the bias block: least tail
+       voltage 152 mV at tt, 143 mV at ss and 147 mV at ff (sign-off run of commit 19d2ffa, schematic). A run
+       with the plan's connection, on the first-cut circuits, gave 38 mV at ss.
    * - R18
      - If the deserialiser changes its words on the rising edge of the word clock, the logic's clock tree
        lets some input flops take the new word and others the old one.
      - serious
      - ``data`` and ``err`` change on the falling edge of ``wclk``. The flow's input delays are to be taken
        from the minimum and maximum delays measured on the transistor deserialiser.
-     - ``benches/deserializer_tb.sp``: data and err change 171 to 249 ps after wclk falls at tt (183 to
-       263 ps at ss, 164 to 241 ps at ff), with no word error. The flow is not built, so its input delays are
-       on the pending list.
+     - ``benches/deserializer_tb.sp`` on the deserialiser of commit 19d2ffa: data and err change 82.7 to
+       155.3 ps after wclk falls at tt (86.3 to 160.9 ps at ss, 79.9 to 152.0 ps at ff), with no word error
+       (``signoff sim``, schematic). The flow is not built, so its input delays are on the pending list.
    * - R19
      - No device carries junction geometry and the long nets carry only a local wire load, so every drain has
        only its overlap capacitance and every bandwidth and timing figure is optimistic.
@@ -235,10 +237,10 @@ schematics or from the model. None comes from a layout.
      - Figures were quoted from decks hard-wired to the tt model file, the lane reported wall time, and the
        headroom bench drove less than the lane.
      - moderate
-     - ``benches/run_deck.py`` and ``make blocks`` run every design deck at tt, ss and ff with the models from
-       ``$PDK_ROOT``. The lane reports ngspice's CPU time from ``getrusage``. ``ctle_headroom`` drives the
-       lane's DC pad level (0.39 V at tt).
-     - ``make blocks`` and ``tests/test_run_deck.py``. The lane prints ``ngspice_cpu_seconds``.
+     - Every design deck is a bench of ``signoff/hesvar.toml`` that no row reads, and ``make blocks`` runs it
+       at tt, ss and ff through ``signoff sim`` (R42). The lane reports ngspice's CPU time from
+       ``getrusage``. ``ctle_headroom`` drives the lane's DC pad level.
+     - ``make blocks``. The lane prints ``ngspice_cpu_seconds``.
    * - R27
      - The sign-off decks' measurements had no tests, a missing column could drop a figure, and the eye centre
        could not show late sampling.
@@ -350,10 +352,13 @@ circuits, the benches and the documents.
    * - R44
      - Error decisions retimed alone would pair each error bit with the wrong data bit.
      - moderate
-     - The model core keeps ``data[i]`` and ``err[i]`` on one bit. The retiming of the circuit is not built
-       yet.
+     - The model core keeps ``data[i]`` and ``err[i]`` on one bit, and the deserialiser retimes the data
+       decisions in the same latch as the error decisions (R28). The lane pairs each ``err[i]`` with the error
+       slicer's own decision for the bit that ``data[i]`` holds, through the data words' alignment.
      - ``tests/test_logic_bench_checks.py``: error decisions one stream position late fail 26 of the 31
-       cases of the logic bench. The lane's comparison of ``err`` is not built yet.
+       cases of the logic bench. ``tests/test_lane_measure.py``: an err stream one position late gives 136
+       mismatches on a synthetic lane. ``lane``: ``err_mismatches`` 0 of 352 at every corner in the
+       sign-off run of commit 19d2ffa (schematic).
    * - R45
      - 14,490 CPU seconds on 2 cores do not fit CI's 120 minutes.
      - moderate
@@ -362,3 +367,102 @@ circuits, the benches and the documents.
      - The sign-off run of commit 29778dc on a clean clone: 2,010 s and 7,975 CPU seconds on 8 cores, of which
        the four lanes took 5,620, with two other lanes on the machine for part of it; a second clean-clone run,
        of commit 5b78759, alone on the machine: 1,779 s and 7,151 CPU seconds (README, Documents).
+
+The circuit and bench findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R28
+     - An error decision near its threshold resolved after the deserialiser's capture edge, about 97 ps
+       after its slicer's clock at ss, so it was taken with the previous bit.
+     - serious
+     - Every decision passes a retiming latch on its own half's buffered clock, which shuts one 7 GHz cycle
+       after the slicer's edge, and the data decisions pass the same latch (R44). The error slicer's latch
+       clears qb with 24 fins in place of the data slicer's 6, because a short StrongARM pulse near the
+       threshold set q but could not clear qb, and the keepers then held the last bit's decision.
+     - ``deserializer_tb``: the latch's setup and hold from a probe that moves one decision 1.5 ps a cycle
+       across the clock edge (setup 14.1, 22.8 and 10.8 ps at tt, ss and ff, 30.5 ps at ss with doubled wires; hold -10.8, -12.4, -7.9 and -16.7 ps), and the deserialiser's windows less them (setup window 23.9, 19.8, 24.4 and 14.7 ps, hold window 8.3, 4.0, 8.8 and 5.2 ps), no
+       word error, latency 48.69, 48.97, 48.52 and 49.20 UI. ``slicer_tb``, error case at code -41 with 0.1 to 1 mV either side
+       of the threshold: at tt every decision is valid within 68 ps, 44 ps before the capture edge less 30.5 ps of setup; at ss every decision but the one 0.1 mV above the threshold is valid within 97 ps, and that one changes only in the next evaluation (182 ps); at ff the first evaluation of 0.1 to 0.3 mV above is right at the capture edge, but the next one of the same input decides the other way, so the deck reads those decisions as never valid (``signoff/pending``). ``lane``: ``err_mismatches`` 0 of 352 at tt, ss and ff and at ss with doubled wires, windows at the retiming stage
+       less 30.5 ps of setup 51.5, 63.7 and 77.0 ps of setup and 7.3, 10.0 and 5.5 ps of hold at tt, ss and ff (schematic, the sign-off run of commit 19d2ffa).
+   * - R29
+     - At ss and the ripple trough the VGA's tail had 97 to 120 mV of drain voltage against a saturation
+       voltage of 172 to 180 mV, so the ripple moved the gain.
+     - serious
+     - The tail is mirrored at 1.25 uA a fin (16-fin diode, 1040-fin tail, 1.3 mA), where its saturation
+       voltage is about 0.10 V, and the CTLE's loads fall from 275 to 260 ohm to lift its output level.
+     - Project rows ``ctle_trough_tail_saturation``, ``vga_trough_tail_saturation`` and
+       ``summer_trough_tail_saturation`` on ``vga_ac`` at ss and 0.650 V: CTLE 37.8 mV, VGA 10.7 mV and summers 45.5 mV (23.5 mV for the VGA at 0.665 V, 11.6 mV at 0.650 V and 0 C), against -83.3 mV for the VGA before (schematic, the sign-off run of commit 19d2ffa).
+   * - R32
+     - ``slicer_offset`` measured at gain codes from an older run.
+     - serious
+     - The bench characterises and trains at its own corner, as the ``model`` bench does, and measures at the
+       trained boost, gain and taps, which it prints.
+     - ``slicer_offset`` at tt, ss and ff: 4.1 mV at tt and 6.0 mV at ss at the trained codes, no calibration failure; at ff the bench stopped at seed 3, whose pad-to-summer gain at the trained codes was 0.0146, and the row stands in ``signoff/pending`` (the sign-off run of commit 19d2ffa); ``tests/test_slicer_offset.py`` on missing and
+       garbled codes files.
+   * - R33
+     - ``dfe_loop`` drove the VGA from B-sources, ``slicer_offset`` clocked its slicers from a pulse source,
+       and ``vga_ac``, ``return_loss`` and ``ctle_headroom`` took ideal 20 uA sources in place of the bias
+       block.
+     - moderate
+     - ``dfe_loop`` drives the pads from the bench's driver through the termination, the CTLE and the VGA;
+       ``slicer_offset`` clocks its slicers through the clock buffer from the lane's clock source; the three
+       decks bias every block from the bias block with the bench's 50 uA reference.
+     - The same rows as before, all met in the sign-off run of commit 19d2ffa: ``h1_margin`` 21.9, 5.8 and 32.0 ps, ``ctle_tail_headroom`` 152, 143 and 147 mV, ``return_loss`` 13.3, 10.7 and 14.4 dB at tt, ss and ff, ``vga_bandwidth`` 15.4 GHz at ss.
+   * - R34
+     - From the lane's initial conditions the error threshold took some 20 ns to settle.
+     - moderate
+     - The lane's levels deck solves every block but the slicers and the deserialiser with the lane's codes,
+       and every such node starts at its level and is held there for the first 0.1 ns. The lane prints
+       ``ref_drift_lsb``. That showed the thresholds following the supply ripple by 5 to 7 LSB, so the
+       ref_dac's cells now sit under cascodes biased from its input current and the bias block holds its
+       mirror with a loop and cascodes its outputs.
+     - ``lane``: ``ref_drift_lsb`` 0.32, 0.36 and 0.38 LSB at tt, ss and ff and 0.29 at ss with doubled wires, of which 0.24, 0.29 and 0.23 LSB follow the ripple, against 6.85 and 5.08 LSB at tt and ss before the cascodes (lane runs of the working tree above commit dbf82dc) against the project row's 0.25, which stands in
+       ``signoff/pending`` with its attempts. ``ref_dac_tb``, supply-ripple case: 0.16, 0.22 and 0.17 LSB at tt, ss and ff for a ref_dac on the bias block, on the first cascoded design (``signoff sim`` of the working tree above commit dbf82dc).
+   * - R38
+     - ``dfe_loop`` held gain code 22, which at ss with the passives low could not overcome full-scale h1.
+     - moderate
+     - The deck chooses the lowest code, in steps of 4, that puts 80 mV on both summers at the driver's full
+       swing, and raises it while the first run does not decide with the pattern.
+     - ``dfe_loop`` rows ``h1_margin`` and ``h1_margin_cold``: 21.9, 5.8 and 32.0 ps at tt, ss and ff and 9.7 ps at ss and 0 C at gain codes 16, 20, 28 and 8 (the sign-off run of commit 19d2ffa). At ss with doubled wires
+       -2.37 ps at full-scale h1 and +0.62 ps at the trained h1 of 15; at ss devices with the passives
+       20 % low 11.81 ps at code 63 (one-off run of the generated deck with res_scale and cap_scale at 0.8,
+       outside the committed benches). Schematic, ``signoff sim`` on the working tree above commit dbf82dc.
+   * - R39
+     - The VGA's alpha was the bipolar formula with rg in place of rb, and the split sweep compared the arms
+       at equal control steps, so at unequal gains.
+     - moderate
+     - Alpha is derived for the FinFET quad with a fixed share of the gate capacitance, and ``vga_split``
+       compares the arms at equal gain with the RE arm's control common mode raised by I·RE.
+     - ``vga_split`` at tt and ss (README, VGA and its degeneration): at equal gain RE lowers the least
+       bandwidth over the span by 1.7 GHz at both corners, needs a 1.35 times larger control step, and adds
+       0.13 to 0.18 dB of compression at 50 mV. The quad carries no RE, and the departure stands in
+       ``signoff/pending``.
+   * - R41
+     - Figures in the documents came from older runs or named none.
+     - moderate
+     - The README's results, margins and block tables were rewritten from the sign-off run of commit 19d2ffa,
+       ``make margins`` on that commit and the named ``signoff sim`` runs. The review table's deserialiser
+       delays and headroom (R17, R18) are now quoted from those runs, the crossed-corner table of earlier
+       circuits was removed, and the failure note that called a met row open was corrected. Figures from
+       earlier runs that were not repeated name their run or commit.
+     - The rewrite itself; no separate check compares the documents with the runs.
+   * - R42
+     - A garbled deserialiser delay passed, CI rewrote the committed channel with unpinned packages, and a
+       project script re-created the sign-off command's deck header.
+     - moderate
+     - ``deserializer_delay.py`` rejects non-finite samples. ``make channel`` writes into ``build/channel``
+       and checks read the committed files; the packages are pinned in ``requirements.txt`` and
+       ``constraints.txt``. The design decks are benches in ``signoff/hesvar.toml`` that no row reads, and
+       ``make blocks``, ``crossed`` and ``margins`` run them through ``signoff sim``; ``benches/run_deck.py``
+       is gone. The passive crossings, which ``signoff sim`` refuses for decks that do not use the spread
+       themselves, stand in ``signoff/pending`` as a ``tool:`` item.
+     - ``tests/test_deserializer_delay.py`` (NaN and inf fail), ``tests/test_channel.py`` (the committed
+       channel against its generator).

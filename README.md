@@ -16,96 +16,104 @@ The specification gives the VGA's gain-control quad bandwidth-compensating resis
 
 ## Results
 
-Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 29778dc, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
+Every lane figure below comes from the transistor schematics, and every model figure from the C++ model on a characterisation of the same schematics at the same corner. All come from one sign-off run (`bash .ci/run` on a clean clone of commit 19d2ffa, 8 cores). At each corner the `lane` bench characterised every block, trained the logic on the model for 250,000 words from reset on the reference channel, and ran the transistor lane with the codes and clock phase that the model chose. 450 UI of PRBS7 were simulated and 352 bits compared after word alignment. ngspice's devices are silent in transient, so these runs show no error rate, only that 352 bits were decided correctly. A rate from the model is an estimate.
 
 | figure | from | tt | ss | ff | limit |
 |---|---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 4, 23, 11, 0 | 4, 26, 15, 0 | 7, 29, 7, -1 | |
-| trained thresholds, data even and odd, error even and odd | model | 0, 0, -41, -41 | 0, 1, -42, -41 | 0, 0, -41, -41 | |
-| clock phase, bench clock edge after a driver bit (ps) | model | 59 | 54 | 65 | |
-| deserialiser latency, characterised (UI, bits) | schematic | 46.65, 47 | 46.93, 47 | 46.49, 47 | |
-| `lms_words` | model | 114,925 | 114,926 | 114,927 | at most 200,000 |
-| gain code from the nearer end of its range | model | 23 | 26 | 29 | |
-| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 80.7, 104.0 | 79.3, 97.9 | 74.5, 104.8 | |
-| noise-free eye at the trained codes (mV) | model | 142.0 | 148.4 | 133.7 | at least 40 at ss (project row) |
-| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 113.3 | 122.2 | 109.3 | |
-| noise at the summer output (mV rms) | schematic | 2.15 | 1.96 | 1.85 | |
+| trained boost, gain, h1, h2 | model | 5, 22, 8, -1 | 3, 32, 17, 2 | 7, 34, 7, -1 | |
+| trained thresholds, data even and odd, error even and odd | model | 0, 0, -41, -40 | 0, 1, -41, -40 | 0, 0, -42, -41 | |
+| clock phase, bench clock edge after a driver bit (ps) | model | 63 | 122 | 65 | |
+| deserialiser latency, characterised (UI, bits) | schematic | 48.66, 49 | 48.93, 49 | 48.49, 49 | |
+| `lms_words` | model | 114,923 | 114,929 | 114,926 | at most 200,000 |
+| gain code from the nearer end of its range | model | 22 | 31 | 29 | |
+| trained data level and the path's 1 dB compression at that gain (mV) | model, schematic | 78.6, 93.6 | 79.4, 106.0 | 69.6, 88.7 | |
+| noise-free eye at the trained codes (mV) | model | 147.1 | 140.3 | 128.8 | at least 40 at ss (project row) |
+| statistical eye at 1e-12 with the characterised noise and 0.3 ps rms jitter, estimate (mV) | model | 121.5 | 115.0 | 107.9 | |
+| noise at the summer output (mV rms) | schematic | 1.95 | 1.91 | 1.59 | |
 | bit errors | schematic | 0 | 0 | 0 | 0 |
 | bits compared | schematic | 352 | 352 | 352 | at least 254 |
-| eye height at the slicer input, worse half, at each slicer's clock crossing (mV) | schematic | 119.9 | 117.0 | 121.1 | at least 40 at ss |
-| the model's eye on the lane's bits, at the lane's clock crossings (mV) | model | 127.6 | 126.1 | 127.0 | |
-| model error on the eye height | | 6.5 % | 7.8 % | 4.9 % | at most 20 % |
+| err bits against the error slicers' own decisions, of 352 | schematic | 0 | 0 | 0 | 0 (project row) |
+| eye height at the slicer input, worse half, at each slicer's clock crossing (mV) | schematic | 131.8 | 106.1 | 115.9 | at least 40 at ss |
+| the model's eye on the lane's bits, at the lane's clock crossings (mV) | model | 137.5 | 114.9 | 122.8 | |
+| model error on the eye height | | 4.3 % | 8.3 % | 6.0 % | at most 20 % |
 | characterised sampling instant after the slicer clock crossing, even and odd (ps) | schematic | +3.2, +3.2 | +4.8, +4.5 | +2.2, +2.2 | |
-| eye height at the characterised sampling instants, worse half (mV) | schematic | 133.2 | 138.5 | 125.0 | |
-| the model's eye on the lane's bits at those instants (mV), and its error | model | 140.2, 5.3 % | 147.7, 6.6 % | 132.8, 6.3 % | |
-| eye centre after the slicer clock crossing, even and odd (ps) | schematic | +11.1, +11.3 | +13.5, +13.5 | +6.6, +6.8 | |
-| eye centre after the characterised sampling instant, even and odd (ps) | schematic | +7.3, +7.3 | +8.5, +8.5 | +3.9, +4.0 | |
-| the model's eye centre after its sampling instant, even and odd (ps) | model | +7.2, +7.2 | +8.1, +8.4 | +3.3, +3.3 | |
-| energy (pJ/bit) | schematic | 0.393 | 0.336 | 0.463 | at most 0.9 at tt |
+| eye height at the characterised sampling instants, worse half (mV) | schematic | 139.3 | 132.2 | 118.6 | |
+| the model's eye on the lane's bits at those instants (mV), and its error | model | 145.7, 4.6 % | 138.0, 4.4 % | 128.1, 8.0 % | |
+| eye centre after the slicer clock crossing, even and odd (ps) | schematic | +7.1, +7.1 | +15.7, +15.6 | +6.0, +6.1 | |
+| eye centre after the characterised sampling instant, even and odd (ps) | schematic | +3.4, +3.4 | +10.3, +10.8 | +3.3, +3.4 | |
+| threshold drift over the compared bits, all, following the ripple (LSB) | schematic | 0.32, 0.24 | 0.36, 0.29 | 0.38, 0.23 | at most 0.25 (project row, pending) |
+| energy (pJ/bit) | schematic | 0.380 | 0.348 | 0.429 | at most 0.9 at tt |
 | mean pad voltage over a PRBS7 period (mV) | schematic | 2.9 | 3.2 | 2.6 | within 5 |
-| CPU seconds of the `lane` bench, characterisation and training included | | 1,421 | 1,375 | 1,449 | |
-| CPU seconds of the lane's ngspice run (a bit) | | 1,225 (2.72) | 1,188 (2.64) | 1,236 (2.75) | |
-| CPU seconds of the `model` bench | | 195 | 195 | 224 | |
+| CPU seconds of the `lane` bench, characterisation and training included | | 1,299 | 1,272 | 1,373 | |
+| CPU seconds of the lane's ngspice run (a bit) | | 1,082 (2.41) | 1,063 (2.36) | 1,128 (2.51) | |
+| CPU seconds of the `model` bench | | 210 | 203 | 257 | |
 
-With every wire load doubled (the stretch rows, ss from the same run, tt from `make margins` on the same commit's circuits and code):
+With every wire load doubled (the stretch rows at ss from the same run, tt and ff from `make margins` on the same commit):
 
-| figure | from | tt | ss | limit |
-|---|---|---|---|---|
-| trained boost, gain, h1, h2 | model | 4, 23, 12, 0 | 4, 26, 16, 0 | |
-| deserialiser latency written (bits) | schematic | 47 | 48 | |
-| bit errors in 352 bits | schematic | 0 | 0 | 0 (stretch) |
-| eye height, worse half (mV) | schematic | 119.5 | 113.4 | at least 30 (stretch) |
-| energy (pJ/bit) | schematic | 0.407 | 0.350 | |
-| model error on the eye height | | 8.0 % | 8.0 % | |
-| VGA least bandwidth (GHz) | schematic | | 14.2 | at least 9 at ss (stretch) |
-| return loss (dB) | schematic | 13.3 | 10.7 | at least 10 (stretch) |
+| figure | from | tt | ss | ff | limit |
+|---|---|---|---|---|---|
+| trained boost, gain, h1, h2 | model | 5, 22, 8, -1 | 3, 33, 18, 1 | 6, 36, 8, 0 | |
+| deserialiser latency written (bits) | schematic | 49 | 50 | 49 | |
+| bit errors in 352 bits | schematic | 0 | 0 | 0 | 0 (stretch) |
+| err bits against the error slicers' decisions | schematic | 0 | 0 | 0 | |
+| eye height, worse half (mV) | schematic | 129.9 | 97.5 | 113.0 | at least 30 (stretch) |
+| energy (pJ/bit) | schematic | 0.393 | 0.360 | 0.442 | |
+| model error on the eye height | | 4.6 % | 13.1 % | 5.7 % | |
+| threshold drift (LSB) | schematic | 0.38 | 0.29 | 0.45 | |
+| VGA least bandwidth (GHz) | schematic | | 14.2 | | at least 9 at ss (stretch) |
+| return loss (dB) | schematic | | 10.7 | | at least 10 (stretch) |
 
-Every row that sign-off judges was met in that run except the rows of the logic's flow, which is not built yet and stands in `signoff/pending` with every other part still to come. The faults were caught (below).
+Every row that sign-off judges was met in that run except three. The threshold drift row (a project row, at most 0.25 LSB) is missed at every corner and stands in `signoff/pending` with its attempts. The mismatch bench stopped at ff on one seed whose path gain at the trained codes was too small for its search, so `slicer_offset` has no figure at ff (`signoff/pending`, tt and ss below). The rows of the logic's flow are not built yet and stand in `signoff/pending` with every other part still to come. The faults were caught (below).
 
-Against the sign-off run of commit ead5827, whose training took the deserialiser's latency as zero, training with the characterised latency (one word in the model) moved h1 from 12 to 11 at tt, and the gain from 25 to 26, h1 from 14 to 15 and the data and error thresholds by one code at ss. At ff every code stayed. The lane's eye moved from 123.5 to 119.9 mV at tt and from 111.3 to 117.0 mV at ss and stayed at 121.1 mV at ff, and the model's error moved from 6.3 to 6.5 % at tt and from 7.9 to 7.8 % at ss. With doubled wires at ss h1 moved from 15 to 16 and h2 from 1 to 0, and the eye from 114.6 to 113.4 mV. The energy moved by less than 0.001 pJ/bit. A two-word pipeline, the conversion that the model used before, had moved the boost at tt from 4 to 6 in an earlier run outside the committed benches.
+Against the sign-off run of commit 29778dc, the VGA's tail in saturation, the bias block and the CTLE's loads moved the trained codes at every corner (tt from 4, 23, 11, 0; ss from 4, 26, 15, 0; ff from 7, 29, 7, -1). The lane's eye rose from 119.9 to 131.8 mV at tt and fell from 117.0 to 106.1 mV at ss and from 121.1 to 115.9 mV at ff, while the model's eye at ss fell from 148.4 to 140.3 mV, so the model's error at ss rose from 7.8 to 8.3 % (from 8.0 to 13.1 % with doubled wires). The energy fell from 0.393 to 0.380 pJ/bit at tt. The retiming adds 2 UI of latency, which the model still converts to one word.
 
-The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer clock's crossing of vdd/2, and again at each slicer's characterised sampling instant, which is where the model samples. That instant lies 2.2 to 4.8 ps after the crossing. The lane's half-height eye centre lies 6.6 to 13.5 ps after the crossing and 3.9 to 8.5 ps after the characterised instant. The model, scanned about its own sampling instant on held bits, puts its centre 3.3 to 8.4 ps after that instant, so once both are read at the same instant the lane's centre lies 0.13 to 0.65 ps later than the model's (0.19 and 0.13 ps at tt, 0.40 and 0.15 ps at ss, 0.62 and 0.65 ps at ff, even and odd). The late centre is therefore the crossing's lead on the slicer's decision and the shape of the eye, which opens steeply on the early side and closes slowly on the late side, so its half-height centre lies after its highest point, where the model's phase search puts the sampling instant. The trained codes sit well inside their ranges at every corner, and the trained data level sits 1.8 dB or more inside the path's 1 dB compression.
+The model's error on the eye is small because it carries the path's DC transfer and the tap DAC's level at every code, both measured by the characterisation. The lane's eye is read at each slicer clock's crossing of vdd/2, and again at each slicer's characterised sampling instant, which is where the model samples. That instant lies 2.2 to 4.8 ps after the crossing. The lane's half-height eye centre lies 6.0 to 15.7 ps after the crossing and 3.3 to 10.8 ps after the characterised instant. The model, scanned about its own sampling instant on held bits, puts its centre 2.8 to 10.0 ps after that instant, so once both are read at the same instant the lane's centre lies between 0.10 ps earlier and 0.78 ps later than the model's (-0.04 and -0.10 ps at tt, 0.57 and 0.78 ps at ss, 0.55 and 0.66 ps at ff, even and odd; `benches/margin_scan.py` on the sign-off run of commit 19d2ffa). The late centre is therefore the crossing's lead on the slicer's decision and the shape of the eye, which opens steeply on the early side and closes slowly on the late side, so its half-height centre lies after its highest point, where the model's phase search puts the sampling instant. The trained codes sit well inside their ranges at every corner, and the trained data level sits 1.5 dB or more inside the path's 1 dB compression.
 
-The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye` on commit ead5827, before the latency was characterised; the dashed line is the half-height centre):
+The eye at the slicer input at tt, sampled around each slicer's clock edge, with the trained codes (from `make eye` on commit ead5827, before the latency was characterised and before the circuit repairs of commit 19d2ffa; the dashed line is the half-height centre):
 
 ![tt eye](doc/eye_tt.png)
 
 ## Margins
 
-ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The 1x columns and the lane at ss at 2x are from the sign-off run of commit 29778dc above, and the lanes at tt and ff at 2x from `make margins` on the same code. The mismatch bench at 2x and every deck at 2x are from `make margins` on the circuits of commit ead5827, which this commit leaves unchanged, and the VGA's bandwidth at 1x at tt and ff from `signoff sim` runs of `vga_ac` on the same VGA, CTLE and summers. All figures are from the schematics.
+ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubling every wire load, the long nets included. The table gives each margin at each corner at the schematic's wire loads (1x) and with every wire load doubled (2x). The 1x columns and the lane at ss at 2x are from the sign-off run of commit 19d2ffa above, the lanes at tt and ff at 2x, the mismatch bench at 2x and every deck at 2x from `make margins` on the same commit, and the VGA's bandwidth at 1x at tt and ff from a `signoff sim` run of `vga_ac` on that commit. All figures are from the schematics.
 
 | margin | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | run |
 |---|---|---|---|---|---|---|---|
 | bit errors in 352 bits | 0 | 0 | 0 | 0 | 0 | 0 | lane |
-| eye height at the slicer input, worse half (mV) | 119.9 | 119.5 | 117.0 | 113.4 | 121.1 | 123.2 | lane |
-| eye width at the slicer input, at least (ps) | 57.5 | 57.4 | 55.0 | 53.5 | 62.8 | 63.9 | lane |
-| deserialiser setup window (ps) | 7.9 | 26.6 | 29.5 | 10.6 | 25.3 | 33.9 | lane |
-| deserialiser hold window (ps) | 77.9 | 77.1 | 80.7 | 79.1 | 76.3 | 75.8 | lane |
-| h1 margin (ps) | 22.0 | 17.4 | 6.0 | -2.3 | 31.9 | 29.3 | `dfe_loop` |
-| VGA least bandwidth over a 12 dB span (GHz) | 19.1 | 17.8 | 15.4 | 14.2 | 24.1 | 22.8 | `vga_ac` |
+| err bits against the error slicers' decisions | 0 | 0 | 0 | 0 | 0 | 0 | lane |
+| eye height at the slicer input, worse half (mV) | 131.8 | 129.9 | 106.1 | 97.5 | 115.9 | 113.0 | lane |
+| eye width at the slicer input, at least (ps) | 62.5 | 62.3 | 52.3 | 50.7 | 63.9 | 63.4 | lane |
+| deserialiser setup window at the retiming latch, less 30.5 ps of setup (ps) | 51.5 | 59.4 | 63.7 | 93.8 | 77.0 | 69.7 | lane |
+| deserialiser hold window at the retiming latch (ps) | 7.3 | 6.3 | 10.0 | 10.6 | 5.5 | 5.0 | lane |
+| hold window at the first shift stage (ps) | 9.6 | 13.0 | 13.9 | 19.4 | 6.8 | 9.0 | lane |
+| threshold drift over the compared bits (LSB) | 0.32 | 0.38 | 0.36 | 0.29 | 0.38 | 0.45 | lane |
+| h1 margin (ps) | 21.9 | 17.3 | 5.8 | -2.5 | 32.0 | 29.4 | `dfe_loop` |
+| VGA least bandwidth over a 12 dB span (GHz) | 18.8 | 17.5 | 15.4 | 14.2 | 23.4 | 22.2 | `vga_ac` |
 | return loss (dB) | 13.3 | 13.3 | 10.7 | 10.7 | 14.4 | 14.4 | `return_loss` |
-| CTLE tail headroom (mV) | 155 | 155 | 188 | 188 | 128 | 128 | `ctle_headroom` |
-| slicer offset after trim, worst of 30 seeds (mV) | 6.4 | 6.8 | 4.9 | 6.8 | 7.6 | 7.6 | `slicer_offset` |
-| energy (pJ/bit) | 0.393 | 0.407 | 0.336 | 0.350 | 0.463 | 0.474 | lane |
-| trained boost, gain, h1, h2 | 4, 23, 11, 0 | 4, 23, 12, 0 | 4, 26, 15, 0 | 4, 26, 16, 0 | 7, 29, 7, -1 | 7, 29, 7, 0 | model, in the lane bench |
+| CTLE tail headroom (mV) | 152 | 152 | 143 | 143 | 147 | 147 | `ctle_headroom` |
+| slicer offset after trim, worst of 30 seeds (mV) | 4.1 | 5.0 | 6.0 | 6.9 | no figure | no figure | `slicer_offset` |
+| energy (pJ/bit) | 0.380 | 0.393 | 0.348 | 0.360 | 0.429 | 0.442 | lane |
+| trained boost, gain, h1, h2 | 5, 22, 8, -1 | 5, 22, 8, -1 | 3, 32, 17, 2 | 3, 33, 18, 1 | 7, 34, 7, -1 | 6, 36, 8, 0 | model, in the lane bench |
+
+The mismatch bench has no figure at ff. At both wire loads it stopped on seed 3, whose gain from the pads to the summer at the trained codes was 0.0146 (0.0142 with doubled wires) against 0.09 to 0.17 in the other seeds and corners, below what its search can work on (`signoff/pending`).
 
 The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. Each decision is retimed on its own half's clock one cycle after its slicer's edge. The deserialiser's setup window runs from a decision's last crossing of vdd/2 to the rising edge of clock0 (even) or clock180 (odd) that retimes it, less the retiming latch's own setup time, and the hold window from that edge to the decision's next crossing, over the compared bits and the nets that toggle. The latch's setup time is taken as 30.5 ps at every corner, the largest that `deserializer_tb` gives (14.1, 22.8 and 10.8 ps at tt, ss and ff, 30.5 ps at ss with doubled wires), and its hold time, -7.9 to -16.7 ps, is not subtracted. The stream windows run from the retimed net's last crossing to the first shift stage's clock edge and from there to its next crossing. The error slicers set the setup window, and the hold windows are the shortest margins of the block: at the latch the slicer's clock to output less clock0's lag behind ck0, and at the first shift stage the race between the latch opening and the shift stage shutting on the same clock edge. An error decision that the StrongARM has not resolved by precharge is not seen in these windows, which the noise-free lane reads only on its own bits; `slicer_tb` measures it (Blocks).
 
-With every wire load doubled the h1 margin at ss falls to -2.3 ps, below zero, while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1 of 16 at that corner. The `h1_margin` rows judge the schematic's wire loads (6.0 ps at ss), and no sizing was tried for the doubled wires.
+With every wire load doubled the h1 margin at ss falls below zero (-2.5 ps in `make margins`), while the lane at ss with doubled wires decided every bit. The `dfe_loop` bench holds h1 at full scale and the launching slicer at 20 mV, a harder case than the lane's trained h1. At the h1 code trained at ss in the earlier run (15) the margin with doubled wires was +0.6 ps, against -2.4 ps at full scale (`signoff sim signoff/hesvar.toml dfe_loop --corner ss --at wire_scale=2`, with `--at h1code=15` for the trained code, on the working tree above commit dbf82dc, schematic). The `h1_margin` rows judge the schematic's wire loads (5.8 ps at ss), and no sizing was tried for the doubled wires.
 
-The sampling-margin scan at each corner, from the lane's summer outputs in the sign-off run above and from the model on the same codes and held bits, with the model's statistical eye at an estimated error rate of 1e-12 (the characterised noise, 2.15, 1.96 and 1.85 mV rms, and an assumed 0.3 ps rms of clock jitter). The dotted line marks the characterised sampling instant. The plot is drawn from a finished sign-off run by `.venv/bin/python benches/margin_scan.py --png doc/margin_scan.png`, which reads the lane runs that `signoff run` leaves in `build/signoff/hesvar/spec/lane/{tt,ss,ff}` (`--signoff-run` names another run's folder).
+The sampling-margin scan at each corner, from the lane's summer outputs in the sign-off run above and from the model on the same codes and held bits, with the model's statistical eye at an estimated error rate of 1e-12 (the characterised noise, 1.95, 1.91 and 1.59 mV rms, and an assumed 0.3 ps rms of clock jitter). The dotted line marks the characterised sampling instant. The plot is drawn from a finished sign-off run by `.venv/bin/python benches/margin_scan.py --png doc/margin_scan.png`, which reads the lane runs that `signoff run` leaves in `build/signoff/hesvar/spec/lane/{tt,ss,ff}` (`--signoff-run` names another run's folder).
 
 ![margin scan](doc/margin_scan.png)
 
 The model's curves follow one bit across the whole scan. Each half of the model decides the bit whose pulse peak lies within half a UI of its sampling instant, and at tt that boundary lies 15 ps before the trained instant, so the earlier scan, which let each phase choose its own bit, followed the neighbouring bit from there and ended 9 to 16 ps before the clock edge. A scan now holds the bits of its middle phase for up to one UI each way. Where the model's eye closes, its own decisions go wrong and the fed-back taps pull it down in a step. The lane's scan reads the summer with the decisions that the slicers took at their own instants, so it shows no such step.
 
-The model applies h1 at once, while the tap settles after the other half's decision. `dfe_loop` runs (h1 at full scale, a 20 mV input, the ripple trough; `benches/run_deck.py benches/dfe_loop.sp --corner` on the working tree of commit 29778dc, schematic) give the part of the h1 step still unsettled at each offset from the receiving slicer's clock edge:
+The model applies h1 at once, while the tap settles after the other half's decision. `dfe_loop` runs (h1 at full scale, a 20 mV input, the ripple trough; `signoff sim signoff/hesvar.toml dfe_loop --corner tt,ss,ff` with the deck of this commit on the circuits of commit dbf82dc, read by a script outside the committed benches, schematic) give the part of the h1 step still unsettled at each offset from the receiving slicer's clock edge:
 
 | h1 settling, from the `dfe_loop` waveform | tt | ss | ff |
 |---|---|---|---|
 | within 10 % of its step from (ps) | -32 | -16 | -42 |
 | within 50 % of its step from (ps) | -37 | -24 | -46 |
-| unsettled at the clock edge | 0.4 % | 0.3 % | 0.4 % |
+| unsettled at the clock edge | 0.4 % | 0.4 % | 0.5 % |
 
 The model's eye is optimistic by the unsettled part of twice the h1 level. From the 10 % offsets on that is at most a tenth of twice the h1 level, 4.5 mV at tt's h1 of 22.6 mV (code 12), and at the clock edge, where the model is compared with the lane, at most 0.2 mV. The model's scan is not to be read earlier than those offsets, and the h1 margin (the 10 % offset less 10 ps) stands in for the settling there. At ss, h1 is still 16 % unsettled 18 ps before the clock edge and 65 % at 26 ps, the span in which the lanes' eyes open, so there the lane's early side can lie later than the model's. The bench's decision is slower than the lane's (20 mV at the slicer against the lane's data level), so these offsets are bounds.
 
@@ -131,7 +139,7 @@ Each leaf block is one subcircuit in `circuits/`, with the reason for each devic
 | dfe_summer | main pair, h1 and h2 signed tap pairs, 200 ohm loads | inp inn d1p d1n d2p d2n ih1p ih1n ih2p ih2n outp outn ibias vdd vss |
 | tap_dac | sign-magnitude current DAC, 10 uA step, one set of cells for each half | code[5:0] ip_even in_even ip_odd in_odd ibias vdd vss |
 | slicer | StrongARM with a threshold pair, buffered set and clear drivers with keepers; in a data slicer each output rises before the other falls, so that the other half's h1 pair never has both gates low, while an error slicer (`clear_qb_fins=24`) clears qb as fast as q | inp inn refp refn clk q qb vdd vss |
-| ref_dac | 8-bit two's-complement threshold, about 1.9 mV a code at the slicer input; two-high current cells with twenty fins a unit, for the matching of the major carry, each under a cascode biased from the input current, so that the supply's ripple reaches neither the cells nor the switches' sources | code[7:0] refp refn ibias vdd vss |
+| ref_dac | 8-bit two's-complement threshold, about 1.7 to 1.9 mV a code at the slicer input; two-high current cells with twenty fins a unit, for the matching of the major carry, each under a cascode biased from the input current, so that the supply's ripple reaches neither the cells nor the switches' sources | code[7:0] refp refn ibias vdd vss |
 | clock_buffer | 100 ohm input, AC-coupled self-biased inverters, drivers for the slicers and the deserialiser | ckp ckn ck0 ck180 dck0 dck180 vdd vss |
 | deserializer | a retiming latch per decision on its own half's clock, which shuts one 7 GHz cycle after the slicer's edge, then C2MOS shift registers on the other half's clock, static word latches loaded in one clock phase with their enable decoded a cycle early from a divide-by-16 Johnson counter, a two-flop reset synchroniser on its own clock; words change on the falling edge of wclk | de do ee eo ck0 ck180 rstn data[31:0] err[31:0] wclk vdd vss |
 | bias | the 50 uA reference mirrored into 20 uA for each block; a loop holds the nmos mirror's drain at the reference diode's voltage, and every output but the termination's is cascoded, so the currents do not follow the supply | iref ibias_* vdd vss |
@@ -150,26 +158,31 @@ The kit's cards carry no junction capacitance and no gate resistance. Every devi
 
 Every resistor is written `{R*res_scale}`, every capacitor `{C*cap_scale}` and every wire load `{C*1f*wire_scale*cap_scale}`, so the corners spread them and the stretch rows double the wires.
 
-The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `return_loss`, `ctle_headroom`, `dfe_loop`) and from `make blocks` on the same circuits (the design decks), all schematic:
+The blocks' figures at each corner, from the sign-off run above (`vga_ac`, `return_loss`, `ctle_headroom`, `dfe_loop`) and from `signoff sim` runs of the design decks on the circuits of commit 19d2ffa, all schematic:
 
 | block figure | tt | ss | ff | run |
 |---|---|---|---|---|
-| VGA least -3 dB bandwidth over a gain span of at least 12 dB (GHz) | 19.1 | 15.4 (15.8 at 0 C) | | `vga_ac`, driven by the CTLE and loaded by both summers (tt from `signoff sim`) |
-| VGA gain span (dB) | 12.1 | 12.3 (12.3 at 0 C) | | `vga_ac` |
+| VGA least -3 dB bandwidth over a gain span of at least 12 dB (GHz) | 18.8 | 15.4 (15.8 at 0 C) | 23.4 | `vga_ac`, driven by the CTLE, loaded by both summers, biased from the bias block (tt and ff from `signoff sim`) |
+| VGA gain span, and gain at the top code (dB) | 12.5, 5.4 | 12.5, 4.8 (12.4, 6.6 at 0 C) | 12.4, 4.0 | `vga_ac` |
 | return loss, 10 MHz to 7 GHz (dB) | 13.3 | 10.7 | 14.4 | `return_loss` |
-| least CTLE tail voltage on a long run at the ripple trough (mV) | 155 | 188 | 128 | `ctle_headroom` |
+| least CTLE tail voltage on a long run at the ripple trough (mV) | 152 | 143 | 147 | `ctle_headroom` |
 | slicer clock to the later of q and qb at 20 mV into the lane's decision load (ps) | 42.1 | 58.2 | 31.4 | `slicer_tb.sp` |
-| slicer clock to q at 20 mV in the h1 loop, at the ripple trough (ps) | 30.1 | 42.3 | 22.7 | `dfe_loop` |
+| slicer clock to q at 20 mV in the h1 loop, at the ripple trough (ps) | 30.2 | 42.3 | 22.7 | `dfe_loop` |
 | slicer hysteresis (mV) | 0.45 | 1.09 | 0.06 | `slicer_tb.sp` |
+| error slicer at code -41, time from its clock to a valid output 0.1 / 0.2 / 0.3 mV above its threshold (ps) | 68 / 52 / 37 | 182 / 97 / 83 | see below | `slicer_tb.sp` |
+| error slicer, the same below its threshold (ps) | 59 / 49 / 39 | 91 / 83 / 78 | 49 / 44 / 36 | `slicer_tb.sp` |
 | clock buffer delay, pins to ck0 (ps) | 30.7 | 38.9 | 24.8 | `clock_buffer_tb.sp` |
 | clock buffer edges at the slicers (ps) | 9.4 | 14.0 | 7.0 | `clock_buffer_tb.sp` |
-| ref_dac threshold step at a 500 ohm source (mV a code) | 2.13 | 2.46 | 1.80 | `ref_dac_tb.sp` |
-| ref_dac threshold step on the clock buffer in continuous operation (mV a code) | 1.95 | 1.92 | 1.80 | the characterisation in `lane` |
-| deserialiser, word errors and latency over three reset phases | 0, 46.69 UI | 0, 46.97 UI | 0, 46.52 UI | `deserializer_tb.sp` |
-| deserialiser power (uW) | 335 | 306 | 377 | `deserializer_tb.sp` |
-| deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.2 to 160.9 | 79.9 to 151.9 | `deserializer_tb.sp` |
+| ref_dac threshold step on the clock buffer in continuous operation (mV a code) | 1.93 | 1.93 | 1.68 | the characterisation in `lane` |
+| deserialiser retiming latch setup and hold (ps) | 14.1, -10.8 | 22.8, -12.4 | 10.8, -7.9 | `deserializer_tb.sp` |
+| deserialiser setup and hold windows after the latch's own times (ps) | 23.9, 8.3 | 19.8, 4.0 | 24.4, 8.8 | `deserializer_tb.sp` |
+| deserialiser, word errors and latency over three reset phases | 0, 48.69 UI | 0, 48.97 UI | 0, 48.52 UI | `deserializer_tb.sp` |
+| deserialiser power (uW) | 336 | 308 | 379 | `deserializer_tb.sp` |
+| deserialiser, delay from the fall of wclk to data and err (ps) | 82.7 to 155.3 | 86.3 to 160.9 | 79.9 to 152.0 | `deserializer_tb.sp` |
 | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.049 | `junction_tb.sp` |
-| deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 46.65, 47 | 46.93, 47 | 46.49, 47 | the characterisation in the `lane` bench |
+| deserialiser latency from the slicers' ck0 edge to wclk, and the `latency_bits` written (UI, bits) | 48.66, 49 | 48.93, 49 | 48.49, 49 | the characterisation in the `lane` bench |
+
+With doubled wire loads at ss `deserializer_tb.sp` gives a latch setup of 30.5 ps and hold of -16.7 ps, windows of 14.7 and 5.2 ps, no word error, 49.20 UI and 88.6 to 165.1 ps from the fall of wclk. In the error slicer's case the capture edge is the slicer's next clock edge less 30.5 ps of latch setup, about 112 ps after its clock edge. At ss a decision 0.1 mV above the threshold changes only in the next evaluation. At ff the first evaluation of an input 0.1 to 0.3 mV above the threshold is right at the capture edge, but the next evaluation of the same input decides the other way, so the deck reads those three decisions as never valid (285 ps) and counts two as wrong. Neither is explained yet, and both stand in `signoff/pending`. The deck checks its timing measurement on known waveforms inside the deck (`err_known_answer_failures`, 0 at every corner). `ref_dac_tb.sp` now also runs a ref_dac at codes -41, +41 and 0 on the bias block from a supply with 30 mVpp of ripple at 100 MHz and prints the threshold's peak-to-peak move (`ripple_drift_lsb`: 0.16, 0.22 and 0.17 LSB at tt, ss and ff on the first cascoded design, whose small bits' cascodes were then made taller; the committed design was not rerun in this deck, which costs about 1,300 CPU seconds a corner). Its ripple measurement was checked on known-answer decks outside the committed tests.
 
 The slicer's output latch is sized for the first tap, not for its own clock to output. Each clear driver acts a stage before the other output's set driver, so with equal drivers the other half's h1 pair crossed over near 0.3 V with both devices almost off, its tail dipped by about 0.1 V, and the summer overshot its step for about 40 ps at ss. The set drivers are now strong and the clear drivers weak, so each rising output leads the falling one. The falling qb is therefore late by design, and `slicer_tb.sp` reads the later of the two outputs. `doc/failures.rst` keeps both attempts. An error slicer drives only the deserialiser, so it takes the same cell with a 24-fin qb clear driver in place of 6. Near its threshold a StrongARM gives only a short pulse before precharge, and with the weak driver the keepers restored the last decision, so at ss a decision 0.1 to 0.2 mV above the threshold changed only in the next evaluation.
 
@@ -179,7 +192,13 @@ The front end's stack is worked at ss with the supply at its ripple trough (0.65
 
 Every tail holds its drain voltage at or above its own saturation voltage there, and `vga_ac` prints each tail's margin, which three project rows hold at zero or more:
 
-HEADROOM_TABLE
+| tail | drain voltage (mV) | margin to saturation (mV) | the same at 0 C (mV) |
+|---|---|---|---|
+| CTLE | 175.9 | 37.8 | 161.3, 42.4 |
+| VGA | 110.8 | 10.7 | 93.7, 11.6 |
+| summers | 183.7 | 45.5 | 174.0, 55.1 |
+
+(`vga_ac` at ss and 0.650 V in the sign-off run of commit 19d2ffa, and at 0 C from `make crossed` on that commit, schematic.) The VGA's margin, 10.7 mV, is the smallest. The new bias block gives the CTLE its full 20 uA where the old one gave it about 6 % less, which lowers the CTLE's output and with it the VGA tail's drain.
 
 A saturated tail carries its mirror ratio at every corner, so the VGA runs at 1.28 mA at tt and 1.42 mA at ff, where the earlier tail, in its linear region at ss, drew 1.60 and 1.75 mA. The CTLE's output common mode is set by its loads, not by a replica of the VGA's signal pair. The termination's output of the bias block is not cascoded, because the termination's replica node sits at about 0.55 V: it delivers about 16.5 uA at ss and 0.650 V and 22 uA at ff (operating points of the bias block loaded by each block's input device, in decks outside the committed benches), so the termination's common mode sits below its 0.55 V aim at ss.
 
@@ -231,32 +250,66 @@ which is the reference's gm·rb > 1 when Cf and Ca are zero. At the ends RE alwa
 The formulas are first order in frequency and use the fitted capacitances. `benches/vga_split.py` prints T_bal - T_end beside the change in 1/(2π·f3dB) of the whole chain from code 1 to the top code. The two agree in sign and size at the plan's rg, with and without RE. At rg·gm = 4 the estimate gives 0.2 ps against 3.7 ps in the chain, because the gate's own pole, rg times the whole gate capacitance, then comes close to the band. The chain's own crossover, where code 1 and the top code have equal bandwidth, lies near rg·gm = 1, below the first-order threshold.
 
 | quantity | tt | ss |
-|
+|---|---|---|
+| τ, current-scaling part of Cgs per unit gm (ps) | 0.262 | 0.291 |
+| Cf, fixed part of Cgs (fF) | 2.26 | 2.11 |
+| fixed share of Cgs at balance | 0.55 | 0.57 |
+| Cj, source junction of a quad device (fF) | 9.73 | 9.83 |
+| Ca, pair drain junction and overlap (fF) | 13.13 | 12.83 |
+| gm_e/gm, conducting device at the top code against balance | 1.51 | 1.50 |
+| alpha at balance and at the top code, no RE, plan rg | 10.0, 13.1 | 11.7, 15.5 |
+| alpha at balance and at the top code, RE, plan rg | 10.9, 18.5 | 12.7, 21.2 |
+| rg·gm above which balance is the slow point (first order) | 3.2 | 3.8 |
+| rg·gm above which RE speeds balance (first order) | 2.0 | 2.2 |
+| T_bal - T_end without RE, first order and chain (ps) | -0.82, -1.01 | -1.10, -1.34 |
+| T_bal - T_end with RE, first order and chain (ps) | -1.99, -1.75 | -2.48, -2.50 |
+| T_bal - T_end at rg·gm = 4 without RE, first order and chain (ps) | 0.20, 3.66 | 0.05, 3.79 |
+
+#### Split sweep at equal gain
+
+`vga_split` drives two copies of the VGA, each from its own CTLE at the lowest boost and loaded by both summers. The plain arm is the cell on the gain DAC, at every code from 1 to 63. The other arm is a copy of the cell with RE in each quad source (56 ohm, 67 ohm at ss) on ideal control lines, since the DAC would need its own redesign for it. Its control common mode is raised by I·RE, with I the quad device's current at balance (17 mV at tt, 19 mV at ss), so that its pair drain sits at the plain pair's level at balance. At each code its control step is searched until its gain at 100 MHz equals the plain arm's within 0.002 dB. The larger step lifts the conducting gate further, so at the upper codes the RE arm's pair has up to 18 mV (22 mV at ss) more drain voltage than the plain pair, which favours RE, and the bench fails if the RE pair ever sits more than 1 mV below the plain pair. Each pair of equal-gain points is swept from 100 MHz to 100 GHz at the plan's rg and with rg set for rg·gm of 1 and 4 in both arms. The span is read as in `vga_ac`, from the top code down to the first code 12 dB below it, and the arms are compared over the same gains. At the top code the bench also holds 50 mV at each VGA input through its CTLE's offset and reads the fall of the gain at 100 MHz. It then sets the RE arm fully split (0.6 V step) with its pair drain held at the plain pair's level, which gives its highest gain on equal headroom. One corner takes about 90 CPU seconds.
+
+`signoff sim signoff/hesvar.toml vga_split --corner tt,ss` on commit 19d2ffa, schematic:
+
+| figure | tt | ss |
+|---|---|---|
+| least bandwidth over the span without RE / with RE, plan rg (GHz) | 18.76 / 17.07 | 15.39 / 13.71 |
+| spread of the bandwidth over the span without RE / with RE, plan rg (GHz) | 2.27 / 3.40 | 2.08 / 3.30 |
+| least bandwidth without RE / with RE, rg·gm = 1 (GHz) | 19.50 / 17.58 | 16.01 / 14.10 |
+| spread without RE / with RE, rg·gm = 1 (GHz) | 0.22 / 2.13 | 0.41 / 2.35 |
+| least bandwidth without RE / with RE, rg·gm = 4 (GHz) | 14.81 / 16.68 | 12.69 / 14.10 |
+| spread without RE / with RE, rg·gm = 4 (GHz) | 6.27 / 2.06 | 4.56 / 1.23 |
+| gain at the top code, and the span below it (dB) | 5.37, 12.50 | 4.80, 12.41 |
+| gain at code 1 without RE (dB) | -18.55 | -19.96 |
+| gain at code 1 and at the top code with RE on the DAC's own steps (dB) | -25.05, 4.43 | -25.86, 3.96 |
+| control step for the top code's gain without RE / with RE (V) | 0.222 / 0.298 | 0.258 / 0.351 |
+| control step with RE against without, at code 1 | 2.09 | 1.96 |
+| highest gain with RE on the plain pair's drain level, fully split (dB) | 5.07 | 4.57 |
+| fall of the top code's gain with 50 mV at the input, without RE / with RE (dB) | 0.99 / 1.18 | 0.67 / 0.80 |
+| least quad drain-source voltage without RE / with RE (mV) | 243 / 190 | 223 / 161 |
+| largest gain difference between the arms (dB) | 0.0018 | 0.0019 |
+
+At the plan's gate resistance the bandwidth is highest near balance and lowest at the top code. At equal gain RE lowers the least bandwidth over the span by 1.7 GHz at both corners and widens its spread. At rg·gm = 1 the quad without RE is flat within 0.41 GHz, and with RE its spread grows to 2.1 and 2.3 GHz. Only at rg·gm = 4 does the bandwidth dip at mid gain, and there RE flattens it, from a spread of 6.3 to 2.1 GHz at tt and from 4.6 to 1.2 GHz at ss, and raises the least bandwidth by 1.9 and 1.4 GHz. Even then the least bandwidth with RE stays below that of the quad at the plan's rg without RE (16.68 against 18.76 GHz at tt, 14.10 against 15.39 GHz at ss), and that rg is 51 to 56 times the finger plan's.
+
+RE also changes the gain law. On the DAC's own steps it costs 6.5 dB at code 1 and 0.9 dB at the top code at tt (5.9 and 0.8 dB at ss), and the top code's gain needs a 1.35 times larger control step at tt (1.36 at ss). Held on the plain pair's drain level, the RE arm fully split stays 0.30 dB (0.23 dB at ss) below the plain arm's top gain. The degenerated quad presents (1 + gm·RE)/gm at the pair drain in place of 1/gm, so more of the signal current is lost in the pair's own output conductance. RE adds 0.18 dB (0.13 dB at ss) to the top code's compression at 50 mV, although its pair has the more drain voltage, and it takes 54 to 62 mV from the quad's drain-source voltage.
+
+The quad therefore carries no RE, and the gain DAC's replica of the quad carries none either. The departure from the specification stands in `signoff/pending` with this section as its reason.
+
+![vga split](doc/vga_split.png)
 
 ## Crossed corners
 
-The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. Every design deck and sign-off deck was therefore run once at the four crossings in the table, with the wire loads of the locked corners, by `make -j2 crossed` on the working tree above commit a177125 (schematic). The three decks that contain the slicer or the ref_dac (`slicer_tb`, `ref_dac_tb` and `dfe_loop`) were run again at every crossing on the circuits of commit ead5827, with its output latch in the slicer and twenty-fin units in the ref_dac, and their locked figures come from `make blocks` and the sign-off run of that commit. No other deck contains either block, and no other circuit has changed since. Each run is kept in `build/crossed/<deck>/<crossing>/`, and `benches/run_deck.py DECK --crossing NAME --run-dir DIR` runs one deck at one crossing. CI does not run them. The other locked figures were run on the earlier tree with `--corner`, except the deserialiser's at ff, which is from the block table above.
+The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. `make crossed` runs every design and sign-off deck through `signoff sim` at two crossings: `ss_cold` (`--corner ss --at temp=0`, ss devices at 0.665 V and 0 C with the passives at +20 %) and `ff_hot_low_vdd` (`--corner ff --at vdd=0.665 --at temp=100`, with the passives at -20 %). `signoff sim` passes a spread of the passives only to a deck that uses it itself, and here only the cells do, so the crossings with the passives against the devices (`ss_passives_low`, `ff_passives_high`) are not run and stand in `signoff/pending` as a `tool:` item. On the circuits of commit 19d2ffa only the sign-off decks were run at the two crossings (`signoff sim` on that commit, schematic); the design decks' crossed figures of earlier circuits were dropped.
 
-| deck | figures | `ss_cold` (ss, 0.665 V, 0 C, passives +20 %) | `ff_hot_low_vdd` (ff, 0.665 V, 100 C, passives -20 %) | `ss_passives_low` (ss, 0.665 V, 100 C, passives -20 %) | `ff_passives_high` (ff, 0.735 V, 0 C, passives +20 %) | locked ss / ff | limit |
-|---|---|---|---|---|---|---|---|
-| `slicer_tb` | clock to output at 20 mV (ps), hysteresis (mV), wrong decisions at ±2 mV | 55.0, 0.74, 0 | 37.5, 0.53, 0 | 54.9, 1.00, 0 | 33.3, 0.08, 0 | 58.2, 1.09, 0 / 31.4, 0.06, 0 | |
-| `clock_buffer_tb` | delay from the pins to ck0, edges at the slicers (ps) | 38.8, 11.7 | 28.9, 9.2 | 40.1, 14.0 | 24.7, 7.1 | 38.9, 14.0 / 24.8, 7.0 | |
-| `ref_dac_tb` | threshold step at a 500 ohm source (mV a code), integral nonlinearity (LSB) | 2.43, 0.12 | 1.91, 0.51 | 1.76, 0.09 | 2.55, 0.47 | 2.46, 0.04 / 1.80, 0.32 | |
-| `deserializer_tb` | word errors, latency (UI), delay from the fall of wclk to data and err (ps) | 0, 46.89, 86.1 to 159.8 | 0, 46.63, 81.7 to 154.4 | 0, 46.89, 85.4 to 159.9 | 0, 46.56, 80.3 to 152.4 | 0, 46.97, 86.2 to 160.9 / 0, 46.52, 79.9 to 151.9 | no word error, one latency in all three copies |
-| `junction_tb` | junction capacitance a fin (fF) | 0.050 | 0.050 | 0.050 | 0.049 | 0.050 / 0.049 | |
-| `vga_split` | quad gm at balance (mS), bandwidth over the control steps at the plan's rg without RE (GHz) | 6.76, 15.7 to 17.7 | 7.91, 22.2 to 26.9 | 6.47, 22.0 to 27.0 | 9.70, 15.4 to 17.6 | 5.58, 15.3 to 17.7 / 10.15, 23.4 to 27.4 | |
-| `return_loss` | least return loss, 10 MHz to 7 GHz (dB) | 10.70 | 14.41 | 14.41 | 10.69 | 10.71 / 14.41 | at least 10 |
-| `ctle_headroom` | least CTLE tail voltage (mV) | 177 | 139 | 158 | 164 | 188 / 128 | at least 100 |
-| `vga_ac` | least bandwidth over the span (GHz), span (dB), gain at the top code (dB) | 15.8, 12.3, 6.9 | 23.6, 12.1, 2.7 | 23.5, 12.1, 0.1 | 15.5, 12.8, 9.8 | 15.5, 12.3, 5.2 / 24.1, 12.6, 5.1 | at least 9 GHz over at least 12 dB |
-| `dfe_loop` | h1 margin, slicer clock to output (ps) | 10.4, 39.4 | 25.7, 27.5 | no figure | 27.8, 24.1 | 6.0, 42.3 / 31.9, 22.7 | margin at least 0 |
+| deck | figures | `ss_cold` | `ff_hot_low_vdd` | locked ss / ff | limit |
+|---|---|---|---|---|---|
+| `vga_ac` | least bandwidth over the span (GHz), span (dB), gain at the top code (dB) | 15.8, 12.4, 6.6 | 22.7, 12.6, 1.8 | 15.4, 12.5, 4.8 / 23.4, 12.4, 4.0 | at least 9 GHz over at least 12 dB |
+| `vga_ac` at 0.650 V | VGA tail's margin to its saturation voltage (mV) | 11.6 | | 10.7 / | at least 0 at ss |
+| `return_loss` | least return loss, 10 MHz to 7 GHz (dB) | 10.71 | 14.41 | 10.71 / 14.41 | at least 10 |
+| `ctle_headroom` | least CTLE tail voltage (mV) | 135 | 147 | 143 / 147 | at least 100 |
+| `dfe_loop` | h1 margin, slicer clock to output (ps), gain code | 9.7, 39.8, 8 | 25.9, 27.6, 52 | 5.8, 42.3, 20 / 32.0, 22.7, 28 | margin at least 0 |
 
-Every deck ran to its end at every crossing except `dfe_loop` at `ss_passives_low`, and every figure that was measured met its limit. The slicer decided every ±2 mV input, and its clock to output and hysteresis stayed within those of the locked ss corner. The deserialiser's check passed at every crossing.
-
-Four figures go past both locked corners, each because it follows the passives and not the transistors. The ref_dac steers its unit currents into resistors, so its step follows res_scale, from 1.76 mV a code at `ss_passives_low` to 2.55 at `ff_passives_high`, against 1.80 to 2.46 at the locked corners. The gain loop's target is a number of codes, so the trained data level moves with the step. The VGA's top code gives 0.1 dB at `ss_passives_low`, 5 dB below the locked ss corner, because its loads are 20 % below nominal and the gain DAC's control step at the top code falls from 0.26 to 0.18 V with its resistors. Its span still meets 12 dB. The clock buffer's delay at `ss_passives_low` is 1.2 ps longer than at the locked ss corner. The return loss follows the termination's resistors, so `ff_passives_high` gives 10.69 dB, 0.02 dB below the locked ss corner and 0.7 dB above the limit.
-
-`dfe_loop` first failed at `ff_passives_high`: the first run's -0.1 V level lies in the VGA's compression, so the secant steps taken from it overshot, the launching slicer saw 6.8 mV in place of 20 mV, and `deck_measure.py` rejected the run. The level search now steps on the slope between the two levels of the same run (`doc/failures.rst`), and the crossing gives 27.8 ps. On the final circuits `dfe_loop` gives no figure at `ss_passives_low`. There the VGA's gain at code 22 is 0.28, so the first run's -0.1 V reaches only -28 mV at the summer, against a full-scale h1 of about 37 mV: the two summers stay 73 mV apart through the last run, twice h1, with the even one between +16 and +58 mV and the odd one between -58 and -14 mV. The even half's decision stays high and the odd half's low through every run, so the search trims an average of a held half and a moving one, and `deck_measure.py` finds no rising or falling decision. The search of commit f3ba214 does the same on these circuits. The earlier run, on the previous slicer and ref_dac, gave 15.7 ps there. Whether the h1 loop meets its margin at `ss_passives_low` on the final circuits is therefore not known. The gain loop raises the VGA's code until the data level reaches its target, and this deck holds code 22.
-
-Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known. The whole run took 9,378 CPU seconds (getrusage of make and its children) and 79 minutes at two runs at a time, of which the four deserialiser runs took about 6,400. The `dfe_loop` runs took 827 more. The reruns of the three decks on the final circuits were not timed.
+At `ff_hot_low_vdd` the VGA's top code gives 1.8 dB, 2.2 dB below the locked ff corner, because its loads are 20 % below nominal, and `dfe_loop` then takes gain code 52 to put 80 mV on the summers. A one-off run of `dfe_loop` at `ss_passives_low` (ss devices, 0.665 V, 100 C, passives -20 %), made from the deck that `signoff sim --corner ss` wrote with res_scale and cap_scale set to 0.8 and run by hand on the working tree above commit dbf82dc, gave an h1 margin of 11.8 ps at gain code 63, where the earlier deck, which held code 22, gave no figure. Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known.
 
 ## Logic
 
@@ -290,7 +343,7 @@ In mission mode the logic watches the decisions themselves for a loss of signal.
 
 ### Registers
 
-The register port is APB3 on `wclk`, with no wait states. Addresses are byte addresses of 32-bit registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes with `pslverr` asserted, and a write to a read-only register is ignored. Threshold codes and levels are in LSB of the ref_dac (1.6 to 1.8 mV at the slicer input over the corners, as the characterisation measures it), and `h1` and `h2` are read in the sign-magnitude format of their ports.
+The register port is APB3 on `wclk`, with no wait states. Addresses are byte addresses of 32-bit registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes with `pslverr` asserted, and a write to a read-only register is ignored. Threshold codes and levels are in LSB of the ref_dac (1.7 to 1.9 mV at the slicer input over the corners, as the characterisation measures it), and `h1` and `h2` are read in the sign-magnitude format of their ports.
 
 | address | name | access | reset value | meaning |
 |---|---|---|---|---|
@@ -454,11 +507,11 @@ The `model` and `lane` benches characterise every block at their own corner befo
 
 The slicer searches run in transients, so that each ref_dac sees its slicer's kickback in continuous operation as it does in the lane. The thresholds have a run of their own because a ref_dac settles from a 40-code step with a time constant of about 1 ns, which one run would have to wait out for some 50 clock cycles (`doc/failures.rst`). The sampling instant is the time after the bench clock edge at which a step from 50 mV below the offset to 50 mV above it stops changing the decision. `tests/test_characterise.py` checks each measurement on small decks and signals with known answers in `tests/cases/characterise/` (an RC with a known pole, ideal blocks with a known offset, ref step and clock delays). Synthetic latency waves with a known launch and read at 46.2 to 78.7 UI are read to within 0.02 UI, and a flipped, swapped or shifted word, a word that starts on a ck180 bit, a slicer decision against its input, no wclk edge after reset, a release near a clock0 edge and a missing, garbled or non-finite column each fail.
 
-Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the eighth rising edge of `ckp`, late enough that the first word holds no bit launched before the clocks run evenly, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.05 UI lower than the block bench's. The transient cost 66 to 89 CPU seconds a run in the two sign-off runs quoted under Documents, and the deserialiser takes about 80 % of it (the latency deck run with and without the deserialiser, outside the committed benches).
+Each slicer's input in the latency run comes from a B-source about the summers' common mode, with PRBS7 bits at ±50 mV (the error slicers get the same sequence shifted by 64 bits). Each bit changes on the other half's clock edge, so it is settled 61 ps before and after its own slicer's edge. The outputs carry the lane's long-net loads and 1 fF on `data` and `wclk`. The reset is released 110 ps after the eighth rising edge of `ckp`, late enough that the first word holds no bit launched before the clocks run evenly, and a release closer than 0.3 UI to a clock0 edge fails the characterisation. As in the lane, ngspice finds no operating point with the deserialiser's clocks at mid rail, so the run starts from initial conditions with the clock buffer's inputs and the bias at their own operating point. It uses KLU with a 1 Tohm shunt on every node, without which KLU stops on a time step too small at the first clock edge, and a 4 ps maximum step, which moves the latency by less than 1 ps against a 1 ps step. The latency is rounded up because the logic cannot take a word before its edge. The characterisation measures from the slicers' own clock edge, while `deserializer_tb.sp` measures from the deserialiser's ck0 input, so its figures are 0.03 to 0.04 UI lower than the block bench's. The transient cost 78 to 93 CPU seconds a run in the sign-off run quoted under Documents, and the deserialiser takes about 80 % of it (the latency deck run with and without the deserialiser, outside the committed benches).
 
-The model delays the words into the logic by the whole words between the end of a word and the wclk edge that takes it. From 33 to 64 bits that edge falls inside the next word, which the model rounds up to one word, so 47 and 48 bits both give one word. The model already applies the codes set at one word's edge to the whole next word, and the logic's input register is part of the verilated logic, so neither adds to it.
+The model delays the words into the logic by the whole words between the end of a word and the wclk edge that takes it. From 33 to 64 bits that edge falls inside the next word, which the model rounds up to one word, so the 49 and 50 bits of the retimed deserialiser both give one word. The model already applies the codes set at one word's edge to the whole next word, and the logic's input register is part of the verilated logic, so neither adds to it.
 
-`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The model applies h1 at once, and at the compared instant the tap has settled to within 0.4 % of its step at every corner (`dfe_loop`, under Margins), so the settling moves the compared eye by less than 0.5 mV, even with h1 at full scale. The slicers' loading is not carried. `model_error_at_instant_pct` compares the model with the lane at the characterised sampling instants, where both sample.
+`model_error_pct` is |model - lane| / lane × 100, with the model's noise-free eye on the lane's compared bits and codes at the lane's clock phase, sampled where the lane reads its own eye (each slicer clock's crossing of vdd/2 in the lane's record). The model carries the path's DC compression and the tap DAC's level at each code because both move the eye at ss: on a recorded ss lane, the main cursor at the data level was 9.5 % below its small-signal value, and h1 at code 16 subtracted 32.5 mV against 29.1 mV from a straight-line step. Without them the model read 19.2 % high there, and with them 12.0 % (an analysis outside the committed benches, on lane runs of the schematics recorded before the last circuit changes, recomputed on the model). The model applies h1 at once, and at the compared instant the tap has settled to within 0.5 % of its step at every corner (`dfe_loop`, under Margins), so the settling moves the compared eye by less than 0.5 mV, even with h1 at full scale. The slicers' loading is not carried. `model_error_at_instant_pct` compares the model with the lane at the characterised sampling instants, where both sample.
 
 ## Channel
 
@@ -519,26 +572,26 @@ The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_t
 
 | fault | slip | caught by |
 |---|---|---|
-| `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom`: the least CTLE tail voltage falls to 39.7 to 58.6 mV against 100 (schematic) |
-| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 148.4 to -135.6 mV (model, schematic characterisation) |
+| `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom`: the least CTLE tail voltage falls to 49.8 to 64.7 mV against 100 (schematic) |
+| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 140.3 to -105.3 mV (model, schematic characterisation) |
 | `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 18 of 31 cases fail, the normal bring-up on its lock time-out |
 
-Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and the figures are from the fault runs of the sign-off run of commit 29778dc. The layout fault is not written yet.
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and the figures are from the fault runs of the sign-off run of commit 19d2ffa. The layout fault is not written yet.
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the plan's and the first lane's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
+`doc/design_review.rst` keeps the findings of the plan's, the first lane's and the trained slice's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above, of commit 29778dc, took 2,010 s on 8 cores (34 minutes) and 7,975 CPU seconds in all (7,901 user and 74 system), against a budget of 13,000, while two lanes of `make margins` (tt and ff with doubled wires) ran on the same machine for its first 25 minutes. A second clean-clone run, of commit 5b78759, which changes only documents, the margin-scan plot and that plot's title, ran alone on the machine and gave the same 31 figures in 1,779 s and 7,151 CPU seconds (7,085 user and 66 system):
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above, of commit 19d2ffa, took 2,376 s on 8 cores (40 minutes) and 9,866 CPU seconds in all (9,776 user and 91 system), against 10,800 asked of it and a budget of 13,000, while `make margins` and block decks ran on the same machine for most of it. That run ended in SIGNOFF FAIL, because the mismatch bench gave no figure at ff; the next commit lists that row in `signoff/pending` and changes nothing else that CI runs.
 
-| part | runs | CPU seconds, 29778dc | CPU seconds, 5b78759 |
-|---|---|---|---|
-| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 5,620 (1,375 to 1,449 each) | 4,931 (1,192 to 1,306 each) |
-| `slicer_offset` | 3 | 751 (228 to 277 each) | 696 (211 to 257 each) |
-| `model` | 3 | 614 | 567 |
-| unit tests (the logic bench on three planted slips among them), builds, block decks (four `dfe_loop` runs among them), `logic` and the three faults | | 990 | 957 |
-| total | | 7,975 | 7,151 |
+| part | runs | CPU seconds, 19d2ffa |
+|---|---|---|
+| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 5,238 (1,272 to 1,373 each) |
+| `slicer_offset`, with its own characterisation and training (205 to 239 of each) | 3 | 1,897 at tt and ss (924 and 973); the run at ff stopped after its 30 seeds and printed no time |
+| `model` | 3 | 669 |
+| unit tests, builds, block decks, `logic`, the three faults and the run at ff of `slicer_offset` | | 2,062 |
+| total | | 9,866 |
 
-The characterisation's latency transient, new in these runs, cost 66 to 89 CPU seconds in each of the seven `model` and `lane` benches. The lane's ngspice run cost 2.6 to 2.75 CPU seconds a simulated bit in the run of commit 29778dc, against 3.2 to 3.3 in the run of commit ead5827 on another machine with the same circuits, so the CPU time of the same work differs by about a fifth between machines. On two cores the run of commit 5b78759 needs at least 60 minutes, against CI's limit of 120; how much the runs that cannot overlap add there was not measured. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,320 devices) is the largest part of the lane.
+The mismatch bench now costs 924 to 973 CPU seconds a corner, against the 650 of the plan's budget, because it trains at its own corner and clocks its slicers through the clock buffer. The lane's ngspice run cost 2.36 to 2.51 CPU seconds a simulated bit, against 2.6 to 2.75 in the run of commit 29778dc on the same machine. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,328 devices) is the largest part of the lane.
 
 The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

@@ -63,7 +63,7 @@ With every wire load doubled (the stretch rows at ss from the same run, tt and f
 | VGA least bandwidth (GHz) | schematic | | 14.2 | | at least 9 at ss (stretch) |
 | return loss (dB) | schematic | | 10.7 | | at least 10 (stretch) |
 
-Every row that sign-off judges was met in that run except three. The threshold drift row (a project row, at most 0.25 LSB) is missed at every corner and stands in `signoff/pending` with its attempts. The mismatch bench stopped at ff on one seed whose path gain at the trained codes was too small for its search, so `slicer_offset` has no figure at ff (`signoff/pending`, tt and ss below). The rows of the logic's flow are not built yet and stand in `signoff/pending` with every other part still to come. The faults were caught (below).
+Every row that sign-off judges was met in that run except the threshold drift row, the two rows of the mismatch bench and the three rows of the logic's flow. The threshold drift row (a project row, at most 0.25 LSB) is missed at every corner and stands in `signoff/pending` with its attempts. The mismatch bench stopped at ff on one seed whose path gain at the trained codes was too small for its search, so `slicer_offset` and `slicer_offset_seeds` have no figure at ff, and that run ended in SIGNOFF FAIL (`signoff/pending` now lists both, with tt and ss under Margins). The rows of the logic's flow are not built yet and stand in `signoff/pending` with every other part still to come. The faults were caught (below).
 
 Against the sign-off run of commit 29778dc, the VGA's tail in saturation, the bias block and the CTLE's loads moved the trained codes at every corner (tt from 4, 23, 11, 0; ss from 4, 26, 15, 0; ff from 7, 29, 7, -1). The lane's eye rose from 119.9 to 131.8 mV at tt and fell from 117.0 to 106.1 mV at ss and from 121.1 to 115.9 mV at ff, while the model's eye at ss fell from 148.4 to 140.3 mV, so the model's error at ss rose from 7.8 to 8.3 % (from 8.0 to 13.1 % with doubled wires). The energy fell from 0.393 to 0.380 pJ/bit at tt. The retiming adds 2 UI of latency, which the model still converts to one word.
 
@@ -95,7 +95,7 @@ ASAP7's analog blocks are not drawn, so the layout's effect is bounded by doubli
 | energy (pJ/bit) | 0.380 | 0.393 | 0.348 | 0.360 | 0.429 | 0.442 | lane |
 | trained boost, gain, h1, h2 | 5, 22, 8, -1 | 5, 22, 8, -1 | 3, 32, 17, 2 | 3, 33, 18, 1 | 7, 34, 7, -1 | 6, 36, 8, 0 | model, in the lane bench |
 
-The mismatch bench has no figure at ff. At both wire loads it stopped on seed 3, whose gain from the pads to the summer at the trained codes was 0.0146 (0.0142 with doubled wires) against 0.09 to 0.17 in the other seeds and corners, below what its search can work on (`signoff/pending`).
+The mismatch bench has no figure at ff. At both wire loads it stopped on seed 3, whose gain from the pads to the summer at the trained codes was 0.0146 (0.0142 with doubled wires) against 0.03 to 0.29 in the seeds at tt and ss, below what its search can work on (`signoff/pending`).
 
 The eye width is the span of sampling offsets around each slicer's clock edge over which both halves stay open, from the lane's own waveform. The lane's eye is still open at the end of the scan (+36 ps) at every corner, so each width is a lower bound. Each decision is retimed on its own half's clock one cycle after its slicer's edge. The deserialiser's setup window runs from a decision's last crossing of vdd/2 to the rising edge of clock0 (even) or clock180 (odd) that retimes it, less the retiming latch's own setup time, and the hold window from that edge to the decision's next crossing, over the compared bits and the nets that toggle. The latch's setup time is taken as 30.5 ps at every corner, the largest that `deserializer_tb` gives (14.1, 22.8 and 10.8 ps at tt, ss and ff, 30.5 ps at ss with doubled wires), and its hold time, -7.9 to -16.7 ps, is not subtracted. The stream windows run from the retimed net's last crossing to the first shift stage's clock edge and from there to its next crossing. The error slicers set the setup window, and the hold windows are the shortest margins of the block: at the latch the slicer's clock to output less clock0's lag behind ck0, and at the first shift stage the race between the latch opening and the shift stage shutting on the same clock edge. An error decision that the StrongARM has not resolved by precharge is not seen in these windows, which the noise-free lane reads only on its own bits; `slicer_tb` measures it (Blocks).
 
@@ -582,7 +582,7 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the p
 
 `doc/design_review.rst` keeps the findings of the plan's, the first lane's and the trained slice's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above, of commit 19d2ffa, took 2,376 s on 8 cores (40 minutes) and 9,866 CPU seconds in all (9,776 user and 91 system), against 10,800 asked of it and a budget of 13,000, while `make margins` and block decks ran on the same machine for most of it. That run ended in SIGNOFF FAIL, because the mismatch bench gave no figure at ff; the next commit lists that row in `signoff/pending` and changes nothing else that CI runs.
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The sign-off run above, of commit 19d2ffa, took 2,376 s on 8 cores (40 minutes) and 9,866 CPU seconds in all (9,776 user and 91 system), against 10,800 asked of it and a budget of 13,000, while `make margins` and block decks ran on the same machine for most of it. That run ended in SIGNOFF FAIL, because the mismatch bench gave no figure at ff. Commit 1a35ccc lists those two rows in `signoff/pending` and changes nothing else that CI runs, and its clean-clone run ended in SIGNOFF OPEN (exit 0) with the same figures, 1,979 s and 9,128 CPU seconds (9,039 user and 89 system), with no other run on the machine for most of it.
 
 | part | runs | CPU seconds, 19d2ffa |
 |---|---|---|

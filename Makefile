@@ -55,6 +55,7 @@ eye: all
 	$(PYTHON) benches/hesvar_bench.py lane --corner tt --run-dir build/lane/tt --eye-png doc/eye_tt.png
 
 blocks: venv
+	mkdir -p build
 	$(SIM) $(DESIGN_DECKS) --corner tt,ss,ff --out build/blocks | tee build/blocks.txt
 
 # crossings of the specification's ranges that the locked corners leave out, run by hand and never by check;

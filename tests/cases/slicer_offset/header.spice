@@ -1,5 +1,5 @@
 * ss
-.include /opt/pdk/asap7/models/ngspice/7nm_SS.pm
+* models from $PDK_ROOT/asap7/models/ngspice in a real run; these tests never simulate the header
 .option seed=1
 .temp 100
 .param vdd=0.665

@@ -305,16 +305,16 @@ echo level noise_rms $&onoise_total
 """
 
 
-def dc_deck(header, netlist, vdd, taps=True, gains=COMPRESSION_CODES):
+def dc_deck(header, netlist, vdd, gains=GAIN_CODES):
     lines = [alter_code("gain", CTLE_LOAD_GAIN, 6, vdd)]
-    for tap in ("h1_", "h2_") if taps else ():
+    for tap in ("h1_", "h2_"):
         for code in TAP_CODES:
             lines += [alter_code(tap, sign_magnitude(code), 6, vdd), "op",
                       "let even = v(sumep) - v(sumen)", "let odd = v(sumop) - v(sumon)",
                       f"echo tap {tap[:2]} {code} $&even $&odd"]
         lines.append(alter_code(tap, 0, 6, vdd))
     # positive codes only, because the two signs of a code give levels within 0.03 mV of each other
-    for tap in ("h1_", "h2_") if taps else ():
+    for tap in ("h1_", "h2_"):
         for code in [0] + TAP_MAGNITUDES:
             lines += [alter_code(tap, code, 6, vdd), "op",
                       "let even = v(sumep) - v(sumen)", "let odd = v(sumop) - v(sumon)",
@@ -343,18 +343,14 @@ set appendwrite
 """
 
 
-def measure_compression(run_dir, header, netlist, vdd, gains):
-    """1 dB compression at the summer output for each gain code, None where the pads never reach it."""
-    (run_dir / "compression.dat").unlink(missing_ok=True)
-    run_ngspice(run_dir, "compression", dc_deck(header, netlist, vdd, taps=False, gains=gains))
-    return read_compression(run_dir, gains)
-
-
-def read_compression(run_dir, gains):
-    sweeps = read_blocks(run_dir / "compression.dat", ["out_even"])
-    if len(sweeps) != len(gains):
-        raise CharacteriseError(f"compression: {len(sweeps)} of {len(gains)} sweeps, see {run_dir}")
-    return {gain: compression_point(b["scale"], b["out_even"]) for gain, b in zip(gains, sweeps)}
+def compression_at_gain(path, gain):
+    """1 dB compression at the summer output for one gain code, from the characterisation's dc transfer, or
+    None where the pads never reach it."""
+    records = read_characterisation(path)
+    key = f"dc_transfer {gain}"
+    if "dc_sweep" not in records or key not in records:
+        raise CharacteriseError(f"{path}: no {key} to find the compression at gain code {gain}")
+    return compression_point(records["dc_sweep"][1:], records[key])
 
 
 def clock_pwl(t_stop):
@@ -1123,7 +1119,7 @@ def characterise(run_dir, corner, touchstone, report=print):
     vga_shift = float(np.max(np.abs(loaded[0]["vga"] / bare - 1)))
 
     # tap steps and compression
-    log = run_ngspice(run_dir, "dc", dc_deck(header, netlist, vdd, gains=GAIN_CODES))
+    log = run_ngspice(run_dir, "dc", dc_deck(header, netlist, vdd))
     taps = {}
     for tap in ("h1", "h2"):
         rows = [fields for fields in echo_lines(log, "tap") if fields[0] == tap]

@@ -49,6 +49,13 @@ def parse_figures(text):
     return figures
 
 
+def cpu_seconds():
+    """CPU of this process and of every child it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def run_tool(command, log_path, needed):
     result = subprocess.run([str(part) for part in command], capture_output=True, text=True)
     log_path.write_text(result.stdout + result.stderr)
@@ -120,8 +127,7 @@ def train(run_dir, files):
 
     gain = int(figures["gain"])
     level = figures["trained_level_mv"] * 1e-3
-    at_gain = characterise.measure_compression(run_dir / "characterise", files["header"], files["netlist"],
-                                               files["vdd"], [gain])[gain]
+    at_gain = characterise.compression_at_gain(files["characterisation"], gain)
     print(f"trained_level_mv = {level * 1e3:.2f}")
     print(f"gain_end_margin_codes = {min(gain, GAIN_CODES - 1 - gain)}")
     if at_gain is None:
@@ -209,17 +215,27 @@ def main(argv=None):
     run_dir = pathlib.Path(args.run_dir or ROOT / "build" / args.bench / args.corner).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
 
+    stages = {}
     try:
+        started = cpu_seconds()
         files = characterise.characterise(run_dir / "characterise", args.corner, pathlib.Path(args.touchstone))
+        stages["characterise"] = cpu_seconds() - started
+
+        started = cpu_seconds()
         train(run_dir, files)
+        stages["training"] = cpu_seconds() - started
+
         if args.bench == "lane":
+            started = cpu_seconds()
             lane(run_dir, args.corner, files, run_dir / "codes.json", args.eye_png, args.phase_offset_ps)
+            stages["lane"] = cpu_seconds() - started
     except (characterise.CharacteriseError, BenchError) as error:
         print(f"hesvar_bench {args.bench}: {error}", file=sys.stderr)
         return 1
 
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.1f}")
+    for name, seconds in stages.items():
+        print(f"{name}_cpu_seconds = {seconds:.1f}")
+    print(f"cpu_seconds = {cpu_seconds():.1f}")
     return 0
 
 

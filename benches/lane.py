@@ -27,7 +27,11 @@ CORNERS = {
 
 BIT_RATE = 14e9
 UI = 1.0 / BIT_RATE
-RUN_UI = 450
+WORD_BITS = 32
+# words are taken from two words after the reset to the end of the run, and wclk at any phase has
+# floor(span / 32) edges in that span: 385 UI hold nine words, and 7 UI more keep the last edge clear of the end
+RUN_UI = 392
+BLANK_WORDS = 2
 T_START = 0.1e-9
 DRIVER_SWING = 0.4
 DRIVER_EDGE = 20e-12
@@ -43,6 +47,10 @@ OUTPUT_LOAD = 1e-15
 # start-up hold of the operating-point nodes, 1 S each, then let go linearly
 HOLD_TIME = 0.1e-9
 RELEASE_TIME = 0.1e-9
+
+
+def child_cpu(before, after):
+    return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
 def fail(message):
@@ -307,9 +315,14 @@ def sampling_delays(path):
         fail(f"no sampling instants in the characterisation {path} ({error}); give it with --char")
 
 
-def write_deck(run_dir, header, netlist, vdd, codes, sent, levels, phase_offset=0.0):
-    t_stop = T_START + RUN_UI * UI
+def word_span():
+    """The deserialiser's reset release, the first instant that a compared word may be taken and the end (s)."""
     t_reset = T_START + FLIGHT_UI * UI
+    return t_reset, t_reset + BLANK_WORDS * WORD_BITS * UI, T_START + RUN_UI * UI
+
+
+def write_deck(run_dir, header, netlist, vdd, codes, sent, levels, phase_offset=0.0):
+    t_reset, _, t_stop = word_span()
     pins = code_pins(codes)
     drive_p = measure.pwl_points(sent, UI, T_START, DRIVER_EDGE, DRIVER_SWING, -DRIVER_SWING, 0.0)
     drive_n = [(t, -v) for t, v in drive_p]
@@ -386,7 +399,6 @@ wrdata lane.dat {' '.join(probes)}
 .end
 """
     (run_dir / "lane.sp").write_text(deck)
-    return t_reset, t_stop
 
 
 def main():
@@ -417,14 +429,17 @@ def main():
     delays = sampling_delays(pathlib.Path(args.char) if args.char else char_path)
     sent = measure.prbs7(RUN_UI + 8)
     check_retiming(netlist)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN)
     levels, steps = settled_levels(run_dir, header, netlist, vdd, codes)
-    t_reset, t_stop = write_deck(run_dir, header, netlist, vdd, codes, sent, levels, args.phase_offset_ps * 1e-12)
+    settled = resource.getrusage(resource.RUSAGE_CHILDREN)
+    write_deck(run_dir, header, netlist, vdd, codes, sent, levels, args.phase_offset_ps * 1e-12)
+    _, t_words_valid, _ = word_span()
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(run_dir / "ngspice.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=run_dir, stdout=log, stderr=subprocess.STDOUT)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = child_cpu(before, after)
     data = run_dir / "lane.dat"
     if result.returncode != 0 or not data.exists() or data.stat().st_size == 0:
         fail(f"ngspice failed (exit {result.returncode}), see {run_dir / 'ngspice.log'}")
@@ -432,7 +447,7 @@ def main():
     facts = {
         "ui": UI, "vdd": vdd, "bit_rate": BIT_RATE, "t_prbs_start": T_START,
         "sent": "".join(str(b) for b in sent),
-        "t_words_valid": t_reset + 2 * 32 * UI,
+        "t_words_valid": t_words_valid,
         "min_delay_bits": 20, "max_delay_bits": 60,
         "min_word_delay_bits": 30, "max_word_delay_bits": 150,
         "channel_delay": CHANNEL_DELAY, "phase_offset_ps": args.phase_offset_ps,
@@ -459,6 +474,7 @@ def main():
     if args.eye_png:
         command += ["--eye-png", args.eye_png]
     measured = subprocess.run(command, capture_output=True, text=True)
+    done = resource.getrusage(resource.RUSAGE_CHILDREN)
     sys.stdout.write(measured.stdout)
     sys.stderr.write(measured.stderr)
     if measured.returncode != 0:
@@ -466,7 +482,9 @@ def main():
     if args.phase_offset_ps:
         print(f"clock_phase_offset_ps = {args.phase_offset_ps:g}")
     print(f"simulated_ui = {RUN_UI}")
+    print(f"levels_cpu_seconds = {child_cpu(started, settled):.1f}")
     print(f"ngspice_cpu_seconds = {cpu:.0f}")
+    print(f"measure_cpu_seconds = {child_cpu(after, done):.1f}")
     print(f"cpu_seconds_per_bit = {cpu / RUN_UI:.3f}")
 
 

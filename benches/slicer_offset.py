@@ -61,14 +61,39 @@ DECISION_SWEEP_STEPS = 4
 MAX_STEP = 2e-12
 CODE_STEPS = 8
 
-# pad search: the first bracket is 4 mV at the slicer input, widened 4 times a try up to 64 mV, then halved
-# until it is 0.5 mV wide, which gives the flip to 0.25 mV
-BRACKET_START = 4e-3
-BRACKET_LIMIT = 64e-3
-BRACKET_WIDTH = 0.5e-3
-HALVINGS = 12
+# flip reading: two runs' strongarm output differences, interpolated to zero at the last instant at which both
+# are within 100 mV. A pair 3 mV apart read at 200 mV put the flip 0.09 mV off, against 0.06 mV at 100 mV
+# (seed 1 at tt).
+LINEAR_LIMIT = 0.1
+READ_STEP = 0.25e-12
+# an interpolated flip is trusted to a tenth of its pair's span; a code closer than twice that is decided by
+# a run at that code
+SPAN_TRUST = 0.1
+FLIP_FLOOR = 0.02e-3
+# first step from a lone run, the guard past an estimate, and the runs allowed for one search
+REF_STEP = 12e-3
+REF_GUARD = 0.3e-3
+PAD_STEP = 4e-3
+RESOLUTION = 0.1e-3
+PAD_GUARD = 0.8 * RESOLUTION
+SEARCH_RUNS = 10
+# a run whose strongarm output difference is under 30 mV at the fall of ck0 has not decided, and only its time
+# is spent
+COMMITTED = 0.03
+# a ref_dac output is worked out from its neighbours only this many steps away from a flip; operating points
+# at one code agree to a few microvolts
+DAC_ALLOWANCE = 4
+SAME_OUTPUT = 20e-6
+CENTRED = 0.1e-3
+
 GAIN_PROBE = 5e-3
+SECANT_SPAN = 0.05e-3
 LEAST_PATH_GAIN = 0.02
+GAIN_CODES = 64
+LEVEL_CODES = 40
+GAIN_TRIES = 12
+# the ref pair's spread against the input pair, on flips that a run reads off its centre
+RATIO_SPREAD = 0.05
 
 # a split outside 40 to 60 % at an end code fails calibration
 SPLIT_LOW = 0.4
@@ -81,9 +106,10 @@ SLICER_NODES = {"data": ("xdata", "qe"), "error": ("xerr", "ee")}
 # output latches, started at their midpoint: held at either rail they moved the flip by 0.5 mV (seed 1, ss)
 LATCHES = ["qe", "qbe", "ee", "eeb"]
 
-# nodes that sources set, left out of the node sets
+# nodes that sources set, left out of the node sets; a node set on both ends of a shift source made the
+# operating point singular
 DRIVEN = re.compile(r"^(vdd|vrs|cksp|cksn|hold|sp|sn|decp|decn|resolved|fell"
-                    r"|boost\d|gain\d|h1_\d|h2_\d|refd\d|refe\d)$")
+                    r"|boost\d|gain\d|h1_\d|h2_\d|refd\d|refe\d|rdpk|rdnk|repk|renk)$")
 
 
 class BenchError(Exception):
@@ -392,6 +418,8 @@ class Codes:
     h2: int
     data: int
     error: int
+    data_shift: float = 0.0
+    error_shift: float = 0.0
 
 
 def long_net_loads():
@@ -499,8 +527,15 @@ Xtap2 {' '.join(f"h2_{bit}" for bit in range(6))} ih2pe ih2ne ih2po ih2no ib_tap
 Xsum vp vn decp decn decp decn ih1pe ih1ne ih2pe ih2ne sump sumn ib_sume vdd 0 dfe_summer_sum
 Xrefd {refs['refd']} rdp rdn ib_refde vdd 0 ref_dac_refd
 Xrefe {refs['refe']} rep ren ib_refee vdd 0 ref_dac_refe
-Xdata sump sumn rdp rdn ck0 qe qbe vdd 0 slicer_data
-Xerr sump sumn rep ren ck0 ee eeb vdd 0 slicer_err
+
+* each threshold moved at its slicer's ref pins by an ideal source split over both sides, so the ref_dac's
+* common mode and load are unchanged; 0 V except while a flip is searched
+Vshdp rdpk rdp dc {codes.data_shift / 2:.9e}
+Vshdn rdnk rdn dc {-codes.data_shift / 2:.9e}
+Vshep repk rep dc {codes.error_shift / 2:.9e}
+Vshen renk ren dc {-codes.error_shift / 2:.9e}
+Xdata sump sumn rdpk rdnk ck0 qe qbe vdd 0 slicer_data
+Xerr sump sumn repk renk ck0 ee eeb vdd 0 slicer_err
 
 {long_net_loads()}
 
@@ -553,18 +588,34 @@ def start_deck(title, header, cells_path, vdd, codes, nodes=None, hold=""):
 option noinit
 op
 print all > nodes.txt
+let ref_data = v(rdp) - v(rdn)
+let ref_error = v(rep) - v(ren)
+echo refs $&ref_data $&ref_error
 echo finished
 .endc
 .end
 """
 
 
-def step_deck(title, header, cells_path, vdd, codes, drive, nodes, gain_probe, hold, watch=BOTH):
-    """One decision from the last operating point; the gain probe sweeps from it, because a fresh operating
-    point at the moved input or the reversed decisions starts from node sets that no longer fit."""
-    probe = ""
-    if gain_probe:
-        probe = f"""dc vstim {drive:.9e} {drive + GAIN_PROBE:.9e} {GAIN_PROBE:.9e}
+def probe_deck(title, header, cells_path, vdd, codes, nodes, hold):
+    """The path at these codes from the last operating point, swept from it: the pads moved by GAIN_PROBE and
+    both previous decisions reversed, because a fresh operating point there starts from node sets that no
+    longer fit."""
+    return f"""{title}
+.include {header}
+.include {cells_path}
+{circuit(vdd, codes, 0.0, hold)}
+{node_sets(nodes, codes, vdd)}
+.control
+option noinit
+op
+print all > nodes.txt
+let centre = v(sump) - v(sumn)
+let ref_data = v(rdp) - v(rdn)
+let ref_error = v(rep) - v(ren)
+echo state $&centre $&ref_data $&ref_error
+destroy all
+dc vstim 0 {GAIN_PROBE:.9e} {GAIN_PROBE:.9e}
 let centre = v(sump) - v(sumn)
 let last = length(centre) - 1
 let moved = centre[last]
@@ -575,8 +626,14 @@ let centre = v(sump) - v(sumn)
 let last = length(centre) - 1
 let reversed = centre[last]
 echo reversed $&reversed
-destroy all
+echo finished
+.endc
+.end
 """
+
+
+def step_deck(title, header, cells_path, vdd, codes, drive, nodes, hold, wave, watch=BOTH):
+    """One decision from the last operating point, with both strongarms' output differences written to wave."""
     at = run_end()
     return f"""{title}
 .include {header}
@@ -593,7 +650,7 @@ let ref_data = v(rdp) - v(rdn)
 let ref_error = v(rep) - v(ren)
 echo state $&centre $&ref_data $&ref_error
 destroy all
-{probe}stop when v(resolved) > 0.5
+stop when v(resolved) > 0.5
 stop when v(fell) > 0.5
 tran 1p {at:.6e} 0 {MAX_STEP:g}
 let last = length(time) - 1
@@ -602,6 +659,7 @@ let q_error = v(ee)[last]
 let ended = time[last]
 let done = v(resolved)[last]
 echo decision $&q_data $&q_error $&ended $&done
+wrdata {wave} v(xdata.op)-v(xdata.on) v(xerr.op)-v(xerr.on)
 echo finished
 .endc
 .end
@@ -618,8 +676,8 @@ class Decision:
     one_data: bool
     one_error: bool
     resolved: bool = True
-    moved: float = float("nan")
-    reversed: float = float("nan")
+    time: np.ndarray = None
+    diffs: dict = None
 
 
 def values_after(log, key, width):
@@ -653,13 +711,37 @@ def read_nodes(text):
         if not math.isfinite(value):
             raise BenchError(f"node {match.group(1)} is not finite at the operating point")
         nodes[match.group(1).lower()] = value
-    for name in ["sump", "sumn", "xclk.ap", "xclk.an"] + LATCHES:
+    for name in ["sump", "sumn", "xclk.ap", "xclk.an", "rdp", "rdn", "rep", "ren"] + LATCHES:
         if name not in nodes:
             raise BenchError(f"the operating point lists no node {name}")
     return nodes
 
 
-def read_decision(log, vdd, gain_probe):
+def read_wave(text):
+    """Time and both strongarms' output differences from wrdata's columns (time, data, time, error)."""
+    rows = []
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        try:
+            row = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"garbled wave line: {line.strip()}") from None
+        if len(row) != 4 or not all(math.isfinite(value) for value in row) or row[0] != row[2]:
+            raise BenchError(f"garbled wave line: {line.strip()}")
+        rows.append(row)
+    if len(rows) < 10:
+        raise BenchError(f"a wave of {len(rows)} points")
+    table = np.array(rows)
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise BenchError("the wave's time runs backwards")
+    # ngspice repeats a time point at a breakpoint; the later value stands
+    keep = np.append(np.diff(time) > 0, True)
+    return time[keep], {"data": table[keep, 1], "error": table[keep, 3]}
+
+
+def read_decision(log, vdd):
     centre, ref_data, ref_error = values_after(log, "state", 3)
     q_data, q_error, ended, done = values_after(log, "decision", 4)
     if not 0 < ended < run_end() * (1 - 1e-6):
@@ -667,11 +749,13 @@ def read_decision(log, vdd, gain_probe):
     for q in (q_data, q_error):
         if not -0.05 * vdd < q < 1.05 * vdd:
             raise BenchError(f"a slicer output of {q:.4g} V is off the rails")
-    decision = Decision(centre, ref_data, ref_error, q_data > vdd / 2, q_error > vdd / 2, done > 0.5)
-    if gain_probe:
-        decision.moved = values_after(log, "moved", 1)[0]
-        decision.reversed = values_after(log, "reversed", 1)[0]
-    return decision
+    return Decision(centre, ref_data, ref_error, q_data > vdd / 2, q_error > vdd / 2, done > 0.5)
+
+
+def read_probe(log):
+    centre, ref_data, ref_error = values_after(log, "state", 3)
+    return {"centre": centre, "ref_data": ref_data, "ref_error": ref_error,
+            "moved": values_after(log, "moved", 1)[0], "reversed": values_after(log, "reversed", 1)[0]}
 
 
 def fatal_lines(log):
@@ -719,6 +803,7 @@ class Seed:
         self.trip = self.path = None
         self.nodes = None
         self.runs = 0
+        self.operating_points = 0
         self.unresolved = 0
 
     def run(self, name, text):
@@ -733,190 +818,664 @@ class Seed:
             raise BenchError(f"ngspice stopped before the end of {self.folder / name}.sp")
         return log
 
-    def decide(self, codes, drive=0.0, gain_probe=False, watch=BOTH):
-        path = (codes.boost, codes.gain, codes.h1, codes.h2)
+    def title(self, name):
+        return f"slicer_offset seed {self.seed} {name}"
+
+    def hold(self):
+        return buffer_hold(self.trip, self.swing)
+
+    def start(self, codes):
+        log = self.run("start", start_deck(self.title("start"), self.header, self.cells_path, self.vdd, codes))
+        self.trip = (self.nodes["xclk.ap"], self.nodes["xclk.an"])
+        self.path = path_codes(codes)
+        return log
+
+    def settle(self, codes):
+        name = f"op{self.runs:02d}_{self.operating_points:02d}"
+        self.operating_points += 1
+        log = self.run(name, start_deck(self.title(name), self.header, self.cells_path, self.vdd, codes, self.nodes,
+                                        self.hold()))
+        self.path = path_codes(codes)
+        return log
+
+    def references(self, codes):
+        """Both ref_dac outputs at these codes, from an operating point alone."""
+        log = self.start(codes) if self.nodes is None else self.settle(codes)
+        return dict(zip(BOTH, values_after(log, "refs", 2)))
+
+    def probe(self, codes):
         if self.nodes is None:
-            self.run("start", start_deck(f"slicer_offset seed {self.seed} start", self.header, self.cells_path,
-                                         self.vdd, codes))
-            self.trip = (self.nodes["xclk.ap"], self.nodes["xclk.an"])
-        elif path != self.path:
-            name = f"settle{self.runs:02d}"
-            self.run(name, start_deck(f"slicer_offset seed {self.seed} {name}", self.header, self.cells_path,
-                                      self.vdd, codes, self.nodes, buffer_hold(self.trip, self.swing)))
-        self.path = path
+            self.start(codes)
+        name = f"probe{self.runs:02d}_{self.operating_points:02d}"
+        self.operating_points += 1
+        log = self.run(name, probe_deck(self.title(name), self.header, self.cells_path, self.vdd, codes,
+                                        self.nodes, self.hold()))
+        self.path = path_codes(codes)
+        try:
+            found = read_probe(log)
+        except BenchError as error:
+            raise BenchError(f"{error}, see {self.folder / name}.log") from None
+        return path_figures(found["centre"], found["moved"], found["reversed"], codes.h1 == codes.h2 == 0)
+
+    def decide(self, codes, drive=0.0, watch=BOTH):
+        if self.nodes is None:
+            self.start(codes)
+        elif path_codes(codes) != self.path:
+            self.settle(codes)
         name = f"step{self.runs:02d}"
         self.runs += 1
-        log = self.run(name, step_deck(f"slicer_offset seed {self.seed} {name}", self.header, self.cells_path,
-                                       self.vdd, codes, drive, self.nodes, gain_probe,
-                                       buffer_hold(self.trip, self.swing), watch))
+        log = self.run(name, step_deck(self.title(name), self.header, self.cells_path, self.vdd, codes, drive,
+                                       self.nodes, self.hold(), f"{name}.wave", watch))
         try:
-            decision = read_decision(log, self.vdd, gain_probe)
+            decision = read_decision(log, self.vdd)
+            decision.time, decision.diffs = read_wave((self.folder / f"{name}.wave").read_text())
+            decision.one_data, decision.one_error = (bool(decision.diffs[slicer][-1] > 0) for slicer in BOTH)
+        except OSError:
+            raise BenchError(f"{name} wrote no wave, see {self.folder / name}.log") from None
         except BenchError as error:
             raise BenchError(f"{error}, see {self.folder / name}.log") from None
         self.unresolved += not decision.resolved
         return decision
 
 
-# searches
-
-def loaded_codes(trained, data, error):
-    return Codes(trained["boost"], trained["gain"], trained["h1"], trained["h2"], data, error)
+def path_codes(codes):
+    return codes.boost, codes.gain, codes.h1, codes.h2
 
 
-def path_probe(decide, codes):
-    """Path gain and centre at these codes, and the pad drive that puts the summer output at the centre.
+def path_figures(centre, moved, reversed_centre, untapped):
+    """Path gain and centre from the summer output at zero drive, GAIN_PROBE up and with the decisions reversed.
 
     The tap pairs switch fully, so over both previous decisions each load carries half of a tap's current, and
-    the level loops settle on the mean of the summer outputs for the two decisions. That mean is the centre.
+    the level loops settle on the mean of the summer outputs for the two decisions. That mean is the centre, and
+    drive is the pad drive that puts the summer there.
     """
-    zero = decide(codes, 0.0, gain_probe=True, watch=("data",))
-    path_gain = (zero.moved - zero.centre) / GAIN_PROBE
-    if not math.isfinite(path_gain) or abs(path_gain) < LEAST_PATH_GAIN:
-        raise BenchError(f"pad to summer gain {path_gain:.4g} is too small to search on")
-    centre = (zero.centre + zero.reversed) / 2
-    drive = 0.0 if codes.h1 == codes.h2 == 0 else (centre - zero.centre) / path_gain
-    return {"zero": zero, "path_gain": path_gain, "centre": centre, "drive": drive,
-            "tap_level": (zero.reversed - zero.centre) / 2}
+    path_gain = (moved - centre) / GAIN_PROBE
+    if not math.isfinite(path_gain) or path_gain <= 0:
+        raise BenchError(f"pad to summer gain {path_gain:.4g}")
+    middle = (centre + reversed_centre) / 2
+    drive = 0.0 if untapped else (middle - centre) / path_gain
+    return {"path_gain": path_gain, "centre": middle, "drive": drive, "tap_level": (reversed_centre - centre) / 2}
 
 
-def calibrate(decide, trained):
-    """offset_cal's search of both slicers with the path muted, then the error slicer's at the trained codes.
+# flip reading
 
-    decide(codes, drive, gain_probe, watch) returns one Decision. The transient has no noise, so one decision stands
-    for a step's split. The logic holds the gain and both taps at zero while it calibrates.
+class Uncertain(Exception):
+    """The runs so far do not settle a code's decision."""
+
+    def __init__(self, code):
+        super().__init__(f"code {code} is not settled")
+        self.code = code
+
+
+class UnknownOutput(Exception):
+    """A ref_dac output that has to be simulated before a decision can be taken from it."""
+
+    def __init__(self, code):
+        super().__init__(f"ref_dac output at code {code} is needed")
+        self.code = code
+
+
+@dataclasses.dataclass
+class Reading:
+    """One run's view of a slicer: its input x (a threshold at the ref pins, or the summer output), its
+    decision, and its strongarm's output difference in time. spread bounds the error of x."""
+    x: float
+    one: bool
+    time: np.ndarray
+    diff: np.ndarray
+    spread: float = 0.0
+
+
+@dataclasses.dataclass
+class Estimate:
+    flip: float
+    uncertainty: float
+    low: float = None
+    high: float = None
+    slope: tuple = None
+
+    @property
+    def bracketed(self):
+        return self.low is not None
+
+
+def at_code(reading, value):
+    """A run at the code itself decides it, with the summer output within CENTRED of the centre: the pad
+    drive for the centre comes from the runs around it and can miss it by tens of microvolts."""
+    offset = reading.spread / RATIO_SPREAD
+    return offset <= CENTRED and abs(reading.x - value) <= SAME_OUTPUT + offset
+
+
+def committed(reading):
+    return abs(reading.diff[-1]) >= COMMITTED
+
+
+def sides(readings, rising):
+    """Committed readings along x, each marked True above the flip; one flip only, or the slicer is not
+    monotonic.
+
+    rising: the slicer decides one above the flip (the summer output), or below it (a threshold).
     """
-    search_data = search_error = 0x80
-    muted = []
-    for step in range(CODE_STEPS):
-        codes = Codes(trained["boost"], 0, 0, 0, signed_code(search_data), signed_code(search_error))
-        decision = decide(codes)
-        muted.append((codes, decision))
-        search_data = search_step(search_data, step, decision.one_data)
-        search_error = search_step(search_error, step, decision.one_error)
-    trim_data, trim_error = signed_code(search_data), signed_code(search_error)
+    ordered = sorted(filter(committed, readings), key=lambda reading: reading.x)
+    above = [reading.one == rising for reading in ordered]
+    if any(not later for earlier, later in zip(above, above[1:]) if earlier):
+        raise BenchError("the slicer's decisions are not monotonic in its input")
+    return ordered, above
 
-    failures = []
-    if trim_data in (-128, 127) or trim_error in (-128, 127):
-        check = decide(Codes(trained["boost"], 0, 0, 0, trim_data, trim_error))
-        for slicer, code, one in [("data", trim_data, check.one_data), ("error", trim_error, check.one_error)]:
-            if calibration_failed(code, int(one), 1):
-                failures.append(slicer)
 
-    # the level loops converge where the error slicer sits at the path's centre
-    probe = path_probe(decide, loaded_codes(trained, trim_data, trim_error))
-    loaded = []
+def pair_slope(first, second):
+    """Output difference per unit of x at common instants, and where both runs are within LINEAR_LIMIT."""
+    if first.x == second.x:
+        raise BenchError("two readings at the same input")
+    start, end = max(first.time[0], second.time[0]), min(first.time[-1], second.time[-1])
+    if end <= start:
+        raise BenchError("two readings share no time")
+    grid = np.arange(start, end, READ_STEP)
+    one = np.interp(grid, first.time, first.diff)
+    two = np.interp(grid, second.time, second.diff)
+    slope = (two - one) / (second.x - first.x)
+    linear = (np.abs(one) <= LINEAR_LIMIT) & (np.abs(two) <= LINEAR_LIMIT) & (slope != 0)
+    return grid, slope, linear, one
 
-    def one_at(code):
-        decision = decide(loaded_codes(trained, trim_data, code), probe["drive"], watch=("error",))
-        loaded.append(decision)
-        return decision.one_error
 
-    centred = centred_code(one_at, trim_error)
+def flip_estimate(readings, rising):
+    """The flip interpolated between the two readings nearest it on either side, or beyond the two nearest it.
 
-    # before trim: the data threshold at mid code against the muted centre, to half a ref step, in ref_dac volts
-    first, second = muted[0], muted[1]
-    ref_step = (second[1].ref_data - first[1].ref_data) / (second[0].data - first[0].data)
-    last = [decision for codes, decision in muted if codes.data == trim_data]
-    if last:
-        before = first[1].ref_data - (last[0].ref_data + ref_step / 2)
+    The strongarm's output difference is linear in its input until regeneration bends it, so the zero of the
+    line through two runs, read at the last instant at which both are still within LINEAR_LIMIT, is the flip.
+    """
+    # a run repeated at one input adds nothing, and the later one stands
+    readings = list({round(reading.x, 9): reading for reading in filter(committed, readings)}.values())
+    if len(readings) < 2:
+        raise BenchError("a flip needs two readings at different inputs")
+    ordered, above = sides(readings, rising)
+    if any(above) and not all(above):
+        index = above.index(True)
+        first, second = ordered[index - 1], ordered[index]
+    elif all(above):
+        first, second = ordered[0], ordered[1]
     else:
-        below = [decision for codes, decision in muted if codes.data == trim_data + 1][0]
-        before = first[1].ref_data - (below.ref_data - ref_step / 2)
-    return {"trim_data": trim_data, "trim_error": trim_error, "centred_error": centred,
-            "failures": failures, "before": before, "ref_step": ref_step, "probe": probe,
-            "muted_centre": first[1].centre, "loaded_centre": loaded[0].centre}
+        first, second = ordered[-1], ordered[-2]
+    grid, slope, linear, one = pair_slope(first, second)
+    if not linear.any():
+        raise BenchError("two readings share no instant within the linear limit")
+    at = np.nonzero(linear)[0][-1]
+    flip = first.x - one[at] / slope[at]
+    span = abs(second.x - first.x)
+    spread = max(first.spread, second.spread)
+    if any(above) and not all(above):
+        flip = min(max(flip, first.x), second.x)
+        return Estimate(flip, max(SPAN_TRUST * span, FLIP_FLOOR) + spread, first.x, second.x,
+                        (grid, slope, linear))
+    distance = min(abs(flip - first.x), abs(flip - second.x))
+    return Estimate(flip, 3 * SPAN_TRUST * (span + distance) + FLIP_FLOOR + spread, slope=(grid, slope, linear))
 
 
-def threshold_search(probe, first, path_gain, centre):
-    """The slicer input at which the data decision flips, less the centre, bracketed from a first drive and halved.
+def lone_estimate(reading, prior):
+    """The flip from one reading and the output difference per unit of x of an earlier pair."""
+    grid, slope, linear = prior
+    diff = np.interp(grid, reading.time, reading.diff, right=np.nan)
+    usable = linear & np.isfinite(diff) & (np.abs(diff) <= LINEAR_LIMIT)
+    if not usable.any():
+        return None
+    at = np.nonzero(usable)[0][-1]
+    flip = reading.x - diff[at] / slope[at]
+    return Estimate(flip, abs(flip - reading.x) / 2 + FLIP_FLOOR + reading.spread)
 
-    probe(drive) returns (slicer input, one); first is (drive, slicer input, one) at the first drive.
+
+class FlipSearch:
+    """Runs placed at a slicer's flip: a first step from a lone run, then past each estimate by a guard."""
+
+    def __init__(self, rising, step, guard, prior=None):
+        self.rising, self.step, self.guard, self.prior = rising, step, guard, prior
+        self.readings = []
+
+    def add(self, reading):
+        self.readings.append(reading)
+
+    def estimate(self):
+        if len(list(filter(committed, self.readings))) >= 2:
+            return flip_estimate(self.readings, self.rising)
+        if self.readings and self.prior is not None and committed(self.readings[0]):
+            return lone_estimate(self.readings[0], self.prior)
+        return None
+
+    def towards(self, reading):
+        """+1 if the flip lies above this reading's x."""
+        return -1 if reading.one == self.rising else 1
+
+    def side(self, value):
+        """True if value certainly lies above the flip, False if below, None if the runs cannot tell yet."""
+        if not self.readings:
+            return None
+        ordered, above = sides(self.readings, self.rising)
+        if not ordered:
+            return None
+        for reading, up in zip(ordered, above):
+            if at_code(reading, value):
+                return up
+        below = [reading.x - reading.spread for reading, up in zip(ordered, above) if not up]
+        over = [reading.x + reading.spread for reading, up in zip(ordered, above) if up]
+        if below and value <= max(below):
+            return False
+        if over and value >= min(over):
+            return True
+        estimate = self.estimate()
+        if estimate is not None and abs(value - estimate.flip) > 2 * estimate.uncertainty:
+            return value > estimate.flip
+        return None
+
+    def proposal(self):
+        place = self.placed()
+        # a place on top of an earlier run would repeat it, so the run goes a guard past that run instead
+        for _ in range(len(self.readings)):
+            repeated = [reading for reading in self.readings if abs(reading.x - place) < self.guard / 4]
+            if not repeated:
+                break
+            place = repeated[0].x + self.towards(repeated[0]) * self.guard
+        return place
+
+    def placed(self):
+        if not self.readings:
+            raise BenchError("a search proposes from at least one reading")
+        estimate = self.estimate()
+        if estimate is None:
+            reading = self.readings[-1]
+            return reading.x + self.towards(reading) * (self.step if committed(reading) else self.guard)
+        if estimate.bracketed:
+            toward = 1 if estimate.high - estimate.flip > estimate.flip - estimate.low else -1
+            end = estimate.high if toward > 0 else estimate.low
+            place = estimate.flip + toward * self.guard
+            return place if (end - place) * toward > 0 else (estimate.flip + end) / 2
+        nearest_first = min(self.readings, key=lambda reading: abs(reading.x - estimate.flip))
+        place = estimate.flip + self.towards(nearest_first) * self.guard
+        # an extrapolation from two runs on one side goes no further than four first steps
+        reach = 4 * self.step
+        return min(max(place, nearest_first.x - reach), nearest_first.x + reach)
+
+    def bracket(self):
+        if len(list(filter(committed, self.readings))) < 2:
+            return None
+        estimate = self.estimate()
+        return (estimate.low, estimate.high) if estimate.bracketed else None
+
+
+class Dac:
+    """One ref_dac's outputs by code: simulated ones, and between them a straight line."""
+
+    def __init__(self):
+        self.known = {}
+
+    def note(self, code, value):
+        if not math.isfinite(value):
+            raise BenchError(f"ref_dac output at code {code} is not finite")
+        if code in self.known and abs(self.known[code] - value) > SAME_OUTPUT:
+            raise BenchError(f"ref_dac output at code {code} read {self.known[code]:.6g} and then {value:.6g} V")
+        self.known.setdefault(code, value)
+
+    def step(self):
+        if len(self.known) < 2:
+            raise BenchError("a ref_dac step needs two codes")
+        low, high = min(self.known), max(self.known)
+        return (self.known[high] - self.known[low]) / (high - low)
+
+    def guess(self, code):
+        if code in self.known:
+            return self.known[code]
+        codes = sorted(self.known)
+        if len(codes) < 2:
+            raise BenchError("a ref_dac output is interpolated from two codes")
+        below = [c for c in codes if c < code]
+        above = [c for c in codes if c > code]
+        low, high = (below[-1], above[0]) if below and above else ((codes[0], codes[1]) if not below
+                                                                   else (codes[-2], codes[-1]))
+        return self.known[low] + (self.known[high] - self.known[low]) * (code - low) / (high - low)
+
+    def value(self, code, near):
+        """The output at code; one within DAC_ALLOWANCE steps of any of near must have been simulated."""
+        if code in self.known:
+            return self.known[code]
+        guess = self.guess(code)
+        if any(abs(guess - point) <= DAC_ALLOWANCE * abs(self.step()) for point in near):
+            raise UnknownOutput(code)
+        return guess
+
+
+def code_decision(search, dac, code):
+    """The decision of a slicer at a ref code: one where the threshold lies below the flip."""
+    estimate = search.estimate()
+    near = [reading.x for reading in search.readings]
+    if estimate is not None:
+        near += [estimate.flip - 2 * estimate.uncertainty, estimate.flip + 2 * estimate.uncertainty]
+    value = dac.value(code, near)
+    side = search.side(value)
+    if side is None:
+        raise Uncertain(code)
+    return not side
+
+
+def muted_trim(search, dac):
+    """offset_cal's search on one slicer and its end check, on the decisions that the runs settle."""
+    trim = binary_search(lambda code: code_decision(search, dac, code), 8, -128)
+    failed = trim in (-128, 127) and calibration_failed(trim, int(code_decision(search, dac, trim)), 1)
+    return trim, failed
+
+
+def placement(dac, target):
+    """The simulated code nearest a threshold, and the shift that puts it there."""
+    code = min(dac.known, key=lambda known: abs(dac.known[known] - target))
+    return code, target - dac.known[code]
+
+
+def next_plans(searches, dacs, emulations, outputs):
+    """None once every emulated search is settled, else each unsettled slicer's next (code, shift, exact).
+
+    outputs(missing) simulates the ref_dac outputs that a decision needs. Once the flip is bracketed, a code
+    whose decision is in doubt is run at that code (exact), and otherwise the run goes where the slicer's search
+    proposes.
     """
-    if not math.isfinite(path_gain) or abs(path_gain) < LEAST_PATH_GAIN:
-        raise BenchError(f"pad to summer gain {path_gain:.4g} is too small to search on")
-    start_drive, _, start_one = first
-    points = [tuple(first)]
-    side = -1 if start_one else 1
-    width = BRACKET_START
-    far = None
-    while width <= BRACKET_LIMIT * (1 + 1e-9):
-        drive = start_drive + side * width / path_gain
-        level, one = probe(drive)
-        points.append((drive, level, one))
-        if one != start_one:
-            far = (drive, level, one)
-            break
-        width *= 4
-    if far is None:
-        level = max(points, key=lambda point: abs(point[1] - centre))[1]
-        return {"offset": level - centre, "resolution": float("inf"), "bracketed": False, "probes": len(points)}
+    for _ in range(SEARCH_RUNS):
+        uncertain, missing = {}, {}
+        for slicer, emulate in emulations.items():
+            try:
+                emulate()
+            except UnknownOutput as need:
+                missing[slicer] = need.code
+            except Uncertain as need:
+                uncertain[slicer] = need.code
+        if missing:
+            outputs(missing)
+            continue
+        if not uncertain:
+            return None
+        plans = {}
+        for slicer, code in uncertain.items():
+            estimate = searches[slicer].estimate()
+            value = dacs[slicer].guess(code)
+            tried = any(at_code(reading, value) for reading in searches[slicer].readings)
+            if estimate is not None and estimate.bracketed and abs(value - estimate.flip) <= 2 * estimate.uncertainty \
+                    and not tried:
+                plans[slicer] = (code, 0.0, True)
+            else:
+                plans[slicer] = (*placement(dacs[slicer], searches[slicer].proposal()), False)
+        return plans
+    raise BenchError("the ref_dac outputs that the searches need were not settled")
 
-    near = (points[-2][0], points[-2][1])
-    low, high = ((far[0], far[1]), near) if start_one else (near, (far[0], far[1]))
-    for _ in range(HALVINGS):
-        if abs(high[1] - low[1]) <= BRACKET_WIDTH:
-            break
-        drive = (low[0] + high[0]) / 2
-        level, one = probe(drive)
-        points.append((drive, level, one))
-        if one:
-            high = (drive, level)
+
+def pin_reading(decision, slicer, shift, offset=0.0, ratio=1.0):
+    """A slicer's reading at its ref pins; offset is the summer output's distance from the centre, which the
+    ref pair's ratio to the input pair turns into a threshold."""
+    reference = decision.ref_data if slicer == "data" else decision.ref_error
+    one = decision.one_data if slicer == "data" else decision.one_error
+    return Reading(reference + shift - offset / ratio, one, decision.time, decision.diffs[slicer],
+                   RATIO_SPREAD * abs(offset) / ratio)
+
+
+def note_outputs(dacs, codes, found):
+    dacs["data"].note(codes.data, found["data"])
+    dacs["error"].note(codes.error, found["error"])
+
+
+def latest_slope(search):
+    estimate = search.estimate() if len(search.readings) >= 2 else None
+    return estimate.slope if estimate is not None else None
+
+
+# phases
+
+def muted_phase(circuit_seed, trained, dacs, prior=None):
+    """offset_cal with the path muted (gain and taps at 0), each slicer's flip read at its ref pins.
+
+    prior places each slicer's second run: the output difference per volt at the ref pins, from the undrawn die.
+    """
+    base = Codes(trained["boost"], 0, 0, 0, 0, 0)
+    searches = {slicer: FlipSearch(rising=False, step=REF_STEP, guard=REF_GUARD, prior=prior) for slicer in BOTH}
+    emulations = {slicer: (lambda slicer=slicer: muted_trim(searches[slicer], dacs[slicer])) for slicer in BOTH}
+    plan = {slicer: (0, 0.0, True) for slicer in BOTH}
+    watch, centres = BOTH, []
+
+    def outputs(missing):
+        codes = dataclasses.replace(base, data=missing.get("data", plan["data"][0]),
+                                    error=missing.get("error", plan["error"][0]))
+        note_outputs(dacs, codes, circuit_seed.references(codes))
+
+    for _ in range(SEARCH_RUNS):
+        codes = dataclasses.replace(base, data=plan["data"][0], error=plan["error"][0],
+                                    data_shift=plan["data"][1], error_shift=plan["error"][1])
+        decision = circuit_seed.decide(codes, watch=watch)
+        note_outputs(dacs, codes, {"data": decision.ref_data, "error": decision.ref_error})
+        centres.append(decision.centre)
+        for slicer in watch:
+            searches[slicer].add(pin_reading(decision, slicer, plan[slicer][1]))
+        plans = next_plans(searches, dacs, emulations, outputs)
+        if plans is None:
+            trims = {slicer: emulations[slicer]() for slicer in BOTH}
+            return {"searches": searches, "trims": {slicer: trims[slicer][0] for slicer in BOTH},
+                    "failures": [slicer for slicer in BOTH if trims[slicer][1]], "centre": float(np.mean(centres))}
+        plan.update(plans)
+        watch = tuple(slicer for slicer in BOTH if slicer in plans)
+    raise BenchError(f"offset_cal's search was not settled in {SEARCH_RUNS} runs")
+
+
+def gain_step(gains, last, target, per_code):
+    """The gain code whose path gain lies nearest the target in dB, or None and the next code to probe.
+
+    The gain loop walks the code towards its target and stops between two neighbouring codes, so the walk goes
+    from the last code probed, by the codes that per_code (nepers a code) predicts, until two neighbours
+    bracket the target or an end code falls short of it.
+    """
+    if any(not (math.isfinite(value) and value > 0) for value in gains.values()):
+        raise BenchError("a path gain that is not positive")
+    if not per_code > 0:
+        raise BenchError(f"a gain of {per_code:.3g} nepers a code")
+    up = gains[last] < target
+    for neighbour in (last + 1, last - 1):
+        if neighbour in gains and (gains[neighbour] < target) != up and (neighbour > last) == up:
+            return min((last, neighbour), key=lambda code: abs(math.log(gains[code] / target))), None
+    if (up and last == GAIN_CODES - 1) or (not up and last == 0):
+        return last, None
+    move = max(1, round(abs(math.log(target / gains[last])) / per_code))
+    tried = [code for code in gains if (code > last) == up and code != last]
+    limit = (min(tried) - 1 if up else max(tried) + 1) if tried else (GAIN_CODES - 1 if up else 0)
+    step = last + move if up else last - move
+    step = min(step, limit) if up else max(step, limit)
+    if step == last:
+        step = last + (1 if up else -1)
+    return None, step
+
+
+def own_gain(circuit_seed, base, start, target, per_code):
+    """The gain code that this die's training would settle on, and the path there."""
+    probes, code = {}, start
+    for _ in range(GAIN_TRIES):
+        probes[code] = circuit_seed.probe(dataclasses.replace(base, gain=code))
+        chosen, code = gain_step({known: found["path_gain"] for known, found in probes.items()}, code, target,
+                                 per_code)
+        if chosen is not None:
+            return chosen, probes[chosen]
+    # where the gain falls again at higher codes (a path offset that compresses the summer) the walk need not
+    # end between neighbours, so the code probed nearest the target stands
+    chosen = min(probes, key=lambda known: abs(math.log(probes[known]["path_gain"] / target)))
+    return chosen, probes[chosen]
+
+
+def drive_for(found, level, driven=()):
+    """The pad drive for a summer output: from the two runs nearest it in (drive, summer output) where they lie
+    apart, else from the nearest run and the path's small-signal gain, which compresses by some 2 % at 15 mV."""
+    points = sorted(dict(driven).items(), key=lambda point: abs(point[1] - level))
+    if not points:
+        return found["drive"] + (level - found["centre"]) / found["path_gain"]
+    drive, summer = points[0]
+    if len(points) > 1 and abs(points[1][1] - summer) >= SECANT_SPAN:
+        other, other_summer = points[1]
+        return drive + (level - summer) * (other - drive) / (other_summer - summer)
+    return drive + (level - summer) / found["path_gain"]
+
+
+def loaded_phase(circuit_seed, base, found, dacs, muted, ratio):
+    """The error slicer centred on the path and the data slicer's flip at the pads, at the die's own gain.
+
+    The level loops converge where the error slicer sits at the path's centre, and the data threshold is moved
+    from its trim by the error slicer's move from its own trim. A run that moves the pads for the data slicer
+    leaves the error slicer off the centre, which its reading takes back through the ref pair's ratio.
+    """
+    centre, trims = found["centre"], muted["trims"]
+    slopes = {slicer: latest_slope(muted["searches"][slicer]) for slicer in BOTH}
+    data_prior = None
+    if slopes["data"] is not None:
+        grid, slope, linear = slopes["data"]
+        data_prior = (grid, -slope / ratio, linear)
+    error = FlipSearch(rising=False, step=REF_STEP, guard=REF_GUARD, prior=slopes["error"])
+    error_first = muted["searches"]["error"].estimate().flip + (centre - muted["centre"]) / ratio
+    data_first = muted["searches"]["data"].estimate().flip
+
+    def centred(one_at):
+        return centred_code(one_at, trims["error"])
+
+    emulations = {"error": lambda: centred(lambda code: code_decision(error, dacs["error"], code))}
+    error_plan = (*placement(dacs["error"], error_first), False)
+    data, data_code, settled, driven = None, None, None, []
+
+    def outputs(missing):
+        codes = dataclasses.replace(base, data=data_code, error=missing["error"])
+        note_outputs(dacs, codes, circuit_seed.references(codes))
+
+    for _ in range(2 * SEARCH_RUNS):
+        estimate = error.estimate()
+        flip = estimate.flip if estimate is not None else error_first
+        guessed = settled
+        if guessed is None:
+            guessed = centred(lambda code: dacs["error"].guess(code) < flip)
+        code = final_data_code(trims["data"], trims["error"], guessed)
+        if code != data_code:
+            data_code = code
+            data = FlipSearch(rising=True, step=PAD_STEP, guard=PAD_GUARD, prior=data_prior)
+        bracket = data.bracket()
+        if settled is not None and bracket is not None and bracket[1] - bracket[0] <= 2 * RESOLUTION * (1 + 1e-9):
+            result = data.estimate()
+            return {"centred": settled, "final": data_code, "flip": result.flip,
+                    "resolution": (bracket[1] - bracket[0]) / 2}
+
+        if data.readings:
+            level = data.proposal()
         else:
-            low = (drive, level)
-    if high[1] <= low[1]:
-        raise BenchError("the data slicer's decisions are not monotonic in its input")
-    return {"offset": (high[1] + low[1]) / 2 - centre, "resolution": (high[1] - low[1]) / 2, "bracketed": True,
-            "probes": len(points)}
+            level = muted["centre"] + ratio * (dacs["data"].guess(data_code) - data_first)
+        watch = ("data",) if settled is not None else BOTH
+        if settled is None and error_plan[2]:
+            level = centre
+        offset = level - centre
+        error_shift = error_plan[1] + (0.0 if error_plan[2] else offset / ratio)
+        codes = dataclasses.replace(base, data=data_code, error=error_plan[0], error_shift=error_shift)
+        drive = drive_for(found, level, driven)
+        decision = circuit_seed.decide(codes, drive, watch=watch)
+        driven.append((drive, decision.centre))
+        note_outputs(dacs, codes, {"data": decision.ref_data, "error": decision.ref_error})
+        data.add(Reading(decision.centre, decision.one_data, decision.time, decision.diffs["data"]))
+        if settled is None:
+            error.add(pin_reading(decision, "error", error_shift, decision.centre - centre, ratio))
+            plans = next_plans({"error": error}, dacs, emulations, outputs)
+            if plans is None:
+                settled = emulations["error"]()
+            else:
+                error_plan = plans["error"]
+    raise BenchError(f"the loaded searches were not settled in {2 * SEARCH_RUNS} runs")
 
 
-def pad_threshold(circuit_seed, codes, found=None):
-    """The data slicer's flip at the pads with these codes in place, against the path's centre.
-
-    found is a path_probe at the same boost, gain and taps, which the ref codes do not move.
-    """
-    found = found or path_probe(circuit_seed.decide, codes)
-    decisions = []
-
-    def probe(drive):
-        decisions.append(circuit_seed.decide(codes, drive, watch=("data",)))
-        return decisions[-1].centre, decisions[-1].one_data
-
-    first = (found["drive"], *probe(found["drive"]))
-    result = threshold_search(probe, first, found["path_gain"], found["centre"])
-    result.update({"path_gain": found["path_gain"], "centre": found["centre"], "ref_data": decisions[0].ref_data,
-                   "tap_level": found["tap_level"]})
-    return result
+def pad_flip(circuit_seed, codes, found):
+    """The data slicer's flip at the pads, as summer output, to within RESOLUTION."""
+    search = FlipSearch(rising=True, step=PAD_STEP, guard=PAD_GUARD)
+    level, references, driven = found["centre"], [], []
+    for _ in range(SEARCH_RUNS):
+        drive = drive_for(found, level, driven)
+        decision = circuit_seed.decide(codes, drive, watch=("data",))
+        driven.append((drive, decision.centre))
+        references.append(decision.ref_data)
+        search.add(Reading(decision.centre, decision.one_data, decision.time, decision.diffs["data"]))
+        bracket = search.bracket()
+        if bracket is not None and bracket[1] - bracket[0] <= 2 * RESOLUTION * (1 + 1e-9):
+            estimate = search.estimate()
+            return {"flip": estimate.flip, "ref_data": references[0], "slope": estimate.slope}
+        level = search.proposal()
+    raise BenchError(f"the data slicer's flip was not bracketed in {SEARCH_RUNS} runs")
 
 
 def input_ratio(low, high):
     """Volts of threshold at the slicer input per volt of ref_dac output, from the flips at two codes."""
-    for flip in (low, high):
-        if not flip["bracketed"]:
-            raise BenchError("a flip of the undrawn circuit lies beyond the search")
     span = high["ref_data"] - low["ref_data"]
     if abs(span) < 1e-3:
         raise BenchError(f"the two ref_dac codes are {span * 1e3:.3g} mV apart")
-    ratio = ((high["centre"] + high["offset"]) - (low["centre"] + low["offset"])) / span
+    ratio = (high["flip"] - low["flip"]) / span
     if not 0.5 < ratio < 1.5:
         raise BenchError(f"the ref pair moves the threshold by {ratio:.3g} of its input")
     return ratio
 
 
-def nominal_ratio(folder, header, cells, vdd, trained, codes=(-8, 8)):
-    """input_ratio on the undrawn circuit: the ref pair sits lower than the input pair and has less gm."""
+def level_step(dacs):
+    """The error ref_dac's mean step over the trained levels, on which the gain loop's target is counted."""
+    return (dacs["error"].known[LEVEL_CODES] - dacs["error"].known[-LEVEL_CODES]) / (2 * LEVEL_CODES)
+
+
+def level_outputs(circuit_seed, base, dacs):
+    # the first operating point is solved at mid code: at ff seeds 18 and 20 found none from scratch at code 40
+    for code in (0, LEVEL_CODES, -LEVEL_CODES):
+        codes = dataclasses.replace(base, data=code, error=code)
+        note_outputs(dacs, codes, circuit_seed.references(codes))
+
+
+def nominal(folder, header, cells, vdd, trained, codes=(-8, 8)):
+    """The undrawn die at the trained codes: its path gain and level step, which set each seed's own gain, the
+    gain a code around the trained one, and the ref pair's ratio to the input pair from its flips at two codes
+    (the ref pair sits lower than the input pair and has less gm)."""
     circuit_seed = Seed(folder, header, cells, vdd, 0, sigma_one_fin=0.0)
-    low, high = (pad_threshold(circuit_seed, loaded_codes(trained, code, 0)) for code in codes)
-    return input_ratio(low, high)
+    dacs = {slicer: Dac() for slicer in BOTH}
+    level_outputs(circuit_seed, Codes(trained["boost"], 0, 0, 0, 0, 0), dacs)
+    base = loaded_codes(trained, 0, 0)
+    other = trained["gain"] + (2 if trained["gain"] < GAIN_CODES - 2 else -2)
+    beside = circuit_seed.probe(dataclasses.replace(base, gain=other))
+    found = circuit_seed.probe(base)
+    per_code = math.log(beside["path_gain"] / found["path_gain"]) / (other - trained["gain"])
+    low, high = (pad_flip(circuit_seed, dataclasses.replace(base, data=code), found) for code in codes)
+    ratio = input_ratio(low, high)
+    grid, slope, linear = high["slope"]
+    return {"path_gain": found["path_gain"], "step": level_step(dacs), "per_code": per_code, "ratio": ratio,
+            "prior": (grid, -ratio * slope, linear), "runs": circuit_seed.runs}
 
 
-def run_seed(folder, header, cells, vdd, trained, seed, sigma_one_fin=SIGMA_ONE_FIN, planted=None):
+def loaded_codes(trained, data, error):
+    return Codes(trained["boost"], trained["gain"], trained["h1"], trained["h2"], data, error)
+
+
+def run_seed(folder, header, cells, vdd, trained, undrawn, seed, sigma_one_fin=SIGMA_ONE_FIN, planted=None):
     circuit_seed = Seed(folder, header, cells, vdd, seed, sigma_one_fin, planted)
-    result = calibrate(circuit_seed.decide, trained)
-    result["final_data"] = final_data_code(result["trim_data"], result["trim_error"], result["centred_error"])
-    codes = loaded_codes(trained, result["final_data"], result["centred_error"])
-    result.update(pad_threshold(circuit_seed, codes, result.pop("probe")))
-    result.update({"seed": seed, "runs": circuit_seed.runs, "unresolved": circuit_seed.unresolved})
-    return result
+    dacs = {slicer: Dac() for slicer in BOTH}
+    level_outputs(circuit_seed, Codes(trained["boost"], 0, 0, 0, 0, 0), dacs)
+    muted = muted_phase(circuit_seed, trained, dacs, undrawn["prior"])
+
+    # the gain loop holds the data level at 40 of the die's own error ref_dac steps, so the die settles where
+    # its path gain over its step meets the undrawn die's at the trained code
+    step = level_step(dacs)
+    target = undrawn["path_gain"] * step / undrawn["step"]
+    base = loaded_codes(trained, 0, 0)
+    gain, found = own_gain(circuit_seed, base, trained["gain"], target, undrawn["per_code"])
+    if found["path_gain"] < LEAST_PATH_GAIN:
+        raise BenchError(f"pad to summer gain {found['path_gain']:.4g} at gain code {gain} is too small to search on")
+    loaded = loaded_phase(circuit_seed, dataclasses.replace(base, gain=gain), found, dacs, muted, undrawn["ratio"])
+
+    before = dacs["data"].known[0] - muted["searches"]["data"].estimate().flip
+    return {"seed": seed, "trim_data": muted["trims"]["data"], "trim_error": muted["trims"]["error"],
+            "centred_error": loaded["centred"], "final_data": loaded["final"], "failures": muted["failures"],
+            "gain_code": gain, "path_gain": found["path_gain"], "target_gain": target, "step": step,
+            "centre": found["centre"], "offset": loaded["flip"] - found["centre"], "resolution": loaded["resolution"],
+            "before": before, "runs": circuit_seed.runs, "operating_points": circuit_seed.operating_points,
+            "unresolved": circuit_seed.unresolved}
+
+
+def measured_seed(*args, **kwargs):
+    """run_seed, or the seed and the reason that it has no figure."""
+    try:
+        return run_seed(*args, **kwargs)
+    except BenchError as error:
+        return {"seed": args[6], "unmeasured": str(error)}
 
 
 # report
@@ -927,28 +1486,48 @@ def child_seconds():
 
 
 def table(results, ratio):
-    lines = ["seed trim_data trim_error centred_error final_data offset_mv before_trim_mv resolution_mv "
-             "path_gain runs unresolved failed"]
+    lines = ["seed gain_code path_gain trim_data trim_error centred_error final_data offset_mv before_trim_mv "
+             "resolution_mv runs operating_points unresolved failed"]
     for r in results:
-        lines.append(f"{r['seed']} {r['trim_data']} {r['trim_error']} {r['centred_error']} {r['final_data']} "
-                     f"{r['offset'] * 1e3:.3f} {r['before'] * ratio * 1e3:.2f} {r['resolution'] * 1e3:.3f} "
-                     f"{r['path_gain']:.4f} {r['runs']} {r['unresolved']} {','.join(r['failures']) or '-'}")
+        if "unmeasured" in r:
+            lines.append(f"{r['seed']} unmeasured: {r['unmeasured']}")
+            continue
+        lines.append(f"{r['seed']} {r['gain_code']} {r['path_gain']:.4f} {r['trim_data']} {r['trim_error']} "
+                     f"{r['centred_error']} {r['final_data']} {r['offset'] * 1e3:.3f} {r['before'] * ratio * 1e3:.2f} "
+                     f"{r['resolution'] * 1e3:.3f} {r['runs']} {r['operating_points']} {r['unresolved']} "
+                     f"{','.join(r['failures']) or '-'}")
     return "\n".join(lines) + "\n"
 
 
 def summary(results, ratio):
-    """Figures over the seeds; ratio takes the before-trim thresholds from the ref_dac to the slicer input."""
-    failures = sum(len(r["failures"]) for r in results)
-    offsets = [r["offset"] * 1e3 for r in results]
+    """Figures over the seeds; ratio takes the before-trim thresholds from the ref_dac to the slicer input.
+
+    A seed without a figure leaves offset_max_mv out, so that the row fails, and is counted in seeds.
+    """
+    measured = [r for r in results if "unmeasured" not in r]
+    figures = {"seeds": len(results), "unmeasured_seeds": len(results) - len(measured)}
+    if not measured:
+        return figures
+    offsets = [r["offset"] * 1e3 for r in measured]
     worst, index = worst_offset(offsets)
-    before = [r["before"] * ratio * 1e3 for r in results]
-    return {"worst_seed": results[index]["seed"], "offset_max_mv": worst,
-            "offset_mean_mv": float(np.mean(offsets)), "offset_sigma_mv": float(np.std(offsets, ddof=1)),
-            "offset_before_trim_sigma_mv": float(np.std(before, ddof=1)),
-            "seeds": len(results), "calibration_failures": failures,
-            "unresolved_decisions": sum(r["unresolved"] for r in results),
-            "resolution_mv": max([r["resolution"] for r in results if r["bracketed"]] or [BRACKET_LIMIT]) * 1e3,
-            "ref_to_input_ratio": ratio}
+    before = [r["before"] * ratio * 1e3 for r in measured]
+    if figures["unmeasured_seeds"] == 0:
+        figures.update({"worst_seed": measured[index]["seed"], "offset_max_mv": worst})
+    else:
+        figures["offset_max_measured_mv"] = worst
+    spread = len(offsets) > 1
+    figures.update({
+        "offset_mean_mv": float(np.mean(offsets)),
+        "offset_sigma_mv": float(np.std(offsets, ddof=1)) if spread else 0.0,
+        "offset_before_trim_sigma_mv": float(np.std(before, ddof=1)) if spread else 0.0,
+        "calibration_failures": sum(len(r["failures"]) for r in measured),
+        "unresolved_decisions": sum(r["unresolved"] for r in measured),
+        "resolution_mv": max(r["resolution"] for r in measured) * 1e3,
+        "gain_code_min": min(r["gain_code"] for r in measured),
+        "gain_code_max": max(r["gain_code"] for r in measured),
+        "decisions_per_seed": float(np.mean([r["runs"] for r in measured])),
+        "ref_to_input_ratio": ratio})
+    return figures
 
 
 def main():
@@ -956,7 +1535,11 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=sorted(lane.CORNERS))
     parser.add_argument("--run-dir", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build/slicer_offset")))
     parser.add_argument("--workers", type=int, default=WORKERS)
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first N seeds only, while working")
     args = parser.parse_args()
+    if not 1 <= args.seeds <= len(SEEDS):
+        parser.error(f"--seeds takes 1 to {len(SEEDS)}")
+    seeds = SEEDS[:args.seeds]
 
     run_dir = pathlib.Path(args.run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -966,7 +1549,7 @@ def main():
         vdd = float(os.environ["SIGNOFF_VDD"])
     else:
         header, netlist, vdd = lane.own_header(run_dir, args.corner, float(os.environ.get("WIRE_SCALE", "1")))
-    print(f"seed list: {' '.join(str(seed) for seed in SEEDS)}")
+    print(f"seed list: {' '.join(str(seed) for seed in seeds)}")
     print(f"sigma_vth_one_fin_mv = {SIGMA_ONE_FIN * 1e3:g}")
 
     started = child_seconds()
@@ -977,30 +1560,26 @@ def main():
         print(f"training_cpu_seconds = {child_seconds() - started:.0f}")
         for key in TRAINED_RANGES:
             print(f"{key}_code = {trained[key]}")
+        undrawn = nominal(run_dir / "undrawn", header, cells, vdd, trained)
         with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
-            ratio = pool.submit(nominal_ratio, run_dir / "undrawn", header, cells, vdd, trained)
-            jobs = [pool.submit(run_seed, run_dir / f"seed{seed:02d}", header, cells, vdd, trained, seed)
-                    for seed in SEEDS]
-            try:
-                results = [job.result() for job in jobs]
-                ratio = ratio.result()
-            except BenchError:
-                # a seed without a figure leaves the bench without one, so the seeds not started are dropped
-                pool.shutdown(cancel_futures=True)
-                raise
-        figures = summary(results, ratio)
+            results = list(pool.map(lambda seed: measured_seed(run_dir / f"seed{seed:02d}", header, cells, vdd,
+                                                               trained, undrawn, seed), seeds))
+        figures = summary(results, undrawn["ratio"])
     except BenchError as error:
         print(f"slicer_offset: {error}", file=sys.stderr)
         sys.exit(1)
     cpu = child_seconds() - started
-    (run_dir / "slicer_offset_seeds.txt").write_text(table(results, ratio))
+    (run_dir / "slicer_offset_seeds.txt").write_text(table(results, undrawn["ratio"]))
 
     for r in results:
+        if "unmeasured" in r:
+            print(f"seed {r['seed']} has no figure: {r['unmeasured']}", file=sys.stderr)
+            continue
         for slicer in r["failures"]:
             print(f"calibration failure: seed {r['seed']}, the {slicer} slicer ended at an end of its range")
-        if not r["bracketed"]:
-            print(f"offset beyond the search: seed {r['seed']}, at least {abs(r['offset']) * 1e3:.1f} mV")
-    print(f"worst seed: {figures.pop('worst_seed')}")
+    if "worst_seed" in figures:
+        print(f"worst seed: {figures.pop('worst_seed')}")
+    print(f"undrawn_path_gain = {undrawn['path_gain']:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     print(f"cpu_seconds = {cpu:.0f}")

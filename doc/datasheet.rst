@@ -201,7 +201,17 @@ The register port is APB3 on ``wclk`` with no wait states. Addresses are byte ad
 registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes
 with ``pslverr`` asserted. A write to a read-only register completes without ``pslverr`` and is ignored.
 Threshold codes and levels are in LSB of the ref_dac, and ``h1`` and ``h2`` read in the sign-magnitude
-format of their ports. The word counts in 0x24 to 0x4C are 20-bit fields in bits [19:0].
+format of their ports. Bits outside a register's fields read 0. The lengths in 0x24 to 0x34 are 16-bit
+fields in bits [15:0], and the time-outs in 0x38 to 0x4C are 13-bit fields in bits [12:0], in units of 16
+words. A time-out of 0 never fires.
+
+The registers may be written at any time. Each phase, step and window length is taken when its phase, step
+or window starts, so that a length written during a phase acts from the next one: WINDOW[31:16] for the
+reset state, CAL_WORDS for each step of offset calibration, SWEEP_WORDS and COARSE_WORDS for the LMS at each
+CTLE code, EYE_WORDS for each step of the eye search, FINAL_WORDS, WINDOW[15:0] and GAIN_LOOP[23:16] for the
+loops' windows, and SIGNAL_WINDOW. Each time-out is taken when its state starts and can be set below its
+state's length. The commands sit in COMMAND, apart from the levels in CONTROL, so that clearing the counts
+in mission mode leaves the link running.
 
 .. list-table:: Register map
    :header-rows: 1
@@ -218,8 +228,7 @@ format of their ports. The word counts in 0x24 to 0x4C are 20-bit fields in bits
      - 0x0000_0005
      - [0] start, 1 runs the bring-up and 0 holds the sequencer idle. [1] manual, codes come from
        MANUAL_CODES and MANUAL_REFS and the sequencer is held idle. [2] mission_lms, the loops keep
-       running in mission mode. [3] restart, writing 1 starts the bring-up again from the reset state
-       (reads 0). [4] writing 1 clears ERROR_COUNT, WORD_COUNT and UNLOCKED_WORDS (reads 0).
+       running in mission mode.
    * - 0x04
      - STATUS
      - RO
@@ -294,33 +303,33 @@ format of their ports. The word counts in 0x24 to 0x4C are 20-bit fields in bits
    * - 0x38
      - TIMEOUT_RESET
      - RW
-     - 256
-     - time-out of the reset state, in words (0 disables it)
+     - 16
+     - time-out of the reset state (256 words)
    * - 0x3C
      - TIMEOUT_CAL
      - RW
-     - 4,608
-     - time-out of offset calibration
+     - 288
+     - time-out of offset calibration (4,608 words)
    * - 0x40
      - TIMEOUT_SWEEP
      - RW
-     - 24,576
-     - time-out of LMS at one CTLE code
+     - 1,536
+     - time-out of LMS at one CTLE code (24,576 words)
    * - 0x44
      - TIMEOUT_EYE
      - RW
-     - 3,072
-     - time-out of the eye search at one CTLE code
+     - 192
+     - time-out of the eye search at one CTLE code (3,072 words)
    * - 0x48
      - TIMEOUT_FINAL
      - RW
-     - 65,536
-     - time-out of the final LMS, which ends only once the level is within the dead band
+     - 4,096
+     - time-out of the final LMS, which ends only once the level is within the dead band (65,536 words)
    * - 0x4C
      - TIMEOUT_LOCK
      - RW
-     - 4,096
-     - time-out of the wait for PRBS7 lock
+     - 256
+     - time-out of the wait for PRBS7 lock (4,096 words)
    * - 0x50
      - ERROR_COUNT
      - RO
@@ -346,8 +355,8 @@ format of their ports. The word counts in 0x24 to 0x4C are 20-bit fields in bits
      - CODE_RECORD0 to 7
      - RO
      - 0x0000_0000
-     - one register for each CTLE code, written during the sweep. [7:0] inner eye edge (two's complement),
-       [13:8] gain, [21:16] h1, [29:24] h2 reached at that code.
+     - one register for each CTLE code, written at the end of its eye search. [7:0] inner eye edge
+       (two's complement).
    * - 0x80
      - LINK
      - RW1C
@@ -365,6 +374,12 @@ format of their ports. The word counts in 0x24 to 0x4C are 20-bit fields in bits
      - RO
      - 0
      - words in mission mode while the checker is out of lock, saturating
+   * - 0x8C
+     - COMMAND
+     - WO
+     - 0x0000_0000
+     - [0] writing 1 starts the bring-up again from the reset state. [1] writing 1 clears ERROR_COUNT,
+       WORD_COUNT and UNLOCKED_WORDS. Reads 0. A command acts on the word after its write.
 
 .. list-table:: Sequencer states (STATUS[3:0] and the ``state`` port)
    :header-rows: 1
@@ -520,15 +535,15 @@ Bring-up
 After reset the logic runs the bring-up without any register access. The sequencer holds every code at zero
 for 16 words, then offset calibration mutes the path (gain code 0, taps 0) and searches the four thresholds
 at once by successive approximation, for an even split of ones and zeros at each slicer, in 8 steps of 256
-words and a check of 256 more. A slicer whose code ends at either end of its range with a split outside 40 to
+words and a check of 256 more. Each slicer is sampled on 4 of its 16 bits a word. A slicer whose code ends at either end of its range with a split outside 40 to
 60 % fails calibration, and STATUS names it. The trims found here stay in force until the next calibration.
 
 The CTLE sweep then runs LMS at each boost code from 0 to 7, coarse steps first and fine steps after, each
 code starting from the values that the previous code reached. After LMS at a code the loops freeze and the
 error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives
-the inner eye edge. The gain, taps and edge reached at each code are kept in CODE_RECORD0 to 7, and the code
-with the highest edge is chosen. The final LMS starts from that code's values and ends once the data level is
-within the dead band of the target, after at least 32,768 words. The sequencer enters mission mode when the
+the inner eye edge. Each code's edge is kept in CODE_RECORD0 to 7, and the code with the highest edge is
+chosen. The logic keeps the gain, taps and levels of the best edge so far only, and the final LMS starts from
+them. It ends once the data level is within the dead band of the target, after at least 32,768 words. The sequencer enters mission mode when the
 PRBS7 checker locks.
 
 .. list-table:: Bring-up at the reset values

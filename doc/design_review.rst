@@ -495,3 +495,98 @@ The circuit and bench findings:
        layout, and the logic is unchanged.
      - ``flow`` bench in the sign-off run of commit 9f8953b: 0.190 ns of setup slack at the slow corner
        (routed layout).
+
+Review of the completed slice
+-----------------------------
+
+The completed slice (flow, fourth fault, datasheet, kit, and the repairs of R28 to R48) was reviewed by
+reading every changed circuit, bench, module and document, by short runs of single blocks at one corner, by
+the kit in pyibis-ami, and by a whole sign-off run on a clean clone. One further reading of the repairs added
+R62 to R66. The logic, budget and fault findings are repaired here; the circuit, kit and document findings
+(R49, R51 to R54, R60, R61, R64 and R65) are not repaired yet and have no test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R50
+     - The mismatch bench held every drawn die at the nominal die's gain, and one seed without a figure
+       ended its corner, so the offset row had no figure at ff.
+     - serious
+     - Each seed runs at its own gain code, the code at which its pad-to-summer gain over its own ref_dac
+       step comes nearest the nominal die's at the trained code. A seed that cannot be measured is counted
+       in ``seeds`` and ``unmeasured_seeds``, ``offset_max_mv`` is then not printed, so the row fails at that
+       corner, and the corner goes on. Each decision is read from the strongarm's output difference, and
+       two runs give the flip by interpolation, which halves the runs a seed.
+     - ``slicer_offset``: FIGURES_R50. ``tests/test_slicer_offset.py``: flip readings with known answers in
+       both orders, garbled and missing runs, and the summary of an unmeasured seed.
+   * - R55
+     - A phase length written during its phase broke the phase: SIGNAL_WINDOW = 16 written into a live
+       64-word window raised ``signal_lost``, and SWEEP_WORDS = 4096 written 6,000 words into the sweep
+       ended in the sweep time-out.
+     - serious
+     - Every phase, step and window takes its length when it starts (a down-counter loaded at the start),
+       and ``signal_detect`` takes its window and the threshold that follows from it at the window's start.
+     - ``logic`` bench cases ``reset_words_*``, ``cal_words_*``, ``sweep_words_*``, ``eye_words_*``,
+       ``final_words_*``, ``lms_window_*`` (each length written shorter and longer during its own phase) and
+       ``signal_window_short_at_20`` and ``_at_40``, all 14 missed by the logic of commit 2132f32 and passed
+       now; ``tests/test_logic_bench_checks.py``: the logic with lengths read live misses the two signal
+       window and the two sweep cases.
+   * - R56
+     - Writing CONTROL = 0x10 in mission mode to clear the counts stopped the link (state 0, gain 0).
+     - serious
+     - Restart and clear move to a write-only COMMAND register (0x8C); CONTROL holds start, manual and
+       mission LMS only.
+     - ``logic`` bench case ``counts_cleared_in_mission``; the logic with the commands in CONTROL misses it
+       and 14 other cases (``tests/test_logic_bench_checks.py``).
+   * - R57
+     - A restart during the eye search left the search running into the next sweep.
+     - moderate
+     - The eye search runs only while the sequencer is in its eye-search state, so reset and restart end it.
+     - ``logic`` bench case ``restart_in_eye_search``; the logic with the old search misses it
+       (``tests/test_logic_bench_checks.py``).
+   * - R58
+     - The codes' output delay of half a period gave an untrue reason: the error thresholds change every 64
+       words in mission mode.
+     - minor
+     - The codes and status pins are false paths in ``flow/constraints.sdc``, with the reason: the DACs take
+       the codes without a clock, and the words left out of every count after a threshold change cover
+       their settling; a reader of the status pins outside the slice must synchronise them.
+     - Read in the SDC; the ``flow`` and ``flow_early`` benches read the same SDC.
+   * - R59
+     - The whole run took 15,608 CPU seconds, about 7,800 s on 2 cores, the flow alone 3,794, and the layout
+       fault ran only with ``--release``.
+     - serious
+     - A lean logic: one best record in place of a record for every CTLE code, no reset on registers that a
+       phase loads first, loop votes on 8 bits a word, time-outs in units of 16 words (Yosys smoke
+       synthesis 6,538 cells against 10,325, 695 flops with asynchronous set and reset against 1,381).
+       The flow pads every cell by a site, which cut the router's pin access from about 425 to 40 CPU
+       seconds, at a placement density of 0.45. The layout fault is judged after clock-tree synthesis in
+       every run (``flow_early``), and the lane runs 392 UI in place of 450.
+     - FIGURES_R59
+   * - R62
+     - A 12,000 CPU second budget could not hold the routed flow and the two short flows.
+     - serious
+     - The budget stays at 13,000 CPU seconds, with each part measured (README, Documents).
+     - FIGURES_R62
+   * - R63
+     - Compare-as-at-least would not have repaired the signal detector, and time-outs derived from the live
+       lengths would have brought back the false time-out.
+     - serious
+     - As R55, and each time-out stays a register of its own, taken when its state starts.
+     - ``logic`` bench cases ``signal_window_short_at_20`` and ``_at_40``, and the time-out cases
+       ``reset_timeout``, ``calibration_timeout``, ``eye_timeout`` and ``sweep_timeout``, each set below its
+       phase's length.
+   * - R66
+     - Dropping ``-clock_fall`` from the word inputs could not be caught, and the clean flow missed by 18 ps
+       at global routing before repair.
+     - moderate
+     - The planted slip stays the half period added to the word inputs' delays, judged on the flow stopped
+       after clock-tree synthesis, where the clean layout passes with margin; the clean layout is judged
+       routed.
+     - FIGURES_R66

@@ -17,8 +17,14 @@ export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+# spread below the platform's 0.60, which left fewer violations for the router's later passes
+export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 20
 # signal_detect's count of repeated bits is within tens of ps of the period at the slow corner, and the routed
 # timing can lose a few ps against the repair's estimate
 export SETUP_SLACK_MARGIN = 30
+
+# a free site each side of every cell, because the router's pin access on rows of abutting cells took 220
+# CPU seconds at global routing and 205 again at detailed routing, against about 20 each with the gap
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1

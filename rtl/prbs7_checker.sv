@@ -43,20 +43,22 @@ module prbs7_checker (
   assign seed_zero = (history == 7'd0);
   assign word_good = !seed_zero && mismatches == 6'd0 && ones >= 6'd8 && ones <= 6'd24;
 
+  always_ff @(posedge wclk) begin
+    if (valid) begin
+      previous      <= data[31:25];
+      expected_last <= expected[31:25];
+      errors        <= mismatches;
+    end
+  end
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
-      previous      <= '0;
-      expected_last <= '0;
       good_words    <= '0;
       locked        <= 1'b0;
-      errors        <= '0;
       errors_valid  <= 1'b0;
     end else begin
       errors_valid <= 1'b0;
       if (valid) begin
-        previous      <= data[31:25];
-        expected_last <= expected[31:25];
-
         if (!locked) begin
           if (!word_good)
             good_words <= '0;
@@ -66,7 +68,6 @@ module prbs7_checker (
           end else
             good_words <= good_words + 5'd1;
         end else begin
-          errors       <= mismatches;
           errors_valid <= 1'b1;
 
           // reseed from the received bits after a burst

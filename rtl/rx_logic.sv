@@ -40,14 +40,9 @@ module rx_logic (
   // input words, taken on the rising edge while the deserialiser moves them on the falling edge
   logic [31:0] data_word, err_word;
 
-  always_ff @(posedge wclk or negedge reset_sync) begin
-    if (!reset_sync) begin
-      data_word <= '0;
-      err_word  <= '0;
-    end else begin
-      data_word <= data;
-      err_word  <= err;
-    end
+  always_ff @(posedge wclk) begin
+    data_word <= data;
+    err_word  <= err;
   end
 
   // registers
@@ -59,18 +54,17 @@ module rx_logic (
   logic [7:0]  target, gain_interval, window_words, blank_words;
   logic [3:0]  dead_band;
   logic [5:0]  gain_init;
-  logic [15:0] reset_words;
-  logic [19:0] cal_words, sweep_words, coarse_words, eye_words, final_words;
-  logic [19:0] timeout_reset, timeout_cal, timeout_sweep, timeout_eye, timeout_final, timeout_lock;
+  logic [15:0] reset_words, cal_words, sweep_words, coarse_words, eye_words, final_words;
+  logic [12:0] timeout_reset, timeout_cal, timeout_sweep, timeout_eye, timeout_final, timeout_lock;
   logic [15:0] signal_window;
   logic [31:0] status, codes, refs, levels, trims;
-  logic [31:0] code_records [8];
+  logic [7:0]  code_edges [8];
 
   // sequencer and loops
   logic [2:0]  cause;
   logic [3:0]  failed_slicers;
   logic [2:0]  sequence_boost;
-  logic        path_live, cal_start, cal_run, lms_init, lms_restore, lms_adapt, lms_coarse, eye_start, mission;
+  logic        path_live, cal_start, cal_run, lms_init, lms_restore, lms_adapt, lms_coarse, eye_start, eye_run, mission;
   logic [5:0]  restore_gain;
   logic signed [5:0] restore_h1, restore_h2;
   logic [6:0]  restore_level_one, restore_level_zero;
@@ -102,7 +96,7 @@ module rx_logic (
     .target, .dead_band, .gain_interval, .gain_init, .window_words, .blank_words, .reset_words,
     .cal_words, .sweep_words, .coarse_words, .eye_words, .final_words,
     .timeout_reset, .timeout_cal, .timeout_sweep, .timeout_eye, .timeout_final, .timeout_lock, .signal_window,
-    .status, .codes, .refs, .levels, .trims, .code_records,
+    .status, .codes, .refs, .levels, .trims, .code_edges,
     .bit_errors, .count_word(errors_valid && mission), .count_unlocked(mission && !checker_locked),
     .signal_lost(mission && loss_window && loss), .lock_lost(mission && checker_was_locked && !checker_locked),
     .frozen, .no_signal(loss)
@@ -116,14 +110,17 @@ module rx_logic (
     .cal_done, .cal_fail_mask, .eye_done, .eye_edge, .level_settled, .locked(checker_locked),
     .gain(lms_gain), .h1(lms_h1), .h2(lms_h2), .level_one, .level_zero, .loss_window, .loss,
     .state, .cause, .failed_slicers, .boost(sequence_boost), .path_live,
-    .cal_start, .cal_run, .lms_init, .lms_restore, .lms_adapt, .lms_coarse, .eye_start, .mission, .frozen,
+    .cal_start, .cal_run, .lms_init, .lms_restore, .lms_adapt, .lms_coarse, .eye_start, .eye_run, .mission, .frozen,
     .restore_gain, .restore_h1, .restore_h2, .restore_level_one, .restore_level_zero,
-    .code_records
+    .code_edges
   );
 
   offset_cal calibration (
     .wclk, .rst_n(reset_sync),
-    .start(cal_start), .run(cal_run), .data(data_word), .err(err_word),
+    .start(cal_start), .run(cal_run),
+    // 4 of each slicer's 16 bits a word still give about 1,000 samples a step
+    .data_samples({data_word[25:24], data_word[17:16], data_word[9:8], data_word[1:0]}),
+    .err_samples({err_word[25:24], err_word[17:16], err_word[9:8], err_word[1:0]}),
     .step_words(cal_words), .blank_words,
     .code_data_even(trim_data_even), .code_data_odd(trim_data_odd),
     .code_error_even(trim_error_even), .code_error_odd(trim_error_odd),
@@ -132,7 +129,7 @@ module rx_logic (
 
   lms loops (
     .wclk, .rst_n(reset_sync), .data(data_word), .err(err_word),
-    .adapt(lms_adapt), .coarse(lms_coarse), .init(lms_init), .restore(lms_restore), .eye_start,
+    .adapt(lms_adapt), .coarse(lms_coarse), .init(lms_init), .restore(lms_restore), .eye_start, .eye_run,
     .gain_init, .target, .dead_band, .gain_interval, .window_words, .blank_words, .eye_words,
     .level_coarse, .level_fine, .tap_coarse, .tap_fine, .gain_coarse, .gain_fine,
     .restore_gain, .restore_h1, .restore_h2, .restore_level_one, .restore_level_zero,

@@ -33,17 +33,17 @@ module rx_regs (
   output logic [7:0]  window_words,
   output logic [7:0]  blank_words,
   output logic [15:0] reset_words,
-  output logic [19:0] cal_words,
-  output logic [19:0] sweep_words,
-  output logic [19:0] coarse_words,
-  output logic [19:0] eye_words,
-  output logic [19:0] final_words,
-  output logic [19:0] timeout_reset,
-  output logic [19:0] timeout_cal,
-  output logic [19:0] timeout_sweep,
-  output logic [19:0] timeout_eye,
-  output logic [19:0] timeout_final,
-  output logic [19:0] timeout_lock,
+  output logic [15:0] cal_words,
+  output logic [15:0] sweep_words,
+  output logic [15:0] coarse_words,
+  output logic [15:0] eye_words,
+  output logic [15:0] final_words,
+  output logic [12:0] timeout_reset,
+  output logic [12:0] timeout_cal,
+  output logic [12:0] timeout_sweep,
+  output logic [12:0] timeout_eye,
+  output logic [12:0] timeout_final,
+  output logic [12:0] timeout_lock,
   output logic [15:0] signal_window,
 
   input  logic [31:0] status,
@@ -51,7 +51,7 @@ module rx_regs (
   input  logic [31:0] refs,
   input  logic [31:0] levels,
   input  logic [31:0] trims,
-  input  logic [31:0] code_records [8],
+  input  logic [7:0]  code_edges [8],
   input  logic [5:0]  bit_errors,
   input  logic        count_word,
   input  logic        count_unlocked,
@@ -90,13 +90,16 @@ module rx_regs (
   localparam logic [5:0] LINK          = 6'h20;
   localparam logic [5:0] SIGNAL_WINDOW = 6'h21;
   localparam logic [5:0] UNLOCKED      = 6'h22;
+  localparam logic [5:0] COMMAND       = 6'h23;
 
   logic [5:0]  address;
   logic        write, setup, known;
   logic [31:0] read_value;
-  logic [31:0] steps_reg, gain_loop_reg, window_reg;
-  logic [31:0] manual_codes;
+  logic [23:0] steps_reg;
+  logic [31:0] window_reg;
+  logic [20:0] manual_codes;
   logic [31:0] error_count, word_count, unlocked_count;
+  logic [32:0] error_sum;
   logic [1:0]  link_events;
   logic        clear_counts;
   logic        access_error;
@@ -108,19 +111,15 @@ module rx_regs (
   assign pslverr = psel && penable && access_error;
 
   assign manual_boost  = manual_codes[2:0];
-  assign manual_gain   = manual_codes[13:8];
-  assign manual_h1     = manual_codes[21:16];
-  assign manual_h2     = manual_codes[29:24];
+  assign manual_gain   = manual_codes[8:3];
+  assign manual_h1     = manual_codes[14:9];
+  assign manual_h2     = manual_codes[20:15];
   assign level_coarse  = steps_reg[3:0];
   assign level_fine    = steps_reg[7:4];
   assign tap_coarse    = steps_reg[11:8];
   assign tap_fine      = steps_reg[15:12];
   assign gain_coarse   = steps_reg[19:16];
   assign gain_fine     = steps_reg[23:20];
-  assign target        = gain_loop_reg[7:0];
-  assign dead_band     = gain_loop_reg[11:8];
-  assign gain_interval = gain_loop_reg[23:16];
-  assign gain_init     = gain_loop_reg[29:24];
   assign window_words  = window_reg[7:0];
   assign blank_words   = window_reg[15:8];
   assign reset_words   = window_reg[31:16];
@@ -128,26 +127,27 @@ module rx_regs (
   always_comb begin
     known = paddr[1:0] == 2'b00;
     case (address)
-      CONTROL:       read_value = {28'b0, 1'b0, mission_lms, manual, start};
+      CONTROL:       read_value = {29'b0, mission_lms, manual, start};
       STATUS:        read_value = status;
       CODES:         read_value = codes;
       REFS:          read_value = refs;
-      MANUAL_CODES:  read_value = manual_codes;
+      MANUAL_CODES:  read_value = {2'b0, manual_codes[20:15], 2'b0, manual_codes[14:9], 2'b0, manual_codes[8:3],
+                                   5'b0, manual_codes[2:0]};
       MANUAL_REFS:   read_value = manual_refs;
-      STEPS:         read_value = steps_reg;
-      GAIN_LOOP:     read_value = gain_loop_reg;
+      STEPS:         read_value = {8'b0, steps_reg};
+      GAIN_LOOP:     read_value = {2'b0, gain_init, gain_interval, 4'b0, dead_band, target};
       WINDOW:        read_value = window_reg;
-      CAL_WORDS:     read_value = {12'b0, cal_words};
-      SWEEP_WORDS:   read_value = {12'b0, sweep_words};
-      COARSE_WORDS:  read_value = {12'b0, coarse_words};
-      EYE_WORDS:     read_value = {12'b0, eye_words};
-      FINAL_WORDS:   read_value = {12'b0, final_words};
-      TIMEOUT_RESET: read_value = {12'b0, timeout_reset};
-      TIMEOUT_CAL:   read_value = {12'b0, timeout_cal};
-      TIMEOUT_SWEEP: read_value = {12'b0, timeout_sweep};
-      TIMEOUT_EYE:   read_value = {12'b0, timeout_eye};
-      TIMEOUT_FINAL: read_value = {12'b0, timeout_final};
-      TIMEOUT_LOCK:  read_value = {12'b0, timeout_lock};
+      CAL_WORDS:     read_value = {16'b0, cal_words};
+      SWEEP_WORDS:   read_value = {16'b0, sweep_words};
+      COARSE_WORDS:  read_value = {16'b0, coarse_words};
+      EYE_WORDS:     read_value = {16'b0, eye_words};
+      FINAL_WORDS:   read_value = {16'b0, final_words};
+      TIMEOUT_RESET: read_value = {19'b0, timeout_reset};
+      TIMEOUT_CAL:   read_value = {19'b0, timeout_cal};
+      TIMEOUT_SWEEP: read_value = {19'b0, timeout_sweep};
+      TIMEOUT_EYE:   read_value = {19'b0, timeout_eye};
+      TIMEOUT_FINAL: read_value = {19'b0, timeout_final};
+      TIMEOUT_LOCK:  read_value = {19'b0, timeout_lock};
       ERROR_COUNT:   read_value = error_count;
       WORD_COUNT:    read_value = word_count;
       LEVELS:        read_value = levels;
@@ -155,9 +155,10 @@ module rx_regs (
       LINK:          read_value = {22'b0, no_signal, frozen, 6'b0, link_events};
       SIGNAL_WINDOW: read_value = {16'b0, signal_window};
       UNLOCKED:      read_value = unlocked_count;
+      COMMAND:       read_value = '0;
       default: begin
         if (address >= CODE_RECORD && address < CODE_RECORD + 6'd8)
-          read_value = code_records[address[2:0]];
+          read_value = {24'b0, code_edges[address[2:0]]};
         else begin
           read_value = '0;
           known = 1'b0;
@@ -189,23 +190,27 @@ module rx_regs (
       // shifts in 1/256 code: levels 1/4 then 1/256, taps 1/8 then 1/256, gain 1/4 then 1/64.
       // the fine steps are this small because larger ones let the levels and taps wander across the
       // flat bottom of a sign-sign cost by more than 2 LSB
-      steps_reg     <= 32'h0026_0506;
+      steps_reg     <= 24'h26_0506;
       // target 40 (80 mV), dead band 2, gain every 16 words, gain from 32
-      gain_loop_reg <= 32'h2010_0228;
+      target        <= 8'd40;
+      dead_band     <= 4'd2;
+      gain_interval <= 8'd16;
+      gain_init     <= 6'd32;
       // 64-word windows and 16 reset words. 8 words are left out of every count after a threshold
       // change, to cover the deserialiser's latency and the logic's own four register stages
       window_reg    <= 32'h0010_0840;
-      cal_words     <= 20'd256;
-      sweep_words   <= 20'd12288;
-      coarse_words  <= 20'd2048;
-      eye_words     <= 20'd256;
-      final_words   <= 20'd32768;
-      timeout_reset <= 20'd256;
-      timeout_cal   <= 20'd4608;
-      timeout_sweep <= 20'd24576;
-      timeout_eye   <= 20'd3072;
-      timeout_final <= 20'd65536;
-      timeout_lock  <= 20'd4096;
+      cal_words     <= 16'd256;
+      sweep_words   <= 16'd12288;
+      coarse_words  <= 16'd2048;
+      eye_words     <= 16'd256;
+      final_words   <= 16'd32768;
+      // time-outs in units of 16 words
+      timeout_reset <= 13'd16;
+      timeout_cal   <= 13'd288;
+      timeout_sweep <= 13'd1536;
+      timeout_eye   <= 13'd192;
+      timeout_final <= 13'd4096;
+      timeout_lock  <= 13'd256;
       signal_window <= 16'd64;
     end else begin
       restart      <= 1'b0;
@@ -213,28 +218,35 @@ module rx_regs (
       if (write) begin
         case (address)
           CONTROL: begin
-            start        <= pwdata[0];
-            manual       <= pwdata[1];
-            mission_lms  <= pwdata[2];
-            restart      <= pwdata[3];
-            clear_counts <= pwdata[4];
+            start       <= pwdata[0];
+            manual      <= pwdata[1];
+            mission_lms <= pwdata[2];
           end
-          MANUAL_CODES:  manual_codes  <= pwdata & 32'h3f3f_3f07;
+          COMMAND: begin
+            restart      <= pwdata[0];
+            clear_counts <= pwdata[1];
+          end
+          MANUAL_CODES:  manual_codes  <= {pwdata[29:24], pwdata[21:16], pwdata[13:8], pwdata[2:0]};
           MANUAL_REFS:   manual_refs   <= pwdata;
-          STEPS:         steps_reg     <= pwdata;
-          GAIN_LOOP:     gain_loop_reg <= pwdata;
+          STEPS:         steps_reg     <= pwdata[23:0];
+          GAIN_LOOP: begin
+            target        <= pwdata[7:0];
+            dead_band     <= pwdata[11:8];
+            gain_interval <= pwdata[23:16];
+            gain_init     <= pwdata[29:24];
+          end
           WINDOW:        window_reg    <= pwdata;
-          CAL_WORDS:     cal_words     <= pwdata[19:0];
-          SWEEP_WORDS:   sweep_words   <= pwdata[19:0];
-          COARSE_WORDS:  coarse_words  <= pwdata[19:0];
-          EYE_WORDS:     eye_words     <= pwdata[19:0];
-          FINAL_WORDS:   final_words   <= pwdata[19:0];
-          TIMEOUT_RESET: timeout_reset <= pwdata[19:0];
-          TIMEOUT_CAL:   timeout_cal   <= pwdata[19:0];
-          TIMEOUT_SWEEP: timeout_sweep <= pwdata[19:0];
-          TIMEOUT_EYE:   timeout_eye   <= pwdata[19:0];
-          TIMEOUT_FINAL: timeout_final <= pwdata[19:0];
-          TIMEOUT_LOCK:  timeout_lock  <= pwdata[19:0];
+          CAL_WORDS:     cal_words     <= pwdata[15:0];
+          SWEEP_WORDS:   sweep_words   <= pwdata[15:0];
+          COARSE_WORDS:  coarse_words  <= pwdata[15:0];
+          EYE_WORDS:     eye_words     <= pwdata[15:0];
+          FINAL_WORDS:   final_words   <= pwdata[15:0];
+          TIMEOUT_RESET: timeout_reset <= pwdata[12:0];
+          TIMEOUT_CAL:   timeout_cal   <= pwdata[12:0];
+          TIMEOUT_SWEEP: timeout_sweep <= pwdata[12:0];
+          TIMEOUT_EYE:   timeout_eye   <= pwdata[12:0];
+          TIMEOUT_FINAL: timeout_final <= pwdata[12:0];
+          TIMEOUT_LOCK:  timeout_lock  <= pwdata[12:0];
           SIGNAL_WINDOW: signal_window <= pwdata[15:0];
           default: ;
         endcase
@@ -261,6 +273,8 @@ module rx_regs (
   end
 
   // bit errors and checked words in mission mode, both saturating
+  assign error_sum = {1'b0, error_count} + 33'(bit_errors);
+
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       error_count <= '0;
@@ -269,10 +283,7 @@ module rx_regs (
       error_count <= '0;
       word_count  <= '0;
     end else if (count_word) begin
-      if (error_count <= 32'hffff_ffff - 32'(bit_errors))
-        error_count <= error_count + 32'(bit_errors);
-      else
-        error_count <= 32'hffff_ffff;
+      error_count <= error_sum[32] ? 32'hffff_ffff : error_sum[31:0];
       if (word_count != 32'hffff_ffff)
         word_count <= word_count + 32'd1;
     end

@@ -7,15 +7,15 @@ module rx_sequencer (
   input  logic              restart,
   input  logic              mission_lms,
   input  logic [15:0]       reset_words,
-  input  logic [19:0]       sweep_words,
-  input  logic [19:0]       coarse_words,
-  input  logic [19:0]       final_words,
-  input  logic [19:0]       timeout_reset,
-  input  logic [19:0]       timeout_cal,
-  input  logic [19:0]       timeout_sweep,
-  input  logic [19:0]       timeout_eye,
-  input  logic [19:0]       timeout_final,
-  input  logic [19:0]       timeout_lock,
+  input  logic [15:0]       sweep_words,
+  input  logic [15:0]       coarse_words,
+  input  logic [15:0]       final_words,
+  input  logic [12:0]       timeout_reset,
+  input  logic [12:0]       timeout_cal,
+  input  logic [12:0]       timeout_sweep,
+  input  logic [12:0]       timeout_eye,
+  input  logic [12:0]       timeout_final,
+  input  logic [12:0]       timeout_lock,
 
   input  logic              cal_done,
   input  logic [3:0]        cal_fail_mask,
@@ -43,6 +43,7 @@ module rx_sequencer (
   output logic              lms_adapt,
   output logic              lms_coarse,
   output logic              eye_start,
+  output logic              eye_run,
   output logic              mission,
   output logic              frozen,
   output logic [5:0]        restore_gain,
@@ -50,7 +51,7 @@ module rx_sequencer (
   output logic signed [5:0] restore_h2,
   output logic [6:0]        restore_level_one,
   output logic [6:0]        restore_level_zero,
-  output logic [31:0]       code_records [8]
+  output logic [7:0]        code_edges [8]
 );
 
   typedef enum logic [3:0] {
@@ -75,30 +76,24 @@ module rx_sequencer (
   localparam logic [2:0] CAUSE_FINAL_TIMEOUT = 3'd6;
   localparam logic [2:0] CAUSE_LOCK_TIMEOUT  = 3'd7;
 
-  state_t      current;
-  logic [19:0] count;
-  logic [2:0]  code;
-  logic [2:0]  best_code;
+  state_t      current, next;
+  logic        enter, running, timed_out, better, failed_live, first, record;
+  logic [2:0]  code, best_code;
+  logic [12:0] timeout;
+  logic [15:0] length;
+
+  // phase counts, each loaded when its phase starts
+  logic [15:0] remaining;
+  logic [15:0] coarse_left;
+  logic [12:0] timer;
+  logic [3:0]  tick;
+
   logic signed [7:0] best_edge;
-  logic        first;
-  logic        timed_out;
-  logic [19:0] timeout;
-  logic        better;
-  logic        failed_live;
-
-  logic [5:0]        record_gain [8];
-  logic signed [5:0] record_h1 [8];
-  logic signed [5:0] record_h2 [8];
-  logic [6:0]        record_one [8];
-  logic [6:0]        record_zero [8];
-  logic signed [7:0] record_edge [8];
-
-  function automatic logic [5:0] sign_magnitude(input logic signed [5:0] value);
-    return value[5] ? {1'b1, 5'(-value)} : {1'b0, value[4:0]};
-  endfunction
+  logic [5:0]        best_gain;
+  logic signed [5:0] best_h1, best_h2;
+  logic [6:0]        best_one, best_zero;
 
   assign state     = current;
-  assign first     = (count == 20'd0);
   // a failure before the sweep leaves the path muted, whatever ran before the restart
   assign path_live = (current >= SWEEP && current <= MISSION) || (current == FAILED && failed_live);
   assign mission   = current == MISSION;
@@ -108,8 +103,9 @@ module rx_sequencer (
   assign lms_init    = (current == RESET && first) || (current == SWEEP && first && code == 3'd0);
   assign lms_restore = current == FINAL && first;
   assign eye_start   = current == EYE && first;
+  assign eye_run     = current == EYE;
   assign lms_adapt   = current == SWEEP || current == FINAL || current == LOCK || (current == MISSION && mission_lms && !frozen);
-  assign lms_coarse  = current == SWEEP && count < coarse_words;
+  assign lms_coarse  = current == SWEEP && coarse_left != 16'd0;
 
   // the failed state holds the code it failed at
   always_ff @(posedge wclk or negedge rst_n) begin
@@ -123,17 +119,29 @@ module rx_sequencer (
       boost <= '0;
   end
 
-  assign restore_gain       = record_gain[best_code];
-  assign restore_h1         = record_h1[best_code];
-  assign restore_h2         = record_h2[best_code];
-  assign restore_level_one  = record_one[best_code];
-  assign restore_level_zero = record_zero[best_code];
+  assign restore_gain       = best_gain;
+  assign restore_h1         = best_h1;
+  assign restore_h2         = best_h2;
+  assign restore_level_one  = best_one;
+  assign restore_level_zero = best_zero;
+
+  for (genvar c = 0; c < 8; c++) begin : edges
+    logic signed [7:0] edge_reg;
+    always_ff @(posedge wclk or negedge rst_n) begin
+      if (!rst_n)
+        edge_reg <= '0;
+      else if (record && code == 3'(c))
+        edge_reg <= eye_edge;
+    end
+    assign code_edges[c] = edge_reg;
+  end
 
   // the first code always counts, later ones only when strictly better
   assign better = code == 3'd0 || eye_edge > best_edge;
 
+  // time-outs count units of 16 words and are taken when their state starts; 0 disables
   always_comb begin
-    case (current)
+    case (next)
       RESET:   timeout = timeout_reset;
       CAL:     timeout = timeout_cal;
       SWEEP:   timeout = timeout_sweep;
@@ -144,51 +152,103 @@ module rx_sequencer (
     endcase
   end
 
-  // idle, mission and failed select no time-out
-  assign timed_out = timeout != 20'd0 && count >= timeout - 20'd1;
+  always_comb begin
+    case (next)
+      RESET:   length = reset_words;
+      SWEEP:   length = sweep_words;
+      default: length = final_words;
+    endcase
+  end
 
-  for (genvar c = 0; c < 8; c++) begin : records
-    assign code_records[c] = {2'b0, sign_magnitude(record_h2[c]), 2'b0, sign_magnitude(record_h1[c]),
-                              2'b0, record_gain[c], record_edge[c]};
+  assign timed_out = timer == 13'd1 && tick == 4'hf;
+  assign running   = start && !manual && !restart && current != IDLE;
+  assign record    = running && !timed_out && current == EYE && eye_done;
+
+  always_comb begin
+    next = current;
+    if (!start || manual)
+      next = IDLE;
+    else if (restart || current == IDLE)
+      next = RESET;
+    else if (timed_out)
+      next = FAILED;
+    else
+      case (current)
+        RESET:   if (remaining == 16'd0) next = CAL;
+        CAL:
+          if (cal_done && !first) begin
+            if (cal_fail_mask != 4'd0)
+              next = FAILED;
+            else
+              next = SWEEP;
+          end
+        SWEEP:   if (remaining[15:1] == 15'd0) next = EYE;
+        EYE:
+          if (eye_done) begin
+            if (code == 3'd7)
+              next = FINAL;
+            else
+              next = SWEEP;
+          end
+        FINAL:   if (remaining[15:1] == 15'd0 && level_settled) next = LOCK;
+        LOCK:    if (locked) next = MISSION;
+        default: ;
+      endcase
+  end
+
+  assign enter = next != current || (start && !manual && restart);
+
+  always_ff @(posedge wclk) begin
+    if (enter) begin
+      first       <= 1'b1;
+      remaining   <= length;
+      coarse_left <= coarse_words;
+      timer       <= timeout;
+      tick        <= '0;
+    end else begin
+      first <= 1'b0;
+      tick  <= tick + 4'd1;
+      if (remaining != 16'd0)
+        remaining <= remaining - 16'd1;
+      if (coarse_left != 16'd0)
+        coarse_left <= coarse_left - 16'd1;
+      if (tick == 4'hf && timer != 13'd0)
+        timer <= timer - 13'd1;
+    end
+  end
+
+  // the code and the best record so far are loaded before they are read
+  always_ff @(posedge wclk) begin
+    if (next == RESET && enter)
+      code <= '0;
+    else if (record) begin
+      if (code != 3'd7)
+        code <= code + 3'd1;
+      if (better) begin
+        best_code <= code;
+        best_edge <= eye_edge;
+        best_gain <= gain;
+        best_h1   <= h1;
+        best_h2   <= h2;
+        best_one  <= level_one;
+        best_zero <= level_zero;
+      end
+    end
   end
 
   always_ff @(posedge wclk or negedge rst_n) begin
     if (!rst_n) begin
       current        <= IDLE;
-      count          <= '0;
-      code           <= '0;
-      best_code      <= '0;
-      best_edge      <= '0;
-      cause          <= CAUSE_NONE;
-      failed_slicers <= '0;
-      failed_live    <= 1'b0;
-      for (int c = 0; c < 8; c++) begin
-        record_gain[c] <= '0;
-        record_h1[c]   <= '0;
-        record_h2[c]   <= '0;
-        record_one[c]  <= '0;
-        record_zero[c] <= '0;
-        record_edge[c] <= '0;
-      end
-    end else if (!start || manual) begin
-      current <= IDLE;
-      count   <= '0;
-    end else if (restart || current == IDLE) begin
-      current        <= RESET;
-      count          <= '0;
-      code           <= '0;
-      best_code      <= '0;
-      best_edge      <= '0;
       cause          <= CAUSE_NONE;
       failed_slicers <= '0;
       failed_live    <= 1'b0;
     end else begin
-      if (count != 20'hfffff)
-        count <= count + 20'd1;
-
-      if (timed_out) begin
-        current     <= FAILED;
-        count       <= '0;
+      current <= next;
+      if (next == RESET && enter) begin
+        cause          <= CAUSE_NONE;
+        failed_slicers <= '0;
+        failed_live    <= 1'b0;
+      end else if (running && timed_out) begin
         failed_live <= current >= SWEEP;
         case (current)
           RESET:   cause <= CAUSE_RESET_TIMEOUT;
@@ -198,69 +258,10 @@ module rx_sequencer (
           FINAL:   cause <= CAUSE_FINAL_TIMEOUT;
           default: cause <= CAUSE_LOCK_TIMEOUT;
         endcase
-      end else begin
-        case (current)
-          RESET:
-            if (count >= 20'(reset_words)) begin
-              current <= CAL;
-              count   <= '0;
-            end
-
-          CAL:
-            if (cal_done && !first) begin
-              count <= '0;
-              if (cal_fail_mask != 4'd0) begin
-                current        <= FAILED;
-                cause          <= CAUSE_CAL_RANGE;
-                failed_slicers <= cal_fail_mask;
-                failed_live    <= 1'b0;
-              end else begin
-                current <= SWEEP;
-                code    <= '0;
-              end
-            end
-
-          SWEEP:
-            if (count == sweep_words - 20'd1) begin
-              record_gain[code] <= gain;
-              record_h1[code]   <= h1;
-              record_h2[code]   <= h2;
-              record_one[code]  <= level_one;
-              record_zero[code] <= level_zero;
-              current <= EYE;
-              count   <= '0;
-            end
-
-          EYE:
-            if (eye_done) begin
-              record_edge[code] <= eye_edge;
-              if (better) begin
-                best_code <= code;
-                best_edge <= eye_edge;
-              end
-              count <= '0;
-              if (code == 3'd7)
-                current <= FINAL;
-              else begin
-                code    <= code + 3'd1;
-                current <= SWEEP;
-              end
-            end
-
-          FINAL:
-            if (count >= final_words - 20'd1 && level_settled) begin
-              current <= LOCK;
-              count   <= '0;
-            end
-
-          LOCK:
-            if (locked) begin
-              current <= MISSION;
-              count   <= '0;
-            end
-
-          default: ;
-        endcase
+      end else if (running && current == CAL && next == FAILED) begin
+        cause          <= CAUSE_CAL_RANGE;
+        failed_slicers <= cal_fail_mask;
+        failed_live    <= 1'b0;
       end
     end
   end

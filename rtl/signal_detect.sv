@@ -9,49 +9,54 @@ module signal_detect (
 );
 
   // A dead path either decides every bit alike (an offset above the h1 level) or lets h1 sustain 1010, and
-  // both repeat the bit two before in every position. Live data repeats it about half the time.
+  // both repeat the bit two before in every position. Live data repeats it about half the time. The test
+  // samples bits 0, 1, 8, 9, 16, 17, 24 and 25 of each word.
+  localparam int SAMPLES = 8;
+
   logic        previous_31, previous_30;
-  logic [31:0] two_before;
-  logic [5:0]  word_repeats;
-  logic [15:0] words;
-  logic [21:0] repeats;
-  logic [21:0] window_repeats;
-  logic [21:0] window_bits;
+  logic [31:0] two_before, repeated;
+  logic [3:0]  word_repeats;
+  logic [15:0] words_left;
+  logic signed [23:0] score, window_score;
   logic        running;
 
-  assign two_before     = {data[29:0], previous_31, previous_30};
-  assign word_repeats   = 6'($countones(~(data ^ two_before)));
-  assign window_repeats = repeats + 22'(word_repeats);
-  assign window_bits    = {1'b0, window_words, 5'b0};
-  assign running        = enable && window_words != 16'd0;
+  always_comb begin
+    word_repeats = '0;
+    for (int i = 0; i < SAMPLES; i++)
+      word_repeats = word_repeats + 4'(repeated[8 * (i / 2) + i % 2]);
+  end
+
+  // More than 90 % of a window's samples repeat when the sum of 10 r - 9 n over its words is positive, with
+  // r repeats of n = 8 samples a word (halved here). The threshold then follows the words actually counted.
+  assign two_before   = {data[29:0], previous_31, previous_30};
+  assign repeated     = ~(data ^ two_before);
+  assign window_score = score + 24'(5 * word_repeats) - 24'sd36;
+  assign running      = enable && window_words != 16'd0;
+
+  always_ff @(posedge wclk) begin
+    previous_31 <= data[31];
+    previous_30 <= data[30];
+    window_end  <= 1'b0;
+    if (!running) begin
+      words_left <= window_words;
+      score      <= '0;
+    end else if (words_left <= 16'd1) begin
+      window_end <= 1'b1;
+      words_left <= window_words;
+      score      <= '0;
+    end else begin
+      words_left <= words_left - 16'd1;
+      score      <= window_score;
+    end
+  end
 
   always_ff @(posedge wclk or negedge rst_n) begin
-    if (!rst_n) begin
-      previous_31 <= 1'b0;
-      previous_30 <= 1'b0;
-      words       <= '0;
-      repeats     <= '0;
-      window_end  <= 1'b0;
-      lost        <= 1'b0;
-    end else begin
-      previous_31 <= data[31];
-      previous_30 <= data[30];
-      window_end  <= 1'b0;
-      if (!running) begin
-        words   <= '0;
-        repeats <= '0;
-        lost    <= 1'b0;
-      end else if (words == window_words - 16'd1) begin
-        // more than 90 % of the window's bits
-        window_end <= 1'b1;
-        lost       <= 26'(window_repeats) * 26'd10 > 26'(window_bits) * 26'd9;
-        words      <= '0;
-        repeats    <= '0;
-      end else begin
-        words   <= words + 16'd1;
-        repeats <= window_repeats;
-      end
-    end
+    if (!rst_n)
+      lost <= 1'b0;
+    else if (!running)
+      lost <= 1'b0;
+    else if (words_left <= 16'd1)
+      lost <= window_score > 24'sd0;
   end
 
 endmodule

@@ -3,6 +3,7 @@
 #include "rx_core.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <complex>
@@ -29,6 +30,11 @@ constexpr unsigned CODES = 0x08;
 constexpr unsigned REFS = 0x0c;
 constexpr unsigned MANUAL_CODES = 0x10;
 constexpr unsigned MANUAL_REFS = 0x14;
+constexpr unsigned WINDOW = 0x20;
+constexpr unsigned CAL_WORDS = 0x24;
+constexpr unsigned SWEEP_WORDS = 0x28;
+constexpr unsigned EYE_WORDS = 0x30;
+constexpr unsigned FINAL_WORDS = 0x34;
 constexpr unsigned TIMEOUT_RESET = 0x38;
 constexpr unsigned TIMEOUT_CAL = 0x3c;
 constexpr unsigned TIMEOUT_SWEEP = 0x40;
@@ -39,14 +45,18 @@ constexpr unsigned WORD_COUNT = 0x54;
 constexpr unsigned LEVELS = 0x58;
 constexpr unsigned CODE_RECORD = 0x60;
 constexpr unsigned LINK = 0x80;
+constexpr unsigned SIGNAL_WINDOW = 0x84;
 constexpr unsigned UNLOCKED_WORDS = 0x88;
+constexpr unsigned COMMAND = 0x8c;
 
-// control words: start and mission LMS, then with restart, manual or without mission LMS
+// control words: start and mission LMS, then manual or without mission LMS
 constexpr uint32_t RUN = 0x5;
-constexpr uint32_t RUN_CLEAR = 0x15;
-constexpr uint32_t RESTART = 0xd;
 constexpr uint32_t MANUAL = 0x7;
 constexpr uint32_t RUN_WITHOUT_LMS = 0x1;
+
+// commands
+constexpr uint32_t RESTART = 0x1;
+constexpr uint32_t CLEAR_COUNTS = 0x2;
 
 // sequencer states and failure causes
 constexpr int IDLE = 0;
@@ -113,6 +123,8 @@ public:
     void force_zero(bool zero) { zero_ = zero; }
     void flip_next(uint32_t mask) { flip_ = mask; }
     const std::vector<hesvar::Codes>& history() const { return history_; }
+    // the word at which each state was entered, and the state
+    const std::vector<std::pair<long, int>>& entries() const { return entries_; }
     void keep_history(bool keep) { keep_history_ = keep; }
 
     // one word: the codes now on the ports decide the next word, which reaches the logic after the latency
@@ -135,6 +147,7 @@ public:
         clock();
         ever_locked_ = ever_locked_ || top_->locked;
         ++words_;
+        if (entries_.empty() || entries_.back().second != top_->state) entries_.emplace_back(words_, top_->state);
     }
 
     void write(unsigned address, uint32_t value) {
@@ -215,6 +228,7 @@ private:
     bool zero_ = false;
     uint32_t flip_ = 0;
     std::vector<hesvar::Codes> history_;
+    std::vector<std::pair<long, int>> entries_;
 
     void clock() {
         top_->wclk = 1;
@@ -262,7 +276,7 @@ Result normal_bringup(const Characterisation& c, const Pulse& p, long mission_wo
     if (!reached || status_state(status) != MISSION)
         return {false, format("state %d cause %d after %ld words", status_state(status), status_cause(status),
                               h.words())};
-    h.write(CONTROL, 0x15);  // clear the error counts, keep running
+    h.write(COMMAND, CLEAR_COUNTS);
     h.run_for(mission_words);
     uint32_t errors = h.read(ERROR_COUNT);
     uint32_t checked = h.read(WORD_COUNT);
@@ -321,7 +335,7 @@ Result calibration_in_range(const Characterisation& c, const Pulse& p) {
 Result error_count(const Characterisation& c, const Pulse& p) {
     Harness h(c, p, c.noise_rms, 17);
     h.run_until([&] { return h.top().state == MISSION || h.top().state == FAILED; }, WORD_LIMIT);
-    h.write(CONTROL, 0x15);
+    h.write(COMMAND, CLEAR_COUNTS);
     h.run_for(16);
     const int injected = 40;
     for (int i = 0; i < injected; ++i) {
@@ -411,7 +425,7 @@ Result lock_timeout(const Characterisation& c, const Pulse& p) {
 // a sweep time-out below the sweep's own length
 Result sweep_timeout(const Characterisation& c, const Pulse& p) {
     Harness h(c, p, c.noise_rms, 59);
-    h.write(TIMEOUT_SWEEP, 1000);
+    h.write(TIMEOUT_SWEEP, 62);
     h.run_until([&] { return h.top().state == FAILED || h.top().state == MISSION; }, WORD_LIMIT);
     uint32_t status = h.read(STATUS);
     bool pass = status_state(status) == FAILED && status_cause(status) == CAUSE_SWEEP_TIMEOUT;
@@ -465,7 +479,7 @@ Result outage(const Characterisation& c, const Pulse& p, Outage kind) {
     Harness h(c, p, c.noise_rms, 67);
     if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
     if (kind == Outage::lms_off) h.write(CONTROL, RUN_WITHOUT_LMS);
-    h.write(CONTROL, (kind == Outage::lms_off ? RUN_WITHOUT_LMS : RUN) | 0x10);
+    h.write(COMMAND, CLEAR_COUNTS);
     h.run_for(2000);
     uint32_t link_before = h.read(LINK);
     Held before = held_codes(h);
@@ -534,7 +548,7 @@ Result restart_from(const Characterisation& c, const Pulse& p, int from) {
     if (from != LOCK) h.run_for(from == RESET ? 4 : 100);
     int was = h.top().state;
     long at = h.words();
-    h.write(CONTROL, RESTART);
+    h.write(COMMAND, RESTART);
     h.run_for(1);
     int next = h.top().state;
     bool calibrated_again = false;
@@ -553,7 +567,7 @@ Result restart_into_calibration_failure(const Characterisation& c, const Pulse& 
     if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
     hesvar::Codes trained = h.codes();
     h.receiver().set_extra_offset(hesvar::data_odd, 128 * c.ref_step + 0.05);
-    h.write(CONTROL, RESTART);
+    h.write(COMMAND, RESTART);
     h.run_for(1);
     h.run_until([&] { return h.top().state == FAILED || h.top().state == SWEEP; }, h.words() + 10000);
     uint32_t status = h.read(STATUS);
@@ -614,15 +628,176 @@ Result mission_lms_switch(const Characterisation& c, const Pulse& p) {
                          levels_off == levels_before ? "unchanged" : "moved", one_on, zero_on)};
 }
 
-// each time-out with its own cause
-Result timeout_case(const Characterisation& c, const Pulse& p, unsigned address, uint32_t words, int cause) {
+// the words spent in each visit of a state, in order
+std::vector<long> visits(const Harness& h, int state) {
+    std::vector<long> lengths;
+    const auto& e = h.entries();
+    for (size_t i = 0; i + 1 < e.size(); ++i)
+        if (e[i].second == state) lengths.push_back(e[i + 1].first - e[i].first);
+    return lengths;
+}
+
+// a phase length written during its own phase acts from the next phase, or the next step of a stepped one
+struct LengthChange {
+    unsigned address;
+    uint32_t value;    // the whole register as written
+    int state;
+    long offset;       // words into the first visit of the state
+    long first_delta;  // expected change of the visit in progress against the default run
+    long next_delta;   // expected change of the next visit, if the state comes again
+};
+
+Result length_change(const Characterisation& c, const Pulse& p, const LengthChange& change) {
+    // the same run at the reset values gives each visit's length
+    static std::vector<std::pair<long, int>> reference;
+    if (reference.empty()) {
+        Harness r(c, p, c.noise_rms, 109);
+        r.run_until([&] { return r.top().state == MISSION || r.top().state == FAILED; }, WORD_LIMIT);
+        r.run_for(1);
+        reference = r.entries();
+    }
+    std::vector<long> defaults;
+    for (size_t i = 0; i + 1 < reference.size(); ++i)
+        if (reference[i].second == change.state) defaults.push_back(reference[i + 1].first - reference[i].first);
+
+    Harness h(c, p, c.noise_rms, 109);
+    h.run_until([&] { return h.top().state == change.state || h.top().state == FAILED; }, WORD_LIMIT);
+    h.run_for(change.offset);
+    int written_in = h.top().state;
+    h.write(change.address, change.value);
+    bool done = h.run_until([&] { return h.top().state == MISSION || h.top().state == FAILED; }, 2 * WORD_LIMIT);
+    uint32_t status = h.read(STATUS);
+    std::vector<long> lengths = visits(h, change.state);
+
+    bool pass = done && written_in == change.state && status_state(status) == MISSION && !defaults.empty() &&
+                !lengths.empty() && lengths[0] == defaults[0] + change.first_delta;
+    std::string detail = format("written in state %d; state %d cause %d after %ld words; visits of state %d:",
+                                written_in, status_state(status), status_cause(status), h.words(), change.state);
+    for (size_t i = 0; i < lengths.size() && i < 3; ++i) detail += format(" %ld", lengths[i]);
+    detail += format(" words (expected %ld", defaults.empty() ? -1L : defaults[0] + change.first_delta);
+    if (defaults.size() > 1) {
+        pass = pass && lengths.size() > 1 && lengths[1] == defaults[1] + change.next_delta;
+        detail += format(", then %ld", defaults[1] + change.next_delta);
+    }
+    return {pass, detail + ")"};
+}
+
+// the error thresholds' level changes sign at each window of the level loops
+std::vector<long> window_changes(const Harness& h, int trim, long from) {
+    std::vector<long> changes;
+    const auto& history = h.history();
+    for (long i = std::max(from, 1L); i < long(history.size()); ++i)
+        if ((history[size_t(i)].ref[hesvar::error_even] > trim) != (history[size_t(i - 1)].ref[hesvar::error_even] > trim))
+            changes.push_back(i);
+    return changes;
+}
+
+// a window length written 40 words into a window of the level loops in mission mode
+Result lms_window_change(const Characterisation& c, const Pulse& p, uint32_t window) {
+    Harness h(c, p, c.noise_rms, 113);
+    h.keep_history(true);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    int trim = int(int8_t((h.read(TRIMS) >> 16) & 0xff));
+    h.run_for(1000);
+    std::vector<long> before = window_changes(h, trim, h.words() - 200);
+    if (before.empty()) return {false, "no window seen in mission mode"};
+    long into = h.words() - before.back();
+    h.run_for(into <= 38 ? 38 - into : 64 + 38 - into);
+    long window_start = window_changes(h, trim, h.words() - 100).back();
+    long written = h.words();
+    h.write(WINDOW, 0x00100800u | window);
+    h.run_for(1000);
+    std::vector<long> after = window_changes(h, trim, written);
+    bool pass = after.size() >= 3 && after[0] - window_start == 64 && after[1] - after[0] == long(window) &&
+                after[2] - after[1] == long(window) && h.top().state == MISSION;
+    std::string detail = format("written %ld words into a window; windows of", written + 2 - window_start);
+    long last = window_start;
+    for (size_t i = 0; i < after.size() && i < 3; ++i) {
+        detail += format(" %ld", after[i] - last);
+        last = after[i];
+    }
+    return {pass, detail + format(" words (expected 64, %u, %u), state %d", window, window, h.top().state)};
+}
+
+// a shorter loss-of-signal window written into a live window of a locked link
+Result signal_window_change(const Characterisation& c, const Pulse& p, long into) {
+    Harness h(c, p, c.noise_rms, 127);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    // windows start with mission mode, and the write lands at the end of its second word
+    h.run_for(64 * 10 + into - 2);
+    h.write(SIGNAL_WINDOW, 16);
+    bool frozen = false;
+    for (int i = 0; i < 70; ++i) {
+        h.run_for(1000);
+        frozen = frozen || (h.read(STATUS) & STATUS_FROZEN);
+    }
+    uint32_t link = h.read(LINK);
+    bool pass = (link & 0x3) == 0 && !frozen && h.top().state == MISSION && h.top().locked;
+    return {pass, format("SIGNAL_WINDOW 16 written %ld words into a 64-word window: link 0x%x, frozen %s, state %d "
+                         "locked %d after 70,000 words",
+                         into, link, frozen ? "yes" : "never", h.top().state, int(h.top().locked))};
+}
+
+// clearing the counts in mission mode keeps the link
+Result counts_cleared(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 131);
+    if (!reach_mission(h)) return {false, format("no mission mode, state %d", h.top().state)};
+    h.run_for(1000);
+    hesvar::Codes before = h.codes();
+    uint32_t words_before = h.read(WORD_COUNT);
+    bool error = true;
+    h.access(COMMAND, true, CLEAR_COUNTS, error);
+    h.run_for(1);
+    uint32_t words_cleared = h.read(WORD_COUNT);
+    bool kept = true;
+    for (int i = 0; i < 1000; ++i) {
+        h.run_for(1);
+        kept = kept && h.top().state == MISSION && h.top().locked;
+    }
+    hesvar::Codes after = h.codes();
+    uint32_t control = h.read(CONTROL);
+    bool pass = !error && words_before > 900 && words_cleared <= 4 && kept && control == RUN &&
+                std::abs(after.gain - before.gain) <= 1 && std::abs(after.h1 - before.h1) <= 1;
+    return {pass, format("WORD_COUNT %u before, %u after the clear; mission mode and lock %s; gain %d to %d, h1 %d to "
+                         "%d; CONTROL 0x%x",
+                         words_before, words_cleared, kept ? "kept" : "lost", before.gain, after.gain, before.h1,
+                         after.h1, control)};
+}
+
+// a restart during the eye search ends it: the next sweep alternates its error thresholds again. Short
+// calibration steps bring that sweep within reach of a search left running
+Result restart_in_eye(const Characterisation& c, const Pulse& p) {
+    Harness h(c, p, c.noise_rms, 137);
+    h.keep_history(true);
+    h.run_until([&] { return h.top().state == EYE || h.top().state == FAILED; }, WORD_LIMIT);
+    if (h.top().state != EYE) return {false, format("no eye search, state %d", h.top().state)};
+    h.run_for(100);
+    h.write(CAL_WORDS, 64);
+    h.write(COMMAND, RESTART);
+    long restarted = h.words();
+    h.run_for(1);
+    int next = h.top().state;
+    h.run_until([&] { return h.top().state == SWEEP || h.top().state == FAILED; }, restarted + 5000);
+    long sweep = h.words();
+    int trim = int(int8_t((h.read(TRIMS) >> 16) & 0xff));
+    h.run_for(800);
+    size_t changes = window_changes(h, trim, sweep + 16).size();
+    bool done = h.run_until([&] { return h.top().state == MISSION || h.top().state == FAILED; }, sweep + WORD_LIMIT);
+    bool pass = next == RESET && changes >= 8 && done && h.top().state == MISSION;
+    return {pass, format("restart at word %ld: state %d after it, sweep again at word %ld, %zu level changes of the "
+                         "error threshold in its first 800 words (at least 8), state %d",
+                         restarted, next, sweep, changes, h.top().state)};
+}
+
+// each time-out with its own cause, in units of 16 words
+Result timeout_case(const Characterisation& c, const Pulse& p, unsigned address, uint32_t units, int cause) {
     Harness h(c, p, c.noise_rms, 101 + address);
-    h.write(address, words);
-    h.write(CONTROL, RESTART);
+    h.write(address, units);
+    h.write(COMMAND, RESTART);
     h.run_until([&] { return h.top().state == FAILED || h.top().state == MISSION; }, WORD_LIMIT);
     uint32_t status = h.read(STATUS);
     bool pass = status_state(status) == FAILED && status_cause(status) == cause;
-    return {pass, format("time-out of %u words: state %d cause %d (expected %d) after %ld words", words,
+    return {pass, format("time-out of %u words: state %d cause %d (expected %d) after %ld words", 16 * units,
                          status_state(status), status_cause(status), cause, h.words())};
 }
 
@@ -630,7 +805,7 @@ Result timeout_case(const Characterisation& c, const Pulse& p, unsigned address,
 Result apb_unmapped(const Characterisation& c, const Pulse& p) {
     Harness h(c, p, c.noise_rms, 103);
     bool read_unmapped = false, read_misaligned = false, write_unmapped = false, read_mapped = true;
-    h.access(0x8c, false, 0, read_unmapped);
+    h.access(0x94, false, 0, read_unmapped);
     h.access(0x06, false, 0, read_misaligned);
     h.access(0xf0, true, 0xffffffff, write_unmapped);
     h.access(0x02, true, 0xffffffff, write_unmapped);
@@ -725,9 +900,25 @@ int main(int argc, char** argv) {
         {"restart_into_calibration_failure", [&] { return restart_into_calibration_failure(c, p); }},
         {"manual_in_sweep", [&] { return manual_in_sweep(c, p); }},
         {"mission_lms_off_and_on", [&] { return mission_lms_switch(c, p); }},
-        {"reset_timeout", [&] { return timeout_case(c, p, TIMEOUT_RESET, 8, CAUSE_RESET_TIMEOUT); }},
-        {"calibration_timeout", [&] { return timeout_case(c, p, TIMEOUT_CAL, 1000, CAUSE_CAL_TIMEOUT); }},
-        {"eye_timeout", [&] { return timeout_case(c, p, TIMEOUT_EYE, 500, CAUSE_EYE_TIMEOUT); }},
+        {"reset_timeout", [&] { return timeout_case(c, p, TIMEOUT_RESET, 1, CAUSE_RESET_TIMEOUT); }},
+        {"calibration_timeout", [&] { return timeout_case(c, p, TIMEOUT_CAL, 62, CAUSE_CAL_TIMEOUT); }},
+        {"eye_timeout", [&] { return timeout_case(c, p, TIMEOUT_EYE, 31, CAUSE_EYE_TIMEOUT); }},
+        {"reset_words_shorter", [&] { return length_change(c, p, {WINDOW, 0x00040840, RESET, 4, 0, 0}); }},
+        {"reset_words_longer", [&] { return length_change(c, p, {WINDOW, 0x00400840, RESET, 4, 0, 0}); }},
+        {"cal_words_shorter", [&] { return length_change(c, p, {CAL_WORDS, 128, CAL, 900, -5 * 128, 0}); }},
+        {"cal_words_longer", [&] { return length_change(c, p, {CAL_WORDS, 512, CAL, 900, 5 * 256, 0}); }},
+        {"sweep_words_shorter", [&] { return length_change(c, p, {SWEEP_WORDS, 4096, SWEEP, 6000, 0, 4096 - 12288}); }},
+        {"sweep_words_longer", [&] { return length_change(c, p, {SWEEP_WORDS, 16384, SWEEP, 6000, 0, 16384 - 12288}); }},
+        {"eye_words_shorter", [&] { return length_change(c, p, {EYE_WORDS, 128, EYE, 600, -3 * 128, -6 * 128}); }},
+        {"eye_words_longer", [&] { return length_change(c, p, {EYE_WORDS, 384, EYE, 600, 3 * 128, 6 * 128}); }},
+        {"final_words_shorter", [&] { return length_change(c, p, {FINAL_WORDS, 4096, FINAL, 10000, 0, 0}); }},
+        {"final_words_longer", [&] { return length_change(c, p, {FINAL_WORDS, 40000, FINAL, 10000, 0, 0}); }},
+        {"lms_window_shorter", [&] { return lms_window_change(c, p, 32); }},
+        {"lms_window_longer", [&] { return lms_window_change(c, p, 128); }},
+        {"signal_window_short_at_20", [&] { return signal_window_change(c, p, 20); }},
+        {"signal_window_short_at_40", [&] { return signal_window_change(c, p, 40); }},
+        {"counts_cleared_in_mission", [&] { return counts_cleared(c, p); }},
+        {"restart_in_eye_search", [&] { return restart_in_eye(c, p); }},
         {"apb_unmapped_address", [&] { return apb_unmapped(c, p); }},
         {"apb_read_only_write", [&] { return apb_read_only(c, p); }},
     };

@@ -356,6 +356,35 @@ def test_characterisation_bad_transfer_fails(tmp_path, change, message):
         ch.read_characterisation(path)
 
 
+def compressing_records(linear_gain=None):
+    """Transfer curves a * tanh(2 x / a) with a level a of its own at each gain code."""
+    sweep = np.linspace(-0.4, 0.4, 81)
+    out = [("dc_sweep", [sweep.size] + list(sweep))]
+    for gain in range(64):
+        level = 0.05 + 0.002 * gain
+        curve = 2 * sweep if gain == linear_gain else level * np.tanh(2 * sweep / level)
+        out.append((f"dc_transfer {gain}", curve))
+    return out
+
+
+def test_compression_at_gain_reads_its_own_curve(tmp_path):
+    path = tmp_path / "characterisation"
+    path.write_text(ch.format_characterisation(records() + compressing_records(linear_gain=9)))
+    assert ch.compression_at_gain(path, 22) == pytest.approx(tanh_1db(0.094), rel=0.01)
+    assert ch.compression_at_gain(path, 40) == pytest.approx(tanh_1db(0.13), rel=0.01)
+    assert ch.compression_at_gain(path, 9) is None
+
+
+def test_compression_at_gain_without_transfer_fails(tmp_path):
+    path = tmp_path / "characterisation"
+    path.write_text(ch.format_characterisation(records()))
+    with pytest.raises(ch.CharacteriseError, match="dc_transfer 22"):
+        ch.compression_at_gain(path, 22)
+    path.write_text(ch.format_characterisation(records() + [x for x in compressing_records() if x[0] != "dc_transfer 5"]))
+    with pytest.raises(ch.CharacteriseError, match="dc_transfer 5 is missing"):
+        ch.compression_at_gain(path, 22)
+
+
 def test_pulse_file_garbled_fails(tmp_path):
     path = tmp_path / "pulse"
     path.write_text("dt 1e-12\nv 0.1\nv 0.2\n")

@@ -46,7 +46,7 @@ def test_phase_offset_moves_every_clock_edge(tmp_path, offset):
     # the deck writes times to six digits, 10 fs late in the run
     assert edges[0] == pytest.approx(lane.T_START + 12.5e-12 + 2 * lane.UI, abs=2e-14)
     assert np.diff(edges) == pytest.approx(2 * lane.UI, abs=2e-14)
-    assert shifted[:200] - edges[:200] == pytest.approx(offset, abs=2e-14)
+    assert shifted[:190] - edges[:190] == pytest.approx(offset, abs=2e-14)
 
 
 def test_default_deck_has_no_offset(tmp_path):
@@ -58,6 +58,27 @@ def test_default_deck_has_no_offset(tmp_path):
 def test_offset_before_the_run_starts_fails(tmp_path):
     with pytest.raises(SystemExit):
         deck_text(tmp_path, -lane.T_START)
+
+
+def test_every_word_phase_compares_nine_words():
+    t_reset, t_valid, t_stop = lane.word_span()
+    period = lane.WORD_BITS * lane.UI
+    clearance = 5 * lane.UI
+    for phase in np.linspace(0, period, 256, endpoint=False):
+        edges = t_valid + phase + period * np.arange(20)
+        taken = edges[(edges > t_valid) & (edges <= t_stop - clearance)]
+        assert taken.size >= 9
+    # the first word taken holds no bit from before the prbs, with up to 60 UI in the deserialiser
+    assert t_valid - lane.T_START >= (lane.FLIGHT_UI + 60) * lane.UI
+    assert t_reset == pytest.approx(lane.T_START + lane.FLIGHT_UI * lane.UI)
+
+
+def test_deck_runs_to_the_end_of_the_words(tmp_path):
+    deck = deck_text(tmp_path, 0.0)
+    stop = float(re.search(r"^\.tran \S+ (\S+) ", deck, re.MULTILINE).group(1))
+    assert stop == pytest.approx(lane.word_span()[2], rel=1e-6)
+    release = re.search(r"^Vrstn rstn 0 pwl\(0 0 (\S+) ", deck, re.MULTILINE).group(1)
+    assert float(release) == pytest.approx(lane.word_span()[0], rel=1e-6)
 
 
 def test_sampling_delays_from_the_characterisation(tmp_path):

@@ -11,9 +11,13 @@ PATCHES = ROOT / "tests/bench_checks"
 
 # each slip, and the cases of the logic bench that must miss on it
 SLIPS = {
-    "restart_ignored.patch": {"restart_from_mission", "restart_into_calibration_failure"},
+    "restart_ignored.patch": {"restart_from_mission", "restart_into_calibration_failure", "restart_in_eye_search"},
     "timeout_causes_swapped.patch": {"calibration_timeout", "eye_timeout"},
     "err_one_bit_late.patch": {"normal_bringup"},
+    "lengths_read_live.patch": {"signal_window_short_at_20", "signal_window_short_at_40", "sweep_words_shorter",
+                                "sweep_words_longer"},
+    "clear_in_control.patch": {"counts_cleared_in_mission"},
+    "eye_search_kept.patch": {"restart_in_eye_search"},
 }
 
 
@@ -31,7 +35,7 @@ def patched_bench(patch, folder):
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     folders = {patch: tmp_path_factory.mktemp(patch.split(".")[0]) for patch in SLIPS}
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {patch: pool.submit(patched_bench, patch, folder) for patch, folder in folders.items()}
         return {patch: future.result() for patch, future in futures.items()}
 

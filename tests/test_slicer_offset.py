@@ -284,6 +284,18 @@ def test_bench_circuit_clocks_through_the_buffer_with_the_trained_taps():
     assert re.search(r"^Bfell fell 0 V = \(time > 8\.64\d*e-11\) \* \(v\(ck0\) < 0\.5985\)$", text, re.MULTILINE)
 
 
+def test_threshold_shifts_sit_between_the_ref_dac_and_its_slicer():
+    codes = so.Codes(boost=4, gain=26, h1=15, h2=-1, data=3, error=-40, data_shift=2e-3, error_shift=-6e-3)
+    text = so.circuit(0.665, codes, 0.0)
+    assert "Xdata sump sumn rdpk rdnk ck0 qe qbe vdd 0 slicer_data" in text
+    assert "Xerr sump sumn repk renk ck0 ee eeb vdd 0 slicer_err" in text
+    shifts = {name: float(value) for name, value in re.findall(r"^(Vsh\w+) \S+ \S+ dc (\S+)$", text, re.MULTILINE)}
+    assert shifts == pytest.approx({"Vshdp": 1e-3, "Vshdn": -1e-3, "Vshep": -3e-3, "Vshen": 3e-3})
+    unshifted = so.circuit(0.665, so.Codes(4, 26, 15, -1, 3, -40), 0.0)
+    levels = re.findall(r"^Vsh\w+ \S+ \S+ dc (\S+)$", unshifted, re.MULTILINE)
+    assert [float(level) for level in levels] == [0.0] * 4
+
+
 # searches
 
 def test_search_step_matches_offset_cal():
@@ -323,145 +335,216 @@ def test_centred_code_window_and_fallback(trim, threshold, runs):
     assert len(tested) == runs
 
 
-class FakePath:
-    """Slicers with fixed thresholds against an ideal 1.9 mV ref step.
+# flip reading: a strongarm whose output difference grows from its input's distance to the flip and then
+# saturates, as in the runs
 
-    The summer output is the path's centre, muted or loaded, plus the path gain times the pad drive, less the
-    taps' level while the previous decisions are held at +1; the gain probe also reads them reversed.
-    """
-
-    def __init__(self, data_offset, error_offset, muted_centre, loaded_centre, tap_level=0.0, gain=0.12):
-        self.data_offset, self.error_offset = data_offset, error_offset
-        self.muted_centre, self.loaded_centre = muted_centre, loaded_centre
-        self.tap_level, self.gain = tap_level, gain
-        self.runs, self.watched = [], []
-
-    def summer(self, codes, drive, decision=1):
-        centre = self.muted_centre if codes.gain == 0 else self.loaded_centre
-        taps = self.tap_level if (codes.h1, codes.h2) != (0, 0) else 0.0
-        return centre + self.gain * drive - decision * taps
-
-    def decide(self, codes, drive=0.0, gain_probe=False, watch=so.BOTH):
-        self.runs.append((codes, drive))
-        self.watched.append(watch)
-        level = self.summer(codes, drive)
-        decision = so.Decision(level, codes.data * LSB, codes.error * LSB,
-                               level > codes.data * LSB + self.data_offset,
-                               level > codes.error * LSB + self.error_offset)
-        if gain_probe:
-            decision.moved = self.summer(codes, drive + so.GAIN_PROBE)
-            decision.reversed = self.summer(codes, drive, decision=-1)
-        return decision
+TIME = np.arange(0.0, 100e-12, 1e-12)
 
 
-@pytest.mark.parametrize("data_offset, error_offset, tap_level", [(10.3e-3, -4.1e-3, 0.0), (-10.3e-3, 4.1e-3, 0.0),
-                                                                  (10.3e-3, -4.1e-3, 21e-3), (-10.3e-3, 4.1e-3, -9e-3)])
-def test_calibration_trims_and_centres(data_offset, error_offset, tap_level):
-    path = FakePath(data_offset, error_offset, muted_centre=1.0e-3, loaded_centre=6.0e-3, tap_level=tap_level)
-    result = so.calibrate(path.decide, TRAINED)
-    assert result["trim_data"] == math.floor((1.0e-3 - data_offset) / LSB)
-    assert result["trim_error"] == math.floor((1.0e-3 - error_offset) / LSB)
-    # the error slicer is centred on the mean of the two decisions, whatever the taps' level
-    assert result["centred_error"] == math.floor((6.0e-3 - error_offset) / LSB)
-    assert result["before"] == pytest.approx(data_offset - 1.0e-3, abs=LSB / 2)
-    assert result["ref_step"] == pytest.approx(LSB)
-    assert result["probe"]["centre"] == pytest.approx(6.0e-3)
-    assert result["probe"]["tap_level"] == pytest.approx(tap_level)
-    assert result["failures"] == []
-    muted, loaded = path.runs[:8], path.runs[8:]
-    assert all((codes.gain, codes.h1, codes.h2, codes.boost) == (0, 0, 0, 7) for codes, _ in muted)
-    assert all((codes.gain, codes.h1, codes.h2) == (18, 11, -2) for codes, _ in loaded)
-    assert all(codes.data == result["trim_data"] for codes, _ in loaded)
-    assert all(drive == pytest.approx(tap_level / 0.12) for _, drive in loaded[1:])
-    # the centring runs wait for the error slicer alone, whose data slicer may sit anywhere
-    assert path.watched[:8] == [so.BOTH] * 8 and path.watched[9:] == [("error",)] * (len(path.runs) - 9)
+def strongarm(x, flip, rising=True, gain=20.0, tau=4.4e-12, start=50e-12, common=0.0, time=TIME):
+    distance = (x - flip) if rising else (flip - x)
+    growth = np.exp(np.clip(time - start, 0, None) / tau) - 1
+    return 0.6 * np.tanh((gain * distance * growth + common * (time > start)) / 0.6)
 
 
-@pytest.mark.parametrize("data_offset, code", [(0.5, -128), (-0.5, 127)])
-def test_calibration_at_an_end_fails(data_offset, code):
-    path = FakePath(data_offset, 0.0, 0.0, 0.0)
-    result = so.calibrate(path.decide, TRAINED)
-    assert result["trim_data"] == code
-    assert result["failures"] == ["data"]
-    assert so.calibration_failed(code, 1, 2) is False
-    assert so.calibration_failed(0, 0, 1) is False
+def reading(x, flip, rising=True, spread=0.0, **kwargs):
+    diff = strongarm(x, flip, rising, **kwargs)
+    return so.Reading(x, bool((diff[-1] > 0)), TIME, diff, spread)
 
 
-class FakeSeed:
-    def __init__(self, path):
-        self.decide = path.decide
+@pytest.mark.parametrize("rising", [True, False])
+def test_flip_between_two_runs_known_answer_in_both_orders(rising):
+    flip = 2.3e-3
+    low, high = reading(2.0e-3, flip, rising), reading(2.5e-3, flip, rising)
+    for pair in ([low, high], [high, low]):
+        estimate = so.flip_estimate(pair, rising)
+        assert estimate.bracketed and (estimate.low, estimate.high) == (2.0e-3, 2.5e-3)
+        assert estimate.flip == pytest.approx(flip, abs=2e-6)
+        assert estimate.uncertainty == pytest.approx(0.05e-3)
 
 
-@pytest.mark.parametrize("data_offset, tap_level", [(3.1e-3, 21e-3), (-3.1e-3, 21e-3), (3.1e-3, -15e-3)])
-def test_pad_threshold_is_taken_against_the_mean_of_both_decisions(data_offset, tap_level):
-    path = FakePath(data_offset, 0.0, muted_centre=0.0, loaded_centre=2.0e-3, tap_level=tap_level)
-    codes = so.Codes(boost=7, gain=18, h1=11, h2=-2, data=0, error=0)
-    result = so.pad_threshold(FakeSeed(path), codes)
-    assert result["bracketed"]
-    # the flip lies at the data threshold, data_offset, and the centre at 2 mV
-    assert result["offset"] == pytest.approx(data_offset - 2.0e-3, abs=result["resolution"])
-    assert result["centre"] == pytest.approx(2.0e-3)
-    assert result["tap_level"] == pytest.approx(tap_level)
-    assert result["ref_data"] == 0.0
-    assert set(path.watched) == {("data",)}
+def test_flip_uses_the_nearest_pair_and_extrapolates_beyond_one_side():
+    flip = -4.0e-3
+    runs = [reading(x, flip) for x in (-9e-3, -4.2e-3, -3.9e-3, 3e-3)]
+    estimate = so.flip_estimate(runs, True)
+    assert (estimate.low, estimate.high) == (-4.2e-3, -3.9e-3)
+    assert estimate.flip == pytest.approx(flip, abs=3e-6)
+    beyond = so.flip_estimate([reading(-1e-3, flip), reading(-2e-3, flip)], True)
+    assert not beyond.bracketed
+    assert beyond.flip == pytest.approx(flip, abs=0.2e-3)
+    assert beyond.uncertainty > 0.3e-3
 
 
-def fake_probe(threshold, centre=2e-3, gain=0.12, start=0.0):
-    calls = []
-
-    def probe(drive):
-        level = centre + gain * drive
-        calls.append(drive)
-        return level, level > threshold
-
-    level = centre + gain * start
-    return probe, (start, level, level > threshold), gain, calls
+def test_flip_reading_is_not_fooled_by_an_early_common_swing():
+    flip = 1.0e-3
+    runs = [reading(x, flip, common=2e-3) for x in (0.8e-3, 1.3e-3)]
+    assert so.flip_estimate(runs, True).flip == pytest.approx(flip, abs=0.03e-3)
 
 
-@pytest.mark.parametrize("offset", [3.3e-3, -3.3e-3, 0.1e-3, -0.1e-3, 40e-3, -40e-3])
-def test_threshold_search_finds_the_flip(offset):
-    probe, first, gain, calls = fake_probe(2e-3 + offset)
-    result = so.threshold_search(probe, first, gain, 2e-3)
-    assert result["bracketed"]
-    assert result["resolution"] <= so.BRACKET_WIDTH / 2
-    assert result["offset"] == pytest.approx(offset, abs=result["resolution"])
-    assert len(calls) <= 10
-
-
-def test_threshold_search_with_a_negative_path_gain():
-    probe, first, gain, _ = fake_probe(2e-3 - 5e-3, gain=-0.2)
-    result = so.threshold_search(probe, first, gain, 2e-3)
-    assert result["offset"] == pytest.approx(-5e-3, abs=result["resolution"])
-
-
-@pytest.mark.parametrize("start", [0.1, -0.1])
-def test_threshold_search_from_a_first_drive_against_another_centre(start):
-    # the search starts where the first drive put the summer, and the offset is taken against the centre given
-    probe, first, gain, calls = fake_probe(4.5e-3, start=start)
-    result = so.threshold_search(probe, first, gain, 1.0e-3)
-    assert result["offset"] == pytest.approx(3.5e-3, abs=result["resolution"])
-    assert len(calls) <= 10
-
-
-def test_threshold_beyond_the_search_is_reported_unbracketed():
-    probe, first, gain, _ = fake_probe(2e-3 + 0.5)
-    result = so.threshold_search(probe, first, gain, 2e-3)
-    assert not result["bracketed"]
-    assert result["offset"] >= so.BRACKET_LIMIT * 0.999
-
-
-def test_threshold_search_faults_fail():
-    probe, first, _, _ = fake_probe(3e-3)
+def test_flip_reading_faults_fail():
+    flip = 1.0e-3
     with pytest.raises(so.BenchError):
-        so.threshold_search(probe, first, 0.001, 2e-3)
+        so.flip_estimate([reading(0.5e-3, flip)], True)
     with pytest.raises(so.BenchError):
-        so.threshold_search(probe, first, float("nan"), 2e-3)
+        so.flip_estimate([reading(0.5e-3, flip), reading(0.5e-3, flip)], True)
+    # a repeated run does not stand in for a second input
+    repeated = so.flip_estimate([reading(0.8e-3, flip), reading(0.8e-3, flip), reading(1.2e-3, flip)], True)
+    assert repeated.flip == pytest.approx(flip, abs=2e-6)
+    # a one below a zero on a rising input is not a slicer
+    crossed = [so.Reading(0.5e-3, True, TIME, strongarm(0.5e-3, 0.0)), so.Reading(1.5e-3, False, TIME,
+                                                                                      strongarm(1.5e-3, 2.0e-3))]
+    with pytest.raises(so.BenchError, match="monotonic"):
+        so.flip_estimate(crossed, True)
+    # two runs that saturated before sharing an instant within the linear limit
+    flat = [so.Reading(x, x > 0, TIME, np.full(TIME.size, 0.6 if x > 0 else -0.6)) for x in (-1e-3, 1e-3)]
+    with pytest.raises(so.BenchError, match="linear"):
+        so.flip_estimate(flat, True)
 
-    def read_backwards(drive):
-        return 2e-3 - 0.12 * drive, 2e-3 + 0.12 * drive > 3e-3
 
+def test_a_run_that_did_not_decide_is_left_out():
+    flip = 1.0e-3
+    late = reading(0.9e-3, flip)
+    # half of the committed difference at the fall of ck0
+    late.diff = late.diff * (0.5 * so.COMMITTED / abs(late.diff[-1]))
+    runs = [reading(0.7e-3, flip), late, reading(1.2e-3, flip)]
+    # the undecided run would otherwise cross the others' sides
+    late.one = True
+    estimate = so.flip_estimate(runs, True)
+    assert (estimate.low, estimate.high) == (0.7e-3, 1.2e-3)
+    search = so.FlipSearch(True, step=so.PAD_STEP, guard=so.PAD_GUARD)
+    search.add(late)
+    assert search.side(0.95e-3) is None and search.bracket() is None
+    assert search.proposal() == pytest.approx(0.9e-3 - so.PAD_GUARD)
+
+
+def test_lone_run_and_an_earlier_pair_slope():
+    flip = 3.0e-3
+    pair = so.flip_estimate([reading(2.9e-3, 5e-3), reading(3.2e-3, 5e-3)], True)
+    estimate = so.lone_estimate(reading(2.0e-3, flip), pair.slope)
+    assert estimate.flip == pytest.approx(flip, abs=0.05e-3)
+    assert not estimate.bracketed
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_search_brackets_a_flip_within_the_resolution(rising):
+    flip, runs = 7.3e-3, 0
+    search = so.FlipSearch(rising, step=so.PAD_STEP, guard=so.PAD_GUARD)
+    x = 0.0
+    while True:
+        search.add(reading(x, flip, rising))
+        runs += 1
+        bracket = search.bracket()
+        if bracket and bracket[1] - bracket[0] <= 2 * so.RESOLUTION:
+            break
+        x = search.proposal()
+        assert runs < 8
+    assert bracket[0] < flip < bracket[1]
+    assert search.estimate().flip == pytest.approx(flip, abs=2e-6)
+    assert runs <= 5
+
+
+def test_search_sides_from_runs_and_estimate():
+    search = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    flip = -21.1e-3
+    for x in (-20.0e-3, -22.0e-3):
+        search.add(reading(x, flip, rising=False))
+    # a threshold decides one below the flip, so -25 mV lies below it and -18 mV above
+    assert search.side(-25e-3) is False and search.side(-18e-3) is True
+    assert search.side(-20.0e-3) is True and search.side(-22.0e-3) is False
+    assert search.side(-21.12e-3) is None
+    # a run at the code with the summer 30 uV off the centre decides that code
+    near = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    near.add(reading(-21.13e-3, flip, rising=False, spread=so.RATIO_SPREAD * 30e-6))
+    assert near.side(-21.10e-3) is False and near.side(-21.05e-3) is None
+    with_spread = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    with_spread.add(reading(-20.0e-3, flip, rising=False, spread=0.5e-3))
+    assert with_spread.side(-19.7e-3) is None and with_spread.side(-19.4e-3) is True
+
+
+def test_dac_outputs_between_simulated_codes():
+    dac = so.Dac()
+    for code, value in [(-40, -92e-3), (0, 0.5e-3), (40, 94e-3)]:
+        dac.note(code, value)
+    assert dac.step() == pytest.approx(186e-3 / 80)
+    assert dac.guess(20) == pytest.approx(0.5e-3 + 93.5e-3 / 2)
+    assert dac.guess(-60) == pytest.approx(-92e-3 - 92.5e-3 / 2)
+    assert dac.value(-39, near=[50e-3]) == pytest.approx(dac.guess(-39))
+    with pytest.raises(so.UnknownOutput):
+        dac.value(21, near=[50e-3])
+    dac.note(0, 0.505e-3)
     with pytest.raises(so.BenchError):
-        so.threshold_search(read_backwards, (0.0, 2e-3, False), 0.12, 2e-3)
+        dac.note(0, 0.6e-3)
+    with pytest.raises(so.BenchError):
+        dac.note(3, float("nan"))
+
+
+def test_code_decisions_follow_offset_cal_on_settled_runs():
+    dac = so.Dac()
+    for code in range(-128, 128):
+        dac.note(code, code * 2.3e-3 + 0.4e-3)
+    flip = -21.1e-3
+    search = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    for x in (-20.9e-3, -21.5e-3):
+        search.add(reading(x, flip, rising=False))
+    trim, failed = so.muted_trim(search, dac)
+    # the highest code whose threshold lies below the flip
+    assert trim == -10 and not failed
+    lone = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    lone.add(reading(0.4e-3, flip, rising=False))
+    with pytest.raises(so.Uncertain):
+        so.muted_trim(lone, dac)
+
+
+def test_code_at_an_end_fails_calibration():
+    dac = so.Dac()
+    for code in range(-128, 128):
+        dac.note(code, code * 2.3e-3)
+    search = so.FlipSearch(False, step=so.REF_STEP, guard=so.REF_GUARD)
+    for x in (300e-3, 310e-3):
+        search.add(reading(x, 0.32, rising=False))
+    assert so.muted_trim(search, dac) == (127, True)
+
+
+@pytest.mark.parametrize("gains, last, target, answer", [
+    ({22: 0.10}, 22, 0.169, (None, 35)),
+    ({22: 0.10, 35: 0.16}, 35, 0.169, (None, 36)),
+    ({22: 0.10, 35: 0.16, 36: 0.172}, 36, 0.169, (36, None)),
+    ({22: 0.16, 21: 0.1555}, 21, 0.1575, (21, None)),
+    ({22: 0.16, 21: 0.1555}, 22, 0.1575, (21, None)),
+    ({22: 0.05, 63: 0.088}, 63, 0.097, (63, None)),
+    ({22: 0.30, 0: 0.12}, 0, 0.10, (0, None)),
+])
+def test_gain_walk(gains, last, target, answer):
+    assert so.gain_step(gains, last, target, 0.0405) == answer
+
+
+def test_gain_walk_faults_fail():
+    with pytest.raises(so.BenchError):
+        so.gain_step({22: -0.1}, 22, 0.1, 0.04)
+    with pytest.raises(so.BenchError):
+        so.gain_step({22: 0.1}, 22, 0.2, 0.0)
+
+
+def test_path_figures_known_answer():
+    found = so.path_figures(1.0e-3, 1.0e-3 + 0.16 * so.GAIN_PROBE, 41.0e-3, untapped=False)
+    assert found["path_gain"] == pytest.approx(0.16)
+    assert found["centre"] == pytest.approx(21.0e-3)
+    assert found["tap_level"] == pytest.approx(20.0e-3)
+    assert found["drive"] == pytest.approx(20.0e-3 / 0.16)
+    assert so.path_figures(1.0e-3, 1.8e-3, 41.0e-3, untapped=True)["drive"] == 0.0
+    with pytest.raises(so.BenchError):
+        so.path_figures(1.0e-3, 0.5e-3, 41.0e-3, untapped=False)
+
+
+def test_drive_for_a_summer_output():
+    found = {"drive": 0.1, "centre": 2e-3, "path_gain": 0.2}
+    assert so.drive_for(found, 3e-3) == pytest.approx(0.105)
+    # two runs that found the path compressed take over from the small-signal gain
+    assert so.drive_for(found, 3e-3, [(0.1, 2e-3), (0.2, 20e-3)]) == pytest.approx(0.1 + 1e-3 / 18e-3 * 0.1)
+    # a drive run twice counts once
+    assert so.drive_for(found, 3e-3, [(0.1, 2e-3), (0.1, 2e-3), (0.2, 20e-3)]) == pytest.approx(0.1 + 0.1 / 18)
+    # two runs closer than SECANT_SPAN give no slope, so the gain carries on from the nearer one
+    assert so.drive_for(found, 3e-3, [(0.1, 2e-3), (0.1001, 2.01e-3)]) == pytest.approx(0.1001 + 0.99e-3 / 0.2)
 
 
 # worst pick and report
@@ -476,32 +559,59 @@ def test_worst_offset_in_both_orders():
         so.worst_offset([1.0, float("nan")])
 
 
+def seed_result(seed, offset, before, failures=(), unresolved=0, gain_code=22):
+    return {"seed": seed, "offset": offset, "before": before, "resolution": 0.08e-3, "failures": list(failures),
+            "trim_data": 0, "trim_error": 0, "centred_error": 0, "final_data": 0, "gain_code": gain_code,
+            "path_gain": 0.1, "runs": 7, "operating_points": 12, "unresolved": unresolved}
+
+
 def test_summary_figures():
-    results = [{"seed": s, "offset": o, "before": b, "resolution": 1e-4, "bracketed": True, "failures": f,
-                "trim_data": 0, "trim_error": 0, "centred_error": 0, "final_data": 0, "path_gain": 0.1, "runs": 20,
-                "unresolved": u}
-               for s, o, b, f, u in [(1, 2e-3, 10e-3, [], 0), (2, -6e-3, -10e-3, ["data"], 2), (3, 1e-3, 0.0, [], 1)]]
+    results = [seed_result(1, 2e-3, 10e-3), seed_result(2, -6e-3, -10e-3, ["data"], 2, 30),
+               seed_result(3, 1e-3, 0.0, unresolved=1, gain_code=19)]
     figures = so.summary(results, ratio=0.8)
     assert figures["worst_seed"] == 2
     assert figures["offset_max_mv"] == pytest.approx(6.0)
     assert figures["offset_mean_mv"] == pytest.approx(-1.0)
     assert figures["offset_sigma_mv"] == pytest.approx(np.std([2, -6, 1], ddof=1))
     assert figures["offset_before_trim_sigma_mv"] == pytest.approx(8.0)
-    assert figures["calibration_failures"] == 1 and figures["seeds"] == 3
+    assert figures["calibration_failures"] == 1 and figures["seeds"] == 3 and figures["unmeasured_seeds"] == 0
     assert figures["unresolved_decisions"] == 3
-    assert figures["resolution_mv"] == pytest.approx(0.1)
+    assert figures["resolution_mv"] == pytest.approx(0.08)
+    assert (figures["gain_code_min"], figures["gain_code_max"]) == (19, 30)
     assert "-8.00" in so.table(results, 0.8).splitlines()[2].split()
 
 
-def flip(threshold, ref_data, bracketed=True):
-    return {"centre": 1e-3, "offset": threshold - 1e-3, "ref_data": ref_data, "bracketed": bracketed}
+def test_a_seed_without_a_figure_fails_the_row_and_counts():
+    results = [seed_result(1, 2e-3, 10e-3), {"seed": 2, "unmeasured": "pad to summer gain 0.0146"},
+               seed_result(3, 1e-3, 0.0)]
+    figures = so.summary(results, ratio=0.8)
+    assert "offset_max_mv" not in figures and "worst_seed" not in figures
+    assert figures["seeds"] == 3 and figures["unmeasured_seeds"] == 1
+    assert figures["offset_max_measured_mv"] == pytest.approx(2.0)
+    assert "2 unmeasured: pad to summer gain 0.0146" in so.table(results, 0.8)
+    none = so.summary([{"seed": 1, "unmeasured": "ngspice failed"}], ratio=0.8)
+    assert none == {"seeds": 1, "unmeasured_seeds": 1}
+
+
+def test_a_failing_seed_is_recorded_and_the_others_go_on(monkeypatch):
+    def run_seed(*args, **kwargs):
+        if args[6] == 3:
+            raise so.BenchError("pad to summer gain 0.0146 at gain code 63 is too small to search on")
+        return seed_result(args[6], 1e-3, 0.0)
+
+    monkeypatch.setattr(so, "run_seed", run_seed)
+    results = [so.measured_seed(None, None, None, 0.7, {}, {}, seed) for seed in (2, 3, 4)]
+    assert [r["seed"] for r in results] == [2, 3, 4]
+    assert "gain 0.0146" in results[1]["unmeasured"] and "unmeasured" not in results[2]
+
+
+def flip(value, ref_data):
+    return {"flip": value, "ref_data": ref_data}
 
 
 def test_input_ratio_known_answer():
     assert so.input_ratio(flip(-12e-3, -16e-3), flip(13.5e-3, 14e-3)) == pytest.approx(0.85)
     assert so.input_ratio(flip(13.5e-3, 14e-3), flip(-12e-3, -16e-3)) == pytest.approx(0.85)
-    with pytest.raises(so.BenchError):
-        so.input_ratio(flip(-12e-3, -16e-3, bracketed=False), flip(13.5e-3, 14e-3))
     with pytest.raises(so.BenchError):
         so.input_ratio(flip(-12e-3, 14e-3), flip(13.5e-3, 14e-3))
     with pytest.raises(so.BenchError):
@@ -514,11 +624,11 @@ GOOD_LOG = "state 0.0046 0.0210 -0.0051\ndecision 0.6999 0.0001 5.3e-11 1\nfinis
 
 
 def test_read_decision_known_answer():
-    decision = so.read_decision(GOOD_LOG, 0.7, gain_probe=False)
+    decision = so.read_decision(GOOD_LOG, 0.7)
     assert decision.centre == pytest.approx(0.0046)
     assert decision.ref_data == pytest.approx(0.0210) and decision.ref_error == pytest.approx(-0.0051)
     assert decision.one_data and not decision.one_error and decision.resolved
-    late = so.read_decision(GOOD_LOG.replace("5.3e-11 1", "1.2e-10 0"), 0.7, gain_probe=False)
+    late = so.read_decision(GOOD_LOG.replace("5.3e-11 1", "1.2e-10 0"), 0.7)
     assert late.one_data and not late.resolved
 
 
@@ -537,15 +647,47 @@ def test_read_decision_known_answer():
 ])
 def test_read_decision_garbled_fails(log):
     with pytest.raises(so.BenchError):
-        so.read_decision(log, 0.7, gain_probe=False)
+        so.read_decision(log, 0.7)
 
 
-def test_read_decision_needs_the_gain_probe_when_asked():
-    for extra in ("", "moved 0.0052\n", "reversed 0.0452\n", "moved 0.0052\nreversed nan\n"):
+def wave_text(rows):
+    return "".join(f" {t:.6e} {d:.6e} {t:.6e} {e:.6e}\n" for t, d, e in rows)
+
+
+def test_read_wave_known_answer():
+    rows = [(k * 1e-12, 0.001 * k, -0.002 * k) for k in range(12)] + [(11e-12, 0.5, -0.5)]
+    time, diffs = so.read_wave(wave_text(rows))
+    assert time.size == 12 and time[-1] == pytest.approx(11e-12)
+    # a repeated breakpoint keeps its later value
+    assert diffs["data"][-1] == pytest.approx(0.5) and diffs["error"][-1] == pytest.approx(-0.5)
+    assert diffs["data"][3] == pytest.approx(0.003) and diffs["error"][3] == pytest.approx(-0.006)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "columns", "backwards", "times", "word"])
+def test_read_wave_garbled_fails(change):
+    rows = [(k * 1e-12, 0.001 * k, -0.002 * k) for k in range(12)]
+    text = wave_text(rows)
+    text = {"short": wave_text(rows[:5]),
+            "nan": text.replace("3.000000e-03", "nan", 1),
+            "columns": text + " 1.2e-11 0.1 1.2e-11\n",
+            "backwards": wave_text(rows[:6] + [(1e-12, 0.0, 0.0)] + rows[6:]),
+            "times": text.replace(" 5.000000e-12 5.000000e-03 5.000000e-12", " 5.000000e-12 5.000000e-03 5.5e-12"),
+            "word": text.replace("4.000000e-03", "4.0e-0x", 1)}[change]
+    with pytest.raises(so.BenchError):
+        so.read_wave(text)
+
+
+def test_read_probe_needs_every_sweep():
+    log = GOOD_LOG + "moved 0.0052\nreversed 0.0452\n"
+    found = so.read_probe(log)
+    assert found["moved"] == pytest.approx(0.0052) and found["reversed"] == pytest.approx(0.0452)
+    for garbled in ("moved 0.0052\n", "reversed 0.0452\n", "moved 0.0052\nreversed nan\n"):
         with pytest.raises(so.BenchError):
-            so.read_decision(GOOD_LOG + extra, 0.7, gain_probe=True)
-    decision = so.read_decision(GOOD_LOG + "moved 0.0052\nreversed 0.0452\n", 0.7, gain_probe=True)
-    assert decision.moved == pytest.approx(0.0052) and decision.reversed == pytest.approx(0.0452)
+            so.read_probe(GOOD_LOG + garbled)
+
+
+NODES = ("sump = 5.5e-01\nsumn = 5.4e-01\nqe = 3.1e-01\nqbe = 3.2e-01\nee = 3.4e-01\neeb = 3.3e-01\n"
+         "xclk.ap = 3.3e-01\nxclk.an = 3.4e-01\nrdp = 5.2e-01\nrdn = 5.1e-01\nrep = 5.0e-01\nren = 5.3e-01\n")
 
 
 def test_seed_settles_once_the_path_codes_change(tmp_path, monkeypatch):
@@ -556,40 +698,46 @@ def test_seed_settles_once_the_path_codes_change(tmp_path, monkeypatch):
     def run(name, text):
         names.append(name)
         decks.append(text)
-        circuit_seed.nodes = {"sump": 0.55, "xclk.ap": 0.33, "xclk.an": 0.34}
-        return GOOD_LOG
+        circuit_seed.nodes = so.read_nodes(NODES)
+        if name.startswith("step"):
+            (circuit_seed.folder / f"{name}.wave").write_text(wave_text([(k * 1e-12, -0.05 * k, 0.05 * k)
+                                                                          for k in range(12)]))
+        return GOOD_LOG + "refs 0.01 -0.03\n"
 
     circuit_seed.run = run
     muted = so.Codes(boost=4, gain=0, h1=0, h2=0, data=0, error=0)
     loaded = so.Codes(boost=4, gain=26, h1=15, h2=0, data=0, error=0)
-    for codes in (muted, muted, loaded, so.Codes(4, 26, 15, 0, 5, -3)):
-        circuit_seed.decide(codes)
-    assert names == ["start", "step00", "step01", "settle02", "step02", "step03"]
+    for codes in (muted, muted, loaded, so.Codes(4, 26, 15, 0, 5, -3, data_shift=1e-3)):
+        decision = circuit_seed.decide(codes)
+    assert names == ["start", "step00", "step01", "op02_00", "step02", "step03"]
     assert circuit_seed.trip == (0.33, 0.34)
     assert "Bholdp" not in decks[0] and "Bholdp" in decks[3]
     assert ".nodeset" in decks[3] and "tran" not in decks[3]
+    assert "wrdata step03.wave" in decks[-1]
     assert circuit_seed.swing == pytest.approx(so.pin_swing(1.2))
+    # the strongarms' own decisions stand, whatever the output latches show
+    assert not decision.one_data and decision.one_error
+    assert circuit_seed.references(muted) == {"data": pytest.approx(0.01), "error": pytest.approx(-0.03)}
 
 
 def test_read_nodes():
-    latches = "qe = 3.1e-01\nqbe = 3.2e-01\nee = 3.4e-01\neeb = 3.3e-01\nxclk.ap = 3.3e-01\nxclk.an = 3.4e-01\n"
-    nodes = so.read_nodes("sump = 5.5e-01\nsumn = 5.4e-01\n" + latches + "n.xdata.ninp#di = 1e-03\nvstim#branch = 0\n")
-    assert nodes == {"sump": 0.55, "sumn": 0.54, "qe": 0.31, "qbe": 0.32, "ee": 0.34, "eeb": 0.33,
-                     "xclk.ap": 0.33, "xclk.an": 0.34}
+    nodes = so.read_nodes(NODES + "n.xdata.ninp#di = 1e-03\nvstim#branch = 0\n")
+    assert nodes["sump"] == 0.55 and nodes["ren"] == 0.53 and len(nodes) == 12
     with pytest.raises(so.BenchError):
-        so.read_nodes("sump = 5.5e-01\n" + latches)
+        so.read_nodes(NODES.replace("sumn", "sumx"))
     with pytest.raises(so.BenchError):
-        so.read_nodes("sump = 5.5e-01\nsumn = 5.4e-01\n" + latches.replace("xclk.an", "xclk.bn"))
+        so.read_nodes(NODES.replace("xclk.an", "xclk.bn"))
     with pytest.raises(so.BenchError):
-        so.read_nodes("sump = nan\nsumn = 5.4e-01\n" + latches)
+        so.read_nodes(NODES.replace("5.5e-01", "nan"))
 
 
 def test_node_sets_move_the_code_inverters():
     nodes = {"sump": 0.55, "vdd": 0.7, "refd3": 0.0, "h1_2": 0.7, "hold": 1.0, "decp": 0.7, "cksp": 0.25,
-             "xrefd.codeb3": 0.7, "xgdac.gainb1": 0.7, "xtap1.sgnb": 0.7}
+             "xrefd.codeb3": 0.7, "xgdac.gainb1": 0.7, "xtap1.sgnb": 0.7, "rdp": 0.52, "rdpk": 0.52, "renk": 0.5}
     text = so.node_sets(nodes, so.Codes(boost=7, gain=2, h1=-3, h2=3, data=8, error=-1), 0.7)
-    assert "v(sump)=0.55" in text
-    for driven in ("vdd", "refd3", "h1_2", "hold", "decp", "cksp"):
+    assert "v(sump)=0.55" in text and "v(rdp)=0.52" in text
+    # a node set on both ends of a shift source leaves the operating point singular
+    for driven in ("vdd", "refd3", "h1_2", "hold", "decp", "cksp", "rdpk", "renk"):
         assert f"v({driven})" not in text
     assert "v(qe)=0.35" in text and "v(eeb)=0.35" in text
     for node, level in [("xrefd.codeb3", "0"), ("xgdac.gainb1", "0"), ("xrefe.codeb7", "0"),
@@ -614,37 +762,40 @@ def test_ngspice_failure_fails(tmp_path):
 
 # deck: an offset planted on one input device of the data slicer, every other draw zero
 
-def planted(tmp_path, delvtrand):
+def undrawn_die(folder):
+    folder.mkdir()
+    header, netlist, vdd = lane.own_header(folder, "tt", 1.0)
+    cells = so.subcircuits(netlist.read_text())
+    return so.nominal(folder / "undrawn", header, cells, vdd, TRAINED_TT)
+
+
+def planted(tmp_path, undrawn, delvtrand):
     # each thread writes its own header and netlist, so that neither reads the other's half-written file
     cells_folder = tmp_path / f"cells{delvtrand:+.3f}"
     cells_folder.mkdir()
     header, netlist, vdd = lane.own_header(cells_folder, "tt", 1.0)
     cells = so.subcircuits(netlist.read_text())
-    return so.run_seed(tmp_path / f"planted{delvtrand:+.3f}", header, cells, vdd, TRAINED_TT, seed=1,
+    return so.run_seed(tmp_path / f"planted{delvtrand:+.3f}", header, cells, vdd, TRAINED_TT, undrawn, seed=1,
                        sigma_one_fin=0.0, planted={("data", "ninp"): delvtrand})
-
-
-def undrawn_ratio(tmp_path):
-    tmp_path.mkdir()
-    header, netlist, vdd = lane.own_header(tmp_path, "tt", 1.0)
-    cells = so.subcircuits(netlist.read_text())
-    return so.nominal_ratio(tmp_path / "undrawn", header, cells, vdd, TRAINED_TT)
 
 
 def test_planted_offset_is_trimmed_in_both_signs(tmp_path):
     plant = 10e-3
+    undrawn = undrawn_die(tmp_path / "undrawn_die")
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        raised, lowered = pool.map(lambda value: planted(tmp_path, value), [plant, -plant])
-        ratio = pool.submit(undrawn_ratio, tmp_path / "ratio").result()
+        raised, lowered = pool.map(lambda value: planted(tmp_path, undrawn, value), [plant, -plant])
+    ratio = undrawn["ratio"]
     for result, sign in [(raised, 1), (lowered, -1)]:
-        step = result["ref_step"]
+        step = result["step"]
+        # only the data slicer differs from the undrawn die, so its training keeps the trained gain
+        assert result["gain_code"] == TRAINED_TT["gain"]
         # a raised input device decides one at a lower input, so its threshold sits below the centre; the
         # before-trim threshold is in ref_dac volts, which the ref pair's lower gm makes larger than at the input
         assert plant - step / 2 <= -sign * result["before"] <= plant / 0.7 + step / 2
         # the trim is in ref_dac codes, so the ref pair's ratio to the input pair scales it
         assert result["trim_data"] == pytest.approx(sign * plant / (ratio * step), abs=1.5)
         assert abs(result["trim_error"]) <= 1
-        assert result["bracketed"] and result["resolution"] <= so.BRACKET_WIDTH / 2
+        assert result["resolution"] <= so.RESOLUTION
         # each of the three searches stops up to a code below its flip, so the data threshold ends within two
         # codes below the centre and one above it
         code = ratio * step

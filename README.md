@@ -318,16 +318,18 @@ At `ff_hot_low_vdd` the VGA's top code gives 1.8 dB, 2.2 dB below the locked ff 
 | module | function |
 |---|---|
 | rx_logic | top level, input word registers, reset synchroniser, code formats (sign-magnitude taps, two's-complement thresholds) |
-| rx_regs | control, manual codes, LMS steps, phase lengths, time-outs, status, link events, error and unlocked-word counts |
+| rx_regs | control, commands, manual codes, LMS steps, phase lengths, time-outs, status, link events, error and unlocked-word counts |
 | rx_sequencer | reset, offset calibration, CTLE sweep with eye search, final LMS, wait for lock, mission mode with its loss-of-signal freeze, failed state with its cause |
-| offset_cal | VGA muted, successive approximation of all four thresholds at once, 8 steps and a check of 256 words |
+| offset_cal | VGA muted, successive approximation of all four thresholds at once, 8 steps and a check of 256 words, 4 samples of each slicer a word |
 | lms | sign-sign LMS on gain, h1, h2, dLev1 and dLev0, and the eye search |
 | prbs7_checker | PRBS7 (x^7 + x^6 + 1) on 32 bits a word, self-seeding, free-running after lock |
 | signal_detect | loss-of-signal test in mission mode: the share of data bits equal to the bit two before, over each window |
 
-After reset the bring-up starts without any register access. Offset calibration mutes the path (gain code 0, taps 0) and searches each slicer's threshold for an even split of ones and zeros. A slicer whose code ends at either end of its range with a split outside 40 to 60 % fails calibration, and STATUS names it. The CTLE sweep then runs LMS at each code, coarse steps first and fine steps after, starting from the previous code's values. After LMS at a code the loops freeze and the error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives the inner eye edge. The gain, taps and levels reached at each code are stored with its edge, and the code with the highest edge is chosen. The final phase starts from that code's stored values and ends once the level is within the dead band, and the sequencer enters mission mode when the PRBS7 checker locks. LMS keeps running in mission mode.
+After reset the bring-up starts without any register access. Offset calibration mutes the path (gain code 0, taps 0) and searches each slicer's threshold for an even split of ones and zeros. A slicer whose code ends at either end of its range with a split outside 40 to 60 % fails calibration, and STATUS names it. The CTLE sweep then runs LMS at each code, coarse steps first and fine steps after, starting from the previous code's values. After LMS at a code the loops freeze and the error slicers' threshold is searched downward from dLev1 on data-1 bits in 6 steps of 256 words, which gives the inner eye edge. Each code's edge is kept for readback in CODE_RECORD0 to 7. The gain, taps and levels are kept only for the best edge so far, and the first code, or a later one with a strictly higher edge, replaces them. The final phase starts from that record and ends once the level is within the dead band, and the sequencer enters mission mode when the PRBS7 checker locks. LMS keeps running in mission mode.
 
-Each word gives one vote per loop, the majority of sign(error) times sign(regressor) over the bits that the current level applies to. The error slicers' threshold alternates every 64 words between trim + dLev1 (data-1 bits) and trim - dLev0 (data-0 bits), and the first 8 words after every threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at trim + (dLev1 - dLev0)/2, which removes the offset that the mute hid. The gain loop compares (dLev1 + dLev0)/2 with its target every 16 words and moves only outside a dead band of 2 LSB. The target (40 codes) holds the trained data level inside the path's 1 dB compression at every corner.
+Offset calibration samples each slicer on 4 of its 16 bits a word (bits 0, 8, 16 and 24 of its half), which gives about 1,000 samples in a step of 256 words, and it counts at most the first 1,023 words of a step after the blanked ones.
+
+Each word gives one vote per loop, the majority of sign(error) times sign(regressor) over those of bits 0, 1, 8, 9, 16, 17, 24 and 25 that the current level applies to. A loop moves at most one step a word, so voting on every bit would not speed it up. The error slicers' threshold alternates every 64 words between trim + dLev1 (data-1 bits) and trim - dLev0 (data-0 bits), and the first 8 words after every threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at trim + (dLev1 - dLev0)/2, which removes the offset that the mute hid. The gain loop compares (dLev1 + dLev0)/2 with its target every 16 words and moves only outside a dead band of 2 LSB. The target (40 codes) holds the trained data level inside the path's 1 dB compression at every corner.
 
 | phase | words |
 |---|---|
@@ -339,15 +341,17 @@ Each word gives one vote per loop, the majority of sign(error) times sign(regres
 
 A restart, or leaving manual mode, runs the whole bring-up again from the reset state, and entering the reset state re-initialises the loops (levels at the target, gain at its start code, taps at 0). A failure in the reset state or in offset calibration leaves the path muted (gain 0, taps 0, thresholds 0) whatever ran before. A failure in a later state holds the codes that it failed at.
 
-In mission mode the logic watches the decisions themselves for a loss of signal. A dead path either decides every bit alike (an offset beyond the h1 level) or lets h1 sustain a 1010 pattern, and both repeat the bit two before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW words (64 by default) the logic counts the data bits equal to the bit two before, and a window in which more than 90 % are equal freezes every loop with its codes held and sets the sticky `signal_lost` bit in LINK. The loops resume once a window shows the signal again and the PRBS7 checker has relocked. A level test on the loops could not serve here, because an offset beyond h1 leaves dLev0 at its old value and a sustained 1010 pattern lets the taps climb to meet the levels. The test runs in mission mode only, so the muted path of offset calibration, the start of each CTLE code and the gain ramp never reach it. A clock-like 1010 pattern at the pads is taken for a dead path. Words that arrive in mission mode while the checker is out of lock are counted in UNLOCKED_WORDS, so that an outage shows beside ERROR_COUNT, which counts errors only while the checker is locked.
+In mission mode the logic watches the decisions themselves for a loss of signal. A dead path either decides every bit alike (an offset beyond the h1 level) or lets h1 sustain a 1010 pattern, and both repeat the bit two before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW words (64 by default) the logic counts which of data bits 0, 1, 8, 9, 16, 17, 24 and 25 equal the bit two before, and a window in which more than 90 % are equal freezes every loop with its codes held and sets the sticky `signal_lost` bit in LINK. The test sums 5 r - 36 over the window's words, r being a word's repeated bits, and a positive sum marks the window, so the threshold follows the words that the window actually counted. The loops resume once a window shows the signal again and the PRBS7 checker has relocked. A level test on the loops could not serve here, because an offset beyond h1 leaves dLev0 at its old value and a sustained 1010 pattern lets the taps climb to meet the levels. The test runs in mission mode only, so the muted path of offset calibration, the start of each CTLE code and the gain ramp never reach it. A clock-like 1010 pattern at the pads is taken for a dead path. Words that arrive in mission mode while the checker is out of lock are counted in UNLOCKED_WORDS, so that an outage shows beside ERROR_COUNT, which counts errors only while the checker is locked.
 
 ### Registers
 
-The register port is APB3 on `wclk`, with no wait states. Addresses are byte addresses of 32-bit registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes with `pslverr` asserted, and a write to a read-only register is ignored. Threshold codes and levels are in LSB of the ref_dac (1.7 to 1.9 mV at the slicer input over the corners, as the characterisation measures it), and `h1` and `h2` are read in the sign-magnitude format of their ports.
+The registers may be written at any time. Each phase length (WINDOW[31:16] for the reset state, SWEEP_WORDS, COARSE_WORDS, FINAL_WORDS), each step length (CAL_WORDS for the steps of offset calibration, EYE_WORDS for those of the eye search), the level loops' window and blanked words (WINDOW[15:0]), the gain interval and SIGNAL_WINDOW are taken when their phase, step or window starts. A length written during its phase therefore acts from the next one and never wraps a count. Each time-out is a register of its own, counted in units of 16 words and taken when its state starts, so that it can be set below its state's length, and a time-out of 0 never fires. The commands (restart, clear the counts) sit in COMMAND, apart from the levels in CONTROL, so that no command write changes start, manual or mission LMS. A restart or the reset state also ends an eye search in progress.
+
+The register port is APB3 on `wclk`, with no wait states. Addresses are byte addresses of 32-bit registers. A read or write of an address that is not in the table, or that is not a multiple of 4, completes with `pslverr` asserted, and a write to a read-only register is ignored. Bits outside a register's fields read 0. Threshold codes and levels are in LSB of the ref_dac (1.7 to 1.9 mV at the slicer input over the corners, as the characterisation measures it), and `h1` and `h2` are read in the sign-magnitude format of their ports.
 
 | address | name | access | reset value | meaning |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | 0x0000_0005 | [0] start: 1 runs the bring-up, 0 holds the sequencer idle. [1] manual: codes come from MANUAL_CODES and MANUAL_REFS, and the sequencer is held idle. [2] mission_lms: the loops keep running in mission mode. [3] restart: writing 1 starts the bring-up again from the reset state (reads 0). [4] writing 1 clears ERROR_COUNT, WORD_COUNT and UNLOCKED_WORDS (reads 0) |
+| 0x00 | CONTROL | RW | 0x0000_0005 | [0] start: 1 runs the bring-up, 0 holds the sequencer idle. [1] manual: codes come from MANUAL_CODES and MANUAL_REFS, and the sequencer is held idle. [2] mission_lms: the loops keep running in mission mode |
 | 0x04 | STATUS | RO | 0x0000_0000 | [3:0] sequencer state. [4] PRBS7 lock. [5] failed. [6] (dLev1 + dLev0)/2 within the dead band of the target. [7] loops frozen by a loss of signal. [10:8] failure cause. [15:12] slicers that failed calibration (bit 0 data even, 1 data odd, 2 error even, 3 error odd). [18:16] CTLE code set by the sequencer |
 | 0x08 | CODES | RO | 0x0000_0000 | codes on the ports: [2:0] boost, [13:8] gain, [21:16] h1, [29:24] h2 |
 | 0x0C | REFS | RO | 0x0000_0000 | thresholds on the ports: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
@@ -356,25 +360,26 @@ The register port is APB3 on `wclk`, with no wait states. Addresses are byte add
 | 0x18 | STEPS | RW | 0x0026_0506 | LMS step sizes as shifts, one step being 2^shift/256 of a code (shift 0 to 8): [3:0] levels coarse, [7:4] levels fine, [11:8] taps coarse, [15:12] taps fine, [19:16] gain coarse, [23:20] gain fine |
 | 0x1C | GAIN_LOOP | RW | 0x2010_0228 | [7:0] target for (dLev1 + dLev0)/2 (40). [11:8] dead band (2). [23:16] words between gain updates (16). [29:24] gain code at the start of the sweep (32) |
 | 0x20 | WINDOW | RW | 0x0010_0840 | [7:0] words between changes of the error slicers' level (64). [15:8] words left out of every count after a threshold change (8). [31:16] words in the reset state (16) |
-| 0x24 | CAL_WORDS | RW | 256 | words in each step of offset calibration and in its check |
-| 0x28 | SWEEP_WORDS | RW | 12,288 | LMS words at each CTLE code |
-| 0x2C | COARSE_WORDS | RW | 2,048 | words of coarse steps at the start of each CTLE code |
-| 0x30 | EYE_WORDS | RW | 256 | words in each of the 6 steps of the eye search |
-| 0x34 | FINAL_WORDS | RW | 32,768 | least number of LMS words at the chosen code |
-| 0x38 | TIMEOUT_RESET | RW | 256 | time-out of the reset state, in words (0 disables) |
-| 0x3C | TIMEOUT_CAL | RW | 4,608 | time-out of offset calibration |
-| 0x40 | TIMEOUT_SWEEP | RW | 24,576 | time-out of LMS at one CTLE code |
-| 0x44 | TIMEOUT_EYE | RW | 3,072 | time-out of the eye search at one CTLE code |
-| 0x48 | TIMEOUT_FINAL | RW | 65,536 | time-out of the final LMS, which ends only once the level is within the dead band |
-| 0x4C | TIMEOUT_LOCK | RW | 4,096 | time-out of the wait for PRBS7 lock |
+| 0x24 | CAL_WORDS | RW | 256 | [15:0] words in each step of offset calibration and in its check |
+| 0x28 | SWEEP_WORDS | RW | 12,288 | [15:0] LMS words at each CTLE code |
+| 0x2C | COARSE_WORDS | RW | 2,048 | [15:0] words of coarse steps at the start of each CTLE code |
+| 0x30 | EYE_WORDS | RW | 256 | [15:0] words in each of the 6 steps of the eye search |
+| 0x34 | FINAL_WORDS | RW | 32,768 | [15:0] least number of LMS words at the chosen code |
+| 0x38 | TIMEOUT_RESET | RW | 16 | [12:0] time-out of the reset state, in units of 16 words (256 words) |
+| 0x3C | TIMEOUT_CAL | RW | 288 | [12:0] time-out of offset calibration, in units of 16 words (4,608 words) |
+| 0x40 | TIMEOUT_SWEEP | RW | 1,536 | [12:0] time-out of LMS at one CTLE code, in units of 16 words (24,576 words) |
+| 0x44 | TIMEOUT_EYE | RW | 192 | [12:0] time-out of the eye search at one CTLE code, in units of 16 words (3,072 words) |
+| 0x48 | TIMEOUT_FINAL | RW | 4,096 | [12:0] time-out of the final LMS, which ends only once the level is within the dead band, in units of 16 words (65,536 words) |
+| 0x4C | TIMEOUT_LOCK | RW | 256 | [12:0] time-out of the wait for PRBS7 lock, in units of 16 words (4,096 words) |
 | 0x50 | ERROR_COUNT | RO | 0 | bit errors counted by the PRBS7 checker in mission mode, saturating |
 | 0x54 | WORD_COUNT | RO | 0 | words checked in mission mode while the checker is locked, saturating |
 | 0x58 | LEVELS | RO | 0x0000_0000 | [6:0] dLev1, [14:8] dLev0, [23:16] error slicers' offset from their trim, [31:24] data slicers' offset from their trim, (dLev1 - dLev0)/2 |
 | 0x5C | TRIMS | RO | 0x0000_0000 | calibrated trims: [7:0] data even, [15:8] data odd, [23:16] error even, [31:24] error odd |
-| 0x60 to 0x7C | CODE_RECORD0 to 7 | RO | 0x0000_0000 | one register for each CTLE code, written during the sweep: [7:0] inner eye edge (two's complement), [13:8] gain, [21:16] h1, [29:24] h2 reached at that code |
+| 0x60 to 0x7C | CODE_RECORD0 to 7 | RO | 0x0000_0000 | one register for each CTLE code, written at the end of its eye search: [7:0] inner eye edge (two's complement) |
 | 0x80 | LINK | RW1C | 0x0000_0000 | [0] signal_lost: a window in mission mode showed no signal (sticky, writing 1 clears it). [1] lock_lost: the PRBS7 checker lost lock in mission mode (sticky, writing 1 clears it). [8] loops frozen now (read only). [9] the last window showed no signal (read only) |
 | 0x84 | SIGNAL_WINDOW | RW | 64 | [15:0] words in each window of the loss-of-signal test (0 disables the test) |
 | 0x88 | UNLOCKED_WORDS | RO | 0 | words in mission mode while the checker is out of lock, saturating |
+| 0x8C | COMMAND | WO | 0x0000_0000 | [0] writing 1 starts the bring-up again from the reset state. [1] writing 1 clears ERROR_COUNT, WORD_COUNT and UNLOCKED_WORDS. Reads 0, and each command acts on the word after the write |
 
 The sequencer's states, as read in STATUS[3:0] and on the `state` port:
 
@@ -403,7 +408,7 @@ The failure causes in STATUS[10:8]:
 | 6 | time-out in the final LMS (the level did not reach the target's dead band) |
 | 7 | time-out waiting for PRBS7 lock |
 
-`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (10,325 cells, 1,381 of them flops), the Icarus reset test and the logic bench into `build/tb/`. The routed flow is under Flow below.
+`make logic` runs the Verilator lint (`-Wall`, clean), a Yosys synthesis to ASAP7 LVT cells at tt as a smoke test (6,538 cells, 1,094 of them flops, 695 of those with asynchronous set and reset), the Icarus reset test and the logic bench into `build/tb/`. Registers that a phase loads before it reads them (phase and step counts, the calibration balances, the input words, the best record's levels) carry no reset. Every output, and every register that a read can reach, keeps one. The routed flow is under Flow below.
 
 The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic` bench) closes the loops around the model's C++ core on a synthetic characterisation (`tests/cases/model/`) and runs these cases:
 
@@ -428,26 +433,54 @@ The logic bench (`tb/logic_bench.cpp`, run by `tb/logic_bench.sh` as the `logic`
 | restart_into_calibration_failure | a restart from mission mode with one slicer 50 mV beyond its trim range: failed on calibration, that slicer named, gain, h1 and h2 at 0 |
 | manual_in_sweep | manual mode entered during the sweep: the sequencer idle and every port on its manual code; leaving it runs the bring-up to mission mode |
 | mission_lms_off_and_on | with mission LMS off, six codes of extra threshold on both error slicers move no code and no level in 20,000 words; with it on, dLev1 falls and dLev0 rises by 4 to 8 codes |
-| reset_timeout, calibration_timeout, eye_timeout | each time-out set below its state's length: failed, each with its own cause (2, 3 and 5) |
+| reset_timeout, calibration_timeout, eye_timeout | each time-out set below its state's length (1, 62 and 31 units of 16 words): failed, each with its own cause (2, 3 and 5) |
+| reset_words_shorter, reset_words_longer | WINDOW[31:16] written 4 and 64 four words into the reset state: the reset state keeps its 17 words, mission mode |
+| cal_words_shorter, cal_words_longer | CAL_WORDS written 128 and 512 900 words into offset calibration: the step in progress keeps 256 words and the 5 later steps take the new length, mission mode |
+| sweep_words_shorter, sweep_words_longer | SWEEP_WORDS written 4,096 and 16,384 6,000 words into the sweep at code 0: that sweep keeps 12,288 words and the next takes the new length, mission mode |
+| eye_words_shorter, eye_words_longer | EYE_WORDS written 128 and 384 600 words into the eye search at code 0: the step in progress keeps 256 words, the 3 later steps and the next search take the new length, mission mode |
+| final_words_shorter, final_words_longer | FINAL_WORDS written 4,096 and 40,000 10,000 words into the final LMS: it keeps its 32,768 words, mission mode |
+| lms_window_shorter, lms_window_longer | WINDOW[7:0] written 32 and 128 about 40 words into a window of the level loops in mission mode: that window keeps 64 words on the error thresholds and the next two take the new length |
+| signal_window_short_at_20, signal_window_short_at_40 | SIGNAL_WINDOW written 16 twenty and forty words into a 64-word window on a locked link: no `signal_lost`, no freeze and lock kept over 70,000 words |
+| counts_cleared_in_mission | COMMAND[1] written in mission mode: no `pslverr`, WORD_COUNT cleared, mission mode and lock on every word of the next 1,000, gain and h1 within 1 code, CONTROL unchanged |
+| restart_in_eye_search | a restart 100 words into the eye search, with CAL_WORDS 64 so that the next sweep starts within the search's old span: the reset state on the next word, at least 8 level changes of the error thresholds in that sweep's first 800 words, mission mode |
 | apb_unmapped_address | reads and writes of unmapped and misaligned addresses complete with `pslverr`, and a mapped read without it; CONTROL keeps its value |
 | apb_read_only_write | writes to STATUS, CODES, REFS, ERROR_COUNT, TRIMS and UNLOCKED_WORDS complete without `pslverr` and change nothing |
 
-`tests/test_logic_bench_checks.py` applies three deliberate slips from `tests/bench_checks/` to copies of the logic and the model core and runs the logic bench on each. A sequencer that ignores a restart misses every `restart_from_*` case but the one from the reset state, and `restart_into_calibration_failure`. Calibration and eye-search time-outs that report each other's cause miss `calibration_timeout` and `eye_timeout`. A model core that packs each error decision one stream position late against its data decision fails offset calibration, because each error bit then comes from the other half's slicer, and 26 of the 31 cases miss.
+`tests/test_logic_bench_checks.py` applies six deliberate slips from `tests/bench_checks/` to copies of the logic and the model core and runs the logic bench on each. A sequencer that ignores a restart misses every `restart_from_*` case but the one from the reset state, `restart_into_calibration_failure` and `restart_in_eye_search`. Calibration and eye-search time-outs that report each other's cause miss `calibration_timeout` and `eye_timeout`. A model core that packs each error decision one stream position late against its data decision fails offset calibration, because each error bit then comes from the other half's slicer, and 42 of the 47 cases miss. A loss-of-signal window and a sweep that end on the live SIGNAL_WINDOW and SWEEP_WORDS, with the threshold taken from the live window, miss both `signal_window_short_*` and both `sweep_words_*` cases. Commands decoded with CONTROL, with restart and clear in CONTROL[3] and CONTROL[4], miss `counts_cleared_in_mission` and every case that writes a restart. An eye search that runs to its own end after a restart misses `restart_in_eye_search`. On the logic of commit 2132f32 all 16 cases from `reset_words_shorter` to `restart_in_eye_search` miss, also when its restart and clear are written to CONTROL as 0xD and 0x10.
 
 `tb/reset_test.sv` runs in Icarus (`iverilog -g2012`) and counts the outputs of `rx_logic` that hold an unknown bit during or after reset.
 
 ### Flow
 
-`flow/flow.py` takes `rtl/` through the stock OpenROAD-flow-scripts flow on the ASAP7 LVT library, with synthesis on the slow library and repair at the slow and fast corners (`flow/config.mk`, `flow/constraints.sdc`). It then times the routed database at each corner in its own OpenROAD session, on parasitics that OpenRCX extracts with the platform's rules and that are read back as SPEF, and prints the worse corner's setup and hold slack and the detailed router's violation count, which it checks against the router's log. The constraints carry a 5 % derate both ways. The words `data` and `err` are constrained from the falling edge of wclk by the delays that `deserializer_tb` measures (79.9 ps at ff to 165.1 ps at ss with doubled wire loads). The codes and status change only between training steps, so they are given half the period. Because `pready` and `pslverr` follow `psel` within the APB access phase, the register port's inputs and outputs take 30 % of the period each. `rst_n` is released through the two-flop synchroniser and is not timed from the pin.
+`flow/flow.py` takes `rtl/` through the stock OpenROAD-flow-scripts flow on the ASAP7 LVT library, with synthesis on the slow library and repair at the slow and fast corners (`flow/config.mk`, `flow/constraints.sdc`). It then times the routed database at each corner in its own OpenROAD session, on parasitics that OpenRCX extracts with the platform's rules and that are read back as SPEF. It prints each corner's setup and hold slack and the worse of the two, the detailed router's violation count, which it checks against the router's log, the cells placed and the CPU seconds of the flow and every tool it started (`flow_cpu_s`). The layout's rows (`logic_setup_slack`, `logic_hold_slack`, `logic_route_violations`) are judged on this routed layout, the `flow` bench.
 
-| figure | slow corner | fast corner |
-|---|---|---|
-| setup slack (ns) | 0.190 | 0.878 |
-| hold slack (ns) | 0.044 | 0.022 |
-| detailed-route violations | 0 | |
-| cells placed | 12,410 | |
+With `--stop cts` or `--stop grt` the same flow, with the same configuration and constraints, ends after clock-tree synthesis or after global routing. Each corner is then timed on the database of that stage, on the parasitics that the flow itself estimates there (from the placement, or from the global routes), and no violation count is printed. The `flow_early` bench stops after clock-tree synthesis and carries the project row `logic_early_setup_slack` (at least 0 ns), which the layout fault is judged on (Faults, below).
 
-(The `flow` bench in the sign-off run of commit 9f8953b, routed layout; a `signoff sim` run of the same flow before that commit gave the same figures.) The bench took 3,794 CPU seconds on one core, of which detailed routing with its pin access took about 2,700 and its first pass alone about 16 minutes. Neither 20 to 55 % utilisation nor untimed placement shortened it. The slowest path runs from the input word through `signal_detect`'s count of repeated bits to its window compare, about 2.2 ns at the slow corner. Before repair it missed the period by 18 ps at global routing, so the flow repairs setup to a 30 ps margin (`SETUP_SLACK_MARGIN`).
+The constraints carry a 5 % derate both ways. The words `data` and `err` are constrained from the falling edge of wclk by the delays that `deserializer_tb` measures (79.9 ps at ff to 165.1 ps at ss with doubled wire loads). Because `pready` and `pslverr` follow `psel` within the APB access phase, the register port's inputs and outputs take 30 % of the period each. The codes (`boost`, `gain`, `h1`, `h2`, `ref_data_*`, `ref_error_*`) drive DACs that take them without a clock, so the paths to them are false paths. The error thresholds change every 64 words in mission mode as well as in training, and every count leaves out the words after each change (WINDOW[15:8]), which covers the settling of the threshold DACs. The status pins (`locked`, `failed`, `state`) are false paths too, so a reader outside the slice must synchronise them, and firmware reads the same bits in STATUS. `rst_n` is released through the two-flop synchroniser and is not timed from the pin.
+
+Every cell is placed with a free site on each side (`CELL_PAD_IN_SITES_GLOBAL_PLACEMENT` and `CELL_PAD_IN_SITES_DETAIL_PLACEMENT`). Without the gap, the router's pin access on rows of abutting cells took 220 CPU seconds at global routing and 205 again at detailed routing, against 18 to 22 with it. The placement density is 0.45 (the platform's is 0.60), which left fewer violations after the router's first pass (2,606 against 3,049) and shortened its later passes. A density of 0.75 gave 9 % less wire than 0.45 but took 3,125 CPU seconds in all.
+
+| figure | routed, slow corner | routed, fast corner | after clock-tree synthesis, slow | after clock-tree synthesis, fast |
+|---|---|---|---|---|
+| setup slack (ns) | 0.174 | 0.878 | 0.146 | 0.877 |
+| hold slack (ns) | 0.044 | 0.022 | 0.046 | 0.023 |
+| detailed-route violations | 0 | | | |
+| cells placed | 12,428 | | 12,428 | |
+| CPU seconds on one core | 2,984 | | 308 | |
+
+(Routed: `flow/flow.py` on a copy of the working tree above commit 2132f32. After clock-tree synthesis: `signoff sim signoff/hesvar.toml flow_early` on the same tree. Both ran with other work on the machine.) The slowest path runs from the input word through `signal_detect`'s count of repeated bits to its window compare, about 2.2 ns at the slow corner. Before repair it missed the period by 18 ps at global routing, so the flow repairs setup to a 30 ps margin (`SETUP_SLACK_MARGIN`).
+
+The routed flow's CPU time is mostly detailed routing, whose first two passes each route the whole block (about 850 to 1,030 CPU seconds each at 12,410 cells). Detailed routing on 4 threads gave the same layout but doubled its CPU time. Neither 20 to 55 % utilisation, untimed placement nor ABC's area script shortened it. Routing on metal 2 to 5 only made the first pass slower (1,028 CPU seconds against 846), and lighter setup repair (5 % of the failing endpoints, no last gasp) saved nothing, because the repair after global routing takes under 20 CPU seconds. The CPU seconds of each stage, each from a single routed run with other work on the machine (runs of the same code have differed by up to 25 %):
+
+| stage | density 0.60, no gap | density 0.60, gap | density 0.45, gap |
+|---|---|---|---|
+| synthesis | 44 | 46 | 44 |
+| floorplan and placement | 173 | 165 | 212 |
+| clock-tree synthesis | 43 | 47 | 52 |
+| global routing with its pin access and repair | 310 | 95 | 109 |
+| detailed routing with its pin access | 2,740 | 2,784 | 2,422 |
+| fill and final report | 97 | 82 | 89 |
+| whole flow (getrusage) | 3,463 | 3,272 | 2,984 |
 
 The routed logic, metal 2 to 7 and the cell outlines (generated by `make flow` with `flow/layout_png.py`):
 
@@ -579,23 +612,38 @@ The tools used are ngspice 45 with the kit's OSDI BSIM-CMG models, Verilator 5, 
 | bench | kind | prints |
 |---|---|---|
 | model | command (`benches/hesvar_bench.py model`), every block | the characterisation figures, `lms_words`, `model_eye_height_mv`, the trained codes, `clock_delay_ps`, `stat_eye_estimate_mv`, `trained_level_mv`, `compression_at_gain_mv`, `compression_margin_db`, `gain_end_margin_codes`, `cpu_seconds` |
-| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `ngspice_cpu_seconds`, `model_eye_on_lane_bits_mv`, `model_error_pct`, and at each slicer's characterised sampling instant `eye_height_instant_mv` and each half's, `eye_centre_even_instant_ps`, `eye_centre_odd_instant_ps`, `instant_after_clock_edge_even_ps`, `instant_after_clock_edge_odd_ps`, `model_eye_at_sampling_instant_mv` and `model_error_at_instant_pct`, `err_mismatches`, `err_bits_compared`, `ref_drift_lsb` and each threshold's with its ripple part (`ref_drift_ripple_lsb`, `ref_drift_without_ripple_lsb`), `des_stream_setup_window_ps`, `des_stream_hold_window_ps`, `retime_setup_ps` |
-| slicer_offset | command (`benches/slicer_offset.py`), trains at its corner as `model` does, then the pads, CTLE, VGA, bias, clock buffer and one DFE half with every transistor's threshold drawn | `offset_max_mv`, `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `calibration_failures`, `unresolved_decisions`, `boost_code`, `gain_code`, `h1_code`, `h2_code`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `training_cpu_seconds`, `cpu_seconds` |
+| lane | command (`benches/hesvar_bench.py lane`), every block | as `model`, then the lane with the trained codes: `bit_errors`, `bits_compared`, `eye_height_mv` and each half's, `eye_centre_even_ps`, `eye_centre_odd_ps`, `eye_width_ps` and each half's, `des_setup_window_ps`, `des_hold_window_ps` and each net's, `energy_pj_per_bit`, `pad_mean_mv`, `model_eye_on_lane_bits_mv`, `model_error_pct`, and at each slicer's characterised sampling instant `eye_height_instant_mv` and each half's, `eye_centre_even_instant_ps`, `eye_centre_odd_instant_ps`, `instant_after_clock_edge_even_ps`, `instant_after_clock_edge_odd_ps`, `model_eye_at_sampling_instant_mv` and `model_error_at_instant_pct`, `err_mismatches`, `err_bits_compared`, `ref_drift_lsb` and each threshold's with its ripple part (`ref_drift_ripple_lsb`, `ref_drift_without_ripple_lsb`), `des_stream_setup_window_ps`, `des_stream_hold_window_ps`, `retime_setup_ps`, and the CPU seconds of each part: `characterise_cpu_seconds`, `training_cpu_seconds`, `levels_cpu_seconds`, `ngspice_cpu_seconds`, `measure_cpu_seconds`, `lane_cpu_seconds` and in all `cpu_seconds` |
+| slicer_offset | command (`benches/slicer_offset.py`), trains at its corner as `model` does, then the pads, CTLE, VGA, bias, clock buffer and one DFE half with every transistor's threshold drawn, each die at its own gain code | `offset_max_mv` (not printed while a seed has no figure), `offset_max_measured_mv` (only then), `offset_mean_mv`, `offset_sigma_mv`, `offset_before_trim_sigma_mv`, `seeds`, `unmeasured_seeds`, `calibration_failures`, `unresolved_decisions`, `boost_code`, `gain_code`, `h1_code`, `h2_code`, `gain_code_min`, `gain_code_max`, `undrawn_path_gain`, `decisions_per_seed`, `sigma_vth_one_fin_mv`, `resolution_mv`, `ref_to_input_ratio`, `training_cpu_seconds`, `cpu_seconds` |
 | dfe_loop | deck and `deck_measure.py`, both DFE halves on the clock buffer behind the termination, CTLE and VGA, at a gain code chosen at each corner, at the ripple trough | `gain_code`, `clk_to_q_ps`, `h1_settle_ps`, `h1_slack_ps`, `h1_margin_ps` |
 | logic | command (`tb/logic_bench.sh`), no corners | `failures`, `cases`, `reset_unknown_outputs` |
 | vga_ac | deck and `deck_measure.py`, VGA driven by the CTLE and loaded by both summers, every block on the bias block, every gain code, then the top code at a 50 mV input | `bw_min_ghz`, `gain_span_db`, `gain_top_db`, `top_compression_db`, `ctle_tail_vds_mv`, `vga_tail_vds_mv`, `summer_tail_vds_mv` and each tail's margin to its saturation voltage, `ctle_tail_sat_margin_mv`, `vga_tail_sat_margin_mv`, `summer_tail_sat_margin_mv` |
 | return_loss | deck and `deck_measure.py`, front end at the pads | `rl_min_db`, `rl_7g_db` |
 | ctle_headroom | deck and `deck_measure.py`, long run of ones at the ripple trough | `tail_vds_min_mv` |
 
-The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 450 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time, and whole words of `data[31:0]` are aligned with the bits sent and compared. The `err[31:0]` words stay inside `rx_lane`, so the lane probes them there and decodes them at the same wclk edges as the data words. Each compared `err[i]` is paired, through the alignment of the data words, with the error slicer's own decision for the bit that `data[i]` holds, read against vdd/2 at that slicer's next clock edge, the last instant before it can change. `err_mismatches` counts the pairs that differ. Because the pairing follows the data words and not the err words' own best alignment, an err stream one position late shows as mismatches (72 of 352 at tt and 10 at ss on recorded lane waves shifted in a script outside the committed benches, where the error slicers decided 1 at 347 of 352 bits at ss). Each threshold is its ref_dac's differential output, sampled at each of its slicer's clock edges over the compared bits. `ref_drift_lsb` is the largest span of any of the four, in steps of its own ref_dac, which the separate operating point gives at the lane's code and one code away. `ref_drift_ripple_lsb` is the span of the part that a fit of the supply ripple and its second harmonic explains, and `ref_drift_without_ripple_lsb` the span of the rest. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The eye height and centre are read again at each slicer's characterised sampling instant, the bench clock edge (`ckp` rising for the even half, falling for the odd half) plus that half's `clock_delay`, which `lane.py` takes from the characterisation beside the codes (or `--char`) and writes into the facts file. A facts file without the instants, or an instant more than half a UI from its clock crossing, ends the measurement with an error. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
+The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and a 200 fF pad, through the channel and 100 nF coupling capacitors per side. The clocks come from 50 ohm per side at 400 mVppd open-circuit with 20 ps edges at the clock phase that the model chose, and both the driver and the clock source start at mid swing. The supply carries 30 mVpp of ripple at 100 MHz. 392 UI of PRBS7 are simulated with KLU and a 2 ps maximum step. The deserialiser's reset is released at the channel's flight time (33 UI), and whole words of `data[31:0]` are aligned with the bits sent and compared. Words are taken at the wclk edges from two words after the release (97 UI after the first bit) to the end of the run. The span is 295 UI, and nine edges fall in it at any phase of wclk once it reaches 288 UI (a run of 385 UI), which leaves 7 UI to spare. Bit 0 of a word is sent about 82 UI before the edge that takes it, so the first word taken starts at least 14 UI into the PRBS, and the deserialiser's latency may grow by as much before a word is lost. In the runs at tt and ss the edges fell 3.0 and 4.2 UI after the start of the span, which gives 10 words (320 bits). The `err[31:0]` words stay inside `rx_lane`, so the lane probes them there and decodes them at the same wclk edges as the data words. Each compared `err[i]` is paired, through the alignment of the data words, with the error slicer's own decision for the bit that `data[i]` holds, read against vdd/2 at that slicer's next clock edge, the last instant before it can change. `err_mismatches` counts the pairs that differ. Because the pairing follows the data words and not the err words' own best alignment, an err stream one position late shows as mismatches (72 of 352 at tt and 10 at ss on recorded lane waves shifted in a script outside the committed benches, where the error slicers decided 1 at 347 of 352 bits at ss). Each threshold is its ref_dac's differential output, sampled at each of its slicer's clock edges over the compared bits. `ref_drift_lsb` is the largest span of any of the four, in steps of its own ref_dac, which the separate operating point gives at the lane's code and one code away. `ref_drift_ripple_lsb` is the span of the part that a fit of the supply ripple and its second harmonic explains, and `ref_drift_without_ripple_lsb` the span of the rest. Eye height is the least data-1 sample less the greatest data-0 sample at the slicer input at each slicer's clock edge, in the worse half, and energy is the mean current from the supply and the reference over the compared bits, times the supply, over 14 Gb/s. The eye centre is the middle of the two offsets, one each side of the best eye height, where the eye height falls to half its best, swept one UI each way; a positive figure means that the eye centre lies later than the slicer's clock edge. The eye height and centre are read again at each slicer's characterised sampling instant, the bench clock edge (`ckp` rising for the even half, falling for the odd half) plus that half's `clock_delay`, which `lane.py` takes from the characterisation beside the codes (or `--char`) and writes into the facts file. A facts file without the instants, or an instant more than half a UI from its clock crossing, ends the measurement with an error. The mean pad voltage of a PRBS7 period is not zero even when nothing is held on the coupling capacitors, because a period has 64 ones and 63 zeros (about 2.8 mV at these levels).
 
 ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). A separate operating point of every block except the slicers and the deserialiser, with the lane's codes, the driver at 0 V differential and the clock at mid swing, is solved in wrapper subcircuits that carry the lane's instance names, and every node of it starts at its level, except the clock buffer's, of which only the inputs do. The kit's devices also carry internal drain and thermal nodes, which `.ic` cannot set and which start at 0 V, and the charge that they took on the first step threw the ref_dacs' weak-inversion nodes far off: the error threshold at code -41 read -175 mV at 2.4 ns and came within a quarter LSB of its -95.1 mV only after 10 ns (tt, without ripple, on those blocks alone, in a deck outside the committed benches). Every started node except the clock buffer's and the summers' is therefore held at its level through 1 S for the first 0.1 ns and let go linearly by 0.2 ns, more than 2 ns before the first bit reaches the pads. Holding the summers as well stopped ngspice on a time step too small.
 
-The mismatch bench first characterises the blocks and trains the logic on the model at its own corner, with the functions of the `model` bench, in the folder `training/` of its run, and it holds the trained boost, gain and tap codes. Each of 30 fixed seeds draws the threshold of every transistor in the termination, CTLE, VGA and its DAC, bias, both tap DACs, the even summer, both ref_dacs, the data and error slicers and the clock buffer, with a sigma of 20 mV for one fin over the square root of the fins. `offset_cal`'s search then runs with the path muted (gain and taps at 0), one decision a step. With the trained gain and taps in place the error slicer is searched to the path's centre, and the data threshold is moved from its trim by the error slicer's move from its own trim, which is where the level loops settle. The offset is the summer output at which the data slicer then flips, less the path's centre. The previous decisions are held at +1, and the centre is the mean of the summer outputs with them at +1 and at -1, because the tap pairs switch fully. The model's trained thresholds and clock phase are not used. The slicers are clocked by the clock buffer from the lane's clock source, with the lane's route loads on the buffer's four outputs. Each decision is one transient from an operating point that follows the last one, and at an operating point the AC-coupled buffer sits at its trip point, so its inputs are held where the low half of the clock puts them and released within the first 3 ps of the run. A decision is read once its slicer has resolved, or as ck0 falls through 90 % of vdd, and `unresolved_decisions` counts the second kind. The runs carry no kickback history on the ref_dacs: three clock cycles before the deciding edge moved the worst seed's offset by +0.4 mV at tt and +1.1 mV at ss (runs on the circuits of commit dbf82dc, outside the committed benches).
+The mismatch bench first characterises the blocks and trains the logic on the model at its own corner, with the functions of the `model` bench, in the folder `training/` of its run, and it holds the trained boost, gain and tap codes. Each of 30 fixed seeds draws the threshold of every transistor in the termination, CTLE, VGA and its DAC, bias, both tap DACs, the even summer, both ref_dacs, the data and error slicers and the clock buffer, with a sigma of 20 mV for one fin over the square root of the fins. Every decision is one transient of one clock edge from an operating point that follows the last one. At an operating point the AC-coupled buffer sits at its trip point, so its inputs are held where the low half of the clock puts them and released within the first 3 ps of the run. The slicers are clocked by the clock buffer from the lane's clock source, with the lane's route loads on the buffer's four outputs, and the output latches start at mid rail. A decision is the sign of the strongarm's output difference at the end of the run, which stops once the watched slicers have resolved or as ck0 falls through 90 % of vdd, and `unresolved_decisions` counts the second kind. A run whose strongarm has not moved 100 mV by then has not decided, and the searches leave it out. The bench does not run each search code by code. Between each ref_dac and its slicer an ideal source, split over both sides and at 0 V in the product, moves the threshold in steps finer than a code. Each run also records the strongarm's output difference in time, which is linear in the slicer's input until regeneration bends it, so two runs give the flip as the zero of the line through their differences at the last instant at which both are within 100 mV. Runs are placed past each estimate until the codes that `offset_cal`'s search visits are settled: a code is decided by runs on its side of the flip, or by an estimate that lies more than two tenths of its pair's span away, and otherwise by a run at that code. A ref_dac output within four steps of a flip comes from an operating point at that code. `offset_cal`'s search then runs with the path muted (gain and taps at 0). Each die then runs at its own gain code, where its training would settle. The gain loop holds the data level at 40 steps of the die's own error ref_dac, whose step follows the bias current, so the die takes the code, walked from the trained one, at which its small-signal gain from the pads to the summer over its mean step from code -40 to +40 comes nearest the undrawn die's at the trained code. With that gain and the trained taps the error slicer is centred on the path, and the data threshold is moved from its trim by the error slicer's move from its own trim, which is where the level loops settle. The offset is the summer output at which the data slicer then flips, less the path's centre, taken between two runs at the pads that straddle it within 0.2 mV, so that `resolution_mv` is at most 0.1 mV. A run that moves the pads for the data slicer leaves the error slicer off the centre, which its reading takes back through the ref pair's ratio to the input pair with a 5 % allowance. The previous decisions are held at +1, and the centre is the mean of the summer outputs with them at +1 and at -1, because the tap pairs switch fully. The model's trained thresholds and clock phase are not used. A seed that cannot be measured (its gain below 0.02 at its own code, or a search or simulation that fails) is listed with its reason in `slicer_offset_seeds.txt` of the run and counted in `seeds` and `unmeasured_seeds`, and the corner goes on. `offset_max_mv` is then not printed, so the row fails, and `offset_max_measured_mv` gives the worst of the other seeds. The runs carry no kickback history on the ref_dacs: three clock cycles before the deciding edge moved the worst seed's offset by +0.4 mV at tt and +1.1 mV at ss (runs on the circuits of commit dbf82dc, outside the committed benches).
 
 `dfe_loop` drives the pads from an ideal differential source of 50 ohm a side whose common mode the termination sets, through the termination, the CTLE at its lowest boost and the VGA, into both DFE halves. The gain and tap codes are ideal logic levels at the supply. The deck chooses the gain code at each corner: the lowest code, in steps of 4, whose operating point with the taps off puts 80 mV on both summers at the first level (-0.8 V, the lane driver's full swing), or else the top code. The first run must then show every launching slicer deciding with the pattern, the falling ones at least 20 mV below zero against full-scale h1, or it is repeated 4 codes higher. It also measures the delay from the driver to the summers, so that later runs place each summer step half a bit before its launching edge. The code used is printed as `gain_code`.
 
 A 2 ps step against 1 ps moved the lane's eye height by 0.5 mV at tt and 1.1 mV at ff, the eye centre by 0.1 ps and the energy by 0.0002 pJ/bit, and changed no decision (lane at tt and ff, schematic, hand-chosen codes). The vector-fitted channel in place of the ladder saved about a quarter of the lane's CPU time, the 2 ps step about a third and KLU 8 %.
+
+Larger steps were run on the decks that the lane bench wrote at tt and ss with its trained codes, 450 UI each, and measured as the bench measures them. They saved CPU time and changed no decision, but they moved the threshold drift and the deserialiser's worst setup window, so the step stays at 2 ps. At tt the drift grew by 0.08 LSB at 3 ps and by 0.17 LSB at 4 ps, against a row of 0.25 LSB.
+
+| figure | tt, 2 ps | tt, 3 ps | tt, 4 ps | ss, 2 ps | ss, 3 ps |
+|---|---|---|---|---|---|
+| ngspice CPU seconds | 1,168 | 936 | 787 | 1,126 | 930 |
+| `eye_height_mv` | 131.78 | 131.53 | 131.38 | 106.15 | 106.18 |
+| `eye_centre_even_ps`, `eye_centre_odd_ps` | 7.09, 7.06 | 7.03, 7.03 | 7.00, 6.97 | 15.73, 15.56 | 15.66, 15.49 |
+| `energy_pj_per_bit` | 0.3795 | 0.3816 | 0.3825 | 0.3476 | 0.3481 |
+| `ref_drift_lsb` | 0.324 | 0.401 | 0.492 | 0.360 | 0.384 |
+| `des_setup_window_ps` | 51.5 | 51.3 | 72.4 | 63.7 | 43.0 |
+| `bit_errors`, `err_mismatches` | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| `model_error_pct` | 4.32 | 4.68 | 4.98 | 8.28 | 8.59 |
+
+A 1 ps step over the first 360 UI at tt (nine words), against the 2 ps run read over the same words, gave `ref_drift_lsb` 0.310 against 0.320, an eye height of 131.92 against 131.78 mV and 0.3792 against 0.3803 pJ/bit, so the drift row's figure is not an artefact of the 2 ps step. `des_setup_window_ps` read 62.0 against 51.5 ps. The worst setup window moves by 10 to 20 ps with the step (74.7 ps at 3 ps and 72.4 ps at 4 ps over the same words), so it should be read as good to about 10 ps.
 
 The three sign-off decks write their waves with `wrdata`, and `benches/deck_measure.py` turns them into figures after each run. Return loss is taken from the pad voltage under the 100 ohm differential source, Gamma = 2 Vpad/Vsource - 1, over 10 MHz to 7 GHz. The CTLE headroom is the lower of the two tail nodes' minima from 0.2 ns to the end of a long run of ones at the lane's DC pad level (0.39 V at tt) and the ripple trough. The VGA span starts at the top code and goes down to the first code whose gain is 12 dB or more below it, and `bw_min_ghz` is the least -3 dB bandwidth over those codes. A missing or garbled wave file, a sweep that does not cover its band, a missing gain code or a code in the span without a -3 dB point ends the script with an error, so the row fails instead of losing a figure. Known-answer decks in `tests/cases/signoff_decks/` run the decks' own control blocks: 25 ohm a side gives 9.54 dB, 50 ohm with 200 fF a side 13.36 dB at 7 GHz, two tail minima of 120 and 150 mV give 120 mV in either order, and two span codes with 30 and 35 GHz poles give 29.93 GHz in either order.
 
@@ -608,9 +656,9 @@ The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_t
 | `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom`: the least CTLE tail voltage falls to 49.8 to 64.7 mV against 100 (schematic) |
 | `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 140.3 to -105.3 mV (model, schematic characterisation) |
 | `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 18 of 31 cases fail, the normal bring-up on its lock time-out |
-| `word_delay_half_period` | the deserialiser's delays moved to the rising edge of wclk by adding half a period while `-clock_fall` is kept | `logic_setup_slack`: -0.104 ns at the fast corner and -0.080 ns at the slow corner against at least 0 (routed layout) |
+| `word_delay_half_period` | the deserialiser's delays moved to the rising edge of wclk by adding half a period while `-clock_fall` is kept | `logic_early_setup_slack`: -0.086 ns at the fast corner and -0.057 ns at the slow corner against at least 0, where the clean copy gives 0.146 ns (after clock-tree synthesis) |
 
-Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The first three figures are from the fault runs of the sign-off run of commit 19d2ffa. The layout fault runs only with `signoff run --release`, because a second whole flow (about 3,500 CPU seconds) does not fit in the sign-off run's budget beside the lanes, and `signoff/pending` says so. Its figure comes from `flow/flow.py` on a copy of the working tree above commit ee1235f with the patch applied. Dropping `-clock_fall` instead would not be caught: the delays would then count from the rising edge, half a period earlier, which adds setup slack, and the flow's hold repair reads the same constraints.
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The first three figures are from the fault runs of the sign-off run of commit 19d2ffa. The layout fault is judged after clock-tree synthesis, on the `flow_early` bench (305 CPU seconds patched), because a second routed flow does not fit in the sign-off run's budget, while the clean layout is judged routed (Flow, above). Repair cannot mend a path from a port to a flop, so the slip shows at every stage: stopped after global routing with the earlier placement (density 0.60, no gap), the patched copy gave -0.099 ns at the fast corner where the clean one gave 0.031 ns at the slow corner. The figures come from `flow/flow.py --stop cts` on a patched copy of the working tree above commit 2132f32 and from `signoff sim signoff/hesvar.toml flow_early` on the clean tree, with other work on the machine. Dropping `-clock_fall` instead would not be caught: the delays would then count from the rising edge, half a period earlier, which adds setup slack, and the flow's hold repair reads the same constraints.
 
 ## Documents
 

@@ -566,8 +566,9 @@ PRBS7 checker locks.
 Training
 ~~~~~~~~
 
-Each word gives one vote to each loop, the majority of sign(error) times sign(regressor) over the bits that
-the current level applies to. The error slicers' threshold alternates every 64 words between trim + dLev1,
+Each word gives one vote to each loop, the majority of sign(error) times sign(regressor) over those of bits
+0, 1, 8, 9, 16, 17, 24 and 25 that the current level applies to. A loop moves at most one step a word, so a
+vote over every bit would not move it faster. The error slicers' threshold alternates every 64 words between trim + dLev1,
 which applies to data-1 bits, and trim - dLev0, which applies to data-0 bits. The first 8 words after every
 threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at
 trim + (dLev1 - dLev0)/2, which removes the offset of the CTLE and VGA that the mute hid from calibration.
@@ -654,8 +655,8 @@ Loss of signal
 In mission mode the logic watches the decisions for a loss of signal. A dead path either decides every bit
 alike, where an offset lies beyond the h1 level, or lets h1 sustain a 1010 pattern. Both repeat the bit two
 before in every position, while live data repeats it about half the time. Over each window of SIGNAL_WINDOW
-words the logic counts the data bits equal to the bit two before, and a window in which more than 90 % are
-equal freezes every loop with its codes held and sets ``signal_lost`` in LINK. The loops resume once a window
+words the logic counts which of data bits 0, 1, 8, 9, 16, 17, 24 and 25 equal the bit two before, and a
+window in which more than 90 % are equal freezes every loop with its codes held and sets ``signal_lost`` in LINK. The loops resume once a window
 shows the signal again and the checker has relocked. The test runs in mission mode only, so the muted path of
 calibration, the start of each CTLE code and the gain ramp never trip it. Note that a clock-like 1010 pattern
 at the pads is taken for a dead path.
@@ -694,6 +695,10 @@ The runs named in the tables are these.
        and 352 bits compared after word alignment. It also ran the lane at ss with doubled wire loads, the
        ``model`` bench, the mismatch bench (30 seeds) and the decks ``vga_ac``, ``return_loss``,
        ``ctle_headroom`` and ``dfe_loop``.
+   * - sign-off run of commit a98355e
+     - ``bash .ci/run`` on a clean clone, 8 cores, on the same circuits with the lean logic and a lane of
+       392 UI (320 bits compared). Its lane, model, mismatch, flow and fault figures are quoted where they
+       are named; the tables that name the run of commit 19d2ffa are from that run.
    * - sign-off run of commit 9f8953b
      - ``bash .ci/run`` on a clean clone, 8 cores, on the same circuits: it reproduced the lane, model,
        ``dfe_loop`` and ``vga_ac`` figures of the run of commit 19d2ffa that were compared, and ran the
@@ -1121,9 +1126,13 @@ step, less 10 ps, with h1 at full scale, 20 mV at the launching slicer and the s
 every bit. At the h1 code trained at ss in an earlier run (15) the margin with doubled wires was +0.6 ps
 (``dfe_loop`` with ``--at h1code=15`` on the circuits of commit dbf82dc, schematic).
 
-The mismatch bench has no figure at ff. At both wire loads it stopped on seed 3, whose gain from the pads to
-the summer at the trained codes was 0.0146 (0.0142 with doubled wires), against 0.03 to 0.29 in the seeds at
-tt and ss and below what its search can work on. The cause is not found.
+The mismatch bench of commit 19d2ffa has no figure at ff. At both wire loads it stopped on seed 3, whose gain
+from the pads to the summer at the trained codes was 0.0146 (0.0142 with doubled wires), against 0.03 to 0.29
+in the seeds at tt and ss. That seed draws the bias block's master pair 29 mV apart, which moves every
+block's current together. The bench now runs each drawn die at its own gain code, and in the sign-off run of
+commit a98355e it gave 5.30 mV at tt and 6.81 mV at ff, worst of 30 seeds, seed 3 at ff included at gain code
+63. At ss two seeds (7 and 26) give no figure, so the row is not met there, and the 28 others give at most
+5.67 mV (schematic).
 
 .. figure:: margin_scan.png
    :width: 95 %
@@ -1431,9 +1440,10 @@ Logic timing
 The logic is placed and routed on the ASAP7 LVT library by the stock OpenROAD flow and timed on the routed
 layout's extracted parasitics, each corner in its own session, with a 5 % derate both ways. ``data`` and
 ``err`` are constrained from the falling edge of ``wclk`` by the deserialiser's delays (79.9 to 165.1 ps),
-the codes and status to half the period and the register port to 30 % of the period each way.
+the register port to 30 % of the period each way. The codes drive DACs that take them without a clock, and
+the status pins must be synchronised by their reader, so both are false paths.
 
-.. list-table:: Routed logic (``flow`` bench in the sign-off run of commit 9f8953b, routed layout)
+.. list-table:: Routed logic (``flow`` bench in the sign-off run of commit a98355e, routed layout)
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -1442,19 +1452,19 @@ the codes and status to half the period and the register port to 30 % of the per
      - fast corner
      - limit
    * - setup slack (ns)
-     - 0.190
+     - 0.542
      - 0.878
      - at least 0
    * - hold slack (ns)
-     - 0.044
-     - 0.022
+     - 0.045
+     - 0.023
      - at least 0
    * - detailed-route violations
      - 0
      -
      - 0
    * - cells placed
-     - 12,410
+     - 7,589
      -
      -
 

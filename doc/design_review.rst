@@ -476,25 +476,26 @@ The circuit and bench findings:
      - Not repaired. Stacked master devices (two and three high) lower the common part to 11 and 8 %, but each
        left operating points of the characterisation or of the bench's seeds without a solution, with and
        without ``.option noopiter`` and a nodeset on the reference (``doc/failures.rst``).
-     - ``slicer_offset`` at ff, which stops at seed 3; the row stands in ``signoff/pending`` with its
-       attempts.
+     - ``slicer_offset`` at ff, which stopped at seed 3 until each seed ran at its own gain code (R50); in
+       the sign-off run of commit a98355e seed 3 at ff is measured at gain code 63. The master itself is
+       unchanged.
    * - R47
      - The logic's flow costs about 3,400 to 3,800 CPU seconds a run against the 1,100 budgeted, so the flow
        and its layout fault would take a whole sign-off run to about 19,000 CPU seconds.
      - serious
-     - Partly: the layout fault runs with ``signoff run --release`` only, and its catch is recorded from a
-       patched copy. Detailed routing of the 12,410 cells takes 2,450 to 2,700 CPU seconds, and utilisation and
+     - Partly at first: the layout fault ran with ``signoff run --release`` only. R59 moved it into every
+       run, judged after clock-tree synthesis, on a lean logic. Detailed routing of the 12,410 cells takes 2,450 to 2,700 CPU seconds, and utilisation and
        untimed placement did not shorten it (``doc/failures.rst``). The run is still over its budget.
      - The sign-off run of commit 9f8953b: the flow took 3,794 CPU seconds, and the whole run 15,608, over the
-       budget (README, Documents); ``signoff/pending`` lists the release-only fault.
+       budget (README, Documents). For the run of commit a98355e see R59.
    * - R48
      - ``signal_detect``'s count of repeated bits over the input word and its window compare take about
        2.2 ns of the 2.286 ns period at the slow corner, and missed by 18 ps before repair at global routing.
      - moderate
-     - The flow repairs setup to a 30 ps margin. A register after the count would leave the margin to the
-       layout, and the logic is unchanged.
-     - ``flow`` bench in the sign-off run of commit 9f8953b: 0.190 ns of setup slack at the slow corner
-       (routed layout).
+     - The flow repairs setup to a 30 ps margin. Since R59 ``signal_detect`` counts 8 samples a word, which
+       shortens the path.
+     - ``flow`` bench in the sign-off run of commit 9f8953b: 0.190 ns of setup slack at the slow corner; in
+       the run of commit a98355e 0.542 ns (routed layout).
 
 Review of the completed slice
 -----------------------------
@@ -523,7 +524,10 @@ R62 to R66. The logic, budget and fault findings are repaired here; the circuit,
        in ``seeds`` and ``unmeasured_seeds``, ``offset_max_mv`` is then not printed, so the row fails at that
        corner, and the corner goes on. Each decision is read from the strongarm's output difference, and
        two runs give the flip by interpolation, which halves the runs a seed.
-     - ``slicer_offset``: FIGURES_R50. ``tests/test_slicer_offset.py``: flip readings with known answers in
+     - ``slicer_offset`` in the sign-off run of commit a98355e (schematic): 5.30 mV at tt and 6.81 mV at
+       ff, worst of 30 seeds, each at its own gain code (6 to 63 at tt, 8 to 63 at ff), seed 3 at ff measured at
+       code 63; at ss seeds 7 and 26 have no figure, so the row is not met there (``signoff/pending``) and the
+       28 others give at most 5.67 mV. ``tests/test_slicer_offset.py``: flip readings with known answers in
        both orders, garbled and missing runs, and the summary of an unmeasured seed.
    * - R55
      - A phase length written during its phase broke the phase: SIGNAL_WINDOW = 16 written into a live
@@ -568,12 +572,18 @@ R62 to R66. The logic, budget and fault findings are repaired here; the circuit,
        The flow pads every cell by a site, which cut the router's pin access from about 425 to 40 CPU
        seconds, at a placement density of 0.45. The layout fault is judged after clock-tree synthesis in
        every run (``flow_early``), and the lane runs 392 UI in place of 450.
-     - FIGURES_R59
+     - The sign-off run of commit a98355e on a clean clone: the routed flow 2,099 CPU seconds (7,589 cells,
+       0 violations, setup slack 0.542 ns), ``word_delay_half_period`` caught in the run at -0.101 ns after
+       clock-tree synthesis (234 and 245 CPU seconds clean and patched), and the whole run 14,299 CPU seconds
+       in 3,362 s, still over the 13,000 (``signoff/pending``, ``cpu_budget``); the mismatch bench took 3,201
+       of them against its 1,650. ``logic`` bench: 47 cases, all passed.
    * - R62
      - A 12,000 CPU second budget could not hold the routed flow and the two short flows.
      - serious
      - The budget stays at 13,000 CPU seconds, with each part measured (README, Documents).
-     - FIGURES_R62
+     - The table of parts in the README (Documents), from the sign-off run of commit a98355e: lanes 5,842,
+       ``model`` 916, ``slicer_offset`` 3,201, routed flow 2,099, the two short flows 479, the rest about
+       1,760, 14,299 in all; the budget is not met.
    * - R63
      - Compare-as-at-least would not have repaired the signal detector, and time-outs derived from the live
        lengths would have brought back the false time-out.
@@ -589,4 +599,6 @@ R62 to R66. The logic, budget and fault findings are repaired here; the circuit,
      - The planted slip stays the half period added to the word inputs' delays, judged on the flow stopped
        after clock-tree synthesis, where the clean layout passes with margin; the clean layout is judged
        routed.
-     - FIGURES_R66
+     - ``logic_early_setup_slack`` on the ``flow_early`` bench in the sign-off run of commit a98355e: 0.526
+       ns clean and -0.101 ns in the fault's patched copy, a margin of 0.63 ns between them; the clean
+       routed layout gave 0.542 ns.

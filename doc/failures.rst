@@ -459,6 +459,16 @@ Bias master in weak inversion (not repaired)
    spread and a stack would take the drain voltage that the outputs need at the ripple trough. The bias
    block is unchanged, and the row stays in ``signoff/pending``.
 
+Mismatch seeds at ss left without a figure (not repaired)
+   Once each drawn die ran at its own gain code and each flip was read from two runs' strongarm output
+   differences, a run counted as decided only when that difference reached 100 mV at the fall of ck0. At ss
+   the runs near a flip stay below that, so they were dropped and the searches of seeds 7, 22, 24, 25 and 27
+   swung between two drives until their 20-run cap, seed 12's muted search did not settle in 10 runs, and
+   seed 26's decisions were not monotonic in its input: 7 of 30 seeds without a figure. At 30 mV, seeds 7
+   (its searches not settled) and 26 (not monotonic) still have none (``signoff sim slicer_offset`` on the
+   working tree above commit 2132f32, and the sign-off run of commit a98355e, schematic), so the row is not
+   met at ss and stays in ``signoff/pending``.
+
 Logic and model
 ---------------
 
@@ -505,3 +515,15 @@ Flow past its CPU budget
    seconds up to global routing and 2,450 in detailed routing, whose first pass takes 16 minutes. Placement at
    20, 30 and 55 % utilisation and untimed placement left that pass at the same pace. The layout fault
    therefore runs with ``signoff run --release`` only.
+   The logic was then made lean (one best record in place of one for each CTLE code, no reset on registers
+   that a phase loads first, votes and counts on 8 of each word's bits), which placed 7,589 cells, and every
+   cell got a free site on each side, because the router's pin access on rows of abutting cells had cost
+   about 220 CPU seconds at global routing and 205 again at detailed routing. The routed flow then took 2,099
+   CPU seconds, and the layout fault runs in every run on the flow stopped after clock-tree synthesis (the
+   sign-off run of commit a98355e).
+
+Pin access on abutting cells
+   With the cells abutting in their rows, pin access took about 220 CPU seconds in global routing and 205 in
+   detailed routing on 12,410 cells. One free site on each side of every cell
+   (``CELL_PAD_IN_SITES_GLOBAL_PLACEMENT`` and ``CELL_PAD_IN_SITES_DETAIL_PLACEMENT``) brought them to 18 and
+   22 seconds (``flow/flow.py`` runs on the logic of commit 2132f32, with other work on the machine).

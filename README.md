@@ -65,7 +65,22 @@ With every wire load doubled (the stretch rows at ss from the same run, tt and f
 | VGA least bandwidth (GHz) | schematic | | 14.2 | | at least 9 at ss (stretch) |
 | return loss (dB) | schematic | | 10.7 | | at least 10 (stretch) |
 
-The sign-off run of commit 9f8953b (`bash .ci/run` on a clean clone, 8 cores), which adds the logic's flow, the board teams' kit and the datasheet to the same circuits, reproduced the lane and model figures of these tables to the digit, and the `dfe_loop`, `vga_ac` and doubled-wire return-loss figures that were compared with them; the `ctle_headroom` figures were not compared. Every row that sign-off judges was met in it except the threshold drift row and the two rows of the mismatch bench. The threshold drift row (a project row, at most 0.25 LSB) is missed at every corner and stands in `signoff/pending` with its attempts. The mismatch bench stops at ff on seed 3, whose path gain at the trained codes (0.0146) is too small for its search, so `slicer_offset` and `slicer_offset_seeds` have no figure at ff. That seed draws the bias block's master pair, which sits in weak inversion at 0 C, 29 mV apart, and three attempts to lower the pair's mismatch each left operating points without a solution (`doc/failures.rst`), so both rows stand in `signoff/pending`, with tt and ss under Margins. The logic's flow met its three rows (Flow, below). The faults that the run carries were caught, and the layout fault runs only with `--release` (Faults, below).
+The tables above are from the run of commit 19d2ffa, whose lane carried 450 UI and compared 352 bits. The sign-off run of commit a98355e (`bash .ci/run` on a clean clone, 8 cores) carries the lean logic (Logic, below) and a lane of 392 UI with 320 bits compared. Its training chose the same codes as before at tt and ff and new ones at ss, and its lane and model figures are these (schematic for the lane, model for the model's eye and `lms_words`):
+
+| figure | tt | ss | ff | ss, doubled wires |
+|---|---|---|---|---|
+| trained boost, gain, h1, h2 | 5, 22, 8, -1 | 4, 29, 16, 0 | 7, 34, 7, -1 | 3, 33, 18, 1 |
+| `lms_words` | 114,925 | 114,924 | 114,933 | 114,921 |
+| noise-free eye at the trained codes, model (mV) | 147.1 | 146.2 | 128.8 | 141.8 |
+| bit errors in 320 bits compared | 0 | 0 | 0 | 0 |
+| err bits against the error slicers' own decisions | 0 | 0 | 0 | 0 |
+| eye height at the slicer input, worse half (mV) | 131.8 | 111.2 | 115.9 | 97.5 |
+| model error on the eye height | 4.6 % | 7.0 % | 6.2 % | 14.3 % |
+| energy (pJ/bit) | 0.382 | 0.345 | 0.431 | 0.360 |
+| threshold drift over the compared bits (LSB) | 0.34 | 0.36 | 0.33 | 0.29 |
+| CPU seconds of the `lane` bench (of it ngspice) | 1,524 (1,219) | 1,435 (1,147) | 1,513 (1,178) | 1,370 (1,105) |
+
+Every row that sign-off judges was met in that run except the threshold drift row and `slicer_offset`, both in `signoff/pending`. The threshold drift row (a project row, at most 0.25 LSB) is missed at every corner, with its attempts. The mismatch bench now runs each drawn die at its own gain code (Benches, below) and measures every seed at tt and ff (5.30 and 6.81 mV, the worst of 30), seed 3 at ff included, but at ss two seeds give no figure, so `offset_max_mv` is not printed there. The logic's flow met its three rows (Flow, below), and all four faults were caught (Faults, below).
 
 Against the sign-off run of commit 29778dc, the VGA's tail in saturation, the bias block and the CTLE's loads moved the trained codes at every corner (tt from 4, 23, 11, 0; ss from 4, 26, 15, 0; ff from 7, 29, 7, -1). The lane's eye rose from 119.9 to 131.8 mV at tt and fell from 117.0 to 106.1 mV at ss and from 121.1 to 115.9 mV at ff, while the model's eye at ss fell from 148.4 to 140.3 mV, so the model's error at ss rose from 7.8 to 8.3 % (from 8.0 to 13.1 % with doubled wires). The energy fell from 0.393 to 0.380 pJ/bit at tt. The retiming adds 2 UI of latency, which the model still converts to one word.
 
@@ -462,27 +477,27 @@ Every cell is placed with a free site on each side (`CELL_PAD_IN_SITES_GLOBAL_PL
 
 | figure | routed, slow corner | routed, fast corner | after clock-tree synthesis, slow | after clock-tree synthesis, fast |
 |---|---|---|---|---|
-| setup slack (ns) | 0.174 | 0.878 | 0.146 | 0.877 |
-| hold slack (ns) | 0.044 | 0.022 | 0.046 | 0.023 |
+| setup slack (ns) | 0.542 | 0.878 | 0.526 | 0.878 |
+| hold slack (ns) | 0.045 | 0.023 | 0.044 | 0.023 |
 | detailed-route violations | 0 | | | |
-| cells placed | 12,428 | | 12,428 | |
-| CPU seconds on one core | 2,984 | | 308 | |
+| cells placed | 7,589 | | 7,589 | |
+| CPU seconds on one core | 2,099 | | 234 | |
 
-(Routed: `flow/flow.py` on a copy of the working tree above commit 2132f32. After clock-tree synthesis: `signoff sim signoff/hesvar.toml flow_early` on the same tree. Both ran with other work on the machine.) The slowest path runs from the input word through `signal_detect`'s count of repeated bits to its window compare, about 2.2 ns at the slow corner. Before repair it missed the period by 18 ps at global routing, so the flow repairs setup to a 30 ps margin (`SETUP_SLACK_MARGIN`).
+(The `flow` and `flow_early` benches in the sign-off run of commit a98355e on a clean clone, routed layout and the layout after clock-tree synthesis.) The lean logic placed 7,589 cells where the logic of commit 2132f32 placed 12,428, and its slowest path at the slow corner now leaves 0.54 ns, because `signal_detect` counts 8 samples a word in place of 32 (Logic, above). The flow still repairs setup to a 30 ps margin (`SETUP_SLACK_MARGIN`).
 
-The routed flow's CPU time is mostly detailed routing, whose first two passes each route the whole block (about 850 to 1,030 CPU seconds each at 12,410 cells). Detailed routing on 4 threads gave the same layout but doubled its CPU time. Neither 20 to 55 % utilisation, untimed placement nor ABC's area script shortened it. Routing on metal 2 to 5 only made the first pass slower (1,028 CPU seconds against 846), and lighter setup repair (5 % of the failing endpoints, no last gasp) saved nothing, because the repair after global routing takes under 20 CPU seconds. The CPU seconds of each stage, each from a single routed run with other work on the machine (runs of the same code have differed by up to 25 %):
+The routed flow's CPU time is mostly detailed routing: 1,702 of the 2,099 CPU seconds in that run, its first pass about half of it. Detailed routing on 4 threads gave the same layout but doubled its CPU time. Neither 20 to 55 % utilisation, untimed placement nor ABC's area script shortened it. Routing on metal 2 to 5 only made the first pass slower (1,028 CPU seconds against 846), and lighter setup repair (5 % of the failing endpoints, no last gasp) saved nothing, because the repair after global routing takes under 20 CPU seconds. The CPU seconds of each stage on the logic of commit 2132f32 (12,410 to 12,428 cells), each from a single routed run with other work on the machine (runs of the same code have differed by up to 25 %), and on the lean logic in the sign-off run above:
 
-| stage | density 0.60, no gap | density 0.60, gap | density 0.45, gap |
-|---|---|---|---|
-| synthesis | 44 | 46 | 44 |
-| floorplan and placement | 173 | 165 | 212 |
-| clock-tree synthesis | 43 | 47 | 52 |
-| global routing with its pin access and repair | 310 | 95 | 109 |
-| detailed routing with its pin access | 2,740 | 2,784 | 2,422 |
-| fill and final report | 97 | 82 | 89 |
-| whole flow (getrusage) | 3,463 | 3,272 | 2,984 |
+| stage | density 0.60, no gap | density 0.60, gap | density 0.45, gap | lean logic, density 0.45, gap |
+|---|---|---|---|---|
+| synthesis | 44 | 46 | 44 | 36 |
+| floorplan and placement | 173 | 165 | 212 | 160 |
+| clock-tree synthesis | 43 | 47 | 52 | 33 |
+| global routing with its pin access and repair | 310 | 95 | 109 | 70 |
+| detailed routing with its pin access | 2,740 | 2,784 | 2,422 | 1,702 |
+| fill and final report | 97 | 82 | 89 | 52 |
+| whole flow (getrusage) | 3,463 | 3,272 | 2,984 | 2,099 |
 
-The routed logic, metal 2 to 7 and the cell outlines (generated by `make flow` with `flow/layout_png.py`):
+The routed logic, metal 2 to 7 and the cell outlines (drawn by `flow/layout_png.py`, as `make flow` does, from a routed run of `flow/flow.py` on the tree of commit a98355e, which gave the same slacks and cell count as its sign-off run):
 
 ![routed logic](doc/logic_layout.png)
 
@@ -654,29 +669,29 @@ The blocks' own design benches (`slicer_tb.sp`, `ref_dac_tb.sp`, `clock_buffer_t
 | fault | slip | caught by |
 |---|---|---|
 | `replica_resistor_unit` | the termination replica's 7.5 kohm written as 7.5 ohm | `ctle_tail_headroom`: the least CTLE tail voltage falls to 49.8 to 64.7 mV against 100 (schematic) |
-| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 140.3 to -105.3 mV (model, schematic characterisation) |
-| `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 18 of 31 cases fail, the normal bring-up on its lock time-out |
-| `word_delay_half_period` | the deserialiser's delays moved to the rising edge of wclk by adding half a period while `-clock_fall` is kept | `logic_early_setup_slack`: -0.086 ns at the fast corner and -0.057 ns at the slow corner against at least 0, where the clean copy gives 0.146 ns (after clock-tree synthesis) |
+| `summer_load_cap_unit` | the summer outputs' 1.6 fF wire load written in picofarads | `model_eye_height_ss`: the model's eye at ss falls from 146.2 to -103.7 mV (model, schematic characterisation) |
+| `h1_update_sign` | the sign of the h1 update in `lms` reversed | `logic_bench`: 33 of 47 cases fail, the normal bring-up on its lock time-out |
+| `word_delay_half_period` | the deserialiser's delays moved to the rising edge of wclk by adding half a period while `-clock_fall` is kept | `logic_early_setup_slack`: -0.101 ns against at least 0, where the clean copy gives 0.526 ns (layout after clock-tree synthesis) |
 
-Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project. The first three figures are from the fault runs of the sign-off run of commit 19d2ffa. The layout fault is judged after clock-tree synthesis, on the `flow_early` bench (305 CPU seconds patched), because a second routed flow does not fit in the sign-off run's budget, while the clean layout is judged routed (Flow, above). Repair cannot mend a path from a port to a flop, so the slip shows at every stage: stopped after global routing with the earlier placement (density 0.60, no gap), the patched copy gave -0.099 ns at the fast corner where the clean one gave 0.031 ns at the slow corner. The figures come from `flow/flow.py --stop cts` on a patched copy of the working tree above commit 2132f32 and from `signoff sim signoff/hesvar.toml flow_early` on the clean tree, with other work on the machine. Dropping `-clock_fall` instead would not be caught: the delays would then count from the rising edge, half a period earlier, which adds setup slack, and the flow's hold repair reads the same constraints.
+Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the project, and every sign-off run carries all four. The figures are from the sign-off run of commit a98355e (the clean figures from its own benches). The layout fault is judged after clock-tree synthesis, on the `flow_early` bench (245 CPU seconds patched, 234 clean), because a second routed flow does not fit in the sign-off run's budget, while the clean layout is judged routed (Flow, above). Repair cannot mend a path from a port to a flop, so the slip shows at every stage: on the logic of commit 2132f32, stopped after global routing (density 0.60, no gap), the patched copy gave -0.099 ns at the fast corner where the clean one gave 0.031 ns at the slow corner (`flow/flow.py --stop grt` on a patched copy of the working tree above that commit, with other work on the machine). Dropping `-clock_fall` instead would not be caught: the delays would then count from the rising edge, half a period earlier, which adds setup slack, and the flow's hold repair reads the same constraints.
 
 ## Documents
 
 `doc/datasheet.rst` is the slice's datasheet: function, pins, registers, operating conditions, operation, every result at every corner with its source and run, and the VGA's derivation. `doc/ami_guide.rst` is the board teams' guide to the AMI kit. `doc/design_review.rst` keeps the findings of the plan's, the first lane's and the trained slice's reviews with their fixes and coverage, and `doc/failures.rst` the design failures met on the way.
 
-CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The clean-clone run of commit 9f8953b on 8 cores, with nothing else run on the machine, ended in SIGNOFF OPEN (exit 0) after 4,859 s (81 minutes) and 15,608 CPU seconds (15,395 user and 213 system). That is over the plan's 13,000 CPU seconds and over 14,000, and on a 2-core machine it would take about 130 minutes against CI's stop at 120. The logic's flow (3,794 CPU seconds, about an hour of wall time on one core) is the longest part of the run, so the whole run cannot finish before it.
+CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The clean-clone run of commit a98355e on 8 cores, with an empty `HOME` and one other single-core job on the machine for its first 15 minutes, ended in SIGNOFF OPEN (exit 0) after 3,362 s (56 minutes) and 14,299 CPU seconds (14,052 user and 247 system), with all four faults caught. That is over the 13,000 CPU seconds that a whole run is held to, and on a 2-core machine it would take about 120 minutes, at CI's stop. The mismatch bench is the part furthest over its share, and the pending list says so (`cpu_budget`).
 
-| part | runs | CPU seconds, 9f8953b | CPU seconds, 19d2ffa |
-|---|---|---|---|
-| `lane`, characterisation, training and the transistor lane | 4 (tt, ss, ff; ss with doubled wires) | 6,756 (1,636 to 1,719 each) | 5,238 (1,272 to 1,373 each) |
-| `slicer_offset`, with its own characterisation and training (219 to 244 of each) | 3 | 2,274 at tt and ss (1,109 and 1,165); the run at ff stops at seed 3 and prints no time (about 430) | 1,897 at tt and ss; the run at ff went on through its 30 seeds |
-| `model` | 3 | 748 | 669 |
-| `flow`, the logic through ORFS and its timing | 1 | 3,794 | |
-| unit tests, builds, block decks, `logic`, the three faults and the run at ff of `slicer_offset` | | 2,036 | 2,062 |
-| total | | 15,608 | 9,866 |
+| part | runs | budget | CPU seconds, a98355e | CPU seconds, 9f8953b |
+|---|---|---|---|---|
+| `lane`, characterisation, training and the transistor lane (392 UI; 450 in 9f8953b) | 4 (tt, ss, ff; ss with doubled wires) | 5,600 | 5,842 (1,370 to 1,524 each) | 6,756 (1,636 to 1,719 each) |
+| `model` | 3 | 750 | 916 (284 to 330 each) | 748 |
+| `slicer_offset`, 30 seeds, with its own characterisation and training (288 to 324 of each) | 3 | 1,650 | 3,201 (1,060 to 1,076 each) | 2,274 at tt and ss; the run at ff stopped at seed 3 |
+| `flow`, routed, and its timing | 1 | 2,200 | 2,099 | 3,794 |
+| `flow_early`, clean, and the layout fault's patched copy, both stopped after clock-tree synthesis | 2 | 860 | 479 (234 and 245) | release only |
+| the other three faults (the `model` bench at ss, `logic`, `ctle_headroom` at three corners) | | | about 320 | |
+| unit tests, builds, block decks and `logic` | | 1,900 with the faults | about 1,440 | 2,036 with the faults and the run at ff of `slicer_offset` |
+| total | | 12,960 | 14,299 | 15,608 |
 
-The same lanes cost 2.36 to 2.51 CPU seconds a simulated bit in the run of commit 19d2ffa and 3.12 to 3.30 in this one, on the same circuits and the same decks, so about 2,000 of the difference (1,518 in the lanes, 377 in the mismatch bench at tt and ss) is the machine's own rate (the earlier run of commit 9138fe0 on the same code had cost 12,319). The rest is the flow. Its detailed routing (about 2,700 CPU seconds here) is set by the 12,410 cells, and placement at 20 to 55 % utilisation did not shorten it. The layout fault, a second whole flow, runs only with `--release` for this reason, and the plan's budget for the flow (1,100 CPU seconds a run) is not met. The lane's deserialiser, the largest part of each lane's ngspice run, is where the plan looks for room.
-
-The mismatch bench costs 924 to 1,165 CPU seconds a corner in these runs, against the 650 of the plan's budget, because it trains at its own corner and clocks its slicers through the clock buffer. The lane's ngspice run cost 2.36 to 2.51 CPU seconds a simulated bit in the run of commit 19d2ffa, against 2.6 to 2.75 in the run of commit 29778dc on the same machine. On the first-cut circuits, at the same machine load, the ladder, a 1 ps step and the default solver gave 7.0 CPU seconds a bit and the vector fit, KLU and a 2 ps step 2.85. The deserialiser (1,328 devices) is the largest part of the lane.
+The figures of each bench are its own `cpu_seconds` or `flow_cpu_s`; the last two rows are what remains of the total. The characterisation that every `lane`, `model` and `slicer_offset` bench repeats at its corner cost 259 to 330 CPU seconds a run in this run, about 3,000 in all, because benches share no results. The lane's length fell from 450 to 392 UI, which cut its ngspice time points by 12.8 % with the same eye, energy, drift and decisions at tt and ss (Benches, below), and the lean logic and the padded placement brought the routed flow from 3,794 to 2,099 CPU seconds. The mismatch bench now reads each flip from two runs and runs each die at its own gain code (Benches, below), which halved its decisions a seed but added operating points, so its cost did not fall.
 
 The ref_dac's stacked cells of commit 5cdab87 had put a whole run at about 19,000 CPU seconds: they added about 700 devices to the lane (4.07 CPU seconds a bit), raised the `model` bench's characterisation from about 200 to 464 to 488 CPU seconds and the `slicer_offset` bench to 1,286 to 1,387 a corner. Two-high cells with twenty fins a unit add no device and match the major carry as well (`doc/failures.rst`).

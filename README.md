@@ -639,7 +639,7 @@ The lane drives 800 mVppd into 100 ohm from 50 ohm per side with 20 ps edges and
 
 ngspice finds no operating point for the whole lane: the AC-coupled clock buffer holds every slicer and the deserialiser at mid rail, and Newton ends in NaN. The lane therefore starts from initial conditions (`uic`). A separate operating point of every block except the slicers and the deserialiser, with the lane's codes, the driver at 0 V differential and the clock at mid swing, is solved in wrapper subcircuits that carry the lane's instance names, and every node of it starts at its level, except the clock buffer's, of which only the inputs do. The kit's devices also carry internal drain and thermal nodes, which `.ic` cannot set and which start at 0 V, and the charge that they took on the first step threw the ref_dacs' weak-inversion nodes far off: the error threshold at code -41 read -175 mV at 2.4 ns and came within a quarter LSB of its -95.1 mV only after 10 ns (tt, without ripple, on those blocks alone, in a deck outside the committed benches). Every started node except the clock buffer's and the summers' is therefore held at its level through 1 S for the first 0.1 ns and let go linearly by 0.2 ns, more than 2 ns before the first bit reaches the pads. Holding the summers as well stopped ngspice on a time step too small.
 
-The mismatch bench first characterises the blocks and trains the logic on the model at its own corner, with the functions of the `model` bench, in the folder `training/` of its run, and it holds the trained boost, gain and tap codes. Each of 30 fixed seeds draws the threshold of every transistor in the termination, CTLE, VGA and its DAC, bias, both tap DACs, the even summer, both ref_dacs, the data and error slicers and the clock buffer, with a sigma of 20 mV for one fin over the square root of the fins. Every decision is one transient of one clock edge from an operating point that follows the last one. At an operating point the AC-coupled buffer sits at its trip point, so its inputs are held where the low half of the clock puts them and released within the first 3 ps of the run. The slicers are clocked by the clock buffer from the lane's clock source, with the lane's route loads on the buffer's four outputs, and the output latches start at mid rail. A decision is the sign of the strongarm's output difference at the end of the run, which stops once the watched slicers have resolved or as ck0 falls through 90 % of vdd, and `unresolved_decisions` counts the second kind. A run whose strongarm has not moved 100 mV by then has not decided, and the searches leave it out. The bench does not run each search code by code. Between each ref_dac and its slicer an ideal source, split over both sides and at 0 V in the product, moves the threshold in steps finer than a code. Each run also records the strongarm's output difference in time, which is linear in the slicer's input until regeneration bends it, so two runs give the flip as the zero of the line through their differences at the last instant at which both are within 100 mV. Runs are placed past each estimate until the codes that `offset_cal`'s search visits are settled: a code is decided by runs on its side of the flip, or by an estimate that lies more than two tenths of its pair's span away, and otherwise by a run at that code. A ref_dac output within four steps of a flip comes from an operating point at that code. `offset_cal`'s search then runs with the path muted (gain and taps at 0). Each die then runs at its own gain code, where its training would settle. The gain loop holds the data level at 40 steps of the die's own error ref_dac, whose step follows the bias current, so the die takes the code, walked from the trained one, at which its small-signal gain from the pads to the summer over its mean step from code -40 to +40 comes nearest the undrawn die's at the trained code. With that gain and the trained taps the error slicer is centred on the path, and the data threshold is moved from its trim by the error slicer's move from its own trim, which is where the level loops settle. The offset is the summer output at which the data slicer then flips, less the path's centre, taken between two runs at the pads that straddle it within 0.2 mV, so that `resolution_mv` is at most 0.1 mV. A run that moves the pads for the data slicer leaves the error slicer off the centre, which its reading takes back through the ref pair's ratio to the input pair with a 5 % allowance. The previous decisions are held at +1, and the centre is the mean of the summer outputs with them at +1 and at -1, because the tap pairs switch fully. The model's trained thresholds and clock phase are not used. A seed that cannot be measured (its gain below 0.02 at its own code, or a search or simulation that fails) is listed with its reason in `slicer_offset_seeds.txt` of the run and counted in `seeds` and `unmeasured_seeds`, and the corner goes on. `offset_max_mv` is then not printed, so the row fails, and `offset_max_measured_mv` gives the worst of the other seeds. The runs carry no kickback history on the ref_dacs: three clock cycles before the deciding edge moved the worst seed's offset by +0.4 mV at tt and +1.1 mV at ss (runs on the circuits of commit dbf82dc, outside the committed benches).
+The mismatch bench first characterises the blocks and trains the logic on the model at its own corner, with the functions of the `model` bench, in the folder `training/` of its run, and it holds the trained boost, gain and tap codes. Each of 30 fixed seeds draws the threshold of every transistor in the termination, CTLE, VGA and its DAC, bias, both tap DACs, the even summer, both ref_dacs, the data and error slicers and the clock buffer, with a sigma of 20 mV for one fin over the square root of the fins. Every decision is one transient of one clock edge from an operating point that follows the last one. At an operating point the AC-coupled buffer sits at its trip point, so its inputs are held where the low half of the clock puts them and released within the first 3 ps of the run. The slicers are clocked by the clock buffer from the lane's clock source, with the lane's route loads on the buffer's four outputs, and the output latches start at mid rail. A decision is the sign of the strongarm's output difference at the end of the run, which stops once the watched slicers have resolved or as ck0 falls through 90 % of vdd, and `unresolved_decisions` counts the second kind. A run whose strongarm output difference has not reached 30 mV by then has not decided, and the searches leave it out (at 100 mV, 7 seeds at ss had no figure, and at 30 mV 2 do). The bench does not run each search code by code. Between each ref_dac and its slicer an ideal source, split over both sides and at 0 V in the product, moves the threshold in steps finer than a code. Each run also records the strongarm's output difference in time, which is linear in the slicer's input until regeneration bends it, so two runs give the flip as the zero of the line through their differences at the last instant at which both are within 100 mV. Runs are placed past each estimate until the codes that `offset_cal`'s search visits are settled: a code is decided by runs on its side of the flip, or by an estimate that lies more than two tenths of its pair's span away, and otherwise by a run at that code. A ref_dac output within four steps of a flip comes from an operating point at that code. `offset_cal`'s search then runs with the path muted (gain and taps at 0). Each die then runs at its own gain code, where its training would settle. The gain loop holds the data level at 40 steps of the die's own error ref_dac, whose step follows the bias current, so the die takes the code, walked from the trained one, at which its small-signal gain from the pads to the summer over its mean step from code -40 to +40 comes nearest the undrawn die's at the trained code. With that gain and the trained taps the error slicer is centred on the path, and the data threshold is moved from its trim by the error slicer's move from its own trim, which is where the level loops settle. The offset is the summer output at which the data slicer then flips, less the path's centre, taken between two runs at the pads that straddle it within 0.2 mV, so that `resolution_mv` is at most 0.1 mV. A run that moves the pads for the data slicer leaves the error slicer off the centre, which its reading takes back through the ref pair's ratio to the input pair with a 5 % allowance. The previous decisions are held at +1, and the centre is the mean of the summer outputs with them at +1 and at -1, because the tap pairs switch fully. The model's trained thresholds and clock phase are not used. A seed that cannot be measured (its gain below 0.02 at its own code, or a search or simulation that fails) is listed with its reason in `slicer_offset_seeds.txt` of the run and counted in `seeds` and `unmeasured_seeds`, and the corner goes on. `offset_max_mv` is then not printed, so the row fails, and `offset_max_measured_mv` gives the worst of the other seeds. The runs carry no kickback history on the ref_dacs: three clock cycles before the deciding edge moved the worst seed's offset by +0.4 mV at tt and +1.1 mV at ss (runs on the circuits of commit dbf82dc, outside the committed benches).
 
 `dfe_loop` drives the pads from an ideal differential source of 50 ohm a side whose common mode the termination sets, through the termination, the CTLE at its lowest boost and the VGA, into both DFE halves. The gain and tap codes are ideal logic levels at the supply. The deck chooses the gain code at each corner: the lowest code, in steps of 4, whose operating point with the taps off puts 80 mV on both summers at the first level (-0.8 V, the lane driver's full swing), or else the top code. The first run must then show every launching slicer deciding with the pattern, the falling ones at least 20 mV below zero against full-scale h1, or it is repeated 4 codes higher. It also measures the delay from the driver to the summers, so that later runs place each summer step half a bit before its launching edge. The code used is printed as `gain_code`.
 

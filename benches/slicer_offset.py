@@ -597,6 +597,17 @@ echo finished
 """
 
 
+# operating point from the node sets, with the summer and both thresholds there
+STATE_OP = """option noinit
+op
+print all > nodes.txt
+let centre = v(sump) - v(sumn)
+let ref_data = v(rdp) - v(rdn)
+let ref_error = v(rep) - v(ren)
+echo state $&centre $&ref_data $&ref_error
+destroy all"""
+
+
 def probe_deck(title, header, cells_path, vdd, codes, nodes, hold):
     """The path at these codes from the last operating point, swept from it: the pads moved by GAIN_PROBE and
     both previous decisions reversed, because a fresh operating point there starts from node sets that no
@@ -607,14 +618,7 @@ def probe_deck(title, header, cells_path, vdd, codes, nodes, hold):
 {circuit(vdd, codes, 0.0, hold)}
 {node_sets(nodes, codes, vdd)}
 .control
-option noinit
-op
-print all > nodes.txt
-let centre = v(sump) - v(sumn)
-let ref_data = v(rdp) - v(rdn)
-let ref_error = v(rep) - v(ren)
-echo state $&centre $&ref_data $&ref_error
-destroy all
+{STATE_OP}
 dc vstim 0 {GAIN_PROBE:.9e} {GAIN_PROBE:.9e}
 let centre = v(sump) - v(sumn)
 let last = length(centre) - 1
@@ -642,14 +646,7 @@ def step_deck(title, header, cells_path, vdd, codes, drive, nodes, hold, wave, w
 {node_sets(nodes, codes, vdd)}
 .ic {' '.join(f"v({latch})={vdd / 2:g}" for latch in LATCHES)}
 .control
-option noinit
-op
-print all > nodes.txt
-let centre = v(sump) - v(sumn)
-let ref_data = v(rdp) - v(rdn)
-let ref_error = v(rep) - v(ren)
-echo state $&centre $&ref_data $&ref_error
-destroy all
+{STATE_OP}
 stop when v(resolved) > 0.5
 stop when v(fell) > 0.5
 tran 1p {at:.6e} 0 {MAX_STEP:g}

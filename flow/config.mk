@@ -20,8 +20,7 @@ export CORE_UTILIZATION = 40
 # spread below the platform's 0.60, which left fewer violations for the router's later passes
 export PLACE_DENSITY = 0.45
 export HOLD_SLACK_MARGIN = 20
-# signal_detect's count of repeated bits is within tens of ps of the period at the slow corner, and the routed
-# timing can lose a few ps against the repair's estimate
+# the routed timing can lose a few ps against the repair's estimate
 export SETUP_SLACK_MARGIN = 30
 
 # a free site each side of every cell, because the router's pin access on rows of abutting cells took 220

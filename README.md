@@ -681,6 +681,8 @@ Each is a patch in `tests/faults/` that `signoff run` applies to a copy of the p
 
 CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make check`, and prints `signoff/pending` whole and the CPU time of the run (bash's `times`, the kernel's getrusage account of the run and everything it started). The clean-clone run of commit a98355e on 8 cores, with an empty `HOME` and one other single-core job on the machine for its first 15 minutes, ended in SIGNOFF OPEN (exit 0) after 3,362 s (56 minutes) and 14,299 CPU seconds (14,052 user and 247 system), with all four faults caught. That is over the 13,000 CPU seconds that a whole run is held to, and on a 2-core machine it would take about 120 minutes, at CI's stop. The mismatch bench is the part furthest over its share, and the pending list says so (`cpu_budget`).
 
+A second clean-clone run, of commit 778c3ee (the same code with a shared deck block in the mismatch bench and a configuration comment), with nothing else on the machine, ended in SIGNOFF OPEN (exit 0) with the same rows after 3,105 s and 13,003 CPU seconds (12,778 user and 225 system): lanes 5,302, `slicer_offset` 2,840, `model` 856, routed flow 1,935 and `flow_early` 208, the rest 1,862 with the faults. That is 3 CPU seconds over the 13,000, and runs of the same code differ by about 10 %, so the budget has no margin yet.
+
 | part | runs | budget | CPU seconds, a98355e | CPU seconds, 9f8953b |
 |---|---|---|---|---|
 | `lane`, characterisation, training and the transistor lane (392 UI; 450 in 9f8953b) | 4 (tt, ss, ff; ss with doubled wires) | 5,600 | 5,842 (1,370 to 1,524 each) | 6,756 (1,636 to 1,719 each) |

@@ -59,7 +59,7 @@ blocks: venv
 	$(SIM) $(DESIGN_DECKS) --corner tt,ss,ff --out build/blocks | tee build/blocks.txt
 
 # crossings of the specification's ranges that the locked corners leave out, run by hand and never by check;
-# the passive spreads at ss_passives_low and ff_passives_high are not run (signoff/pending)
+# ss_passives_low and ff_passives_high are not run here, and the slice fails there (signoff/pending)
 .PHONY: crossed
 crossed: venv
 	mkdir -p build/crossed

@@ -474,8 +474,9 @@ Operating conditions
    * - mismatch
      - threshold sigma of 20 mV for one fin, divided by the square root of the fins
 
-Each corner ties the supply, temperature and passives to its process. The specification allows any
-combination, so two crossings are run as well.
+Each corner ties the supply, temperature and passives to its process. The specification spreads the
+passives over the corners, while the supply and temperature may take any value with each process, so two
+crossings of supply and temperature (ss_cold and ff_hot_low_vdd) are run as well.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -512,9 +513,12 @@ combination, so two crossings are run as well.
      - 100
      - -20 %
 
-The headroom of the front end is worked at the ripple trough of the ss corner (0.650 V). The crossings with
-the passives against the devices (ss devices with passives at -20 %, ff devices with passives at +20 %) are
-not run, because the sign-off command passes a spread of the passives only to a deck that uses it itself.
+The headroom of the front end is worked at the ripple trough of the ss corner (0.650 V).
+
+With the passives against the devices the slice fails. With ss devices and the passives at -20 % the
+bring-up fails, because the top gain code cannot bring the data level to its target, and the final LMS times
+out. With ff devices and the passives at +20 % the gain trains to a low code, where one gain step is wider
+than the dead band, so the gain code keeps moving in mission mode.
 
 The reference channel is the project's own model of 35 cm of differential board stripline in an FR4-class
 dielectric, and no compliance with a standard is claimed. Its differential insertion loss is 14.0 dB at
@@ -573,8 +577,8 @@ which applies to data-1 bits, and trim - dLev0, which applies to data-0 bits. Th
 threshold change are left out of every count to cover the deserialiser's latency. The data slicers sit at
 trim + (dLev1 - dLev0)/2, which removes the offset of the CTLE and VGA that the mute hid from calibration.
 The gain loop compares (dLev1 + dLev0)/2 with its target of 40 codes every 16 words and moves only outside a
-dead band of 2 LSB, so it never fights the level loops. The target holds the trained data level inside the
-path's 1 dB compression at every corner.
+dead band of 2 LSB, so at the listed corners it does not fight the level loops. The target holds the
+trained data level inside the path's 1 dB compression at every corner.
 
 Training converges when the CTLE code equals its final value and every other code's 2,048-word moving
 average stays within 2 LSB of its final moving average (``lms_words``, measured on a 250,000-word run). A run

@@ -465,7 +465,7 @@ The circuit and bench findings:
        ``constraints.txt``. The design decks are benches in ``signoff/hesvar.toml`` that no row reads, and
        ``make blocks``, ``crossed`` and ``margins`` run them through ``signoff sim``; ``benches/run_deck.py``
        is gone. The passive crossings, which ``signoff sim`` refuses for decks that do not use the spread
-       themselves, stand in ``signoff/pending`` as a ``tool:`` item.
+       themselves, stand in ``signoff/pending`` (R53).
      - ``tests/test_deserializer_delay.py`` (NaN and inf fail), ``tests/test_channel.py`` (the committed
        channel against its generator).
    * - R46
@@ -503,8 +503,9 @@ Review of the completed slice
 The completed slice (flow, fourth fault, datasheet, kit, and the repairs of R28 to R48) was reviewed by
 reading every changed circuit, bench, module and document, by short runs of single blocks at one corner, by
 the kit in pyibis-ami, and by a whole sign-off run on a clean clone. One further reading of the repairs added
-R62 to R66. The logic, budget and fault findings are repaired here; the circuit, kit and document findings
-(R49, R51 to R54, R60, R61, R64 and R65) are not repaired yet and have no test or run.
+R62 to R66. The logic, budget and fault findings are repaired here, and R53 in its wording only. The other
+circuit, kit and document findings (R49, R51, R52, R54, R60, R61, R64 and R65) are not repaired yet and have
+no test or run.
 
 .. list-table::
    :header-rows: 1
@@ -529,6 +530,12 @@ R62 to R66. The logic, budget and fault findings are repaired here; the circuit,
        code 63; at ss seeds 7 and 26 have no figure, so the row is not met there (``signoff/pending``) and the
        28 others give at most 5.67 mV. ``tests/test_slicer_offset.py``: flip readings with known answers in
        both orders, garbled and missing runs, and the summary of an unmeasured seed.
+   * - R53
+     - The pending row gave the passive crossings an untrue ``tool:`` reason and called them not run. Both
+       fail.
+     - moderate
+     - The row, the README and the datasheet say that both fail.
+     - No run of the project's own.
    * - R55
      - A phase length written during its phase broke the phase: SIGNAL_WINDOW = 16 written into a live
        64-word window raised ``signal_lost``, and SWEEP_WORDS = 4096 written 6,000 words into the sweep

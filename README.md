@@ -314,7 +314,7 @@ The quad therefore carries no RE, and the gain DAC's replica of the quad carries
 
 ## Crossed corners
 
-The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 100 C) and the passives (±20 %) to take any value with either process, while each locked corner ties them to one. `make crossed` runs every design and sign-off deck through `signoff sim` at two crossings: `ss_cold` (`--corner ss --at temp=0`, ss devices at 0.665 V and 0 C with the passives at +20 %) and `ff_hot_low_vdd` (`--corner ff --at vdd=0.665 --at temp=100`, with the passives at -20 %). `signoff sim` passes a spread of the passives only to a deck that uses it itself, and here only the cells do, so the crossings with the passives against the devices (`ss_passives_low`, `ff_passives_high`) are not run and stand in `signoff/pending` as a `tool:` item. On the circuits of commit 19d2ffa only the sign-off decks were run at the two crossings (`signoff sim` on that commit, schematic); the design decks' crossed figures of earlier circuits were dropped.
+The specification spreads the passives (±20 %) over the corners, while the supply (0.665 to 0.735 V) and the temperature (0 to 100 C) may take any value with each process. Each locked corner ties all three to one value. `make crossed` runs every design and sign-off deck through `signoff sim` at two crossings: `ss_cold` (`--corner ss --at temp=0`, ss devices at 0.665 V and 0 C with the passives at +20 %) and `ff_hot_low_vdd` (`--corner ff --at vdd=0.665 --at temp=100`, with the passives at -20 %). With the passives against the devices the slice fails (datasheet, Operating conditions). On the circuits of commit 19d2ffa only the sign-off decks were run at the two crossings (`signoff sim` on that commit, schematic); the design decks' crossed figures of earlier circuits were dropped.
 
 | deck | figures | `ss_cold` | `ff_hot_low_vdd` | locked ss / ff | limit |
 |---|---|---|---|---|---|
@@ -324,7 +324,7 @@ The specification allows the supply (0.665 to 0.735 V), the temperature (0 to 10
 | `ctle_headroom` | least CTLE tail voltage (mV) | 135 | 147 | 143 / 147 | at least 100 |
 | `dfe_loop` | h1 margin, slicer clock to output (ps), gain code | 9.7, 39.8, 8 | 25.9, 27.6, 52 | 5.8, 42.3, 20 / 32.0, 22.7, 28 | margin at least 0 |
 
-At `ff_hot_low_vdd` the VGA's top code gives 1.8 dB, 2.2 dB below the locked ff corner, because its loads are 20 % below nominal, and `dfe_loop` then takes gain code 52 to put 80 mV on the summers. A one-off run of `dfe_loop` at `ss_passives_low` (ss devices, 0.665 V, 100 C, passives -20 %), made from the deck that `signoff sim --corner ss` wrote with res_scale and cap_scale set to 0.8 and run by hand on the working tree above commit dbf82dc, gave an h1 margin of 11.8 ps at gain code 63, where the earlier deck, which held code 22, gave no figure. Neither the lane nor the model was run at the crossings, so the trained codes and the eye there are not known.
+At `ff_hot_low_vdd` the VGA's top code gives 1.8 dB, 2.2 dB below the locked ff corner, because its loads are 20 % below nominal, and `dfe_loop` then takes gain code 52 to put 80 mV on the summers. A one-off run of `dfe_loop` at `ss_passives_low` (ss devices, 0.665 V, 100 C, passives -20 %), made from the deck that `signoff sim --corner ss` wrote with res_scale and cap_scale set to 0.8 and run by hand on the working tree above commit dbf82dc, gave an h1 margin of 11.8 ps at gain code 63, where the earlier deck, which held code 22, gave no figure. Neither the lane nor the model was run at `ss_cold` or `ff_hot_low_vdd`, so the trained codes and the eye there are not known.
 
 ## Logic
 

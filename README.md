@@ -683,6 +683,8 @@ CI runs `.ci/run`, which installs what it uses, calls `make setup` and `make che
 
 A second clean-clone run, of commit 778c3ee (the same code with a shared deck block in the mismatch bench and a configuration comment), with nothing else on the machine, ended in SIGNOFF OPEN (exit 0) with the same rows after 3,105 s and 13,003 CPU seconds (12,778 user and 225 system): lanes 5,302, `slicer_offset` 2,840, `model` 856, routed flow 1,935 and `flow_early` 208, the rest 1,862 with the faults. That is 3 CPU seconds over the 13,000, and runs of the same code differ by about 10 %, so the budget has no margin yet.
 
+A clean-clone run of commit d858078, the same code with changed documents, with nothing else on the machine, ended in SIGNOFF OPEN (exit 0) with the same two open rows and all four faults caught after 2,279 s and 9,358 CPU seconds (9,170 user and 188 system): lanes 3,663, `slicer_offset` 2,107, `model` 649, routed flow 1,414 (25 minutes of its 100-minute limit) and `flow_early` 175, the rest 1,350 with the faults. Every part took 16 to 31 % less than in the run of commit 778c3ee, so the fall comes from a faster host, and the budget is met on that host only.
+
 | part | runs | budget | CPU seconds, a98355e | CPU seconds, 9f8953b |
 |---|---|---|---|---|
 | `lane`, characterisation, training and the transistor lane (392 UI; 450 in 9f8953b) | 4 (tt, ss, ff; ss with doubled wires) | 5,600 | 5,842 (1,370 to 1,524 each) | 6,756 (1,636 to 1,719 each) |
